@@ -1,0 +1,30 @@
+PYTHON ?= python3
+CORNER ?= tt
+CORNERS := tt ss_cold ss_hot ff_hot
+comma := ,
+space := $(empty) $(empty)
+
+.PHONY: build test run signoff startup clean
+
+build:
+	@echo "nothing to compile yet: the circuits are hand-written SPICE"
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+run:
+	signoff sim signoff/marxo.toml osc --corner $(CORNER)
+	signoff sim signoff/marxo.toml rn --corner $(CORNER)
+
+signoff:
+	signoff run signoff/marxo.toml
+
+# Long start-up from 1 nA at every corner; not in CI. The table records failures too.
+startup:
+	-signoff sim signoff/marxo.toml startup --corner $(subst $(space),$(comma),$(CORNERS)) -j 4 --out build/startup
+	mkdir -p runs
+	$(PYTHON) measure/startup_table.py build/startup/spec/startup $(CORNERS) > runs/startup.txt
+	cat runs/startup.txt
+
+clean:
+	rm -rf build

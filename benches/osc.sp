@@ -1,0 +1,36 @@
+MARXO whole circuit running from 0.8 times the recorded motional current
+.include fixture.inc
+.include ../cells/marxo_ana.sp
+
+* SUPPLIES AND SENSE
+Vdd vdd_src 0 {vdd}
+Vsense_vdd vdd_src vdd 0
+Vbench vbench 0 {vdd}
+Xref ib_src vbench bench_reference
+Vsense_ib ib_src ibias 0
+
+* ENABLE
+Ven en_src 0 {vdd}
+Ren en_src en 1k
+
+* MACRO, CRYSTAL AND LOADS
+Xanalog xg xs ibias en clkraw vdd 0 marxo_ana
+Xload xg xs bench_loads
+Xarm xg bench_motional im0={0.8*im_run}
+Xclk clkraw vdd bench_load
+
+* Running motional current, the lowest over the corners of the long start-up run (runs/startup.txt)
+.param im_run=0.85m
+
+.save v(clkraw) v(xg) v(xs) v(xanalog.xbuf.in) i(vsense_vdd) i(vsense_ib)
+.options method=trap
+.tran 0.1n 60u 20u 0.18n
+.meas tran ivdd avg i(vsense_vdd) from=20u to=60u
+.meas tran iref avg i(vsense_ib) from=20u to=60u
+.control
+run
+let idd_ua = (ivdd + iref)*1e6
+print idd_ua
+wrdata osc.txt v(clkraw) v(xg) v(xs) v(xanalog.xbuf.in)
+.endc
+.end

@@ -1,0 +1,36 @@
+MARXO power-down from running: XG during the ring-down, then the settled current
+.include fixture.inc
+.include ../cells/marxo_ana.sp
+
+* SUPPLIES AND SENSE
+Vdd vdd_src 0 {vdd}
+Vsense_vdd vdd_src vdd 0
+Vbench vbench 0 {vdd}
+Xref ib_src vbench bench_reference
+Vsense_ib ib_src ibias 0
+
+* ENABLE FALLS AT 2 US
+Ven en_src 0 pwl(0 {vdd} 2u {vdd} 2.001u 0)
+Ren en_src en 1k
+
+* MACRO, CRYSTAL AND LOADS
+Xanalog xg xs ibias en clkraw vdd 0 marxo_ana
+Xload xg xs bench_loads
+Xarm xg bench_motional im0={im_run}
+Xclk clkraw vdd bench_load
+
+* Running motional current at the highest corner of the long start-up run (runs/startup.txt)
+.param im_run=1m
+
+.save v(xg) i(vsense_vdd) i(vsense_ib)
+.options method=trap
+.tran 0.1n 40u 0 0.18n
+.meas tran xg_min_v min v(xg) from=2u to=40u
+.meas tran ivdd avg i(vsense_vdd) from=39u to=40u
+.meas tran iref avg i(vsense_ib) from=39u to=40u
+.control
+run
+let ipd_ua = (ivdd + iref)*1e6
+print ipd_ua
+.endc
+.end

@@ -1,0 +1,44 @@
+MARXO whole circuit from enable with 1 nA in the crystal, 2 ms
+.include fixture.inc
+.include ../cells/marxo_ana.sp
+
+* SUPPLIES AND SENSE
+Vdd vdd_src 0 {vdd}
+Vsense_vdd vdd_src vdd 0
+Vbench vbench 0 {vdd}
+Xref ib_src vbench bench_reference
+Vsense_ib ib_src ibias 0
+
+* ENABLE RISES AT 1 US
+Ven en_src 0 pwl(0 0 1u 0 1.001u {vdd})
+Ren en_src en 1k
+
+* MACRO, CRYSTAL AND LOADS
+Xanalog xg xs ibias en clkraw vdd 0 marxo_ana
+Xload xg xs bench_loads
+Xarm xg bench_motional im0=1n
+Xclk clkraw vdd bench_load
+
+* A 1 nA start needs tight absolute tolerances, and gear would damp it away
+.save v(xg) v(clkraw) i(v.xarm.vm)
+.options method=trap vntol=1n abstol=1e-15
+.tran 0.5n 2m 0 0.737n
+.meas tran xg_hi max v(xg) from=1.9m to=2m
+.meas tran xg_lo min v(xg) from=1.9m to=2m
+.meas tran xg_hi_before max v(xg) from=1.7m to=1.8m
+.meas tran xg_lo_before min v(xg) from=1.7m to=1.8m
+.meas tran im_hi max i(v.xarm.vm) from=1.9m to=2m
+.meas tran im_lo min i(v.xarm.vm) from=1.9m to=2m
+.meas tran ivdd avg i(vsense_vdd) from=1.9m to=2m
+.meas tran iref avg i(vsense_ib) from=1.9m to=2m
+.meas tran t_first_edge when v(clkraw)={vdd/2} rise=1
+.control
+run
+let xg_amp_v = (xg_hi - xg_lo)/2
+let xg_amp_before_v = (xg_hi_before - xg_lo_before)/2
+let im_run_ma = (im_hi - im_lo)/2*1e3
+let idd_ua = (ivdd + iref)*1e6
+let first_edge_us = t_first_edge*1e6
+print xg_amp_v xg_amp_before_v im_run_ma idd_ua first_edge_us
+.endc
+.end

@@ -1,0 +1,102 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was drawn, and again later on the plan and the specification alone.
+Each case below was worked by hand against the plan's own equations and the kit's figures. The table keeps the
+failing case, how serious it is, what was changed, and the run that shows it. Status is as of the commit that
+carries this file.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 26 22 10
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - R1
+     - A 300 uA tail and nothing else limiting the swing: the fundamental of about 1.9 I_T needs 0.7 to 1.0 V of
+       gate drive at the critical G_m, so XG would swing from about -0.1 to 1.7 V at 1.08 V and XS would push T1
+       into triode.
+     - high
+     - The tail is set for the amplitude (150 uA from 25 uA at 1:6) and T1 runs in weak inversion for its g_m.
+       Amplitude regulation stays a later mode.
+     - ``osc`` prints the extremes of XG, XS and the buffer input, held by the project's rows to VSS - 0.3 V and
+       VDD + 0.3 V. ``make startup`` records the running amplitude and motional current at each corner.
+     - in CI
+   * - R2
+     - EN falls while the crystal runs. With node1 grounded, the gate bias collapses in a few microseconds while the
+       crystal rings for about 0.4 ms, so XG would sit below -0.3 V for about 160 us.
+     - high
+     - In power-down XG is clamped to VSS by an NMOS of 100 ohm or less.
+     - ``pd`` starts from the running current, drops EN and prints ``xg_min_v`` (project row ``pd_xg``).
+     - in CI
+   * - R3
+     - ``osc`` passes with a dead amplifier: the crystal's Q of about 16,800 lets it ring down only 10% in the
+       40 us window, rail to rail at the right frequency.
+     - high
+     - ``osc`` starts at 0.8 times the recorded running current, and ``good_cycles_pct`` is 0 when XG's envelope
+       decays faster than R1/(4 L1).
+     - Known-answer tests of the envelope rule on both sides of the threshold. A planted copy with T1 as one finger
+       must fail ``runs_tt``.
+     - in CI
+   * - R4
+     - Trapezoidal integration lowers a resonator's frequency by (w h)^2/12. At 100 points a period that is
+       -330 ppm, more than the room in the frequency window; gear damps a 1 nA start-up away.
+     - high
+     - method=trap in every crystal deck, at most T/400 in ``osc`` and ``pn``, T/100 with tight vntol and abstol in
+       the start-up run.
+     - ``xtal`` rings the crystal and its loads alone with ``osc``'s options and prints its error against
+       f_s (1 + C1/(2 (C_0 + C_L))) (project row ``xtal_freq``, 30 ppm).
+     - in CI
+   * - R5
+     - Sizing without the body effect and the conductance at XS: g_mb and g_ds take R_n from 220 to 192 ohm at
+       4.0 mS, and a model without g_mb reads 10 to 24% high.
+     - high
+     - ``model/size_core.py`` evaluates the admittance with G_s = g_mb + g_ds1 + g_ds2, read from the transistor
+       bench. The model's control voltage is referred to the bulk.
+     - Tests of ``size_core.py`` (the specification's 1.8 mS and 575 ohm with G_s = 0, and a case with G_s); the
+       row ``model_rn`` once the model exists.
+     - sizing in CI; model pending
+   * - R6
+     - The bench's reference mirror on the measured supply: its 25 uA diode branch lands in the power-down figure,
+       and the running figure counts IBIAS twice.
+     - high
+     - The bench mirror has a supply of its own; 0 V sense sources sit at the VDD and IBIAS pins and every current
+       figure is their sum.
+     - Rows ``idd_run`` and ``ipd``; the sense sources are in every deck.
+     - in CI
+   * - R7
+     - CLKOK after 2048 edges rises when XG carries only a few percent of its amplitude, where trip offset moves the
+       duty cycle, and runt edges can clock the counter.
+     - medium
+     - The count is set on the model so that XG has reached half its running amplitude at the slowest corner; the
+       buffer's last stage has hysteresis.
+     - The model deck's amplitude at CLKOK against the running one, and the logic bench's runt pulses.
+     - logic and model not built yet
+   * - R8
+     - No transistor run ever sees CLK, so a dead or mis-wired output path passes every transistor row.
+     - medium
+     - Once the logic exists, ``osc`` or a recorded make target measures CLK after CLKOK.
+     - The third step's whole-circuit run.
+     - logic not built yet
+   * - N1
+     - While XG is still quiet after EN rises, the buffer's first stages rest at their trip points at full gain,
+       and their amplified noise could toggle CLKRAW. The counter would then raise CLKOK with no oscillation, and no
+       noiseless transient would show it.
+     - high
+     - The last stage's hysteresis is sized against the buffer's own noise referred to its input, and the
+       smallest XG swing that toggles CLKRAW is measured on the transistors. The start-up model will use that
+       threshold instead of a behavioural guess.
+     - ``bufsense`` prints the toggle threshold at XG, the integrated noise and their margin.
+     - see ``signoff/pending``
+   * - N2
+     - Negative resistance, its mismatch run and frequency signed off on the schematic alone: a worst sample of
+       143 ohm before wiring, 138 ohm after, would pass.
+     - high
+     - ``rn``, ``rn_mismatch`` and ``freq`` will run on the extracted ``marxo_ana`` netlist at the locked corners
+       and limits once the layout exists.
+     - The layout's configuration and the ``rn`` and ``osc`` benches with the extracted macro.
+     - layout not built yet

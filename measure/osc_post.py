@@ -1,0 +1,80 @@
+"""Whole circuit running: frequency, duty and good cycles of CLKRAW, node extremes, in the last 40 us."""
+
+import os
+import sys
+
+import numpy as np
+
+from waveform import (MeasureError, check_time, crossings, duty_cycle, envelope_decay_rate,
+                      good_cycles, main, mean_period, midline, read_columns, report, run_dir,
+                      supply_voltage, window)
+
+WINDOW = 40e-6
+MIN_PERIODS = 10
+
+# CRYSTAL
+R1 = 35.0
+L1 = 6.9e-3
+# A dead amplifier rings the crystal down at R1/(2 L1); half that is the most decay allowed
+DECAY_LIMIT = R1 / (4 * L1)
+
+NODES = ("clkraw", "xg", "xs", "bufin")
+
+
+def measure():
+    vdd = supply_voltage()
+    path = os.path.join(run_dir(), "osc.txt")
+    # wrdata writes a time column before each vector
+    data = read_columns(path, 2 * len(NODES))
+    time = data[:, 0]
+    for column in range(2, data.shape[1], 2):
+        if not np.array_equal(data[:, column], time):
+            raise MeasureError(f"garbled {path}: the time columns differ")
+    check_time(time, path)
+    stop = time[-1]
+    start = stop - WINDOW
+    # the deck may start saving a hair after the window's start
+    if time[0] > start + 0.01 * WINDOW:
+        raise MeasureError(f"{path} spans {(stop - time[0]) * 1e6:.3g} us, less than the 40 us window")
+    nodes = {}
+    for number, name in enumerate(NODES):
+        window_time, nodes[name] = window(time, data[:, 2 * number + 1], start, stop)
+    time = window_time
+
+    # CRYSTAL PERIOD AND ENVELOPE
+    xg = nodes["xg"]
+    xg_rising = crossings(time, xg, midline(time, xg, MIN_PERIODS), "rising")
+    xg_period = mean_period(xg_rising, MIN_PERIODS)
+    decay = envelope_decay_rate(time, xg, MIN_PERIODS)
+    print(f"XG period {xg_period * 1e9:.6g} ns, envelope decay {decay:.6g} per second"
+          f" (limit {DECAY_LIMIT:.6g})", file=sys.stderr)
+
+    # CLOCK
+    clock = nodes["clkraw"]
+    figures = {}
+    clock_rising = crossings(time, clock, vdd / 2, "rising")
+    clock_periods = len(clock_rising) - 1
+    if clock_periods >= MIN_PERIODS:
+        figures["freq_mhz"] = 1e-6 / mean_period(clock_rising, MIN_PERIODS)
+        figures["duty_pct"] = 100 * duty_cycle(time, clock, vdd / 2, MIN_PERIODS)
+    else:
+        # no frequency or duty to print, but a measured 0 good cycles
+        print(f"CLKRAW has {max(clock_periods, 0)} periods in the window:"
+              " freq_mhz and duty_pct not measured", file=sys.stderr)
+    if decay > DECAY_LIMIT:
+        print("XG's envelope decays faster than R1/(4 L1): no good cycle", file=sys.stderr)
+        figures["good_cycles_pct"] = 0.0
+    else:
+        # whole crystal periods that any running clock completes in the window
+        expected = int(np.floor((time[-1] - time[0]) / xg_period)) - 1
+        figures["good_cycles_pct"] = good_cycles(time, clock, vdd, xg_period, expected_periods=expected)
+
+    # EXTREMES
+    for name in NODES[1:]:
+        figures[f"{name}_top_v"] = float(nodes[name].max()) - vdd
+        figures[f"{name}_bottom_v"] = float(nodes[name].min())
+    report(figures)
+
+
+if __name__ == "__main__":
+    main(measure)

@@ -1,0 +1,241 @@
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+FIGURE = re.compile(r"^(\w+) = (\S+)$")
+
+# CRYSTAL AND ITS LOADS
+L1 = 6.9e-3
+C1 = 0.02e-12
+R1 = 35.0
+C_LOAD = 10e-12 * 61e-12 / 71e-12
+F_EXPECTED = 1 / (2 * math.pi * math.sqrt(L1 * C1)) * (1 + C1 / (2 * (7e-12 + C_LOAD)))
+DECAY_LIMIT = R1 / (4 * L1)
+VDD = 1.2
+
+
+def run_post(script, folder, vdd="1.2"):
+    env = dict(os.environ, SIGNOFF_DIR=str(folder), SIGNOFF_CORNER="tt")
+    env.pop("SIGNOFF_VDD", None)
+    if vdd is not None:
+        env["SIGNOFF_VDD"] = vdd
+    done = subprocess.run([sys.executable, f"measure/{script}"], cwd=ROOT, env=env,
+                          capture_output=True, text=True, timeout=120)
+    figures = {}
+    for line in done.stdout.splitlines():
+        match = FIGURE.match(line.strip())
+        if match:
+            figures[match.group(1)] = float(match.group(2))
+    return done, figures
+
+
+def write(path, columns):
+    np.savetxt(path, np.column_stack(columns), fmt="%.10e")
+
+
+def test_expected_crystal_frequency():
+    assert F_EXPECTED == pytest.approx(13.55686e6, rel=1e-6)
+
+
+# XTAL
+def xtal_record(folder, f, drift=-250.0):
+    time = np.arange(0, 20e-6, 0.18e-9)
+    xg = 0.37 + drift * time + 0.37 * np.exp(-R1 / (2 * L1) * time) * np.sin(2 * np.pi * f * time)
+    write(folder / "xtal.txt", [time, xg])
+
+
+@pytest.mark.parametrize("ppm", [50.0, -20.0])
+def test_xtal_known_error(tmp_path, ppm):
+    xtal_record(tmp_path, F_EXPECTED * (1 + ppm * 1e-6))
+    done, figures = run_post("xtal_post.py", tmp_path)
+    assert done.returncode == 0, done.stderr
+    assert figures["err_ppm"] == pytest.approx(ppm, abs=0.5)
+    assert figures["f_mhz"] == pytest.approx(F_EXPECTED * (1 + ppm * 1e-6) / 1e6, rel=1e-7)
+    assert set(figures) == {"err_ppm", "f_mhz"}
+
+
+# OSC
+def osc_record(folder, f=13.5565e6, decay=0.0, duty=0.5, clock=None, span=40e-6, start=20e-6,
+               step=0.5e-9, spike=None):
+    time = start + np.arange(0, span + step / 2, step)
+    theta = 2 * np.pi * f * (time - start)
+    envelope = np.exp(-decay * (time - start))
+    xg = 0.8 + 0.45 * envelope * np.sin(theta)
+    xs = 0.5 + 0.3 * envelope * np.sin(theta)
+    bufin = 0.6 + 0.5 * envelope * np.sin(theta)
+    if clock is None:
+        clock = VDD * np.clip(0.5 + 5 * (np.sin(theta) - math.cos(math.pi * duty)), 0, 1)
+    if spike is not None:
+        at, node, value = spike
+        {"xg": xg, "xs": xs, "bufin": bufin}[node][np.argmin(abs(time - at))] = value
+    write(folder / "osc.txt", [time, clock, time, xg, time, xs, time, bufin])
+    return time, theta
+
+
+def test_osc_running(tmp_path):
+    osc_record(tmp_path, duty=0.3)
+    done, figures = run_post("osc_post.py", tmp_path)
+    assert done.returncode == 0, done.stderr
+    assert figures["freq_mhz"] == pytest.approx(13.5565, rel=1e-6)
+    assert figures["duty_pct"] == pytest.approx(30, abs=0.2)
+    assert figures["good_cycles_pct"] == pytest.approx(100)
+    expected = {"xg_top_v": 0.05, "xg_bottom_v": 0.35, "xs_top_v": -0.4, "xs_bottom_v": 0.2,
+                "bufin_top_v": -0.1, "bufin_bottom_v": 0.1}
+    for name, value in expected.items():
+        assert figures[name] == pytest.approx(value, abs=1e-3), name
+
+
+def test_osc_top_follows_vdd(tmp_path):
+    osc_record(tmp_path)
+    figures = run_post("osc_post.py", tmp_path, vdd="1.08")[1]
+    assert figures["xg_top_v"] == pytest.approx(0.17, abs=1e-3)
+
+
+@pytest.mark.parametrize("at", [20.5e-6, 59.5e-6])
+def test_osc_extremes_at_either_end(tmp_path, at):
+    osc_record(tmp_path, spike=(at, "xs", 1.4))
+    figures = run_post("osc_post.py", tmp_path)[1]
+    assert figures["xs_top_v"] == pytest.approx(0.2, abs=1e-6)
+    osc_record(tmp_path, spike=(at, "bufin", -0.25))
+    figures = run_post("osc_post.py", tmp_path)[1]
+    assert figures["bufin_bottom_v"] == pytest.approx(-0.25, abs=1e-6)
+
+
+def test_osc_ignores_the_record_before_the_window(tmp_path):
+    osc_record(tmp_path, span=45e-6, start=15e-6, spike=(17e-6, "xg", 1.6))
+    figures = run_post("osc_post.py", tmp_path)[1]
+    assert figures["xg_top_v"] == pytest.approx(0.05, abs=1e-3)
+
+
+@pytest.mark.parametrize("factor, good", [(0.8, 100.0), (1.25, 0.0), (-1.0, 100.0)])
+def test_osc_envelope_rule_either_side(tmp_path, factor, good):
+    osc_record(tmp_path, decay=factor * DECAY_LIMIT)
+    done, figures = run_post("osc_post.py", tmp_path)
+    assert done.returncode == 0, done.stderr
+    assert figures["good_cycles_pct"] == pytest.approx(good)
+
+
+def test_osc_dead_amplifier_fails_runs(tmp_path):
+    # a ring-down at R1/(2 L1) keeps CLKRAW rail to rail at the crystal's period
+    osc_record(tmp_path, decay=R1 / (2 * L1))
+    figures = run_post("osc_post.py", tmp_path)[1]
+    assert figures["good_cycles_pct"] == 0
+    assert figures["freq_mhz"] == pytest.approx(13.5565, rel=1e-6)
+
+
+def test_osc_clock_off_the_crystal_period(tmp_path):
+    time = 20e-6 + np.arange(0, 40e-6 + 0.25e-9, 0.5e-9)
+    clock = VDD * np.clip(0.5 + 20 * np.sin(2 * np.pi * 13.5565e6 * 1.02 * (time - 20e-6)), 0, 1)
+    osc_record(tmp_path, clock=clock)
+    figures = run_post("osc_post.py", tmp_path)[1]
+    assert figures["good_cycles_pct"] == 0
+    assert figures["freq_mhz"] == pytest.approx(13.5565 * 1.02, rel=1e-6)
+
+
+def test_osc_clock_that_stops_halfway(tmp_path):
+    time = 20e-6 + np.arange(0, 40e-6 + 0.25e-9, 0.5e-9)
+    running = VDD * np.clip(0.5 + 5 * np.sin(2 * np.pi * 13.5565e6 * (time - 20e-6)), 0, 1)
+    osc_record(tmp_path, clock=np.where(time < 40e-6, running, 0.0))
+    figures = run_post("osc_post.py", tmp_path)[1]
+    assert figures["good_cycles_pct"] == pytest.approx(50, abs=0.5)
+
+
+def test_osc_clock_that_never_toggles(tmp_path):
+    time = 20e-6 + np.arange(0, 40e-6 + 0.25e-9, 0.5e-9)
+    osc_record(tmp_path, clock=np.zeros_like(time))
+    done, figures = run_post("osc_post.py", tmp_path)
+    assert done.returncode == 0, done.stderr
+    assert figures["good_cycles_pct"] == 0
+    assert "freq_mhz" not in figures and "duty_pct" not in figures
+
+
+def test_osc_too_few_crystal_periods_fail(tmp_path):
+    osc_record(tmp_path, f=0.2e6)
+    done, figures = run_post("osc_post.py", tmp_path)
+    assert done.returncode != 0 and not figures
+    assert "periods" in done.stderr
+
+
+def test_osc_record_shorter_than_the_window_fails(tmp_path):
+    osc_record(tmp_path, span=30e-6)
+    done, figures = run_post("osc_post.py", tmp_path)
+    assert done.returncode != 0 and not figures
+
+
+def test_osc_needs_vdd(tmp_path):
+    osc_record(tmp_path)
+    done, figures = run_post("osc_post.py", tmp_path, vdd=None)
+    assert done.returncode != 0 and not figures
+    assert "SIGNOFF_VDD" in done.stderr
+
+
+def test_osc_time_columns_must_agree(tmp_path):
+    osc_record(tmp_path)
+    data = np.loadtxt(tmp_path / "osc.txt")
+    data[100, 4] += 1e-12
+    np.savetxt(tmp_path / "osc.txt", data, fmt="%.10e")
+    done, figures = run_post("osc_post.py", tmp_path)
+    assert done.returncode != 0 and not figures
+
+
+# RN
+def test_rn_between_sweep_points(tmp_path):
+    frequency = np.array([13.50e6, 13.525e6, 13.55e6, 13.575e6, 13.60e6])
+    real = np.array([-150.0, -170.0, -200.0, -100.0, -90.0])
+    write(tmp_path / "rn.txt", [frequency, real, np.full(5, -700.0)])
+    done, figures = run_post("rn_post.py", tmp_path)
+    assert done.returncode == 0, done.stderr
+    assert figures == {"rn_ohm": pytest.approx(160.0, abs=1e-6)}
+
+
+def test_rn_on_a_single_point(tmp_path):
+    write(tmp_path / "rn.txt", [np.array([13.56e6]), np.array([-187.5]), np.array([-700.0])])
+    figures = run_post("rn_post.py", tmp_path)[1]
+    assert figures["rn_ohm"] == pytest.approx(187.5)
+
+
+def test_rn_positive_resistance_reads_negative(tmp_path):
+    frequency = np.linspace(13.5e6, 13.6e6, 5)
+    write(tmp_path / "rn.txt", [frequency, np.full(5, 40.0), np.full(5, -700.0)])
+    figures = run_post("rn_post.py", tmp_path)[1]
+    assert figures["rn_ohm"] == pytest.approx(-40.0)
+
+
+@pytest.mark.parametrize("low, high", [(13.0e6, 13.5e6), (13.6e6, 14.0e6)])
+def test_rn_outside_the_sweep_fails(tmp_path, low, high):
+    frequency = np.linspace(low, high, 5)
+    write(tmp_path / "rn.txt", [frequency, np.full(5, -200.0), np.full(5, -700.0)])
+    done, figures = run_post("rn_post.py", tmp_path)
+    assert done.returncode != 0 and not figures
+    assert "outside" in done.stderr
+
+
+# BAD INPUT
+GARBLED = {
+    "xtal_post.py": ("xtal.txt", "0.0 0.1\n1e-9 oops\n"),
+    "osc_post.py": ("osc.txt", "0 1 0 2 0 3 0\n"),
+    "rn_post.py": ("rn.txt", "13.5e6 -200\n13.6e6 -190\n"),
+}
+
+
+@pytest.mark.parametrize("script", sorted(GARBLED))
+def test_missing_empty_and_garbled_files_fail(tmp_path, script):
+    name, text = GARBLED[script]
+    done, figures = run_post(script, tmp_path)
+    assert done.returncode != 0 and not figures
+    assert "missing" in done.stderr
+    (tmp_path / name).write_text("")
+    done, figures = run_post(script, tmp_path)
+    assert done.returncode != 0 and not figures
+    assert "empty" in done.stderr
+    (tmp_path / name).write_text(text)
+    done, figures = run_post(script, tmp_path)
+    assert done.returncode != 0 and not figures
+    assert "garbled" in done.stderr
