@@ -13,8 +13,9 @@ test:
 	$(PYTHON) -m pytest -q tests
 
 run:
-	signoff sim signoff/marxo.toml osc --corner $(CORNER)
-	signoff sim signoff/marxo.toml rn --corner $(CORNER)
+	signoff sim signoff/marxo.toml osc rn --corner $(CORNER) --samples 0 --out build/run
+	$(PYTHON) measure/plot_start.py build/run/spec/osc/$(CORNER) build/run/osc_start.png
+	@echo "start of XG and CLKRAW: build/run/osc_start.png"
 
 signoff:
 	signoff run signoff/marxo.toml

@@ -24,11 +24,11 @@ Xclk clkraw vdd bench_load
 
 .save v(clkraw) v(xg) v(xs) v(xanalog.xbuf.in) i(vsense_vdd) i(vsense_ib)
 .options method=trap
-.tran 0.1n 60u 20u 0.18n
-.meas tran ivdd avg i(vsense_vdd) from=20u to=60u
-.meas tran iref avg i(vsense_ib) from=20u to=60u
+.tran 0.1n 60u 0 0.18n
 .control
 run
+meas tran ivdd avg i(vsense_vdd) from=20u to=60u
+meas tran iref avg i(vsense_ib) from=20u to=60u
 let idd_ua = (ivdd + iref)*1e6
 print idd_ua
 wrdata osc.txt v(clkraw) v(xg) v(xs) v(xanalog.xbuf.in)

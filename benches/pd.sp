@@ -25,12 +25,13 @@ Xclk clkraw vdd bench_load
 .save v(xg) i(vsense_vdd) i(vsense_ib)
 .options method=trap
 .tran 0.1n 40u 0 0.18n
-.meas tran xg_min_v min v(xg) from=2u to=40u
-.meas tran ivdd avg i(vsense_vdd) from=39u to=40u
-.meas tran iref avg i(vsense_ib) from=39u to=40u
 .control
 run
+meas tran xg_min min v(xg) from=2u to=40u
+meas tran ivdd avg i(vsense_vdd) from=39u to=40u
+meas tran iref avg i(vsense_ib) from=39u to=40u
+let xg_min_v = xg_min
 let ipd_ua = (ivdd + iref)*1e6
-print ipd_ua
+print xg_min_v ipd_ua
 .endc
 .end

@@ -20,25 +20,31 @@ Xarm xg bench_motional im0=1n
 Xclk clkraw vdd bench_load
 
 * A 1 nA start needs tight absolute tolerances, and gear would damp it away
-.save v(xg) v(clkraw) i(v.xarm.vm)
+.save v(xg) v(clkraw) i(v.xarm.vm) i(vsense_vdd) i(vsense_ib)
 .options method=trap vntol=1n abstol=1e-15
 .tran 0.5n 2m 0 0.737n
-.meas tran xg_hi max v(xg) from=1.9m to=2m
-.meas tran xg_lo min v(xg) from=1.9m to=2m
-.meas tran xg_hi_before max v(xg) from=1.7m to=1.8m
-.meas tran xg_lo_before min v(xg) from=1.7m to=1.8m
-.meas tran im_hi max i(v.xarm.vm) from=1.9m to=2m
-.meas tran im_lo min i(v.xarm.vm) from=1.9m to=2m
-.meas tran ivdd avg i(vsense_vdd) from=1.9m to=2m
-.meas tran iref avg i(vsense_ib) from=1.9m to=2m
-.meas tran t_first_edge when v(clkraw)={vdd/2} rise=1
+.csparam half_vdd={vdd/2}
 .control
 run
+meas tran xg_hi max v(xg) from=1.9m to=2m
+meas tran xg_lo min v(xg) from=1.9m to=2m
+meas tran xg_hi_before max v(xg) from=1.7m to=1.8m
+meas tran xg_lo_before min v(xg) from=1.7m to=1.8m
+meas tran im_hi max i(v.xarm.vm) from=1.9m to=2m
+meas tran im_lo min i(v.xarm.vm) from=1.9m to=2m
+meas tran ivdd avg i(vsense_vdd) from=1.9m to=2m
+meas tran iref avg i(vsense_ib) from=1.9m to=2m
+* CLKRAW may rest at either rail before the swing reaches the buffer, so the first edges are counted late
+meas tran t_edge20 when v(clkraw)=$&half_vdd rise=20
 let xg_amp_v = (xg_hi - xg_lo)/2
 let xg_amp_before_v = (xg_hi_before - xg_lo_before)/2
 let im_run_ma = (im_hi - im_lo)/2*1e3
 let idd_ua = (ivdd + iref)*1e6
-let first_edge_us = t_first_edge*1e6
-print xg_amp_v xg_amp_before_v im_run_ma idd_ua first_edge_us
+let edge20_us = t_edge20*1e6
+print xg_amp_v
+print xg_amp_before_v
+print im_run_ma
+print idd_ua
+print edge20_us
 .endc
 .end

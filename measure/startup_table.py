@@ -4,7 +4,7 @@ import pathlib
 import re
 import sys
 
-FIGURES = ("xg_amp_v", "xg_amp_before_v", "im_run_ma", "idd_ua", "first_edge_us")
+FIGURES = ("xg_amp_v", "xg_amp_before_v", "im_run_ma", "idd_ua", "edge20_us")
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 

@@ -11,7 +11,7 @@ xg_amp_v = 4.500000e-01
 xg_amp_before_v = 4.400000e-01
 im_run_ma = 8.500000e-01
 idd_ua = 3.300000e+02
-first_edge_us = 9.200000e+02
+edge20_us = 9.200000e+02
 """
 
 
@@ -26,7 +26,7 @@ def test_good_run_reads_every_figure(tmp_path):
     assert problem == ""
     assert found["im_run_ma"] == pytest.approx(0.85)
     assert found["xg_amp_v"] == pytest.approx(0.45)
-    assert found["first_edge_us"] == pytest.approx(920)
+    assert found["edge20_us"] == pytest.approx(920)
 
 
 def test_rows_keep_corner_order_and_mark_failures(tmp_path):
@@ -40,10 +40,10 @@ def test_rows_keep_corner_order_and_mark_failures(tmp_path):
 
 
 def test_missing_figure_is_a_failure(tmp_path):
-    write_run(tmp_path, "tt", GOOD.replace("first_edge_us = 9.200000e+02\n", ""))
+    write_run(tmp_path, "tt", GOOD.replace("edge20_us = 9.200000e+02\n", ""))
     found, problem = read_run(tmp_path / "tt" / "run.log")
-    assert "first_edge_us" not in found
-    assert problem == "missing first_edge_us"
+    assert "edge20_us" not in found
+    assert problem == "missing edge20_us"
 
 
 def test_garbled_figure_is_a_failure(tmp_path):

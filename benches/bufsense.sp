@@ -1,0 +1,58 @@
+MARXO squaring buffer: smallest XG sine that toggles CLKRAW, and quiet noise against the hysteresis
+.include fixture.inc
+.include ../cells/marxo_buf.sp
+
+* SUPPLIES
+Vdd vdd 0 {vdd}
+Vbench vbench 0 {vdd}
+
+* ENABLE HIGH THROUGH 1 KOHM, COMPLEMENT FROM A REAL INVERTER
+Ven en_src 0 {vdd}
+Ren en_src en 1k
+XMpe enb en vbench vbench sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMne enb en 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+* QUIET CRYSTAL NODE
+* With the crystal at rest its motional arm is open away from 13.56 MHz, so XG sees the grid resistor
+* to the divider (370 kohm at tt), the shunt and load capacitors and the pads.
+Vxgq xgq_bias 0 {0.7*vdd} ac 1
+Rgq xgq_bias xgq 370k
+Xloadq xgq xsq bench_loads
+Rxsq xsq 0 10meg $ the tail's output resistance, a DC path for XS
+Xquiet xgq clkq en enb vdd 0 marxo_buf
+Xclkq clkq vbench bench_load
+
+* DRIVEN CRYSTAL NODE
+* A 13.56 MHz sine whose amplitude grows 2.5 mV/us from 1 us, through R1 of the crystal at resonance.
+Vramp ramp 0 pwl(0 0 1u 0 41u 0.1)
+Bdrive xgd_src 0 v = {0.7*vdd} + v(ramp)*sin(2*pi*13.56e6*time)
+Rsd xgd_src xgd 35
+Xloadd xgd xsd bench_loads
+Rxsd xsd 0 10meg
+Xdriven xgd clkd en enb vdd 0 marxo_buf
+Xclkd clkd vbench bench_load
+
+* SCHMITT TRIGGER COPY
+* Swept alone in DC, both ways, on the quiet buffer's gated rail.
+Vshare share 0 0
+Bsweep sti 0 v = v(share)*{vdd}
+Bvddd vddd_copy 0 v = v(xquiet.xopen.vddd)
+Xcopy sti sto vddd_copy vdd 0 marxo_buf_schmitt
+
+.control
+op
+wrdata sense_rest.txt v(xquiet.xopen.o1) v(xquiet.xopen.o2)
+
+noise v(xquiet.xopen.o1) vxgq dec 50 1k 10G
+setplot noise1
+wrdata sense_noise.txt onoise_spectrum
+
+dc vshare 0 1 0.5m
+wrdata sense_rising.txt v(sti) v(sto)
+dc vshare 1 0 -0.5m
+wrdata sense_falling.txt v(sti) v(sto)
+
+tran 0.1n 41u 0 0.2n
+wrdata sense_toggle.txt v(xgd) v(clkd)
+.endc
+.end
