@@ -1,0 +1,81 @@
+# MARXO datasheet
+
+MARXO is a 13.56 MHz crystal oscillator macro for the reader front end of an ISO 14443 RFID chip, on IHP SG13G2
+`sg13_lv` devices at 1.2 V. It is a Colpitts three-point oscillator. The crystal runs from XG to ground, and two
+load capacitors off chip close the loop: 10 pF from XG to XS and 60 pF from XS to ground. One wide NMOS, T1,
+sustains the oscillation with its drain at VDD and its source at XS, where an NMOS tail mirror sinks 150 uA. A
+PMOS divider biases T1's gate near 0.7 VDD through an rhigh grid resistor, and an AC-coupled, self-biased
+squaring buffer turns XG into the rail-to-rail clock CLKRAW.
+
+This is the first cut of the analog macro `marxo_ana`. The edge counter, clock-ok and the glitch-free clock gate
+(`marxo_ctl`, pins CLK and CLKOK) are not built yet, nor is the layout, so every figure below comes from the
+schematic: transistors with junction areas and estimated wire loads, simulated in ngspice 45 with the kit's
+models. `signoff/pending` lists what is still open.
+
+## Pins
+
+| pin | direction | function |
+|---|---|---|
+| XG | analog | gate of T1; the crystal to ground and 10 pF to XS off chip |
+| XS | analog | source of T1 and drain of the tail; 60 pF to ground off chip |
+| IBIAS | input | 25 uA reference current sunk by the macro while EN is high |
+| EN | input | high runs the oscillator, low powers every block down |
+| CLKRAW | output | squared crystal clock, held low while EN is low |
+| VDD, VSS | supply | 1.2 V core supply and ground, one ground for substrate and circuits |
+
+## Operating conditions
+
+| parameter | value |
+|---|---|
+| supply | 1.08 to 1.32 V |
+| temperature | -40 to 85 C |
+| crystal | 13.5482 MHz series resonance: C0 6 pF, L1 6.9 mH, C1 0.02 pF, R1 35 ohm |
+| load capacitors | 10 pF XG to XS, 60 pF XS to ground, 1 pF of pad at each pin |
+| reference | 25 uA into IBIAS from the host's bias block |
+| clock load | one flip-flop clock pin and one inv_4 of the sg13g2 standard cells |
+
+## Electrical characteristics
+
+RESULTS_TABLE
+
+## Operation
+
+With EN high the tail sinks 150 uA from XS, 1:6 from the 25 uA at IBIAS, and the divider holds T1's gate near
+0.7 VDD through the grid resistor Rg (about 370 kohm). T1 runs in weak inversion, where its transconductance per
+unit of current is highest. Small-signal, the three-point circuit then shows the crystal a negative resistance of
+several times R1, and the oscillation grows from noise until the tail current limits it. In steady state XG swings
+about 0.5 V peak around its bias, and nothing but the tail current sets that amplitude.
+
+T1 was sized by critical transconductance. `model/size_core.py` evaluates the admittance at the crystal terminals,
+
+    Y = jw C_0 + jw C_a (G_s + jw C_b) / (g_m + G_s + jw (C_a + C_b)),   R_n = -Re(1/Y),
+
+with C_0 the crystal's shunt plus everything from XG to AC ground, and G_s = g_mb + g_ds1 + g_ds2 at XS, all read
+from an operating-point run of the transistors. It finds the g_m where R_n equals R1, the g_m where R_n is four
+times R1, and the width of T1 and the tail current that follow. T1 is forty 10 um fingers of 0.2 um length.
+
+The buffer couples XG through a 123 fF MIM capacitor into one inverter held at its trip point by an rhigh feedback
+resistor. A Schmitt trigger follows, then an output inverter that drives CLKRAW. The hysteresis is sized against
+the gain stage's own noise, so that CLKRAW stays still while XG carries only microvolts after EN rises, and it
+starts toggling on a 13.56 MHz swing of about 14 mV at XG.
+
+## Power-down
+
+EN low opens the IBIAS path and grounds the mirror gate, opens the divider's top and grounds its output, clamps XG
+to VSS through an NMOS of under 100 ohm, and cuts the buffer's supply with CLKRAW held low. The crystal rings down
+for about 0.4 ms after EN falls, and the clamp keeps XG within a few tens of millivolts of VSS while it does.
+
+## What changed for 1.2 V
+
+The published design biases the gate at VDD/2 on 2.2 V with T1 in strong inversion. At 1.08 V that would leave the
+tail no headroom. Here the gate sits near 0.7 VDD and T1 is wide and in weak inversion, so its gate-source voltage
+is low and its g_m per unit of current is high. This is what lets a safety factor of four on R1 coexist with a
+swing that fits the supply, because the tail-limited amplitude falls as g_m/I_D rises. The tail uses long devices
+with a low saturation voltage, and the reference is 25 uA mirrored 1:6 instead of a large reference at 1:0.5.
+
+## Application notes
+
+- The frequency is not trimmed. It follows the load capacitors by about -470 Hz/pF.
+- Stop using CLKRAW (and later CLK) before taking EN low, because power-down may shorten the last high phase.
+- The bias settles within a few microseconds of EN rising, and the crystal then needs about a millisecond to
+  grow from rest. `runs/startup.txt` records the long start-up runs from 1 nA of motional current.
