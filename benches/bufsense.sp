@@ -24,7 +24,8 @@ Xclkq clkq vbench bench_load
 
 * DRIVEN CRYSTAL NODE
 * A 13.56 MHz sine whose amplitude grows 2.5 mV/us from 1 us, through R1 of the crystal at resonance.
-Vramp ramp 0 pwl(0 0 1u 0 41u 0.1)
+* It stops at 50 mV, 2.5 times the largest toggle amplitude over the corners (ff_hot).
+Vramp ramp 0 pwl(0 0 1u 0 21u 0.05)
 Bdrive xgd_src 0 v = {0.7*vdd} + v(ramp)*sin(2*pi*13.56e6*time)
 Rsd xgd_src xgd 35
 Xloadd xgd xsd bench_loads
@@ -39,6 +40,10 @@ Bsweep sti 0 v = v(share)*{vdd}
 Bvddd vddd_copy 0 v = v(xquiet.xopen.vddd)
 Xcopy sti sto vddd_copy vdd 0 marxo_buf_schmitt
 
+* Gear and a 0.1 ns step: at ff_hot the toggling buffer stopped trap, and gear at 0.2 ns,
+* with 'timestep too small'.
+.options method=gear
+
 .control
 op
 wrdata sense_rest.txt v(xquiet.xopen.o1) v(xquiet.xopen.o2)
@@ -52,7 +57,7 @@ wrdata sense_rising.txt v(sti) v(sto)
 dc vshare 1 0 -0.5m
 wrdata sense_falling.txt v(sti) v(sto)
 
-tran 0.1n 41u 0 0.2n
+tran 0.1n 21u 0 0.1n
 wrdata sense_toggle.txt v(xgd) v(clkd)
 .endc
 .end

@@ -39,8 +39,10 @@ carries this file.
      - high
      - ``osc`` starts at 0.8 times the recorded running current, and ``good_cycles_pct`` is 0 when XG's envelope
        decays faster than R1/(4 L1).
-     - Known-answer tests of the envelope rule on both sides of the threshold. A planted copy with T1 as one finger
-       must fail ``runs_tt``.
+     - Known-answer tests of the envelope rule on both sides of the threshold. A planted copy with T1's drain on
+       XS, a dead amplifier, fails ``runs_tt`` while ``freq`` and ``duty`` still pass. The planted one-finger T1
+       keeps 102 ohm, about three times R1, so it still runs: it fails ``rn``, and its ``runs_tt`` entry is a
+       listed miss.
      - in CI
    * - R4
      - Trapezoidal integration lowers a resonator's frequency by (w h)^2/12. At 100 points a period that is
@@ -90,8 +92,9 @@ carries this file.
      - The last stage's hysteresis is sized against the buffer's own noise referred to its input, and the
        smallest XG swing that toggles CLKRAW is measured on the transistors. The start-up model will use that
        threshold instead of a behavioural guess.
-     - ``bufsense`` prints the toggle threshold at XG, the integrated noise and their margin.
-     - see ``signoff/pending``
+     - ``bufsense`` prints the toggle threshold at XG, the integrated noise and their margin, held by the
+       project's rows ``buf_toggle`` (5 mV or more) and ``buf_noise_margin`` (7 or more) at every corner.
+     - buffer in CI; the start-up model is not built yet
    * - N2
      - Negative resistance, its mismatch run and frequency signed off on the schematic alone: a worst sample of
        143 ohm before wiring, 138 ohm after, would pass.

@@ -42,7 +42,7 @@ def measure():
         # the sense source sits in the supply line, so its current is positive when drawn
         figures[f"idd_{amplitude}_ua"] = 1e6 * float(np.trapezoid(current, span) / (span[-1] - span[0]))
     figures["duty_pct"] = worst_duty([figures[f"duty_{amplitude}_pct"] for amplitude in AMPLITUDES_MV])
-    figures["idd_ua"] = min(figures[f"idd_{amplitude}_ua"] for amplitude in AMPLITUDES_MV)
+    figures["idd_ua"] = max(figures[f"idd_{amplitude}_ua"] for amplitude in AMPLITUDES_MV)
     report(figures)
 
 

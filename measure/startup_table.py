@@ -9,7 +9,10 @@ NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 
 def read_run(log):
-    """{figure: value} from one run's log, and the reason when the run failed."""
+    """{figure: value} from one run's log, and the reason when the run failed.
+
+    The measures of an aborted run read a truncated record, so a failed run gives no figures.
+    """
     if not log.is_file():
         return {}, "no run log"
     text = log.read_text(errors="replace")
@@ -18,9 +21,10 @@ def read_run(log):
         match = re.search(rf"(?m)^{name}\s*=\s*({NUMBER})\s*$", text)
         if match:
             found[name] = float(match[1])
-    error = re.search(r"(?m)^.*(?:[Ee]rror|Timestep too small|failed).*$", text)
+    # The operating point's gmin warnings are not failures when a later homotopy step completes.
+    error = re.search(r"(?m)^.*(?:Timestep too small|[Ee]rror|aborted).*$", text)
     if error:
-        return found, error[0].strip()[:80]
+        return {}, error[0].strip()[:80]
     missing = [name for name in FIGURES if name not in found]
     return found, f"missing {', '.join(missing)}" if missing else ""
 

@@ -44,21 +44,23 @@ def assert_fails(done, figures, word):
 # The gate side is a capacitance to ground; the driving side is a controlled source -A(s) v(in)
 # behind a resistance, so the loop gain is A / (1 + s R C). Each probe run is solved as a circuit.
 FREQUENCY = np.logspace(3, 10, 281)
+R_DRIVE = 2e6
+C_GATE = 100e-15
 
 
-def probe_runs(gain, resistance=2e6, capacitance=100e-15):
+def probe_runs(gain):
     s = 2j * np.pi * FREQUENCY
-    admittance = s * capacitance
+    admittance = s * C_GATE
     runs = []
     for probe_voltage, probe_current in ((1, 0), (0, 1)):
         voltage = np.empty_like(s)
         current = np.empty_like(s)
         for k in range(len(s)):
             # KCL at the gate side, then at the driving side; the probe source holds v(in) - v(rfb)
-            matrix = np.array([[admittance[k], 1], [-(gain[k] + 1) / resistance, 1]])
-            voltage[k], current[k] = np.linalg.solve(matrix, [probe_current, -probe_voltage / resistance])
+            matrix = np.array([[admittance[k], 1], [-(gain[k] + 1) / R_DRIVE, 1]])
+            voltage[k], current[k] = np.linalg.solve(matrix, [probe_current, -probe_voltage / R_DRIVE])
         runs.append((voltage, current))
-    return runs, gain / (1 + s * resistance * capacitance)
+    return runs
 
 
 def write_probe(folder, runs):
@@ -84,25 +86,25 @@ def two_pole(f, dc=30.0, pole=3e5):
 
 @pytest.mark.parametrize("pole", [3e5, 1e5])
 def test_loop_known_margin(tmp_path, pole):
-    runs, _ = probe_runs(two_pole(FREQUENCY, pole=pole))
+    runs = probe_runs(two_pole(FREQUENCY, pole=pole))
     write_probe(tmp_path, runs)
     done, figures = run_post("loop_post.py", tmp_path)
     assert done.returncode == 0, done.stderr
     margin, unity = margin_by_bisection(
-        lambda f: two_pole(f, pole=pole) / (1 + 2j * np.pi * f * 2e6 * 100e-15))
+        lambda f: two_pole(f, pole=pole) / (1 + 2j * np.pi * f * R_DRIVE * C_GATE))
     assert figures["pm_deg"] == pytest.approx(margin, abs=0.3)
     assert figures["ugf_hz"] == pytest.approx(unity, rel=0.01)
     assert figures["dc_gain_db"] == pytest.approx(20 * math.log10(30), abs=0.01)
 
 
 def test_loop_positive_feedback_fails(tmp_path):
-    runs, _ = probe_runs(-two_pole(FREQUENCY))
+    runs = probe_runs(-two_pole(FREQUENCY))
     write_probe(tmp_path, runs)
     assert_fails(*run_post("loop_post.py", tmp_path), "not negative")
 
 
 def test_loop_gain_below_one_fails(tmp_path):
-    runs, _ = probe_runs(two_pole(FREQUENCY, dc=0.8))
+    runs = probe_runs(two_pole(FREQUENCY, dc=0.8))
     write_probe(tmp_path, runs)
     assert_fails(*run_post("loop_post.py", tmp_path), "never crosses")
 
@@ -119,12 +121,12 @@ def double_crossing(first_margin, second_margin):
     log_magnitude = np.interp(log_f, [3, 6, 7, 8, 10], [2, 0, -0.3, 0, -2]) * math.log(10)
     near_second = np.clip((log_f - 6.5) / 1.0, 0, 1)
     phase = np.radians(-180 + first_margin + (second_margin - first_margin) * near_second)
-    return np.exp(log_magnitude + 1j * phase), np.exp(log_magnitude)
+    return np.exp(log_magnitude + 1j * phase)
 
 
 @pytest.mark.parametrize("first, second", [(45.0, 75.0), (75.0, 45.0)])
 def test_loop_least_margin_of_two_crossings(tmp_path, first, second):
-    gain, _ = double_crossing(first, second)
+    gain = double_crossing(first, second)
     # phase near 0 at DC for a positive loop gain: replace the first decade's phase
     gain[:40] = np.abs(gain[:40])
     write_probe(tmp_path, unilateral_runs(gain))
@@ -135,7 +137,7 @@ def test_loop_least_margin_of_two_crossings(tmp_path, first, second):
 
 
 def test_loop_frequencies_must_agree(tmp_path):
-    runs, _ = probe_runs(two_pole(FREQUENCY))
+    runs = probe_runs(two_pole(FREQUENCY))
     write_probe(tmp_path, runs)
     data = np.loadtxt(tmp_path / "loop_current.txt")
     data[:, 0] *= 1.001
@@ -144,8 +146,18 @@ def test_loop_frequencies_must_agree(tmp_path):
     assert_fails(*run_post("loop_post.py", tmp_path), "different frequencies")
 
 
+@pytest.mark.parametrize("name", ["loop_voltage.txt", "loop_current.txt"])
+def test_loop_missing_and_empty_runs_fail(tmp_path, name):
+    runs = probe_runs(two_pole(FREQUENCY))
+    write_probe(tmp_path, runs)
+    (tmp_path / name).unlink()
+    assert_fails(*run_post("loop_post.py", tmp_path), "missing")
+    (tmp_path / name).write_text("")
+    assert_fails(*run_post("loop_post.py", tmp_path), "empty")
+
+
 def test_loop_truncated_run_fails(tmp_path):
-    runs, _ = probe_runs(two_pole(FREQUENCY))
+    runs = probe_runs(two_pole(FREQUENCY))
     write_probe(tmp_path, runs)
     shutil.copy(CASES / "bufloop_truncated.txt", tmp_path / "loop_current.txt")
     assert_fails(*run_post("loop_post.py", tmp_path), "garbled")
@@ -154,7 +166,9 @@ def test_loop_truncated_run_fails(tmp_path):
 # SENSE: NOISE, HYSTERESIS AND TOGGLE AMPLITUDE
 NOISE_DENSITY = 1e-6
 NOISE_CORNER = 1e6
-NOISE_RMS = NOISE_DENSITY * math.sqrt(NOISE_CORNER * (math.atan(1e10 / NOISE_CORNER) - math.atan(1e3 / NOISE_CORNER)))
+# a one-pole density integrated from 1 kHz to 10 GHz
+NOISE_RMS = NOISE_DENSITY * math.sqrt(NOISE_CORNER * (math.atan(1e10 / NOISE_CORNER)
+                                                      - math.atan(1e3 / NOISE_CORNER)))
 TRIP_RISE = 0.80
 TRIP_FALL = 0.40
 XG_BIAS = 0.84
@@ -166,7 +180,7 @@ def schmitt_sweep(swept, trip):
 
 
 def toggle_record(threshold=12e-3, step=0.5e-9, start_low=False, runt=None, stop=8e-6):
-    """XG: a 13.56 MHz sine growing 2.5 mV/us from 1 us. CLKRAW: a comparator on XG with hysteresis +-threshold."""
+    """XG: a 13.56 MHz sine growing 2.5 mV/us from 1 us. CLKRAW: XG's comparator, hysteresis +-threshold."""
     time = np.arange(0, stop + step / 2, step)
     amplitude = np.clip(2.5e3 * (time - 1e-6), 0, None)
     swing = amplitude * np.sin(2 * np.pi * F_DRIVE * time)
@@ -252,6 +266,13 @@ def test_sense_clock_that_never_toggles_fails(tmp_path):
     assert_fails(*run_post("bufsense_post.py", tmp_path), "rail-to-rail transitions")
 
 
+def test_sense_single_flip_is_no_toggle(tmp_path):
+    time, xg, clock = toggle_record(threshold=12e-3)
+    flipped = np.argmax(clock < VDD / 2)
+    write_sense(tmp_path, toggle=(time, xg, np.where(np.arange(len(time)) < flipped, VDD, 0.0)))
+    assert_fails(*run_post("bufsense_post.py", tmp_path), "1 rail-to-rail transitions")
+
+
 def test_sense_half_swings_do_not_toggle(tmp_path):
     time, xg, clock = toggle_record(threshold=12e-3)
     write_sense(tmp_path, toggle=(time, xg, 0.3 + clock / 2))
@@ -300,9 +321,6 @@ def test_sense_missing_and_garbled_files_fail(tmp_path, name):
 
 
 # DUTY AND CURRENT
-PERIOD = 1 / F_DRIVE
-
-
 def square(time, duty):
     """Steep-edged clock, high where sin(wt) is above cos(pi duty)."""
     excess = np.sin(2 * np.pi * F_DRIVE * time) - math.cos(math.pi * duty)

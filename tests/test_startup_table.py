@@ -34,7 +34,8 @@ def test_rows_keep_corner_order_and_mark_failures(tmp_path):
     write_run(tmp_path, "ss_hot", GOOD.replace("idd_ua = 3.300000e+02", "idd_ua = 2.900000e+02")
               + "doAnalyses: TRAN:  Timestep too small\n")
     lines = table(tmp_path, ["ss_hot", "tt", "ff_hot"]).splitlines()
-    assert lines[1].startswith("ss_hot") and "FAILED" in lines[1] and "290" in lines[1]
+    assert lines[1].startswith("ss_hot") and "FAILED" in lines[1] and "Timestep too small" in lines[1]
+    assert "290" not in lines[1]
     assert lines[2].startswith("tt") and lines[2].endswith("ok") and "330" in lines[2]
     assert lines[3].startswith("ff_hot") and "FAILED: no run log" in lines[3]
 
@@ -55,3 +56,16 @@ def test_garbled_figure_is_a_failure(tmp_path):
 def test_missing_folder_fails(tmp_path):
     with pytest.raises(SystemExit):
         main(["startup_table.py", str(tmp_path / "absent"), "tt"])
+
+
+def test_recovered_operating_point_is_not_a_failure(tmp_path):
+    write_run(tmp_path, "tt", "Warning: Dynamic gmin stepping failed\nNote: Source stepping completed\n" + GOOD)
+    found, problem = read_run(tmp_path / "tt" / "run.log")
+    assert problem == "" and found["idd_ua"] == pytest.approx(330)
+
+
+def test_abort_after_a_gmin_warning_names_the_abort(tmp_path):
+    write_run(tmp_path, "tt", "Warning: Dynamic gmin stepping failed\n" + GOOD
+              + "doAnalyses: TRAN:  Timestep too small; time = 0.00051672\nrun simulation(s) aborted\n")
+    found, problem = read_run(tmp_path / "tt" / "run.log")
+    assert found == {} and problem.startswith("doAnalyses: TRAN:  Timestep too small; time = 0.00051672")
