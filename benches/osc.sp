@@ -19,18 +19,24 @@ Xload xg xs bench_loads
 Xarm xg bench_motional im0={0.8*im_run}
 Xclk clkraw vdd bench_load
 
-* Running motional current, the lowest over the corners of the long start-up run (runs/startup.txt)
+* Seed: 0.85 mA, a first estimate of the running motional current, set by hand. The long start-up run
+* (runs/startup.txt) stops before steady state at every corner, so it gives no figure yet; im_end_ma
+* below prints the motional current over the last 10 us instead (0.710 mA at tt, signoff sim osc, schematic).
 .param im_run=0.85m
 
-.save v(clkraw) v(xg) v(xs) v(xanalog.xbuf.in) i(vsense_vdd) i(vsense_ib)
+.save v(clkraw) v(xg) v(xs) v(xanalog.xbuf.in) i(vsense_vdd) i(vsense_ib) i(v.xarm.vm)
 .options method=trap
 .tran 0.1n 60u 0 0.18n
 .control
 run
 meas tran ivdd avg i(vsense_vdd) from=20u to=60u
 meas tran iref avg i(vsense_ib) from=20u to=60u
+meas tran im_hi max i(v.xarm.vm) from=50u to=60u
+meas tran im_lo min i(v.xarm.vm) from=50u to=60u
 let idd_ua = (ivdd + iref)*1e6
+let im_end_ma = (im_hi - im_lo)/2*1e3
 print idd_ua
+print im_end_ma
 wrdata osc.txt v(clkraw) v(xg) v(xs) v(xanalog.xbuf.in)
 .endc
 .end

@@ -19,7 +19,8 @@ Xload xg xs bench_loads
 Xarm xg bench_motional im0={im_run}
 Xclk clkraw vdd bench_load
 
-* Running motional current at the highest corner of the long start-up run (runs/startup.txt)
+* 1 mA, above the 0.85 mA seed of osc, so the ring-down starts from at least the running swing (osc
+* prints the running figure as im_end_ma); the long start-up run gives no steady figure yet.
 .param im_run=1m
 
 .save v(xg) i(vsense_vdd) i(vsense_ib)

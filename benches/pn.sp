@@ -24,7 +24,7 @@ Rm m2 m3 35
 Vnoise m3 0 dc 0 ac 1
 Xclk clkraw vdd bench_load
 
-* Running motional current, the same seed figure as osc (runs/startup.txt)
+* Running motional current, the seed of osc (see the reason there)
 .param im_run=0.85m
 .csparam im_run_cs={im_run}
 

@@ -20,7 +20,8 @@ Xarm xg bench_motional im0=1n
 Xclk clkraw vdd bench_load
 
 * A 1 nA start needs tight absolute tolerances, and gear would damp it away. The first CLKRAW edges
-* stopped earlier runs with a timestep too small at every corner; itl4=100 gives Newton more room there.
+* stop this run with a timestep too small at every corner (notes/startup-timestep.md); itl4=100 was
+* tried there and changed nothing, and stays only so the recorded runs can be repeated as they were.
 .save v(xg) v(clkraw) i(v.xarm.vm) i(vsense_vdd) i(vsense_ib)
 .options method=trap vntol=1n abstol=1e-15 itl4=100
 .tran 0.5n 2m 0 0.737n

@@ -1,0 +1,32 @@
+# Long start-up run stops at the first clock edges
+
+`make startup` runs the whole circuit from 1 nA of motional current for 2 ms (benches/startup.sp). At every corner
+it stopped with "timestep too small" (tt with "dynamic gmin stepping failed" just before), between 503 and 614 us,
+each time as CLKRAW made its first edges: the oscillation had grown through the buffer's toggle threshold and the
+buffer had begun to switch rail to rail. runs/startup.txt records the four failures.
+
+Variants tried at tt, each over 700 us of the same deck (trap, vntol=1n, abstol=1e-15, maximum step 0.737 ns
+unless the row says otherwise):
+
+| variant | result |
+|---|---|
+| as recorded | stops at 516.3 us |
+| no 2 pF on the bench reference's diode node | stops at 518.1 us |
+| CLKRAW loaded without the flip-flop | stops at 525.0 us |
+| 25 uA ideal source in place of the bench reference | stops at 519.0 us |
+| itl4=100 | the same trajectory, stops |
+| maximum step 0.25 ns | stops at 543.85 us |
+| gmin=1e-10 | stops at 629.3 us |
+| trtol=1 | stops at 541.8 us |
+| xmu=0.49 | runs through, but never reaches 20 CLKRAW edges: the damped trapezoid rule damps the crystal |
+| 1 Gohm from C1's inner node to ground | runs through, never reaches 20 edges: the shunt adds about 344 ohm in series through C1 |
+
+Cause: not isolated. The nodes named at the stop are the bench reference's (ib_src, the diode node), but the
+run stops at about the same time without that reference, so they are where Newton gave up and not the cause. The
+kit's MOS models are known here to stop trap runs at rail-to-rail edges, and gear, which clears that elsewhere,
+would damp a 1 nA start away. The two variants that ran through did so by damping the crystal, so they cannot
+stand in for the run.
+
+Fix: none yet. The long run stays a make target outside CI, its table records the failures as they are, and the
+running benches (osc, pd, pn) start from a seeded motional current instead (the seed's origin is in benches/osc.sp).
+The start-up time is not signed off from this run: the row that needs it waits for the model.
