@@ -25,8 +25,10 @@ Xclk clkraw vdd bench_load
 .param im_run=0.85m
 
 .save v(clkraw) v(xg) v(xs) v(xanalog.xbuf.in) i(vsense_vdd) i(vsense_ib) i(v.xarm.vm)
+* Trap, and a maximum step of 0.1 ns (T/737): at 0.18 ns (T/400) the ff_hot run stopped at 15.8 us with a
+* timestep too small (notes/osc-ff-hot-timestep.md).
 .options method=trap
-.tran 0.1n 60u 0 0.18n
+.tran 0.1n 60u 0 0.1n
 .control
 run
 meas tran ivdd avg i(vsense_vdd) from=20u to=60u

@@ -7,9 +7,9 @@ Xarm xg bench_motional im0=0.5m
 Rxg xg 0 100meg
 Rxs xs 0 100meg
 
-* Same integration as osc: trap, at most T/400
+* Same integration as osc: trap, at most 0.1 ns (T/737)
 .options method=trap
-.tran 0.1n 20u 0 0.18n
+.tran 0.1n 20u 0 0.1n
 .control
 run
 wrdata xtal.txt v(xg)

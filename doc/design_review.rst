@@ -48,8 +48,8 @@ carries this file.
      - Trapezoidal integration lowers a resonator's frequency by (w h)^2/12. At 100 points a period that is
        -330 ppm, more than the room in the frequency window; gear damps a 1 nA start-up away.
      - high
-     - method=trap in every crystal deck, at most T/400 in ``osc`` and ``pn``, T/100 with tight vntol and abstol in
-       the start-up run.
+     - method=trap in every crystal deck, at most T/400 in ``osc`` and ``pn`` (``osc`` and ``xtal`` run at 0.1 ns,
+       T/737, since ``osc`` stopped at ff_hot at T/400), T/100 with tight vntol and abstol in the start-up run.
      - ``xtal`` rings the crystal and its loads alone with ``osc``'s options and prints its error against
        f_s (1 + C1/(2 (C_0 + C_L))) (project row ``xtal_freq``, 30 ppm).
      - in CI

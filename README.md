@@ -56,7 +56,7 @@ The measurement and sizing tests:
 make test
 ```
 
-`make run` takes about ten minutes on one core. `CORNER=ss_hot make run` runs another corner of
+`make run` takes about a quarter of an hour on one core. `CORNER=ss_hot make run` runs another corner of
 `signoff/marxo.limits.toml`.
 
 ## Sign-off
