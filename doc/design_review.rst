@@ -24,7 +24,9 @@ carries this file.
      - The tail is set for the amplitude (150 uA from 25 uA at 1:6) and T1 runs in weak inversion for its g_m.
        Amplitude regulation stays a later mode.
      - ``osc`` prints the extremes of XG, XS and the buffer input, held by the project's rows to VSS - 0.3 V and
-       VDD + 0.3 V. ``make startup`` records the running amplitude and motional current at each corner.
+       VDD + 0.3 V, and its motional current at the end of the run (``im_end_ma``). ``make startup`` was to
+       record the running amplitude from 1 nA, but it stops at the first CLKRAW edges at every corner
+       (``notes/startup-timestep.md``).
      - in CI
    * - R2
      - EN falls while the crystal runs. With node1 grounded, the gate bias collapses in a few microseconds while the

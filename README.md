@@ -26,17 +26,47 @@ built yet, nor is the layout; `signoff/pending` lists everything still open.
 
 ## Results
 
-Every figure below comes from the schematic (transistors with junction areas and estimated wire loads) at the
-typical corner, tt, 1.2 V, 27 C, unless the row says otherwise. The run that made it is named beside it.
+Every figure below comes from the schematic (transistors with junction areas and estimated wire loads), simulated
+by `signoff run signoff/marxo.toml` in the CI run of commit e1d1574 on a clean clone; the bench named in the last
+column made it. "tt" is 1.2 V and 27 C; the worst is taken over tt, ss_cold (1.08 V, -40 C), ss_hot (1.08 V,
+85 C) and ff_hot (1.32 V, 85 C). No figure here comes from an extracted layout or from the model: neither
+exists yet.
 
-| row | limit | figure | run |
-|---|---|---|---|
-RESULTS_TABLE
+| row | limit | tt | worst over the corners | bench, netlist |
+|---|---|---|---|---|
+| rn, negative resistance at 13.56 MHz | >= 140 ohm | 231.2 ohm | 205.4 ohm, ss_hot | `rn`, schematic |
+| rn_mismatch, 30 fixed-seed samples | >= 140 ohm | | 203.6 ohm, ss_hot sample 12 | `rn`, schematic |
+| freq | 13.553 to 13.567 MHz | 13.55667 MHz | 13.55666 to 13.55667 MHz | `osc`, schematic |
+| duty | 45 to 55 % | 49.84 % | 50.21 %, ss_cold | `osc`, schematic |
+| idd_run, VDD plus IBIAS | <= 600 uA, tt | 201.1 uA | | `osc`, schematic |
+| ipd, power-down | <= 0.5 uA, ff_hot | | 0.177 uA, ff_hot | `pd`, schematic |
+| runs_tt and runs, good cycles | >= 99 % | 100 % | 100 % at every corner | `osc`, schematic |
+| phase_noise (stretch, a Leeson estimate) | <= -130 dBc/Hz | -144.7 dBc/Hz | -144.1 dBc/Hz, ff_hot | `pn`, schematic |
+| buf_start, buffer bias settling | <= 20 us | 0.24 us | 0.27 us, ss_hot | `bufstart`, schematic |
+| buf_stable, bias loop phase margin | >= 60 deg | 80.1 deg | 69.4 deg, ss_cold | `bufloop`, schematic |
+| xtal_freq (project), crystal alone | within 30 ppm | -6.3 ppm | run at tt only | `xtal`, no transistors |
+| lowest XG, XS, buffer input (project) | >= -0.3 V | 0.33, 0.73, 0.21 V | 0.17 V ss_cold, 0.50 V ss_cold, 0.14 V ss_hot | `osc`, schematic |
+| highest XG, XS, buffer input above VDD (project) | <= 0.3 V | 0.20, -0.24, -0.20 V | 0.26 V ff_hot, -0.13 V ff_hot, -0.12 V ss_cold | `osc`, schematic |
+| pd_xg (project), lowest XG in power-down | >= -0.3 V | -0.030 V | -0.042 V, ss_hot | `pd`, schematic |
+| buf_toggle (project), XG swing that toggles CLKRAW | >= 5 mV | 13.6 mV | 12.1 mV, ss_hot | `bufsense`, schematic |
+| buf_noise_margin (project), in rms of the buffer's noise | >= 7 | 77.6 | 64.6, ss_hot | `bufsense`, schematic |
+| buf_duty (project), 350 to 600 mV at XG | 45 to 55 % | 49.63 % | 49.63 %, tt | `bufduty`, schematic |
+| buf_idd (project), buffer with XG quiet | <= 120 uA | 34.7 uA | 92.6 uA, ff_hot | `bufstart`, schematic |
+| model_rn, clkok_time, clkok_time_fast | | | not built: they need the model | pending |
+| logic_bench, logic_reset, slack_slow, slack_fast, routed | | | not built: they need `marxo_ctl` | pending |
 
-`make startup` records the long start-up from 1 nA of motional current at every corner in
-[runs/startup.txt](runs/startup.txt).
+The motional current at the end of `osc` is 0.70 to 0.71 mA at every corner (`im_end_ma`, same CI run,
+schematic). `make startup` runs the long start-up from 1 nA of motional current at every corner; it stops at the
+first CLKRAW edges at each of them, and [runs/startup.txt](runs/startup.txt) records those failures
+([notes/startup-timestep.md](notes/startup-timestep.md)).
 
 ## Use
+
+The Python packages first (numpy, matplotlib, pytest), then the two commands:
+
+```
+pip install -r requirements.txt
+```
 
 The oscillator at the typical corner, printing frequency, duty cycle, good cycles, current and the node
 extremes from `osc`, then the negative resistance from `rn`:

@@ -36,7 +36,27 @@ models. `signoff/pending` lists what is still open.
 
 ## Electrical characteristics
 
-RESULTS_TABLE
+Simulated on the schematic by `signoff run signoff/marxo.toml` in the CI run of commit e1d1574 (bench in
+brackets). "Range" spans tt, ss_cold (1.08 V, -40 C), ss_hot (1.08 V, 85 C) and ff_hot (1.32 V, 85 C). Nothing
+here is measured on silicon, on an extracted layout or on the model.
+
+| parameter | tt | range over the corners | limit |
+|---|---|---|---|
+| frequency (osc) | 13.55667 MHz | 13.55666 to 13.55667 MHz | 13.553 to 13.567 MHz |
+| duty cycle of CLKRAW into the clock load (osc) | 49.84 % | 49.84 to 50.21 % | 45 to 55 % |
+| negative resistance at the crystal, small signal (rn) | 231 ohm | 205 to 256 ohm | >= 140 ohm |
+| negative resistance, 30 mismatch samples at ss_cold and ss_hot (rn) | | 204 to 260 ohm | >= 140 ohm |
+| running current, VDD plus IBIAS (osc) | 201 uA | 185 to 221 uA | <= 600 uA at tt |
+| power-down current, VDD plus IBIAS (pd) | | 0.18 uA at ff_hot | <= 0.5 uA at ff_hot |
+| phase noise at 10 kHz, Leeson estimate from .noise (pn) | -144.7 dBc/Hz | -145.6 to -144.1 dBc/Hz | <= -130 dBc/Hz (stretch) |
+| XG swing, lowest to highest (osc) | 0.33 to 1.40 V | 0.17 to 1.58 V | -0.3 V to VDD + 0.3 V |
+| motional current, running (osc) | 0.71 mA | 0.70 to 0.71 mA | |
+| lowest XG while ringing down in power-down (pd) | -0.030 V | -0.042 to -0.030 V | >= -0.3 V |
+| buffer bias settling after EN (bufstart) | 0.24 us | 0.15 to 0.27 us | <= 20 us |
+| buffer bias loop phase margin (bufloop) | 80 deg | 69 to 84 deg | >= 60 deg |
+| smallest XG swing that toggles CLKRAW (bufsense) | 13.6 mV | 12.1 to 20.3 mV | >= 5 mV |
+| buffer supply current with XG quiet (bufstart) | 34.7 uA | 4.7 to 92.6 uA | <= 120 uA |
+| start-up time, EN to clock-ok | | not a figure yet: needs the model and marxo_ctl | <= 3 ms |
 
 ## Operation
 
@@ -62,8 +82,9 @@ starts toggling on a 13.56 MHz swing of about 14 mV at XG.
 ## Power-down
 
 EN low opens the IBIAS path and grounds the mirror gate, opens the divider's top and grounds its output, clamps XG
-to VSS through an NMOS of under 100 ohm, and cuts the buffer's supply with CLKRAW held low. The crystal rings down
-for about 0.4 ms after EN falls, and the clamp keeps XG within a few tens of millivolts of VSS while it does.
+to VSS through an NMOS of under 100 ohm, and cuts the buffer's supply with CLKRAW held low. The crystal rings
+down with the time constant 2 L1/R1, about 0.4 ms, after EN falls, and the clamp keeps XG within a few tens of
+millivolts of VSS while it does (row pd_xg).
 
 ## What changed for 1.2 V
 
@@ -75,7 +96,10 @@ with a low saturation voltage, and the reference is 25 uA mirrored 1:6 instead o
 
 ## Application notes
 
-- The frequency is not trimmed. It follows the load capacitors by about -470 Hz/pF.
+- The frequency is not trimmed. It follows the load by f_s C1/(2 (C_0 + C_L)^2), about -0.5 kHz per pF of C_L
+  (a hand estimate from the plan's crystal, not a run).
 - Stop using CLKRAW (and later CLK) before taking EN low, because power-down may shorten the last high phase.
-- The bias settles within a few microseconds of EN rising, and the crystal then needs about a millisecond to
-  grow from rest. `runs/startup.txt` records the long start-up runs from 1 nA of motional current.
+- The buffer's bias settles within 0.3 us of EN rising (row buf_start). The start-up time of the crystal is not
+  a figure yet: the long run from 1 nA of motional current reaches the first CLKRAW edges 500 to 600 us after EN
+  and stops there at every corner (`runs/startup.txt`, `notes/startup-timestep.md`), and the row for clock-ok
+  waits for the model.
