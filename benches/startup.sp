@@ -19,12 +19,13 @@ Xload xg xs bench_loads
 Xarm xg bench_motional im0=1n
 Xclk clkraw vdd bench_load
 
-* A 1 nA start needs tight absolute tolerances, and gear would damp it away. The first CLKRAW edges
-* stop this run with a timestep too small at every corner (notes/startup-timestep.md); itl4=100 was
-* tried there and changed nothing, and stays only so the recorded runs can be repeated as they were.
+* A 1 nA start needs tight absolute tolerances, and gear would damp it away. At a maximum step of T/100
+* (0.737 ns) the first CLKRAW edges stopped the run with a timestep too small at every corner; at T/400
+* (0.18 ns) tt ran through them (notes/startup-timestep.md). itl4=100 changed nothing there and is kept
+* as in the run that went through.
 .save v(xg) v(clkraw) i(v.xarm.vm) i(vsense_vdd) i(vsense_ib)
 .options method=trap vntol=1n abstol=1e-15 itl4=100
-.tran 0.5n 2m 0 0.737n
+.tran 0.5n 2m 0 0.18n
 .csparam half_vdd={vdd/2}
 .control
 run
