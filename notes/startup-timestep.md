@@ -20,13 +20,13 @@ unless the row says otherwise):
 | trtol=1 | stops at 541.8 us |
 | xmu=0.49 | runs through, but never reaches 20 CLKRAW edges: the damped trapezoid rule damps the crystal |
 | 1 Gohm from C1's inner node to ground | runs through, never reaches 20 edges: the shunt adds about 344 ohm in series through C1 |
+| maximum step 0.18 ns (T/400) | runs through: 20th CLKRAW edge at 516.1 us, XG at 0.124 V amplitude over 0.6 to 0.7 ms and still growing, 0.154 mA motional |
 
-Cause: not isolated. The nodes named at the stop are the bench reference's (ib_src, the diode node), but the
-run stops at about the same time without that reference, so they are where Newton gave up and not the cause. The
-kit's MOS models are known here to stop trap runs at rail-to-rail edges, and gear, which clears that elsewhere,
-would damp a 1 nA start away. The two variants that ran through did so by damping the crystal, so they cannot
-stand in for the run.
+Cause: a convergence failure of the kit's MOS models under trap at the larger step, at the first rail-to-rail
+edges, as in `osc` at ff_hot (notes/osc-ff-hot-timestep.md). The nodes named at the stop are the bench
+reference's (ib_src, the diode node), but the run stops at about the same time without that reference, so they are
+where Newton gave up and not the cause. Gear, which clears such stops elsewhere, would damp a 1 nA start away, and
+the two other variants that ran through did so by damping the crystal, so they cannot stand in for the run.
 
-Fix: none yet. The long run stays a make target outside CI, its table records the failures as they are, and the
-running benches (osc, pd, pn) start from a seeded motional current instead (the seed's origin is in benches/osc.sp).
-The start-up time is not signed off from this run: the row that needs it waits for the model.
+Fix: the deck runs at T/400 (0.18 ns), the plan's step for `osc`, in place of the plan's T/100 for this run. The
+run takes about four times as long: about 70 minutes for the first 700 us at tt on one core.
