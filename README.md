@@ -81,8 +81,8 @@ schematic, tt). The copy in `doc/` was written by `measure/plot_start.py`.
 ![XG and CLKRAW at the start of osc](doc/osc_start.png)
 
 XG's first swings reach 1.68 V, above the 1.40 V of the running window, while the seeded crystal and T1's gate
-bias settle from the bench's start; the project's extreme rows judge the running window only. A start from rest
-grows slowly and has no such overshoot.
+bias settle from the bench's start; the project's extreme rows judge the running window only, and the start
+from 1 nA (`make startup`) has no row for its extremes yet.
 
 The measurement and sizing tests:
 
