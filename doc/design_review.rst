@@ -24,9 +24,9 @@ carries this file.
      - The tail is set for the amplitude (150 uA from 25 uA at 1:6) and T1 runs in weak inversion for its g_m.
        Amplitude regulation stays a later mode.
      - ``osc`` prints the extremes of XG, XS and the buffer input, held by the project's rows to VSS - 0.3 V and
-       VDD + 0.3 V, and its motional current at the end of the run (``im_end_ma``). ``make startup`` was to
-       record the running amplitude from 1 nA, but it stops at the first CLKRAW edges at every corner
-       (``notes/startup-timestep.md``).
+       VDD + 0.3 V, and its motional current at the end of the run (``im_end_ma``). ``make startup`` records the running
+       amplitude from 1 nA; at T/100 it stopped at the first CLKRAW edges at every corner, and its 2 ms runs at
+       T/400 are not recorded yet (``notes/startup-timestep.md``).
      - in CI
    * - R2
      - EN falls while the crystal runs. With node1 grounded, the gate bias collapses in a few microseconds while the
@@ -51,7 +51,8 @@ carries this file.
        -330 ppm, more than the room in the frequency window; gear damps a 1 nA start-up away.
      - high
      - method=trap in every crystal deck, at most T/400 in ``osc`` and ``pn`` (``osc`` and ``xtal`` run at 0.1 ns,
-       T/737, since ``osc`` stopped at ff_hot at T/400), T/100 with tight vntol and abstol in the start-up run.
+       T/737, since ``osc`` stopped at ff_hot at T/400), T/400 with tight vntol and abstol in the start-up run
+       (T/100 stopped it at the first clock edges).
      - ``xtal`` rings the crystal and its loads alone with ``osc``'s options and prints its error against
        f_s (1 + C1/(2 (C_0 + C_L))) (project row ``xtal_freq``, 30 ppm).
      - in CI

@@ -100,6 +100,6 @@ with a low saturation voltage, and the reference is 25 uA mirrored 1:6 instead o
   (a hand estimate from the plan's crystal, not a run).
 - Stop using CLKRAW (and later CLK) before taking EN low, because power-down may shorten the last high phase.
 - The buffer's bias settles within 0.3 us of EN rising (row buf_start). The start-up time of the crystal is not
-  a figure yet: the long run from 1 nA of motional current reaches the first CLKRAW edges 500 to 600 us after EN
-  and stops there at every corner (`runs/startup.txt`, `notes/startup-timestep.md`), and the row for clock-ok
-  waits for the model.
+  a figure yet. From 1 nA of motional current, the 20th CLKRAW edge came 516 us after EN at tt (a 700 us run of
+  the start-up deck, schematic, `notes/startup-timestep.md`); the 2 ms runs at every corner are not recorded
+  yet, and the row for clock-ok waits for the model.

@@ -30,3 +30,6 @@ the two other variants that ran through did so by damping the crystal, so they c
 
 Fix: the deck runs at T/400 (0.18 ns), the plan's step for `osc`, in place of the plan's T/100 for this run. The
 run takes about four times as long: about 70 minutes for the first 700 us at tt on one core.
+
+runs/startup.txt still holds the T/100 runs and their failures. The 2 ms runs at T/400 take about four hours a
+corner on one core (an estimate from the 700 us run and `osc`'s pace), and none is recorded yet.
