@@ -4,8 +4,7 @@ import os
 
 import numpy as np
 
-from waveform import (MeasureError, check_time, duty_cycle, main, read_columns, report, run_dir,
-                      supply_voltage, window)
+from waveform import MeasureError, duty_cycle, main, read_wrdata, report, run_dir, supply_voltage, window
 
 AMPLITUDES_MV = (350, 400, 600)
 # the first microseconds hold the AC coupling's settling
@@ -21,20 +20,15 @@ def worst_duty(duties):
 def measure():
     vdd = supply_voltage()
     path = os.path.join(run_dir(), "duty.txt")
-    # wrdata writes a time column before each vector: clock, then current, for each amplitude
-    data = read_columns(path, 4 * len(AMPLITUDES_MV))
-    time = data[:, 0]
-    for column in range(2, data.shape[1], 2):
-        if not np.array_equal(data[:, column], time):
-            raise MeasureError(f"garbled {path}: the time columns differ")
-    check_time(time, path)
+    # clock, then current, for each amplitude
+    time, data = read_wrdata(path, 2 * len(AMPLITUDES_MV))
     if time[0] > WINDOW[0] or time[-1] < WINDOW[1] * (1 - 1e-6):
         raise MeasureError(f"{path} does not span {WINDOW[0] * 1e6:g} to {WINDOW[1] * 1e6:g} us")
 
     figures = {}
     for number, amplitude in enumerate(AMPLITUDES_MV):
-        span, clock = window(time, data[:, 4 * number + 1], *WINDOW)
-        _, current = window(time, data[:, 4 * number + 3], *WINDOW)
+        span, clock = window(time, data[:, 2 * number], *WINDOW)
+        _, current = window(time, data[:, 2 * number + 1], *WINDOW)
         if clock.min() > 0.1 * vdd or clock.max() < 0.9 * vdd:
             raise MeasureError(f"CLKRAW at {amplitude} mV swings {clock.min():.3g} to {clock.max():.3g} V,"
                                " not rail to rail")

@@ -5,8 +5,7 @@ import os
 
 import numpy as np
 
-from waveform import (MeasureError, check_time, crossings, main, read_columns, report, run_dir,
-                      supply_voltage)
+from waveform import MeasureError, crossings, main, read_columns, read_wrdata, report, run_dir, supply_voltage
 
 F_DRIVE = 13.56e6
 MIN_NOISE_POINTS = 50
@@ -94,12 +93,8 @@ def measure():
         trips[direction] = trip_point(data[:, 1], data[:, 3], vdd / 2)
 
     path = os.path.join(folder, "sense_toggle.txt")
-    data = read_columns(path, 4)
-    time = data[:, 0]
-    if not np.array_equal(data[:, 2], time):
-        raise MeasureError(f"garbled {path}: the time columns differ")
-    check_time(time, path)
-    toggle = toggle_amplitude(time, data[:, 1], data[:, 3], vdd)
+    time, data = read_wrdata(path, 2)
+    toggle = toggle_amplitude(time, data[:, 0], data[:, 1], vdd)
 
     report({
         "toggle_mv": toggle * 1e3,

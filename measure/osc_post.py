@@ -5,9 +5,8 @@ import sys
 
 import numpy as np
 
-from waveform import (MeasureError, check_time, crossings, duty_cycle, envelope_decay_rate,
-                      good_cycles, main, mean_period, midline, read_columns, report, run_dir,
-                      supply_voltage, window)
+from waveform import (MeasureError, crossings, duty_cycle, envelope_decay_rate, good_cycles, main,
+                      mean_period, midline, read_wrdata, report, run_dir, supply_voltage, window)
 
 WINDOW = 40e-6
 MIN_PERIODS = 10
@@ -24,13 +23,7 @@ NODES = ("clkraw", "xg", "xs", "bufin")
 def measure():
     vdd = supply_voltage()
     path = os.path.join(run_dir(), "osc.txt")
-    # wrdata writes a time column before each vector
-    data = read_columns(path, 2 * len(NODES))
-    time = data[:, 0]
-    for column in range(2, data.shape[1], 2):
-        if not np.array_equal(data[:, column], time):
-            raise MeasureError(f"garbled {path}: the time columns differ")
-    check_time(time, path)
+    time, data = read_wrdata(path, len(NODES))
     stop = time[-1]
     start = stop - WINDOW
     # the deck may start saving a hair after the window's start
@@ -38,7 +31,7 @@ def measure():
         raise MeasureError(f"{path} spans {(stop - time[0]) * 1e6:.3g} us, less than the 40 us window")
     nodes = {}
     for number, name in enumerate(NODES):
-        window_time, nodes[name] = window(time, data[:, 2 * number + 1], start, stop)
+        window_time, nodes[name] = window(time, data[:, number], start, stop)
     time = window_time
 
     # CRYSTAL PERIOD AND ENVELOPE

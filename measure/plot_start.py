@@ -8,24 +8,22 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
-from waveform import MeasureError, check_time, read_columns  # noqa: E402
+from waveform import MeasureError, read_wrdata  # noqa: E402
 
 SPAN = 1e-6
 
 
 def plot(run_folder, out_png):
     path = os.path.join(run_folder, "osc.txt")
-    data = read_columns(path, 8)
-    time = data[:, 0]
-    check_time(time, path)
+    time, data = read_wrdata(path, 4)
     keep = time <= time[0] + SPAN
     if keep.sum() < 100:
         raise MeasureError(f"{path} holds too few samples in its first microsecond")
     micro = time[keep] * 1e6
 
     figure, axis = plt.subplots(figsize=(6, 2.6), dpi=100)
-    axis.plot(micro, data[keep, 3], label="XG", linewidth=1.2)
-    axis.plot(micro, data[keep, 1], label="CLKRAW", linewidth=1.0)
+    axis.plot(micro, data[keep, 1], label="XG", linewidth=1.2)
+    axis.plot(micro, data[keep, 0], label="CLKRAW", linewidth=1.0)
     axis.set_xlabel("time (us)")
     axis.set_ylabel("V")
     axis.set_ylim(-0.1, 1.7)

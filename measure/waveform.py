@@ -61,6 +61,18 @@ def read_columns(path, columns, min_rows=2):
     return np.array(rows)
 
 
+def read_wrdata(path, vectors, min_rows=2):
+    """Time and an array of `vectors` columns from ngspice's wrdata, which writes a time column before each
+    vector; every time column must be the same and run forwards."""
+    data = read_columns(path, 2 * vectors, min_rows=min_rows)
+    time = data[:, 0]
+    for column in range(2, data.shape[1], 2):
+        if not np.array_equal(data[:, column], time):
+            raise MeasureError(f"garbled {path}: the time columns differ")
+    check_time(time, path)
+    return time, data[:, 1::2]
+
+
 def check_time(time, path="data"):
     """Time must not run backwards and must span something."""
     if np.any(np.diff(time) < 0):

@@ -3,7 +3,7 @@
 import math
 import os
 
-from waveform import check_time, frequency, main, midline, read_columns, report, run_dir
+from waveform import frequency, main, midline, read_wrdata, report, run_dir
 
 # CRYSTAL AND LOADS
 L1 = 6.9e-3
@@ -19,9 +19,8 @@ F_EXPECTED = F_SERIES * (1 + C1 / (2 * (C0 + CL)))
 
 def measure():
     path = os.path.join(run_dir(), "xtal.txt")
-    data = read_columns(path, 2)
-    time, xg = data[:, 0], data[:, 1]
-    check_time(time, path)
+    time, data = read_wrdata(path, 1)
+    xg = data[:, 0]
     # XG drifts as the kick's charge leaks away
     f = frequency(time, xg, midline(time, xg), min_periods=10)
     report({"f_mhz": f / 1e6, "err_ppm": (f / F_EXPECTED - 1) * 1e6})

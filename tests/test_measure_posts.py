@@ -1,15 +1,9 @@
 import math
-import os
-import re
-import subprocess
-import sys
-from pathlib import Path
 
 import numpy as np
 import pytest
 
-ROOT = Path(__file__).resolve().parents[1]
-FIGURE = re.compile(r"^(\w+) = (\S+)$")
+from post_helpers import run_post, write
 
 # CRYSTAL AND ITS LOADS
 L1 = 6.9e-3
@@ -20,24 +14,6 @@ F_EXPECTED = 1 / (2 * math.pi * math.sqrt(L1 * C1)) * (1 + C1 / (2 * (7e-12 + C_
 DECAY_LIMIT = R1 / (4 * L1)
 VDD = 1.2
 
-
-def run_post(script, folder, vdd="1.2"):
-    env = dict(os.environ, SIGNOFF_DIR=str(folder), SIGNOFF_CORNER="tt")
-    env.pop("SIGNOFF_VDD", None)
-    if vdd is not None:
-        env["SIGNOFF_VDD"] = vdd
-    done = subprocess.run([sys.executable, f"measure/{script}"], cwd=ROOT, env=env,
-                          capture_output=True, text=True, timeout=120)
-    figures = {}
-    for line in done.stdout.splitlines():
-        match = FIGURE.match(line.strip())
-        if match:
-            figures[match.group(1)] = float(match.group(2))
-    return done, figures
-
-
-def write(path, columns):
-    np.savetxt(path, np.column_stack(columns), fmt="%.10e")
 
 
 def test_expected_crystal_frequency():
