@@ -27,7 +27,7 @@ built yet, nor is the layout; `signoff/pending` lists everything still open.
 ## Results
 
 Every figure below comes from the schematic (transistors with junction areas and estimated wire loads), simulated
-by `signoff run signoff/marxo.toml` in the CI run of commit e1d1574 on a clean clone; the bench named in the last
+by `signoff run signoff/marxo.toml` in the CI run of commit 60b9b62 on a clean clone; the bench named in the last
 column made it. "tt" is 1.2 V and 27 C; the worst is taken over tt, ss_cold (1.08 V, -40 C), ss_hot (1.08 V,
 85 C) and ff_hot (1.32 V, 85 C). No figure here comes from an extracted layout or from the model: neither
 exists yet.

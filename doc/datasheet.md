@@ -36,7 +36,7 @@ models. `signoff/pending` lists what is still open.
 
 ## Electrical characteristics
 
-Simulated on the schematic by `signoff run signoff/marxo.toml` in the CI run of commit e1d1574 (bench in
+Simulated on the schematic by `signoff run signoff/marxo.toml` in the CI run of commit 60b9b62 (bench in
 brackets). "Range" spans tt, ss_cold (1.08 V, -40 C), ss_hot (1.08 V, 85 C) and ff_hot (1.32 V, 85 C). Nothing
 here is measured on silicon, on an extracted layout or on the model.
 
