@@ -16,15 +16,15 @@ def read_run(log):
     if not log.is_file():
         return {}, "no run log"
     text = log.read_text(errors="replace")
+    # The operating point's gmin warnings are not failures when a later homotopy step completes.
+    error = re.search(r"(?m)^.*(?:Timestep too small|[Ee]rror|aborted).*$", text)
+    if error:
+        return {}, error[0].strip()[:80]
     found = {}
     for name in FIGURES:
         match = re.search(rf"(?m)^{name}\s*=\s*({NUMBER})\s*$", text)
         if match:
             found[name] = float(match[1])
-    # The operating point's gmin warnings are not failures when a later homotopy step completes.
-    error = re.search(r"(?m)^.*(?:Timestep too small|[Ee]rror|aborted).*$", text)
-    if error:
-        return {}, error[0].strip()[:80]
     missing = [name for name in FIGURES if name not in found]
     return found, f"missing {', '.join(missing)}" if missing else ""
 
