@@ -58,7 +58,7 @@ exists yet.
 The motional current at the end of `osc` is 0.70 to 0.71 mA at every corner (`im_end_ma`, same CI run,
 schematic). `make startup` runs the long start-up from 1 nA of motional current for 2 ms at every corner. With a maximum
 step of T/100 it stopped at the first CLKRAW edges at each of them, and [runs/startup.txt](runs/startup.txt)
-records those failures. At T/400, the deck's step now, it ran through those edges at tt over the first 700 us,
+records those failures (written by an earlier version of its generator; see the note). At T/400, the deck's step now, it ran through those edges at tt over the first 700 us,
 with the 20th CLKRAW edge at 516 us ([notes/startup-timestep.md](notes/startup-timestep.md)); the 2 ms runs at
 T/400 take about four hours a corner and are not recorded yet.
 

@@ -31,5 +31,8 @@ the two other variants that ran through did so by damping the crystal, so they c
 Fix: the deck runs at T/400 (0.18 ns), the plan's step for `osc`, in place of the plan's T/100 for this run. The
 run takes about four times as long: about 70 minutes for the first 700 us at tt on one core.
 
-runs/startup.txt still holds the T/100 runs and their failures. The 2 ms runs at T/400 take about four hours a
+runs/startup.txt still holds the T/100 runs and their failures. It was written by an earlier version of
+measure/startup_table.py, which kept the 20th-edge time of the aborted tt run (516.5 us) and named the gmin
+warning before the abort as its reason; the present version blanks an aborted run's figures and names the
+abort. The run logs are gone, so the table is not rewritten until the T/400 runs replace it. The 2 ms runs at T/400 take about four hours a
 corner on one core (an estimate from the 700 us run and `osc`'s pace), and none is recorded yet.
