@@ -1,30 +1,21 @@
 """Tabulate the long start-up runs, one row a corner, failures too."""
 
 import pathlib
-import re
 import sys
 
+from runlog import read_log
+
 FIGURES = ("xg_amp_v", "xg_amp_before_v", "im_run_ma", "idd_ua", "edge20_us")
-NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 
 def read_run(log):
-    """{figure: value} from one run's log, and the reason when the run failed.
-
-    The measures of an aborted run read a truncated record, so a failed run gives no figures.
-    """
+    """{figure: value} from one run's log, and the reason when the run failed."""
     if not log.is_file():
         return {}, "no run log"
-    text = log.read_text(errors="replace")
-    # The operating point's gmin warnings are not failures when a later homotopy step completes.
-    error = re.search(r"(?m)^.*(?:Timestep too small|[Ee]rror|aborted).*$", text)
-    if error:
-        return {}, error[0].strip()[:80]
-    found = {}
-    for name in FIGURES:
-        match = re.search(rf"(?m)^{name}\s*=\s*({NUMBER})\s*$", text)
-        if match:
-            found[name] = float(match[1])
+    printed, failure = read_log(log)
+    if failure:
+        return {}, failure
+    found = {name: printed[name] for name in FIGURES if name in printed}
     missing = [name for name in FIGURES if name not in found]
     return found, f"missing {', '.join(missing)}" if missing else ""
 
