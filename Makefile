@@ -1,13 +1,21 @@
 PYTHON ?= python3
+PDK_ROOT ?= /opt/pdk
+KLAYOUT ?= klayout
+KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 CORNER ?= tt
 CORNERS := tt ss_cold ss_hot ff_hot
 comma := ,
 space := $(empty) $(empty)
 
-.PHONY: build test run signoff startup clean
+.PHONY: build test run signoff startup layout-png clean
 
-build:
-	@echo "nothing to compile yet: the circuits are hand-written SPICE"
+build: build/gds/marxo_ana.gds
+
+build/gds/marxo_ana.gds: layout/marxo_ana.py
+	KLAYOUT_PATH=$(KLAYOUT_PATH) $(KLAYOUT) -zz -r layout/marxo_ana.py
+
+layout-png: build/gds/marxo_ana.gds
+	PDK_ROOT=$(PDK_ROOT) $(KLAYOUT) -zz -r layout/plot_layout.py
 
 test:
 	$(PYTHON) -m pytest -q tests

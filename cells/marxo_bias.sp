@@ -15,5 +15,4 @@ XRg node1 XG VSS rhigh w=0.5u l=125u b=0 $ about 370 kohm, 300 kohm or more at e
 * POWER-DOWN CLAMP
 * Off while running, it leaks up to 50 nA at ff_hot, which moves XG by about 20 mV through Rg.
 XMclamp XG ENB VSS VSS sg13_lv_nmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u $ 43 ohm at ss_hot, under 100 ohm
-XCw1 XG VSS cparasitic c=5f $ clamp and Rg to the gate bus
 .ends marxo_bias

@@ -18,6 +18,4 @@ XM2f XS gate VSS VSS sg13_lv_nmos w=10u l=2u ng=2 as=3.4p ad=1.9p ps=21.36u pd=1
 
 * MIRROR GATE FILTER
 XC4 gate VSS cap_cmim w=40u l=40u $ 2.4 pF, 2 pF or more at every corner
-XCw1 XS VSS cparasitic c=10f $ drain strap of six units
-XCw2 gate VSS cparasitic c=5f $ gate line over seven units
 .ends marxo_tail

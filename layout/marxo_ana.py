@@ -1,0 +1,477 @@
+import os
+import sys
+
+import pya
+
+OUT = os.environ.get("MARXO_GDS", "build/gds/marxo_ana.gds")
+
+# LAYERS
+ly = pya.Layout()
+ly.technology_name = "sg13g2"
+top = ly.create_cell("marxo_ana")
+LAYER = {"activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "nwell": (31, 0),
+         "m1": (8, 0), "v1": (19, 0), "m2": (10, 0), "v2": (29, 0), "m3": (30, 0), "v3": (49, 0),
+         "m4": (50, 0), "v4": (66, 0), "m5": (67, 0), "tv1": (125, 0), "tm1": (126, 0)}
+L = {name: ly.layer(*spec) for name, spec in LAYER.items()}
+METALS = ["m1", "m2", "m3", "m4", "m5", "tm1"]
+VIAS = [("v1", 0.19, 0.3), ("v2", 0.19, 0.3), ("v3", 0.19, 0.3), ("v4", 0.19, 0.3), ("tv1", 0.42, 1.64)]
+SPACE = {"m1": 0.18, "m2": 0.21, "m3": 0.21, "m4": 0.21}
+drawn = []  # (layer, box, net) of the routing, for the short check at the end
+
+
+def um(value):
+    return f"{value:.3f}".rstrip("0").rstrip(".") + "u"
+
+
+def box(layer, x1, y1, x2, y2, net=None):
+    b = pya.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2))
+    top.shapes(L[layer]).insert(b)
+    if net and layer in SPACE:
+        drawn.append((layer, b, net))
+    return b
+
+
+def wire(layer, x1, y1, x2, y2, net=None, w=0.3):
+    h = w / 2
+    return box(layer, min(x1, x2) - h, min(y1, y2) - h, max(x1, x2) + h, max(y1, y2) + h, net)
+
+
+def via(x, y, lo, hi, net=None, pad1=(0.3, 0.3)):
+    """Vias from metal lo to metal hi (1 = Metal1, 6 = TopMetal1) at (x, y), with pads."""
+    for m in range(lo, hi):
+        name, size, pad = VIAS[m - 1]
+        box(name, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+        # a pad between two vias of the stack stands alone, so it gets the metal's minimum area
+        below = pad1 if m == 1 else (0.62, 0.62) if m == 5 else (0.3, 0.5) if m > lo else (pad, pad)
+        box(METALS[m - 1], x - below[0] / 2, y - below[1] / 2, x + below[0] / 2, y + below[1] / 2, net)
+        box(METALS[m], x - pad / 2, y - pad / 2, x + pad / 2, y + pad / 2, net)
+
+
+def pcell(name, x, y, **params):
+    cell = ly.create_cell(name, "SG13_dev", params)
+    if cell is None:
+        raise RuntimeError(f"no PCell {name}: run with KLAYOUT_PATH set to the kit's klayout folder")
+    top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(pya.DVector(x, y))))
+    return cell
+
+
+def pins(cell, x, y):
+    """Metal1 pin centres of a placed PCell, left to right."""
+    it = cell.begin_shapes_rec(ly.find_layer(8, 2))
+    found = []
+    while not it.at_end():
+        c = it.shape().dbbox().transformed(it.dtrans()).center()
+        found.append((round(x + c.x, 3), round(y + c.y, 3)))
+        it.next()
+    return sorted(set(found))
+
+
+def label(layer, x, y, text, size=0.3):
+    """Port: pin shape and text on the metal's pin layer, in the top cell."""
+    li = ly.layer(LAYER[layer][0], 2)
+    top.shapes(li).insert(pya.DBox(x - size / 2, y - size / 2, x + size / 2, y + size / 2))
+    top.shapes(li).insert(pya.DText(text, pya.DTrans(pya.DVector(x, y))))
+
+
+def ptap(x1, y1, x2, y2):
+    """Substrate tie: the kit's ptap1 with a Metal1 strap along it."""
+    pcell("ptap1", x1, y1, w=um(x2 - x1), l=um(y2 - y1))
+    box("m1", x1 + 0.1, y1 + 0.1, x2 - 0.1, y2 - 0.1)
+
+
+def ring(x1, y1, x2, y2, t=0.5):
+    """Substrate-tie ring of four ptap1 pieces, outer edges given."""
+    ptap(x1, y1, x2, y1 + t)
+    ptap(x1, y2 - t, x2, y2)
+    ptap(x1, y1 + t, x1 + t, y2 - t)
+    ptap(x2 - t, y1 + t, x2, y2 - t)
+    box("m1", x1 + 0.1, y1 + 0.1, x1 + t - 0.1, y2 - 0.1)
+    box("m1", x2 - t + 0.1, y1 + 0.1, x2 - 0.1, y2 - 0.1)
+
+
+class Mos:
+    """A kit nmos or pmos PCell with its active's lower left at (x, y), fingers vertical."""
+
+    def __init__(self, kind, w, l, ng, x, y):
+        self.kind, self.w, self.l, self.ng, self.x, self.y = kind, w, l, ng, x, y
+        pcell(kind, x, y, w=um(w), l=um(l), ng=str(ng))
+        self.pitch = l + 0.38
+        self.wf = round(w / ng, 3)
+        self.x2 = round(x + ng * self.pitch + 0.30, 3)
+        self.y2 = round(y + self.wf, 3)
+        self.tap_x = round(self.x2 + 0.4, 3)
+        self.bar = None
+
+    def sx(self, i):
+        return round(self.x + 0.15 + i * self.pitch, 3)
+
+    def gx(self, j):
+        return round(self.x + 0.34 + j * self.pitch + self.l / 2, 3)
+
+    def strips(self, parity):
+        return [i for i in range(self.ng + 1) if i % 2 == parity]
+
+    def gate_bar(self, side, tap=True):
+        """Poly bar joining the fingers beyond the active, one contact a finger, Metal1 over it."""
+        s = 1 if side == "top" else -1
+        edge = self.y2 if side == "top" else self.y
+        xs = [self.gx(j) for j in range(self.ng)] + ([self.tap_x] if tap else [])
+        box("poly", min(xs) - 0.15, edge + s * 0.16, max(xs) + 0.15, edge + s * 0.46)
+        for xc in xs:
+            box("cont", xc - 0.08, edge + s * 0.23, xc + 0.08, edge + s * 0.39)
+        box("m1", min(xs) - 0.13, edge + s * 0.18, max(xs) + 0.13, edge + s * 0.44)
+        self.bar = (min(xs) - 0.13, max(xs) + 0.13, round(edge + s * 0.31, 3))
+        return self.bar[2]
+
+    def extend(self, strips, y_to):
+        """Metal1 of the given strips carried on to y_to (a rail or the gate bar)."""
+        for i in strips:
+            y_from = self.y2 if y_to > self.y2 else self.y
+            box("m1", self.sx(i) - 0.08, y_from, self.sx(i) + 0.08, y_to)
+            if self.bar and y_to == self.bar[2]:
+                box("m1", min(self.sx(i) - 0.08, self.bar[0]), y_to - 0.13,
+                    max(self.sx(i) + 0.08, self.bar[1]), y_to + 0.13)
+
+    def strap(self, strips, y, net, w=0.3):
+        """Via1 on each strip at height y, joined on Metal2."""
+        for i in strips:
+            via(self.sx(i), y, 1, 2, net, pad1=(0.21, 0.3))
+        wire("m2", self.sx(strips[0]), y, self.sx(strips[-1]), y, net, w)
+
+
+# CHANNEL ROUTING
+# Each net of the logic band has a Metal3 track. NMOS terminals climb to it on Metal2, PMOS terminals and
+# the blocks above come down on Metal4, so the two rows never cross each other's wires.
+tracks = {}
+
+
+def drop(net, x, y, lo, side, pad1=(0.21, 0.3)):
+    """From a terminal's pad on metal lo at (x, y) to the net's track: Metal2 up from the NMOS side,
+    Metal4 down from the PMOS side."""
+    layer, m = ("m2", 2) if side == "n" else ("m4", 4)
+    if lo < m:
+        via(x, y, lo, m, net, pad1)
+    y_t = TRACK_Y[net]
+    wire(layer, x, y, x, y_t, net)
+    via(x, y_t, min(m, 3), max(m, 3), net)
+    tracks.setdefault(net, []).append(x)
+
+
+def drop4(net, x, y):
+    drop(net, x, y, 4, "p")
+
+
+def draw_tracks(ends):
+    for net, xs in tracks.items():
+        xs = xs + ends.get(net, [])
+        wire("m3", min(xs), TRACK_Y[net], max(xs), TRACK_Y[net], net)
+
+
+def check_shorts():
+    """Stop on routing of two nets that touch or sit closer than the metal's space."""
+    faults = []
+    for k, (layer, a, net_a) in enumerate(drawn):
+        for layer_b, b, net_b in drawn[k + 1:]:
+            if layer_b != layer or net_b == net_a:
+                continue
+            gap = SPACE[layer] - 1e-6
+            if a.enlarged(pya.DVector(gap, gap)).overlaps(b):
+                faults.append(f"{layer} {net_a} {a} against {net_b} {b}")
+    if faults:
+        raise RuntimeError("routing shorts or spacing:\n  " + "\n  ".join(faults))
+
+
+# LOGIC BAND DEVICES
+# name, kind, w, l, ng, source, gate, drain (source on even strips, drain on odd ones)
+NMOS_ROW = [
+    ("Mne1", 0.5, 0.13, 1, "VSS", "EN", "enb"),
+    ("Mne2", 0.5, 0.13, 1, "VSS", "enb", "eni"),
+    ("Msw", 5, 0.5, 1, "IBIAS", "eni", "gate"),
+    ("Mgnd_tail", 1, 0.13, 1, "VSS", "enb", "gate"),
+    ("Mgnd_bias", 1, 0.13, 1, "VSS", "enb", "node1"),
+    ("Mclamp", 20, 0.13, 4, "VSS", "enb", "XG"),
+    ("Mn1", 0.5, 0.25, 1, "VSS", "IN", "o1"),
+    ("Mn1s", 0.5, 0.13, 1, "VSS", "o1", "nx"),
+    ("Mn2s", 0.5, 0.13, 1, "nx", "o1", "o2"),
+    ("Mn3s", 0.5, 0.13, 1, "nx", "o2", "vddd"),
+    ("Mn4", 1, 0.13, 1, "VSS", "o2", "CLKRAW"),
+    ("Moff", 0.5, 0.13, 1, "VSS", "enb", "CLKRAW"),
+]
+PMOS_ROW = [
+    ("Mpe1", 1, 0.13, 1, "VDD", "EN", "enb"),
+    ("Mpe2", 1, 0.13, 1, "VDD", "enb", "eni"),
+    ("Mtop", 2, 0.3, 1, "VDD", "enb", "top"),
+    ("M3", 20, 0.5, 4, "top", "node1", "node1"),
+    ("Mha", 4, 0.13, 2, "VDD", "enb", "vdda"),
+    ("Mp1", 2, 0.25, 1, "vdda", "IN", "o1"),
+    ("Mhd", 8, 0.13, 4, "VDD", "enb", "vddd"),
+    ("Mp1s", 1.5, 0.13, 1, "vddd", "o1", "px"),
+    ("Mp2s", 1.5, 0.13, 1, "px", "o1", "o2"),
+    ("Mp3s", 1.5, 0.13, 1, "px", "o2", "VSS"),
+    ("Mp4", 2.5, 0.13, 1, "vddd", "o2", "CLKRAW"),
+]
+# the divider's long PMOS sits in a well of its own, tied to its source
+M4_OWN_WELL = ("M4", 1, 6, 1, "node1", "VSS", "VSS")
+
+# tracks bottom to top; nets on one line share a track
+TRACK_ORDER = [["EN", "eni", "vdda", "nx"], ["IBIAS", "top", "vddd"], ["gate", "CLKRAW"], ["node1", "o2"], ["px"],
+               ["enb"], ["XG"], ["IN"], ["o1"], ["VSS"]]
+Y_RAIL_VSS = 0.55
+Y_NMOS = 2.0
+Y_TRACK0 = 8.3
+TRACK_Y = {net: round(Y_TRACK0 + 0.6 * k, 3) for k, nets in enumerate(TRACK_ORDER) for net in nets}
+Y_PMOS = round(max(TRACK_Y.values()) + 6.2, 3)  # active tops
+Y_RAIL_VDD = round(Y_PMOS + 1.3, 3)
+
+X_NMOS = 34.0
+X_PMOS = 34.0
+X_M4 = 1.0
+
+
+def row_device(spec, x, kind, y_edge, rail, rail_y):
+    """One device of a row: rail strips carried to the rail, the rest dropped to their tracks."""
+    name, w, l, ng, source, gate, drain = spec
+    wf = w / ng
+    y = y_edge if kind == "nmos" else round(y_edge - wf, 3)
+    m = Mos(kind, w, l, ng, x, y)
+    side = "n" if kind == "nmos" else "p"
+    bar_y = m.gate_bar("top" if kind == "nmos" else "bottom")
+    y_mid = round(m.y + m.wf / 2, 3)
+    for net, parity in ((source, 0), (drain, 1)):
+        strips = m.strips(parity)
+        if net == rail:
+            m.extend(strips, rail_y)
+        elif net == gate:
+            m.extend(strips, bar_y)
+        elif len(strips) > 1:
+            m.strap(strips, y_mid, net)
+            drop(net, m.sx(strips[-1]), y_mid, 2, side)
+        else:
+            drop(net, m.sx(strips[0]), y_mid, 1, side)
+    drop(gate, m.tap_x, bar_y, 1, side, pad1=(0.4, 0.26))
+    return m
+
+
+def logic_band():
+    x = X_NMOS
+    for spec in NMOS_ROW:
+        m = row_device(spec, x, "nmos", Y_NMOS, "VSS", Y_RAIL_VSS)
+        x = round(m.tap_x + 0.65, 3)
+    x_end_n = x
+
+    # own-well PMOS and its tie to node1
+    m4 = row_device(M4_OWN_WELL, X_M4, "pmos", Y_PMOS, "node1", Y_RAIL_VDD)
+    pcell("ntap1", m4.x, Y_RAIL_VDD - 0.5, w=um(m4.x2 - m4.x), l="1u")
+    box("nwell", m4.x - 0.31, m4.y - 0.8, m4.x2 + 0.31, Y_RAIL_VDD + 0.74)
+    box("m1", m4.x + 0.1, Y_RAIL_VDD - 0.4, m4.x2 - 0.1, Y_RAIL_VDD + 0.4)
+    drop("node1", m4.sx(0), round(m4.y + m4.wf / 2, 3), 1, "p")
+
+    x = X_PMOS
+    for spec in PMOS_ROW:
+        m = row_device(spec, x, "pmos", Y_PMOS, "VDD", Y_RAIL_VDD)
+        x = round(m.tap_x + 0.65, 3)
+    x_end_p = x
+    pcell("ntap1", X_PMOS, Y_RAIL_VDD - 0.5, w=um(x_end_p - X_PMOS), l="1u")
+    box("nwell", X_PMOS - 0.5, Y_PMOS - 5.8, x_end_p + 0.24, Y_RAIL_VDD + 0.74)
+    box("m1", X_VDD - 0.5, Y_RAIL_VDD - 0.4, x_end_p - 0.1, Y_RAIL_VDD + 0.4)
+
+    ptap(0.5, Y_RAIL_VSS - 0.25, X_RIGHT - 0.5, Y_RAIL_VSS + 0.25)
+    box("m1", 0.6, Y_RAIL_VSS - 0.35, X_RIGHT - 0.6, Y_RAIL_VSS + 0.35)
+    return x_end_n, x_end_p
+
+
+# TAIL MIRROR
+# The reference in the middle, three output units each side, a dummy at each end, all one way round.
+TAIL_ROW = ["dummy", "out", "out", "out", "ref", "out", "out", "out", "dummy"]
+TAIL_UNIT = (10, 2, 2)  # w, l, ng of one unit
+Y_TAIL = 28.0
+X_TAIL = 24.35
+TAIL_GAP = 0.62
+
+
+def tail():
+    w, l, ng = TAIL_UNIT
+    units = []
+    x = X_TAIL
+    for role in TAIL_ROW:
+        units.append((role, Mos("nmos", w, l, ng, x, Y_TAIL)))
+        x = round(units[-1][1].x2 + TAIL_GAP, 3)
+    first, last = units[0][1], units[-1][1]
+    ring(first.x - 1.75, Y_TAIL - 2.2, last.x2 + 1.75, first.y2 + 1.9)
+    y_ring_top = round(first.y2 + 1.65, 3)
+
+    bar_y = None
+    for role, m in units:
+        bar_y = m.gate_bar("bottom", tap=False)
+        m.extend(m.strips(0), y_ring_top)
+        if role == "dummy":
+            m.extend(m.strips(1), y_ring_top)
+            m.extend([0] if m is first else [m.ng], bar_y)
+        elif role == "ref":
+            m.extend(m.strips(1), bar_y)
+    inner = [m for role, m in units if role != "dummy"]
+    box("m1", inner[0].gx(0) - 0.13, bar_y - 0.13, inner[-1].gx(ng - 1) + 0.13, bar_y + 0.13)
+
+    # output drains to XS, gate line on Metal2
+    y_xs = round(first.y2 - 1.3, 3)
+    for role, m in units:
+        if role == "out":
+            for i in m.strips(1):
+                via(m.sx(i), y_xs, 1, 2, "XS", pad1=(0.21, 0.3))
+    wire("m2", inner[0].sx(1), y_xs, inner[-1].sx(1), y_xs, "XS", w=1.0)
+    for m in inner:
+        via(round((m.x + m.x2) / 2, 3), bar_y, 1, 2, "gate", pad1=(0.4, 0.26))
+    wire("m2", X_GATE, bar_y, inner[-1].x2, bar_y, "gate")
+    via(X_GATE, bar_y, 2, 4, "gate")
+    return y_xs, bar_y, (first.x - 1.75, Y_TAIL - 2.2)
+
+
+# MIRROR GATE FILTER AND COUPLING CAPACITOR
+C4 = (40, 40)  # w, l of the cmim: 2.4 pF
+X_C4, Y_C4 = 29.6, 27.6
+CAC = (9, 9)
+X_CAC, Y_CAC = 74.9, 56.6
+
+
+def mim(w, l, x, y, tab_side, tab_y):
+    """cmim with its lower left MIM corner at (x, y); TopMetal1 tab from the top plate to a Metal5 island."""
+    pcell("cmim", x, y, w=um(w), l=um(l))
+    if tab_side == "left":
+        x_via = round(x - 1.9, 3)
+        box("tm1", x_via - 0.82, tab_y - 1.0, x + 1.0, tab_y + 1.0)
+    else:
+        x_via = round(x + w + 1.9, 3)
+        box("tm1", x + w - 1.0, tab_y - 1.0, x_via + 0.82, tab_y + 1.0)
+    via(x_via, tab_y, 4, 6)
+    return x_via
+
+
+# SUSTAINING TRANSISTOR T1
+T1 = (400, 0.2, 40)
+X_T1, Y_T1 = 37.85, 71.0
+
+
+def core():
+    w, l, ng = T1
+    t1 = Mos("nmos", w, l, ng, X_T1, Y_T1)
+    bar_y = t1.gate_bar("top", tap=False)
+    for j in range(1, ng, 4):
+        via(t1.gx(j), bar_y, 1, 2, "XG", pad1=(0.4, 0.26))
+    wire("m2", t1.gx(0), bar_y, X_XG, bar_y, "XG")
+    via(X_XG, bar_y, 2, 4, "XG")
+
+    # source strap to XS, drain strap to VDD, each 1 um of Metal2 for the 150 uA
+    y_s, y_d = round(t1.y + 1.0, 3), round(t1.y2 - 1.5, 3)
+    t1.strap(t1.strips(0), y_s, "XS", w=1.0)
+    t1.strap(t1.strips(1), y_d, "VDD", w=1.0)
+    wire("m2", X_VDD, y_d, t1.sx(1), y_d, "VDD", w=1.0)
+    via(X_VDD, y_d, 2, 4, "VDD")
+    return t1, bar_y, y_s
+
+
+def core_ties(t1):
+    """Substrate ties next to T1: a ring of its own, strapped to the VSS trunk."""
+    x1, y1 = t1.x - 1.6, t1.y - 1.7
+    ring(x1, y1, t1.x2 + 1.6, t1.y2 + 1.7)
+    y = round(t1.y + 4.0, 3)
+    via(x1 + 0.25, y, 1, 2, "VSS")
+    wire("m2", X_VSS, y, x1 + 0.25, y, "VSS")
+    via(X_VSS, y, 2, 4, "VSS")
+
+
+# GRID AND FEEDBACK RESISTORS
+# Folded rhigh. LVS counts a bend as 2 w + ps of length, so l per stripe makes stripes and bends the
+# schematic's straight length; the model counts a bend shorter and simulates the folded one 2% lower.
+RG = (0.5, 19.85, 5)  # w, l, b: 125 um
+X_RG, Y_RG = 14.0, 26.0
+RF = (0.5, 23.86, 27)  # 700 um
+X_RF, Y_RF = 78.5, 26.2
+
+
+def resistor(spec, x, y):
+    w, l, b = spec
+    cell = pcell("rhigh", x, y, w=um(w), l=um(l), b=str(b), ps="0.18u")
+    return pins(cell, x, y)
+
+
+# FLOOR PLAN
+X_RIGHT = 98.5
+Y_TOP = 84.5
+X_VSS, X_GATE, X_VDD, X_XG, X_IN = 25.25, 27.7, 32.75, 73.0, 78.75
+XS_LINES = [40.0, 49.6, 59.0]
+X_XG_PORT = 55.0
+
+
+def main():
+    logic_band()
+
+    y_xs, gate_y, ring_corner = tail()
+    x_gate_via = mim(*C4, X_C4, Y_C4, "left", 50.0)
+    assert abs(x_gate_via - X_GATE) < 1e-6
+    wire("m4", X_GATE, 50.0, X_GATE, gate_y, "gate")
+    drop4("gate", X_GATE, gate_y)
+    x_xg_via = mim(*CAC, X_CAC, Y_CAC, "left", Y_CAC + 4.5)
+    assert abs(x_xg_via - X_XG) < 1e-6
+
+    # C4's lower plate to VSS on Metal5, C_ac's to IN
+    box("m5", X_VSS - 0.75, 39.5, X_C4 - 0.5, 41.5)
+    via(X_VSS, 40.5, 4, 5)
+    box("m5", X_IN - 0.5, Y_CAC - 1.4, X_IN + 0.5, Y_CAC - 0.5)
+    via(X_IN, Y_CAC - 1.0, 4, 5, "IN")
+
+    t1, xg_y, t1_xs_y = core()
+    core_ties(t1)
+
+    # XS from the tail's drains to T1's source strap; one line goes on to the port
+    for x in XS_LINES:
+        via(x, y_xs, 2, 3, "XS")
+        top_y = Y_TOP - 0.3 if x == X_XS_PORT else t1_xs_y
+        wire("m3", x, y_xs, x, top_y, "XS")
+        via(x, t1_xs_y, 2, 3, "XS")
+    label("m3", X_XS_PORT, Y_TOP - 0.3, "XS")
+
+    # XG down to the clamp and the grid resistor, up to the port
+    drop4("XG", X_XG, xg_y)
+    via(X_XG_PORT, xg_y, 2, 3, "XG")
+    wire("m3", X_XG_PORT, xg_y, X_XG_PORT, Y_TOP - 0.3, "XG")
+    label("m3", X_XG_PORT, Y_TOP - 0.3, "XG")
+
+    rg_node1, rg_xg = resistor(RG, X_RG, Y_RG)
+    for net, (x, y) in (("node1", rg_node1), ("XG", rg_xg)):
+        via(x, y, 1, 4, net, pad1=(0.3, 0.26))
+        drop4(net, x, y)
+    rf_in, rf_o1 = resistor(RF, X_RF, Y_RF)
+    for net, (x, y) in (("IN", rf_in), ("o1", rf_o1)):
+        via(x, y, 1, 4, net, pad1=(0.3, 0.26))
+        drop4(net, x, y)
+    wire("m4", X_IN, Y_CAC - 1.0, X_IN, rf_in[1], "IN")
+
+    # SUPPLY TRUNKS
+    wire("m4", X_VSS, Y_RAIL_VSS, X_VSS, Y_TOP - 0.75, "VSS", w=1.5)
+    via(X_VSS, Y_RAIL_VSS, 1, 4, "VSS")
+    via(X_VSS, TRACK_Y["VSS"], 3, 4, "VSS")
+    tracks["VSS"].append(X_VSS)
+    x_ring, y_ring = ring_corner
+    via(x_ring + 0.25, 31.0, 1, 2, "VSS")
+    wire("m2", x_ring + 0.25, 31.0, X_VSS, 31.0, "VSS")
+    via(X_VSS, 31.0, 2, 4, "VSS")
+    wire("m4", X_VDD, Y_RAIL_VDD, X_VDD, Y_TOP - 0.75, "VDD", w=1.5)
+    via(X_VDD, Y_RAIL_VDD, 1, 4, "VDD")
+    label("m4", X_VSS, Y_TOP - 0.75, "VSS")
+    label("m4", X_VDD, Y_TOP - 0.75, "VDD")
+
+    # PORTS OF THE LOGIC BAND
+    draw_tracks({"EN": [0.15], "IBIAS": [0.15], "CLKRAW": [X_RIGHT - 0.15]})
+    label("m3", 0.15, TRACK_Y["EN"], "EN")
+    label("m3", 0.15, TRACK_Y["IBIAS"], "IBIAS")
+    label("m3", X_RIGHT - 0.15, TRACK_Y["CLKRAW"], "CLKRAW")
+
+    check_shorts()
+    os.makedirs(os.path.dirname(OUT) or ".", exist_ok=True)
+    ly.write(OUT)
+    bb = top.dbbox()
+    print(f"wrote {OUT}: {bb.width():.1f} x {bb.height():.1f} um")
+
+
+X_XS_PORT = 49.6
+main()
