@@ -1,5 +1,4 @@
 import os
-import sys
 
 import pya
 
@@ -16,9 +15,10 @@ L = {name: ly.layer(*spec) for name, spec in LAYER.items()}
 METALS = ["m1", "m2", "m3", "m4", "m5", "tm1"]
 VIAS = [("v1", 0.19, 0.3), ("v2", 0.19, 0.3), ("v3", 0.19, 0.3), ("v4", 0.19, 0.3), ("tv1", 0.42, 1.64)]
 SPACE = {"m1": 0.18, "m2": 0.21, "m3": 0.21, "m4": 0.21}
-drawn = []  # (layer, box, net) of the routing, for the short check at the end
+routed = []  # (layer, box, net) of every wire and pad drawn with a net
 
 
+# SHAPES
 def um(value):
     return f"{value:.3f}".rstrip("0").rstrip(".") + "u"
 
@@ -27,60 +27,59 @@ def box(layer, x1, y1, x2, y2, net=None):
     b = pya.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2))
     top.shapes(L[layer]).insert(b)
     if net and layer in SPACE:
-        drawn.append((layer, b, net))
-    return b
+        routed.append((layer, b, net))
 
 
 def wire(layer, x1, y1, x2, y2, net=None, w=0.3):
     h = w / 2
-    return box(layer, min(x1, x2) - h, min(y1, y2) - h, max(x1, x2) + h, max(y1, y2) + h, net)
+    box(layer, min(x1, x2) - h, min(y1, y2) - h, max(x1, x2) + h, max(y1, y2) + h, net)
 
 
 def via(x, y, lo, hi, net=None, pad1=(0.3, 0.3)):
-    """Vias from metal lo to metal hi (1 = Metal1, 6 = TopMetal1) at (x, y), with pads."""
+    """Vias from metal lo to metal hi (1 Metal1 to 6 TopMetal1) at (x, y), with their pads."""
     for m in range(lo, hi):
         name, size, pad = VIAS[m - 1]
         box(name, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
-        # a pad between two vias of the stack stands alone, so it gets the metal's minimum area
+        # a pad between two vias of a stack stands alone, so it gets the metal's minimum area
         below = pad1 if m == 1 else (0.62, 0.62) if m == 5 else (0.3, 0.5) if m > lo else (pad, pad)
         box(METALS[m - 1], x - below[0] / 2, y - below[1] / 2, x + below[0] / 2, y + below[1] / 2, net)
         box(METALS[m], x - pad / 2, y - pad / 2, x + pad / 2, y + pad / 2, net)
 
 
+def label(layer, x, y, text):
+    """A port: pin shape and text on the metal's pin layer, in the top cell."""
+    li = ly.layer(LAYER[layer][0], 2)
+    top.shapes(li).insert(pya.DBox(x - 0.15, y - 0.15, x + 0.15, y + 0.15))
+    top.shapes(li).insert(pya.DText(text, pya.DTrans(pya.DVector(x, y))))
+
+
+# KIT DEVICES
 def pcell(name, x, y, **params):
     cell = ly.create_cell(name, "SG13_dev", params)
     if cell is None:
-        raise RuntimeError(f"no PCell {name}: run with KLAYOUT_PATH set to the kit's klayout folder")
+        raise RuntimeError(f"no PCell {name}: set KLAYOUT_PATH to the kit's klayout folder")
     top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(pya.DVector(x, y))))
     return cell
 
 
 def pins(cell, x, y):
-    """Metal1 pin centres of a placed PCell, left to right."""
+    """Metal1 pin centres of a PCell placed at (x, y), left to right."""
     it = cell.begin_shapes_rec(ly.find_layer(8, 2))
-    found = []
+    found = set()
     while not it.at_end():
         c = it.shape().dbbox().transformed(it.dtrans()).center()
-        found.append((round(x + c.x, 3), round(y + c.y, 3)))
+        found.add((round(x + c.x, 3), round(y + c.y, 3)))
         it.next()
-    return sorted(set(found))
-
-
-def label(layer, x, y, text, size=0.3):
-    """Port: pin shape and text on the metal's pin layer, in the top cell."""
-    li = ly.layer(LAYER[layer][0], 2)
-    top.shapes(li).insert(pya.DBox(x - size / 2, y - size / 2, x + size / 2, y + size / 2))
-    top.shapes(li).insert(pya.DText(text, pya.DTrans(pya.DVector(x, y))))
+    return sorted(found)
 
 
 def ptap(x1, y1, x2, y2):
-    """Substrate tie: the kit's ptap1 with a Metal1 strap along it."""
     pcell("ptap1", x1, y1, w=um(x2 - x1), l=um(y2 - y1))
     box("m1", x1 + 0.1, y1 + 0.1, x2 - 0.1, y2 - 0.1)
 
 
 def ring(x1, y1, x2, y2, t=0.5):
-    """Substrate-tie ring of four ptap1 pieces, outer edges given."""
+    """Substrate-tie ring of four ptap1 pieces inside the box given."""
     ptap(x1, y1, x2, y1 + t)
     ptap(x1, y2 - t, x2, y2)
     ptap(x1, y1 + t, x1 + t, y2 - t)
@@ -90,10 +89,11 @@ def ring(x1, y1, x2, y2, t=0.5):
 
 
 class Mos:
-    """A kit nmos or pmos PCell with its active's lower left at (x, y), fingers vertical."""
+    """A kit nmos or pmos with its active's lower left at (x, y), fingers upright.
+    Strips (source and drain Metal1) are numbered from the left; even ones are the source."""
 
     def __init__(self, kind, w, l, ng, x, y):
-        self.kind, self.w, self.l, self.ng, self.x, self.y = kind, w, l, ng, x, y
+        self.l, self.ng, self.x, self.y = l, ng, x, y
         pcell(kind, x, y, w=um(w), l=um(l), ng=str(ng))
         self.pitch = l + 0.38
         self.wf = round(w / ng, 3)
@@ -112,7 +112,8 @@ class Mos:
         return [i for i in range(self.ng + 1) if i % 2 == parity]
 
     def gate_bar(self, side, tap=True):
-        """Poly bar joining the fingers beyond the active, one contact a finger, Metal1 over it."""
+        """Poly bar joining the gates beyond the active ("top" or "bottom"), a contact a gate, Metal1 over
+        it; with tap, the bar runs on to tap_x, right of the device, for the gate's via."""
         s = 1 if side == "top" else -1
         edge = self.y2 if side == "top" else self.y
         xs = [self.gx(j) for j in range(self.ng)] + ([self.tap_x] if tap else [])
@@ -124,7 +125,7 @@ class Mos:
         return self.bar[2]
 
     def extend(self, strips, y_to):
-        """Metal1 of the given strips carried on to y_to (a rail or the gate bar)."""
+        """Strips carried on in Metal1 to y_to: a rail, or the gate bar."""
         for i in strips:
             y_from = self.y2 if y_to > self.y2 else self.y
             box("m1", self.sx(i) - 0.08, y_from, self.sx(i) + 0.08, y_to)
@@ -139,15 +140,29 @@ class Mos:
         wire("m2", self.sx(strips[0]), y, self.sx(strips[-1]), y, net, w)
 
 
+def mim(w, l, x, y, tab_y):
+    """cmim with its MIM's lower left at (x, y). A TopMetal1 tab takes the top plate left to a via
+    stack down to Metal4; the via's x is returned."""
+    pcell("cmim", x, y, w=um(w), l=um(l))
+    x_via = round(x - 1.9, 3)
+    box("tm1", x_via - 0.82, tab_y - 1.0, x + 1.0, tab_y + 1.0)
+    via(x_via, tab_y, 4, 6)
+    return x_via
+
+
+def resistor(spec, x, y):
+    w, l, b = spec
+    return pins(pcell("rhigh", x, y, w=um(w), l=um(l), b=str(b), ps="0.18u"), x, y)
+
+
 # CHANNEL ROUTING
-# Each net of the logic band has a Metal3 track. NMOS terminals climb to it on Metal2, PMOS terminals and
-# the blocks above come down on Metal4, so the two rows never cross each other's wires.
+# Each net of the logic band has a Metal3 track. NMOS terminals climb to it on Metal2, PMOS terminals
+# and the blocks above come down on Metal4, so the two rows never cross each other's wires.
 tracks = {}
 
 
 def drop(net, x, y, lo, side, pad1=(0.21, 0.3)):
-    """From a terminal's pad on metal lo at (x, y) to the net's track: Metal2 up from the NMOS side,
-    Metal4 down from the PMOS side."""
+    """From a terminal on metal lo at (x, y) to its net's track, from the NMOS ("n") or PMOS ("p") side."""
     layer, m = ("m2", 2) if side == "n" else ("m4", 4)
     if lo < m:
         via(x, y, lo, m, net, pad1)
@@ -157,10 +172,6 @@ def drop(net, x, y, lo, side, pad1=(0.21, 0.3)):
     tracks.setdefault(net, []).append(x)
 
 
-def drop4(net, x, y):
-    drop(net, x, y, 4, "p")
-
-
 def draw_tracks(ends):
     for net, xs in tracks.items():
         xs = xs + ends.get(net, [])
@@ -168,21 +179,34 @@ def draw_tracks(ends):
 
 
 def check_shorts():
-    """Stop on routing of two nets that touch or sit closer than the metal's space."""
+    """Stop on wires of two nets that touch or sit closer than the metal's space."""
     faults = []
-    for k, (layer, a, net_a) in enumerate(drawn):
-        for layer_b, b, net_b in drawn[k + 1:]:
-            if layer_b != layer or net_b == net_a:
-                continue
-            gap = SPACE[layer] - 1e-6
-            if a.enlarged(pya.DVector(gap, gap)).overlaps(b):
-                faults.append(f"{layer} {net_a} {a} against {net_b} {b}")
+    for k, (layer, a, net_a) in enumerate(routed):
+        gap = SPACE[layer] - 1e-6
+        near = a.enlarged(pya.DVector(gap, gap))
+        faults += [f"{layer} {net_a} {a} and {net_b} {b}" for layer_b, b, net_b in routed[k + 1:]
+                   if layer_b == layer and net_b != net_a and near.overlaps(b)]
     if faults:
-        raise RuntimeError("routing shorts or spacing:\n  " + "\n  ".join(faults))
+        raise RuntimeError("wires too close:\n  " + "\n  ".join(faults))
 
 
-# LOGIC BAND DEVICES
-# name, kind, w, l, ng, source, gate, drain (source on even strips, drain on odd ones)
+# FLOOR PLAN (um)
+X_RIGHT, Y_TOP = 98.5, 84.5
+X_VSS, X_GATE, X_VDD, X_XG, X_IN = 25.25, 27.7, 32.75, 73.0, 78.75  # Metal4 verticals
+X_XS_PORT, X_XG_PORT = 49.6, 55.0
+XS_LINES = [40.0, X_XS_PORT, 59.0]  # Metal3 from the tail to T1
+X_ROWS, X_M4 = 34.0, 1.0
+Y_RAIL_VSS, Y_NMOS = 0.55, 2.0
+X_TAIL, Y_TAIL = 24.35, 28.0
+X_T1, Y_T1 = 37.85, 71.0
+X_C4, Y_C4, Y_C4_TAB = 29.6, 27.6, 50.0
+X_CAC, Y_CAC = 74.9, 56.6
+X_RG, Y_RG = 14.0, 26.0
+X_RF, Y_RF = 78.5, 26.2
+
+
+# LOGIC BAND
+# name, w, l, ng, source, gate, drain; source on the even strips
 NMOS_ROW = [
     ("Mne1", 0.5, 0.13, 1, "VSS", "EN", "enb"),
     ("Mne2", 0.5, 0.13, 1, "VSS", "enb", "eni"),
@@ -210,29 +234,20 @@ PMOS_ROW = [
     ("Mp3s", 1.5, 0.13, 1, "px", "o2", "VSS"),
     ("Mp4", 2.5, 0.13, 1, "vddd", "o2", "CLKRAW"),
 ]
-# the divider's long PMOS sits in a well of its own, tied to its source
-M4_OWN_WELL = ("M4", 1, 6, 1, "node1", "VSS", "VSS")
+M4_OWN_WELL = ("M4", 1, 6, 1, "node1", "VSS", "VSS")  # its well is tied to its source
 
-# tracks bottom to top; nets on one line share a track
-TRACK_ORDER = [["EN", "eni", "vdda", "nx"], ["IBIAS", "top", "vddd"], ["gate", "CLKRAW"], ["node1", "o2"], ["px"],
-               ["enb"], ["XG"], ["IN"], ["o1"], ["VSS"]]
-Y_RAIL_VSS = 0.55
-Y_NMOS = 2.0
-Y_TRACK0 = 8.3
-TRACK_Y = {net: round(Y_TRACK0 + 0.6 * k, 3) for k, nets in enumerate(TRACK_ORDER) for net in nets}
-Y_PMOS = round(max(TRACK_Y.values()) + 6.2, 3)  # active tops
+# tracks from the bottom; nets on one line share a track
+TRACK_ORDER = [["EN", "eni", "vdda", "nx"], ["IBIAS", "top", "vddd"], ["gate", "CLKRAW"], ["node1", "o2"],
+               ["px"], ["enb"], ["XG"], ["IN"], ["o1"], ["VSS"]]
+TRACK_Y = {net: round(8.3 + 0.6 * k, 3) for k, nets in enumerate(TRACK_ORDER) for net in nets}
+Y_PMOS = round(max(TRACK_Y.values()) + 6.2, 3)  # top of the PMOS actives
 Y_RAIL_VDD = round(Y_PMOS + 1.3, 3)
 
-X_NMOS = 34.0
-X_PMOS = 34.0
-X_M4 = 1.0
 
-
-def row_device(spec, x, kind, y_edge, rail, rail_y):
-    """One device of a row: rail strips carried to the rail, the rest dropped to their tracks."""
+def row_device(spec, x, kind, rail, rail_y):
+    """Rail strips run on to the rail, a strip on the gate's net to the gate bar, the rest to the tracks."""
     name, w, l, ng, source, gate, drain = spec
-    wf = w / ng
-    y = y_edge if kind == "nmos" else round(y_edge - wf, 3)
+    y = Y_NMOS if kind == "nmos" else round(Y_PMOS - w / ng, 3)
     m = Mos(kind, w, l, ng, x, y)
     side = "n" if kind == "nmos" else "p"
     bar_y = m.gate_bar("top" if kind == "nmos" else "bottom")
@@ -253,54 +268,43 @@ def row_device(spec, x, kind, y_edge, rail, rail_y):
 
 
 def logic_band():
-    x = X_NMOS
+    x = X_ROWS
     for spec in NMOS_ROW:
-        m = row_device(spec, x, "nmos", Y_NMOS, "VSS", Y_RAIL_VSS)
-        x = round(m.tap_x + 0.65, 3)
-    x_end_n = x
+        x = round(row_device(spec, x, "nmos", "VSS", Y_RAIL_VSS).tap_x + 0.65, 3)
+    ptap(0.5, Y_RAIL_VSS - 0.25, X_RIGHT - 0.5, Y_RAIL_VSS + 0.25)
+    box("m1", 0.6, Y_RAIL_VSS - 0.35, X_RIGHT - 0.6, Y_RAIL_VSS + 0.35)
 
-    # own-well PMOS and its tie to node1
-    m4 = row_device(M4_OWN_WELL, X_M4, "pmos", Y_PMOS, "node1", Y_RAIL_VDD)
+    x, y_low = X_ROWS, Y_PMOS
+    for spec in PMOS_ROW:
+        m = row_device(spec, x, "pmos", "VDD", Y_RAIL_VDD)
+        x, y_low = round(m.tap_x + 0.65, 3), min(y_low, m.y)
+    pcell("ntap1", X_ROWS, Y_RAIL_VDD - 0.5, w=um(x - X_ROWS), l="1u")
+    box("nwell", X_ROWS - 0.5, y_low - 0.8, x + 0.24, Y_RAIL_VDD + 0.74)
+    box("m1", X_VDD - 0.5, Y_RAIL_VDD - 0.4, x - 0.1, Y_RAIL_VDD + 0.4)
+
+    m4 = row_device(M4_OWN_WELL, X_M4, "pmos", "node1", Y_RAIL_VDD)
     pcell("ntap1", m4.x, Y_RAIL_VDD - 0.5, w=um(m4.x2 - m4.x), l="1u")
     box("nwell", m4.x - 0.31, m4.y - 0.8, m4.x2 + 0.31, Y_RAIL_VDD + 0.74)
     box("m1", m4.x + 0.1, Y_RAIL_VDD - 0.4, m4.x2 - 0.1, Y_RAIL_VDD + 0.4)
     drop("node1", m4.sx(0), round(m4.y + m4.wf / 2, 3), 1, "p")
 
-    x = X_PMOS
-    for spec in PMOS_ROW:
-        m = row_device(spec, x, "pmos", Y_PMOS, "VDD", Y_RAIL_VDD)
-        x = round(m.tap_x + 0.65, 3)
-    x_end_p = x
-    pcell("ntap1", X_PMOS, Y_RAIL_VDD - 0.5, w=um(x_end_p - X_PMOS), l="1u")
-    box("nwell", X_PMOS - 0.5, Y_PMOS - 5.8, x_end_p + 0.24, Y_RAIL_VDD + 0.74)
-    box("m1", X_VDD - 0.5, Y_RAIL_VDD - 0.4, x_end_p - 0.1, Y_RAIL_VDD + 0.4)
-
-    ptap(0.5, Y_RAIL_VSS - 0.25, X_RIGHT - 0.5, Y_RAIL_VSS + 0.25)
-    box("m1", 0.6, Y_RAIL_VSS - 0.35, X_RIGHT - 0.6, Y_RAIL_VSS + 0.35)
-    return x_end_n, x_end_p
-
 
 # TAIL MIRROR
 # The reference in the middle, three output units each side, a dummy at each end, all one way round.
 TAIL_ROW = ["dummy", "out", "out", "out", "ref", "out", "out", "out", "dummy"]
-TAIL_UNIT = (10, 2, 2)  # w, l, ng of one unit
-Y_TAIL = 28.0
-X_TAIL = 24.35
-TAIL_GAP = 0.62
+TAIL_UNIT = (10, 2, 2)  # w, l, ng
 
 
 def tail():
-    w, l, ng = TAIL_UNIT
-    units = []
-    x = X_TAIL
+    units, x = [], X_TAIL
     for role in TAIL_ROW:
-        units.append((role, Mos("nmos", w, l, ng, x, Y_TAIL)))
-        x = round(units[-1][1].x2 + TAIL_GAP, 3)
+        units.append((role, Mos("nmos", *TAIL_UNIT, x, Y_TAIL)))
+        x = round(units[-1][1].x2 + 0.62, 3)
     first, last = units[0][1], units[-1][1]
-    ring(first.x - 1.75, Y_TAIL - 2.2, last.x2 + 1.75, first.y2 + 1.9)
-    y_ring_top = round(first.y2 + 1.65, 3)
+    x_ring, y_ring_top = first.x - 1.75, round(first.y2 + 1.65, 3)
+    ring(x_ring, Y_TAIL - 2.2, last.x2 + 1.75, first.y2 + 1.9)
 
-    bar_y = None
+    # sources to the ring, the reference's drain and the dummies' gates to their own strips
     for role, m in units:
         bar_y = m.gate_bar("bottom", tap=False)
         m.extend(m.strips(0), y_ring_top)
@@ -310,9 +314,9 @@ def tail():
         elif role == "ref":
             m.extend(m.strips(1), bar_y)
     inner = [m for role, m in units if role != "dummy"]
-    box("m1", inner[0].gx(0) - 0.13, bar_y - 0.13, inner[-1].gx(ng - 1) + 0.13, bar_y + 0.13)
+    box("m1", inner[0].gx(0) - 0.13, bar_y - 0.13, inner[-1].gx(TAIL_UNIT[2] - 1) + 0.13, bar_y + 0.13)
 
-    # output drains to XS, gate line on Metal2
+    # drains to the XS strap, gate line on Metal2 out to the Metal4 of C4 and the switches
     y_xs = round(first.y2 - 1.3, 3)
     for role, m in units:
         if role == "out":
@@ -323,44 +327,27 @@ def tail():
         via(round((m.x + m.x2) / 2, 3), bar_y, 1, 2, "gate", pad1=(0.4, 0.26))
     wire("m2", X_GATE, bar_y, inner[-1].x2, bar_y, "gate")
     via(X_GATE, bar_y, 2, 4, "gate")
-    return y_xs, bar_y, (first.x - 1.75, Y_TAIL - 2.2)
 
-
-# MIRROR GATE FILTER AND COUPLING CAPACITOR
-C4 = (40, 40)  # w, l of the cmim: 2.4 pF
-X_C4, Y_C4 = 29.6, 27.6
-CAC = (9, 9)
-X_CAC, Y_CAC = 74.9, 56.6
-
-
-def mim(w, l, x, y, tab_side, tab_y):
-    """cmim with its lower left MIM corner at (x, y); TopMetal1 tab from the top plate to a Metal5 island."""
-    pcell("cmim", x, y, w=um(w), l=um(l))
-    if tab_side == "left":
-        x_via = round(x - 1.9, 3)
-        box("tm1", x_via - 0.82, tab_y - 1.0, x + 1.0, tab_y + 1.0)
-    else:
-        x_via = round(x + w + 1.9, 3)
-        box("tm1", x + w - 1.0, tab_y - 1.0, x_via + 0.82, tab_y + 1.0)
-    via(x_via, tab_y, 4, 6)
-    return x_via
+    # ring to the VSS trunk
+    via(x_ring + 0.25, Y_TAIL + 3.0, 1, 2, "VSS")
+    wire("m2", x_ring + 0.25, Y_TAIL + 3.0, X_VSS, Y_TAIL + 3.0, "VSS")
+    via(X_VSS, Y_TAIL + 3.0, 2, 4, "VSS")
+    return y_xs, bar_y
 
 
 # SUSTAINING TRANSISTOR T1
-T1 = (400, 0.2, 40)
-X_T1, Y_T1 = 37.85, 71.0
+T1 = (400, 0.2, 40)  # w, l, ng
 
 
 def core():
-    w, l, ng = T1
-    t1 = Mos("nmos", w, l, ng, X_T1, Y_T1)
+    t1 = Mos("nmos", *T1, X_T1, Y_T1)
     bar_y = t1.gate_bar("top", tap=False)
-    for j in range(1, ng, 4):
+    for j in range(1, T1[2], 4):
         via(t1.gx(j), bar_y, 1, 2, "XG", pad1=(0.4, 0.26))
     wire("m2", t1.gx(0), bar_y, X_XG, bar_y, "XG")
     via(X_XG, bar_y, 2, 4, "XG")
 
-    # source strap to XS, drain strap to VDD, each 1 um of Metal2 for the 150 uA
+    # source and drain straps of 1 um Metal2 for the 150 uA
     y_s, y_d = round(t1.y + 1.0, 3), round(t1.y2 - 1.5, 3)
     t1.strap(t1.strips(0), y_s, "XS", w=1.0)
     t1.strap(t1.strips(1), y_d, "VDD", w=1.0)
@@ -370,7 +357,7 @@ def core():
 
 
 def core_ties(t1):
-    """Substrate ties next to T1: a ring of its own, strapped to the VSS trunk."""
+    """The substrate ties next to T1: a ring of its own and its strap to the VSS trunk."""
     x1, y1 = t1.x - 1.6, t1.y - 1.7
     ring(x1, y1, t1.x2 + 1.6, t1.y2 + 1.7)
     y = round(t1.y + 4.0, 3)
@@ -379,88 +366,67 @@ def core_ties(t1):
     via(X_VSS, y, 2, 4, "VSS")
 
 
-# GRID AND FEEDBACK RESISTORS
+# CAPACITORS AND RESISTORS
+C4 = (40, 40)  # w, l: 2.4 pF
+CAC = (9, 9)  # 123 fF
 # Folded rhigh. LVS counts a bend as 2 w + ps of length, so l per stripe makes stripes and bends the
 # schematic's straight length; the model counts a bend shorter and simulates the folded one 2% lower.
 RG = (0.5, 19.85, 5)  # w, l, b: 125 um
-X_RG, Y_RG = 14.0, 26.0
 RF = (0.5, 23.86, 27)  # 700 um
-X_RF, Y_RF = 78.5, 26.2
 
 
-def resistor(spec, x, y):
-    w, l, b = spec
-    cell = pcell("rhigh", x, y, w=um(w), l=um(l), b=str(b), ps="0.18u")
-    return pins(cell, x, y)
-
-
-# FLOOR PLAN
-X_RIGHT = 98.5
-Y_TOP = 84.5
-X_VSS, X_GATE, X_VDD, X_XG, X_IN = 25.25, 27.7, 32.75, 73.0, 78.75
-XS_LINES = [40.0, 49.6, 59.0]
-X_XG_PORT = 55.0
-
-
-def main():
-    logic_band()
-
-    y_xs, gate_y, ring_corner = tail()
-    x_gate_via = mim(*C4, X_C4, Y_C4, "left", 50.0)
-    assert abs(x_gate_via - X_GATE) < 1e-6
-    wire("m4", X_GATE, 50.0, X_GATE, gate_y, "gate")
-    drop4("gate", X_GATE, gate_y)
-    x_xg_via = mim(*CAC, X_CAC, Y_CAC, "left", Y_CAC + 4.5)
-    assert abs(x_xg_via - X_XG) < 1e-6
-
-    # C4's lower plate to VSS on Metal5, C_ac's to IN
-    box("m5", X_VSS - 0.75, 39.5, X_C4 - 0.5, 41.5)
-    via(X_VSS, 40.5, 4, 5)
+def passives():
+    assert mim(*C4, X_C4, Y_C4, Y_C4_TAB) == X_GATE
+    box("m5", X_VSS - 0.75, Y_C4 + 12.0, X_C4 - 0.5, Y_C4 + 14.0)
+    via(X_VSS, Y_C4 + 13.0, 4, 5)
+    assert mim(*CAC, X_CAC, Y_CAC, Y_CAC + 4.5) == X_XG
     box("m5", X_IN - 0.5, Y_CAC - 1.4, X_IN + 0.5, Y_CAC - 0.5)
     via(X_IN, Y_CAC - 1.0, 4, 5, "IN")
 
-    t1, xg_y, t1_xs_y = core()
+    for spec, x, y, nets in ((RG, X_RG, Y_RG, ("node1", "XG")), (RF, X_RF, Y_RF, ("IN", "o1"))):
+        for net, (xp, yp) in zip(nets, resistor(spec, x, y)):
+            via(xp, yp, 1, 4, net, pad1=(0.3, 0.26))
+            drop(net, xp, yp, 4, "p")
+    wire("m4", X_IN, Y_CAC - 1.0, X_IN, Y_RF - 0.28, "IN")
+
+
+# TOP
+def main():
+    logic_band()
+    y_xs, y_gate = tail()
+    passives()
+    wire("m4", X_GATE, Y_C4_TAB, X_GATE, y_gate, "gate")
+    drop("gate", X_GATE, y_gate, 4, "p")
+    t1, y_xg, y_t1_xs = core()
     core_ties(t1)
 
-    # XS from the tail's drains to T1's source strap; one line goes on to the port
+    # XS: tail drains to T1's source strap, one line on to the port, wide for the load's current
     for x in XS_LINES:
         via(x, y_xs, 2, 3, "XS")
-        top_y = Y_TOP - 0.3 if x == X_XS_PORT else t1_xs_y
-        wire("m3", x, y_xs, x, top_y, "XS")
-        via(x, t1_xs_y, 2, 3, "XS")
+        if x == X_XS_PORT:
+            wire("m3", x, y_xs, x, Y_TOP - 0.5, "XS", w=1.0)
+        else:
+            wire("m3", x, y_xs, x, y_t1_xs, "XS")
+        via(x, y_t1_xs, 2, 3, "XS")
     label("m3", X_XS_PORT, Y_TOP - 0.3, "XS")
 
-    # XG down to the clamp and the grid resistor, up to the port
-    drop4("XG", X_XG, xg_y)
-    via(X_XG_PORT, xg_y, 2, 3, "XG")
-    wire("m3", X_XG_PORT, xg_y, X_XG_PORT, Y_TOP - 0.3, "XG")
+    # XG: T1's gate line down to the clamp, Rg and C_ac, and up to the port
+    drop("XG", X_XG, y_xg, 4, "p")
+    via(X_XG_PORT, y_xg, 2, 3, "XG")
+    wire("m3", X_XG_PORT, y_xg, X_XG_PORT, Y_TOP - 0.5, "XG", w=1.0)
     label("m3", X_XG_PORT, Y_TOP - 0.3, "XG")
 
-    rg_node1, rg_xg = resistor(RG, X_RG, Y_RG)
-    for net, (x, y) in (("node1", rg_node1), ("XG", rg_xg)):
-        via(x, y, 1, 4, net, pad1=(0.3, 0.26))
-        drop4(net, x, y)
-    rf_in, rf_o1 = resistor(RF, X_RF, Y_RF)
-    for net, (x, y) in (("IN", rf_in), ("o1", rf_o1)):
-        via(x, y, 1, 4, net, pad1=(0.3, 0.26))
-        drop4(net, x, y)
-    wire("m4", X_IN, Y_CAC - 1.0, X_IN, rf_in[1], "IN")
-
-    # SUPPLY TRUNKS
+    # supply trunks
     wire("m4", X_VSS, Y_RAIL_VSS, X_VSS, Y_TOP - 0.75, "VSS", w=1.5)
     via(X_VSS, Y_RAIL_VSS, 1, 4, "VSS")
     via(X_VSS, TRACK_Y["VSS"], 3, 4, "VSS")
     tracks["VSS"].append(X_VSS)
-    x_ring, y_ring = ring_corner
-    via(x_ring + 0.25, 31.0, 1, 2, "VSS")
-    wire("m2", x_ring + 0.25, 31.0, X_VSS, 31.0, "VSS")
-    via(X_VSS, 31.0, 2, 4, "VSS")
     wire("m4", X_VDD, Y_RAIL_VDD, X_VDD, Y_TOP - 0.75, "VDD", w=1.5)
     via(X_VDD, Y_RAIL_VDD, 1, 4, "VDD")
-    label("m4", X_VSS, Y_TOP - 0.75, "VSS")
-    label("m4", X_VDD, Y_TOP - 0.75, "VDD")
+    label("m4", X_VSS, Y_TOP - 0.3, "VSS")
+    label("m4", X_VDD, Y_TOP - 0.3, "VDD")
 
-    # PORTS OF THE LOGIC BAND
+    # tracks, with the logic band's ports at the edges
     draw_tracks({"EN": [0.15], "IBIAS": [0.15], "CLKRAW": [X_RIGHT - 0.15]})
     label("m3", 0.15, TRACK_Y["EN"], "EN")
     label("m3", 0.15, TRACK_Y["IBIAS"], "IBIAS")
@@ -473,5 +439,4 @@ def main():
     print(f"wrote {OUT}: {bb.width():.1f} x {bb.height():.1f} um")
 
 
-X_XS_PORT = 49.6
 main()
