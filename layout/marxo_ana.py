@@ -141,13 +141,12 @@ class Mos:
 
 
 def mim(w, l, x, y, tab_y):
-    """cmim with its MIM's lower left at (x, y). A TopMetal1 tab takes the top plate left to a via
-    stack down to Metal4; the via's x is returned."""
+    """cmim with its MIM's lower left at (x, y). A TopMetal1 tab takes the top plate to a via stack
+    down to Metal4, 1.9 um left of the MIM."""
     pcell("cmim", x, y, w=um(w), l=um(l))
     x_via = round(x - 1.9, 3)
     box("tm1", x_via - 0.82, tab_y - 1.0, x + 1.0, tab_y + 1.0)
     via(x_via, tab_y, 4, 6)
-    return x_via
 
 
 def resistor(spec, x, y):
@@ -192,15 +191,14 @@ def check_shorts():
 
 # FLOOR PLAN (um)
 X_RIGHT, Y_TOP = 98.5, 84.5
-X_VSS, X_GATE, X_VDD, X_XG, X_IN = 25.25, 27.7, 32.75, 73.0, 78.75  # Metal4 verticals
-X_XS_PORT, X_XG_PORT = 49.6, 55.0
-XS_LINES = [40.0, X_XS_PORT, 59.0]  # Metal3 from the tail to T1
+X_VSS, X_VDD, X_IN = 25.25, 32.75, 78.75  # Metal4 verticals
 X_ROWS, X_M4 = 34.0, 1.0
 Y_RAIL_VSS, Y_NMOS = 0.55, 2.0
 X_TAIL, Y_TAIL = 24.35, 28.0
 X_T1, Y_T1 = 37.85, 71.0
 X_C4, Y_C4, Y_C4_TAB = 29.6, 27.6, 50.0
 X_CAC, Y_CAC = 74.9, 56.6
+X_GATE, X_XG = round(X_C4 - 1.9, 3), round(X_CAC - 1.9, 3)  # Metal4 verticals from the top plates
 X_RG, Y_RG = 14.0, 26.0
 X_RF, Y_RF = 78.5, 26.2
 
@@ -342,7 +340,7 @@ T1 = (400, 0.2, 40)  # w, l, ng
 def core():
     t1 = Mos("nmos", *T1, X_T1, Y_T1)
     bar_y = t1.gate_bar("top", tap=False)
-    for j in range(1, T1[2], 4):
+    for j in sorted(set(range(0, T1[2], 4)) | {T1[2] - 1}):
         via(t1.gx(j), bar_y, 1, 2, "XG", pad1=(0.4, 0.26))
     wire("m2", t1.gx(0), bar_y, X_XG, bar_y, "XG")
     via(X_XG, bar_y, 2, 4, "XG")
@@ -376,10 +374,10 @@ RF = (0.5, 23.86, 27)  # 700 um
 
 
 def passives():
-    assert mim(*C4, X_C4, Y_C4, Y_C4_TAB) == X_GATE
+    mim(*C4, X_C4, Y_C4, Y_C4_TAB)
     box("m5", X_VSS - 0.75, Y_C4 + 12.0, X_C4 - 0.5, Y_C4 + 14.0)
     via(X_VSS, Y_C4 + 13.0, 4, 5)
-    assert mim(*CAC, X_CAC, Y_CAC, Y_CAC + 4.5) == X_XG
+    mim(*CAC, X_CAC, Y_CAC, Y_CAC + 4.5)
     box("m5", X_IN - 0.5, Y_CAC - 1.4, X_IN + 0.5, Y_CAC - 0.5)
     via(X_IN, Y_CAC - 1.0, 4, 5, "IN")
 
@@ -400,21 +398,24 @@ def main():
     t1, y_xg, y_t1_xs = core()
     core_ties(t1)
 
-    # XS: tail drains to T1's source strap, one line on to the port, wide for the load's current
-    for x in XS_LINES:
+    # XS: tail drains to T1's source strap, the middle line on to the port, wide for the load's current
+    x_xs_port = round((t1.x + t1.x2) / 2, 3)
+    x_xg_port = x_xs_port + 5.4
+    sides = [round(t1.x + 2.2, 3), round(t1.x2 - 2.2, 3)] if t1.x2 - t1.x > 10 else []
+    for x in [x_xs_port] + sides:
         via(x, y_xs, 2, 3, "XS")
-        if x == X_XS_PORT:
+        if x == x_xs_port:
             wire("m3", x, y_xs, x, Y_TOP - 0.5, "XS", w=1.0)
         else:
             wire("m3", x, y_xs, x, y_t1_xs, "XS")
         via(x, y_t1_xs, 2, 3, "XS")
-    label("m3", X_XS_PORT, Y_TOP - 0.3, "XS")
+    label("m3", x_xs_port, Y_TOP - 0.3, "XS")
 
     # XG: T1's gate line down to the clamp, Rg and C_ac, and up to the port
     drop("XG", X_XG, y_xg, 4, "p")
-    via(X_XG_PORT, y_xg, 2, 3, "XG")
-    wire("m3", X_XG_PORT, y_xg, X_XG_PORT, Y_TOP - 0.5, "XG", w=1.0)
-    label("m3", X_XG_PORT, Y_TOP - 0.3, "XG")
+    via(x_xg_port, y_xg, 2, 3, "XG")
+    wire("m3", x_xg_port, y_xg, x_xg_port, Y_TOP - 0.5, "XG", w=1.0)
+    label("m3", x_xg_port, Y_TOP - 0.3, "XG")
 
     # supply trunks
     wire("m4", X_VSS, Y_RAIL_VSS, X_VSS, Y_TOP - 0.75, "VSS", w=1.5)
