@@ -10,9 +10,18 @@ view = pya.LayoutView()
 view.load_layout(GDS, True)
 view.load_layer_props(LYP)
 view.max_hier()
+
+# the PCells' own texts and heat markers hide the ports' labels
+it = view.begin_layers()
+while not it.at_end():
+    props = it.current()
+    if props.source_layer in (40, 51, 52, 63):
+        props.visible = False
+        view.set_layer_properties(it, props)
+    it.next()
 view.set_config("background-color", "#ffffff")
 view.set_config("grid-visible", "false")
 view.set_config("text-visible", "true")
-view.zoom_fit()
-view.save_image(PNG, 900, 780)
+view.zoom_box(view.active_cellview().cell.dbbox().enlarged(pya.DVector(6, 2)))
+view.save_image(PNG, 800, 690)
 print(f"wrote {PNG}")
