@@ -1,6 +1,8 @@
 """Two of the kit's layout rules measured on a GDS: latch-up tie distance (LU.b) and the space beside wide metal."""
 
+import argparse
 import math
+import re
 import sys
 
 import numpy as np
@@ -8,6 +10,7 @@ import klayout.db as db
 
 # LAYERS
 ACTIV = (1, 0)
+GATPOLY = (5, 0)
 PSD = (14, 0)
 NWELL = (31, 0)
 METALS = {
@@ -139,12 +142,41 @@ def wide_space_errors(layout, top):
     return errors
 
 
+# SAME CIRCUIT AS EXTRACTED
+def check_extracted(layout, top, netlist):
+    """The GDS must be the layout that was extracted into `netlist`: the same ports, labelled in the top cell,
+    and one MOS in the netlist for each gate drawn."""
+    try:
+        with open(netlist, encoding="utf-8", errors="replace") as handle:
+            text = handle.read()
+    except OSError as error:
+        raise RuleError(f"can't read netlist {netlist}: {error}") from None
+    found = re.search(rf"(?ims)^\.subckt\s+{re.escape(top.name)}\s+([^\n]*)\n(.*?)^\.ends", text)
+    if not found:
+        raise RuleError(f"{netlist} has no .subckt {top.name}")
+    ports = set(found[1].split())
+    devices = len(re.findall(r"(?im)^x\S*\s.*\ssg13_lv_[np]mos\s", found[2]))
+    labels = set()
+    for index in layout.layer_indexes():
+        labels.update(shape.text.string for shape in top.shapes(index).each() if shape.is_text())
+    gates = region(layout, top, ACTIV) & region(layout, top, GATPOLY)
+    if labels != ports:
+        raise RuleError(f"the GDS labels {sorted(labels)} but the extracted {top.name} has ports {sorted(ports)}")
+    if gates.count() != devices:
+        raise RuleError(f"the GDS draws {gates.count()} gates but the extracted {top.name} has {devices} MOS")
+
+
 # REPORT
 def main(argv):
-    if len(argv) not in (2, 3):
-        sys.exit("usage: rules.py LAYOUT.gds [CELL]")
+    parser = argparse.ArgumentParser(description="LU.b and wide-line spacing of a GDS")
+    parser.add_argument("gds")
+    parser.add_argument("cell", nargs="?")
+    parser.add_argument("--netlist", help="the extracted netlist of the same layout, checked against it")
+    args = parser.parse_args(argv[1:])
     try:
-        layout, top = read_layout(argv[1], argv[2] if len(argv) == 3 else None)
+        layout, top = read_layout(args.gds, args.cell)
+        if args.netlist:
+            check_extracted(layout, top, args.netlist)
         distance = lub_max_distance(layout, top)
         errors = wide_space_errors(layout, top)
     except RuleError as error:

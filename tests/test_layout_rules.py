@@ -162,3 +162,57 @@ def test_command_prints_both_figures(tmp_path):
     figures = dict(line.split(" = ") for line in result.stdout.splitlines())
     assert float(figures["lub_max_um"]) == pytest.approx(19.9, abs=0.01)
     assert figures["wide_space_errors"] == "1"
+
+
+# SAME CIRCUIT AS EXTRACTED
+def labelled_layout(folder, labels=("A", "VSS"), gates=2):
+    layout = db.Layout()
+    layout.dbu = DBU
+    top = layout.create_cell("TOP")
+    for number in range(gates):
+        x = 2.0 * number
+        top.shapes(layout.layer(*rules.ACTIV)).insert(db.DBox(x, 0, x + 1, 1))
+        top.shapes(layout.layer(*rules.GATPOLY)).insert(db.DBox(x + 0.4, -0.2, x + 0.6, 1.2))
+    for number, text in enumerate(labels):
+        top.shapes(layout.layer(8, 2)).insert(db.DText(text, db.DTrans(db.DVector(number, 3))))
+    path = str(folder / "labelled.gds")
+    layout.write(path)
+    return rules.read_layout(path)
+
+
+NETLIST = """* extracted
+.subckt TOP A VSS
+X0 A g VSS VSS sg13_lv_nmos w=1u l=0.2u
+X1 VSS g A VSS sg13_lv_pmos w=1u l=0.2u
+XR1 A VSS VSS rhigh w=0.5u l=10u
+.ends
+"""
+
+
+def write_netlist(folder, text=NETLIST):
+    path = folder / "cells.spice"
+    path.write_text(text)
+    return str(path)
+
+
+def test_extracted_netlist_of_the_same_layout(tmp_path):
+    rules.check_extracted(*labelled_layout(tmp_path), write_netlist(tmp_path))
+
+
+def test_extracted_netlist_with_other_ports_fails(tmp_path):
+    with pytest.raises(rules.RuleError, match="ports"):
+        rules.check_extracted(*labelled_layout(tmp_path, labels=("B", "VSS")), write_netlist(tmp_path))
+
+
+@pytest.mark.parametrize("gates", [1, 3])
+def test_extracted_netlist_with_other_gate_count_fails(tmp_path, gates):
+    with pytest.raises(rules.RuleError, match="gates"):
+        rules.check_extracted(*labelled_layout(tmp_path, gates=gates), write_netlist(tmp_path))
+
+
+def test_missing_or_garbled_netlist_fails(tmp_path):
+    layout = labelled_layout(tmp_path)
+    with pytest.raises(rules.RuleError, match="can't read netlist"):
+        rules.check_extracted(*layout, str(tmp_path / "none.spice"))
+    with pytest.raises(rules.RuleError, match="no .subckt TOP"):
+        rules.check_extracted(*layout, write_netlist(tmp_path, "* nothing\n.subckt OTHER A\n.ends\n"))
