@@ -1,4 +1,4 @@
-MARXO whole circuit running from 0.8 times the recorded motional current
+MARXO whole circuit at the running motional current that the deck finds itself
 .include fixture.inc
 .include ../cells/marxo_ana.sp
 
@@ -16,29 +16,32 @@ Ren en_src en 1k
 * MACRO, CRYSTAL AND LOADS
 Xanalog xg xs ibias en clkraw vdd 0 marxo_ana
 Xload xg xs bench_loads
-Xarm xg bench_motional im0={0.8*im_run}
+Xarm xg bench_motional im0={im_seed}
 Xclk clkraw vdd bench_load
 
-* Seed: 0.85 mA, a first estimate of the running motional current, set by hand. The long start-up run
-* (runs/startup.txt) stops before steady state at every corner, so it gives no figure yet; im_end_ma
-* below prints the motional current over the last 10 us instead (0.710 mA at tt, signoff sim osc, schematic).
-.param im_run=0.85m
+* Seed of the motional current, set before every run by the search
+.param im_seed=0.35m
 
-.save v(clkraw) v(xg) v(xs) v(xanalog.xbuf.in) i(vsense_vdd) i(vsense_ib) i(v.xarm.vm)
+.save v(clkraw) v(xg) v(xs) v(xanalog.xbuf.in) i(vsense_vdd) i(vsense_ib) i(v.xarm.vm) v(xarm.m1) v(xarm.m2)
 * Trap, and a maximum step of 0.1 ns (T/737): at 0.18 ns (T/400) the ff_hot run stopped at 15.8 us with a
 * timestep too small (notes/osc-ff-hot-timestep.md).
 .options method=trap
-.tran 0.1n 60u 0 0.1n
+.include running_current.inc
 .control
-run
+* MEASURED RUN
+* The last 40 us are measured, 20 us after the start for the bias to settle as in the search runs.
+alterparam im_seed = $running_seed
+reset
+tran 0.1n 60u 0 0.1n
 meas tran ivdd avg i(vsense_vdd) from=20u to=60u
 meas tran iref avg i(vsense_ib) from=20u to=60u
-meas tran im_hi max i(v.xarm.vm) from=50u to=60u
-meas tran im_lo min i(v.xarm.vm) from=50u to=60u
 let idd_ua = (ivdd + iref)*1e6
-let im_end_ma = (im_hi - im_lo)/2*1e3
 print idd_ua
-print im_end_ma
+if $running_found eq 1
+  let im_run_ma = $running_seed*1e3
+  print im_run_ma
+end
 wrdata osc.txt v(clkraw) v(xg) v(xs) v(xanalog.xbuf.in)
+wrdata osc_arm.txt i(v.xarm.vm)
 .endc
 .end

@@ -14,26 +14,40 @@ Ven en_src 0 {vdd}
 Ren en_src en 1k
 
 * MACRO, LOADS AND THE MOTIONAL ARM
-* The arm's series source is the noise input, so inoise is the whole circuit's noise referred
-* to the place of R1, and F = inoise^2/(4kT R1).
+* The arm's series source Vm is the noise input, so inoise is the whole circuit's noise referred to the
+* place of R1, and F = inoise^2/(4kT R1). The arm's seed serves only the search for the running current.
 Xanalog xg xs ibias en clkraw vdd 0 marxo_ana
 Xload xg xs bench_loads
-Lm xg m1 6.9m
-Cm m1 m2 0.02p
-Rm m2 m3 35
-Vnoise m3 0 dc 0 ac 1
+Xarm xg bench_motional im0={im_seed}
 Xclk clkraw vdd bench_load
 
-* Running motional current, the seed of osc (see the reason there)
-.param im_run=0.85m
-.csparam im_run_cs={im_run}
+* Seed of the motional current, set before every search run
+.param im_seed=0.35m
 
-.noise v(xg) Vnoise lin 1 13.56meg 13.56meg
+.save i(v.xarm.vm) v(xarm.m1) v(xarm.m2)
+.options method=trap
+.include running_current.inc
 .control
-run
+* SIGNAL POWER
+* The carrier's power in R1 at the running motional current that the search found, as in osc
+if $running_found eq 1
+  let power = 0.5*$running_seed^2*35
+  wrdata pn_power.txt power
+  let im_run_ma = $running_seed*1e3
+  print im_run_ma
+else
+  echo pn: no running motional current, so no signal power
+end
+
+* NOISE AT REST
+* The arm's seed goes back to zero, Vm gets the unit AC value that .noise needs of its input, and the
+* saves of the search would leave the noise analysis with nothing to save.
+alterparam im_seed = 0
+reset
+alter v.xarm.vm acmag = 1
+save all
+noise v(xg) v.xarm.vm lin 1 13.56meg 13.56meg
 setplot noise1
 wrdata pn.txt inoise_spectrum
-let power = 0.5*im_run_cs^2*35
-wrdata pn_power.txt power
 .endc
 .end

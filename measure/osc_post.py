@@ -1,12 +1,13 @@
-"""Whole circuit running: frequency, duty and good cycles of CLKRAW, node extremes, in the last 40 us."""
+"""Whole circuit running: frequency, duty and good cycles of CLKRAW, node extremes and the motional current's
+envelope drift, in the last 40 us."""
 
 import os
 import sys
 
 import numpy as np
 
-from waveform import (MeasureError, crossings, duty_cycle, envelope_decay_rate, good_cycles, main,
-                      mean_period, midline, read_wrdata, report, run_dir, supply_voltage, window)
+from waveform import (MeasureError, crossings, duty_cycle, envelope_decay_rate, envelope_drift_pct, good_cycles,
+                      main, mean_period, midline, read_wrdata, report, run_dir, supply_voltage, window)
 
 WINDOW = 40e-6
 MIN_PERIODS = 10
@@ -18,6 +19,9 @@ L1 = 6.9e-3
 DECAY_LIMIT = R1 / (4 * L1)
 
 NODES = ("clkraw", "xg", "xs", "bufin")
+
+# Drift of the motional current's envelope is stated per 100 us
+DRIFT_SPAN = 100e-6
 
 
 def measure():
@@ -32,6 +36,13 @@ def measure():
     nodes = {}
     for number, name in enumerate(NODES):
         window_time, nodes[name] = window(time, data[:, number], start, stop)
+
+    # MOTIONAL CURRENT
+    arm_path = os.path.join(run_dir(), "osc_arm.txt")
+    arm_time, arm = read_wrdata(arm_path, 1)
+    if not np.array_equal(arm_time, time):
+        raise MeasureError(f"{arm_path} and {path} are not of one run: their time columns differ")
+    motional = window(time, arm[:, 0], start, stop)[1]
     time = window_time
 
     # CRYSTAL PERIOD AND ENVELOPE
@@ -62,11 +73,23 @@ def measure():
         expected = int(np.floor((time[-1] - time[0]) / xg_period)) - 1
         figures["good_cycles_pct"] = good_cycles(time, clock, vdd, xg_period, expected_periods=expected)
 
+    figures["drift_pct_100us"] = envelope_drift_pct(time, motional, DRIFT_SPAN, MIN_PERIODS)
+
     # EXTREMES
     for name in NODES[1:]:
         figures[f"{name}_top_v"] = float(nodes[name].max()) - vdd
         figures[f"{name}_bottom_v"] = float(nodes[name].min())
+    figures["oxide_max_v"] = oxide_stress(nodes["xg"], nodes["xs"], nodes["bufin"], vdd)
     report(figures)
+
+
+def oxide_stress(xg, xs, bufin, vdd):
+    """Largest voltage that a gate oxide on these nodes can see: each node against VSS and VDD, and XG
+    against XS (T1's gate and source), sample by sample."""
+    stress = [np.abs(xg - xs)]
+    for node in (xg, xs, bufin):
+        stress.extend((np.abs(node), np.abs(vdd - node)))
+    return float(np.max(stress))
 
 
 if __name__ == "__main__":

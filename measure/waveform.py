@@ -194,6 +194,13 @@ def envelope_decay_rate(time, values, min_periods=10):
     return float(-slope)
 
 
+def envelope_drift_pct(time, values, span, min_periods=10):
+    """Signed change of a sine's envelope over `span` seconds, in percent, at the rate fitted over the record."""
+    if not span > 0:
+        raise ValueError(f"span must be positive, not {span!r}")
+    return 100.0 * math.expm1(-envelope_decay_rate(time, values, min_periods) * span)
+
+
 # GOOD CYCLES
 def good_cycles(time, clock, vdd, reference_period, expected_periods=0):
     """Percent of clock periods at the reference period (within 1%) that swing rail to rail.

@@ -1,9 +1,12 @@
 import math
+import sys
 
 import numpy as np
 import pytest
 
-from post_helpers import run_post, write
+from post_helpers import ROOT, run_post, write
+
+sys.path.insert(0, str(ROOT / "measure"))
 
 # CRYSTAL AND ITS LOADS
 L1 = 6.9e-3
@@ -39,7 +42,7 @@ def test_xtal_known_error(tmp_path, ppm):
 
 # OSC
 def osc_record(folder, f=13.5565e6, decay=0.0, duty=0.5, clock=None, span=40e-6, start=20e-6,
-               step=0.5e-9, spike=None):
+               step=0.5e-9, spike=None, arm_growth=None):
     time = start + np.arange(0, span + step / 2, step)
     theta = 2 * np.pi * f * (time - start)
     envelope = np.exp(-decay * (time - start))
@@ -52,6 +55,9 @@ def osc_record(folder, f=13.5565e6, decay=0.0, duty=0.5, clock=None, span=40e-6,
         at, node, value = spike
         {"xg": xg, "xs": xs, "bufin": bufin}[node][np.argmin(abs(time - at))] = value
     write(folder / "osc.txt", [time, clock, time, xg, time, xs, time, bufin])
+    # motional current, a quarter period behind XG, with its own envelope when asked
+    arm_envelope = envelope if arm_growth is None else np.exp(arm_growth * (time - start))
+    write(folder / "osc_arm.txt", [time, 0.6e-3 * arm_envelope * np.sin(theta - np.pi / 2)])
     return time, theta
 
 
@@ -62,10 +68,92 @@ def test_osc_running(tmp_path):
     assert figures["freq_mhz"] == pytest.approx(13.5565, rel=1e-6)
     assert figures["duty_pct"] == pytest.approx(30, abs=0.2)
     assert figures["good_cycles_pct"] == pytest.approx(100)
+    assert figures["drift_pct_100us"] == pytest.approx(0, abs=0.01)
     expected = {"xg_top_v": 0.05, "xg_bottom_v": 0.35, "xs_top_v": -0.4, "xs_bottom_v": 0.2,
                 "bufin_top_v": -0.1, "bufin_bottom_v": 0.1}
     for name, value in expected.items():
         assert figures[name] == pytest.approx(value, abs=1e-3), name
+
+
+def test_osc_steady_envelope_has_no_drift(tmp_path):
+    osc_record(tmp_path)
+    figures = run_post("osc_post.py", tmp_path)[1]
+    assert figures["drift_pct_100us"] == pytest.approx(0, abs=0.01)
+
+
+@pytest.mark.parametrize("percent", [1.5, -1.0, 20.0])
+def test_osc_drift_of_the_motional_current(tmp_path, percent):
+    # the envelope changes by `percent` over 100 us; a factor of 2 or a swapped sign misses by far
+    osc_record(tmp_path, arm_growth=math.log(1 + percent / 100) / 100e-6)
+    done, figures = run_post("osc_post.py", tmp_path)
+    assert done.returncode == 0, done.stderr
+    assert figures["drift_pct_100us"] == pytest.approx(percent, rel=0.01, abs=0.01)
+
+
+def test_osc_drift_reads_the_window_only(tmp_path):
+    # a fast decay before the window, as the bias settles, must not enter the figure
+    time, _ = osc_record(tmp_path, span=60e-6, start=0.0)
+    arm = np.loadtxt(tmp_path / "osc_arm.txt")
+    early = time < 20e-6
+    arm[early, 1] *= np.exp(-5000 * (time[early] - 20e-6))
+    np.savetxt(tmp_path / "osc_arm.txt", arm, fmt="%.10e")
+    figures = run_post("osc_post.py", tmp_path)[1]
+    assert figures["drift_pct_100us"] == pytest.approx(0, abs=0.01)
+
+
+def test_osc_needs_the_motional_current(tmp_path):
+    osc_record(tmp_path)
+    (tmp_path / "osc_arm.txt").unlink()
+    done, figures = run_post("osc_post.py", tmp_path)
+    assert done.returncode != 0 and not figures
+    assert "missing" in done.stderr and "osc_arm.txt" in done.stderr
+    (tmp_path / "osc_arm.txt").write_text("0 1e-3\n1e-9 oops\n")
+    done, figures = run_post("osc_post.py", tmp_path)
+    assert done.returncode != 0 and not figures
+    assert "garbled" in done.stderr
+
+
+def test_osc_motional_current_of_another_run_fails(tmp_path):
+    osc_record(tmp_path)
+    arm = np.loadtxt(tmp_path / "osc_arm.txt")
+    np.savetxt(tmp_path / "osc_arm.txt", arm[:-10], fmt="%.10e")
+    done, figures = run_post("osc_post.py", tmp_path)
+    assert done.returncode != 0 and not figures
+    assert "not of one run" in done.stderr
+
+
+def test_osc_oxide_stress_of_the_running_window(tmp_path):
+    # XG's top, 1.25 V, is the largest of the node-to-rail and XG-to-XS voltages of the record
+    osc_record(tmp_path)
+    figures = run_post("osc_post.py", tmp_path)[1]
+    assert figures["oxide_max_v"] == pytest.approx(1.25, abs=1e-3)
+    figures = run_post("osc_post.py", tmp_path, vdd="1.32")[1]
+    assert figures["oxide_max_v"] == pytest.approx(1.25, abs=1e-3)
+
+
+@pytest.mark.parametrize("node, value, expected", [
+    ("xg", 1.6, 1.6),      # gate against VSS
+    ("xg", -0.4, 1.6),     # VDD against the gate
+    ("bufin", 1.55, 1.55),
+    ("xs", -0.35, 1.55),   # VDD against XS
+])
+@pytest.mark.parametrize("at", [20.5e-6, 59.5e-6])
+def test_osc_oxide_stress_picks_the_largest(tmp_path, node, value, expected, at):
+    osc_record(tmp_path, spike=(at, node, value))
+    figures = run_post("osc_post.py", tmp_path)[1]
+    assert figures["oxide_max_v"] == pytest.approx(expected, abs=1e-6)
+
+
+def test_osc_oxide_stress_between_gate_and_source():
+    # at XG's peak of 1.25 V, XS pulled to -0.28 V puts 1.53 V from gate to source, more than either
+    # node sees against a rail
+    from osc_post import oxide_stress
+    xg = np.array([0.8, 0.35, 1.25])
+    xs = np.array([0.5, 0.5, -0.28])
+    bufin = np.full(3, 0.6)
+    for order in (slice(None), slice(None, None, -1)):
+        assert oxide_stress(xg[order], xs[order], bufin, 1.2) == pytest.approx(1.53)
+    assert oxide_stress(xg, np.full(3, 0.5), bufin, 1.2) == pytest.approx(1.25)
 
 
 def test_osc_top_follows_vdd(tmp_path):

@@ -8,7 +8,7 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "measure"))
 
 from waveform import (MeasureError, crossings, cycle_extremes, duty_cycle,  # noqa: E402
-                      envelope_decay_rate, frequency, good_cycles, midline, read_columns)
+                      envelope_decay_rate, envelope_drift_pct, frequency, good_cycles, midline, read_columns)
 
 F_CARRIER = 13.56e6
 PERIOD = 1 / F_CARRIER
@@ -91,6 +91,24 @@ def test_envelope_rate_of_decaying_and_growing_sines(rate):
     time = np.arange(0, 40e-6, 0.5e-9)
     values = 0.8 + 0.45 * np.exp(-rate * time) * np.sin(2 * np.pi * 13.5565e6 * time)
     assert envelope_decay_rate(time, values) == pytest.approx(rate, rel=0.01)
+
+
+@pytest.mark.parametrize("percent", [2.0, -2.0, -0.5])
+def test_envelope_drift_over_a_span(percent):
+    # a 40 us record of a sine whose envelope changes by `percent` every 100 us
+    rate = math.log(1 + percent / 100) / 100e-6
+    time = np.arange(0, 40e-6, 0.5e-9)
+    values = 0.6e-3 * np.exp(rate * time) * np.sin(2 * np.pi * 13.5565e6 * time)
+    assert envelope_drift_pct(time, values, 100e-6) == pytest.approx(percent, rel=0.01)
+    assert envelope_drift_pct(time, values, 50e-6) == pytest.approx(100 * math.expm1(rate * 50e-6), rel=0.01)
+
+
+def test_envelope_drift_needs_a_span():
+    time = np.arange(0, 5e-6, 0.5e-9)
+    values = np.sin(2 * np.pi * 13.5565e6 * time)
+    for span in (0.0, -100e-6, float("nan")):
+        with pytest.raises(ValueError):
+            envelope_drift_pct(time, values, span)
 
 
 # GOOD CYCLES
