@@ -223,7 +223,7 @@ PMOS_ROW = [
     ("Mpe1", 1, 0.13, 1, "VDD", "EN", "enb"),
     ("Mpe2", 1, 0.13, 1, "VDD", "enb", "eni"),
     ("Mtop", 2, 0.3, 1, "VDD", "enb", "top"),
-    ("M3", 20, 0.5, 4, "top", "node1", "node1"),
+    ("M3", 4, 2, 1, "top", "node1", "node1"),
     ("Mha", 4, 0.13, 2, "VDD", "enb", "vdda"),
     ("Mp1", 2, 0.25, 1, "vdda", "IN", "o1"),
     ("Mhd", 8, 0.13, 4, "VDD", "enb", "vddd"),
@@ -232,7 +232,7 @@ PMOS_ROW = [
     ("Mp3s", 1.5, 0.13, 1, "px", "o2", "VSS"),
     ("Mp4", 2.5, 0.13, 1, "vddd", "o2", "CLKRAW"),
 ]
-M4_OWN_WELL = ("M4", 1, 6, 1, "node1", "VSS", "VSS")  # its well is tied to its source
+M4_OWN_WELL = ("M4", 0.5, 2, 1, "node1", "VSS", "VSS")  # its well is tied to its source
 
 # tracks from the bottom; nets on one line share a track
 TRACK_ORDER = [["EN", "eni", "vdda", "nx"], ["IBIAS", "top", "vddd"], ["gate", "CLKRAW"], ["node1", "o2"],
@@ -291,12 +291,13 @@ def logic_band():
 # The reference in the middle, three output units each side, a dummy at each end, all one way round.
 TAIL_ROW = ["dummy", "out", "out", "out", "ref", "out", "out", "out", "dummy"]
 TAIL_UNIT = (10, 2, 2)  # w, l, ng
+REF_UNIT = (12, 2, 2)  # 1.2 units: the tail sinks five times IBIAS
 
 
 def tail():
     units, x = [], X_TAIL
     for role in TAIL_ROW:
-        units.append((role, Mos("nmos", *TAIL_UNIT, x, Y_TAIL)))
+        units.append((role, Mos("nmos", *(REF_UNIT if role == "ref" else TAIL_UNIT), x, Y_TAIL)))
         x = round(units[-1][1].x2 + 0.62, 3)
     first, last = units[0][1], units[-1][1]
     x_ring, y_ring_top = first.x - 1.75, round(first.y2 + 1.65, 3)
