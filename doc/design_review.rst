@@ -106,3 +106,15 @@ carries this file.
        and limits once the layout exists.
      - The layout's configuration and the ``rn`` and ``osc`` benches with the extracted macro.
      - layout not built yet
+   * - N5
+     - ``osc`` ran 60 us from a hand-set seed while the amplitude settles over about 0.36 ms, so it never saw the
+       running state. At ff_hot the envelope converged toward 0.89 mA, where XG's top reached VDD + 0.39 V and
+       T1's oxide saw more than 1.5 V.
+     - medium-high
+     - ``osc`` finds the running motional current itself (two bounding runs, the zero of the envelope's growth,
+       a third run bracketing it again) and measures from there. The divider moves less over the corners
+       (node1 0.60 to 0.84 V) and the tail sinks 122 uA at tt, from a reference of 1.2 units
+       (``notes/running-amplitude.md``).
+     - Project rows ``osc_drift`` (2% per 100 us at most) and ``oxide`` (1.5 V at most) beside the node-extreme
+       rows, at every corner; ``pn`` takes its signal power from the same search.
+     - in CI
