@@ -102,10 +102,11 @@ carries this file.
      - Negative resistance, its mismatch run and frequency signed off on the schematic alone: a worst sample of
        143 ohm before wiring, 138 ohm after, would pass.
      - high
-     - ``rn``, ``rn_mismatch`` and ``freq`` will run on the extracted ``marxo_ana`` netlist at the locked corners
-       and limits once the layout exists.
-     - The layout's configuration and the ``rn`` and ``osc`` benches with the extracted macro.
-     - layout not built yet
+     - ``marxo_ana`` is drawn whole, and ``rn``, ``rn_mismatch``, ``freq`` and every other bench that holds the
+       macro simulate its extracted netlist at the locked corners and limits.
+     - ``signoff/marxo_ana.toml`` (DRC, LVS, extraction and ``rn`` at four corners) and ``signoff/marxo.toml``
+       with the macro's layout key.
+     - in CI
    * - N5
      - ``osc`` ran 60 us from a hand-set seed while the amplitude settles over about 0.36 ms, so it never saw the
        running state. At ff_hot the envelope converged toward 0.89 mA, where XG's top reached VDD + 0.39 V and
