@@ -38,7 +38,7 @@ let t1_cgd_ff = (@n.xanalog.xcore.xm1.nsg13_lv_nmos[cgd] + @n.xanalog.xcore.xm1.
 let t1_vgs_v = v(xg) - v(xs)
 * TAIL
 let tail_gds_ms = (@n.xanalog.xtail.xm2a.nsg13_lv_nmos[gds] + @n.xanalog.xtail.xm2b.nsg13_lv_nmos[gds] + @n.xanalog.xtail.xm2c.nsg13_lv_nmos[gds] + @n.xanalog.xtail.xm2d.nsg13_lv_nmos[gds] + @n.xanalog.xtail.xm2e.nsg13_lv_nmos[gds] + @n.xanalog.xtail.xm2f.nsg13_lv_nmos[gds])*1e3
-let tail_vds_v = v(xs)
+let tail_vds_v = v(xanalog.xtail.drain)
 * BIAS
 let xg_v = v(xg)
 let bias_k = v(xanalog.xbias.node1)/v(vdd)

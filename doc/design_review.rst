@@ -106,3 +106,15 @@ carries this file.
        and limits once the layout exists.
      - The layout's configuration and the ``rn`` and ``osc`` benches with the extracted macro.
      - layout not built yet
+   * - N3
+     - ``pd`` averaged the power-down current at 39 to 40 us, while XS (71 pF) was still draining and T1 still
+       cut off: 0.177 uA at ff_hot against 0.499 uA settled, where T1 carries the tail's 329 nA of leakage,
+       the IBIAS switch leaks 91 nA and the buffer's headers 23 nA, leaving nothing for the logic.
+     - high
+     - A switch between XS and the tail's drains, and the IBIAS switch as two 0.13 um NMOS in series, where
+       the halo keeps the leakage lowest. ``pd`` takes the current from a second run with the motional arm at
+       rest, over two late windows (3.0 to 3.5 and 3.5 to 4.0 ms) that must agree
+       (``notes/power-down-settled-current.md``).
+     - ``pd`` prints both windows, the drift between them (project row ``ipd_settled``, within 5%) and the
+       macro's own share (project row ``ipd_analog``, 0.25 uA or less) beside the ``ipd`` row, at ff_hot.
+     - in CI
