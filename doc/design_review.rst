@@ -118,3 +118,16 @@ carries this file.
      - ``pd`` prints both windows, the drift between them (project row ``ipd_settled``, within 5%) and the
        macro's own share (project row ``ipd_analog``, 0.25 uA or less) beside the ``ipd`` row, at ff_hot.
      - in CI
+   * - N4
+     - EN low for a few microseconds, then high again while the crystal still rings: the clamp lets go with
+       XG's bias at VSS, Rg takes about 6 us to rebuild it, and XG swings to -0.54 V at tt, with 1.74 V
+       between T1's drain and gate.
+     - high
+     - The clamp is released over about 0.2 us, and for about a microsecond and a half after EN rises a pump,
+       an NMOS from VDD whose gate sits one replica threshold above VSS, sources current into XG whenever XG
+       reaches VSS. XG's bias is back within two or three cycles (``notes/re-enable-during-ring-down.md``).
+       No minimum EN-low time is needed.
+     - ``reen`` raises EN 8 us after it fell, at four phases of the crystal, from 1 mA of motional current:
+       project rows ``reen_xg`` (-0.3 V or more), ``reen_t1_vdg`` and ``reen_t1_vgs`` (1.5 V or less) at
+       every corner.
+     - in CI
