@@ -107,6 +107,31 @@ carries this file.
      - ``signoff/marxo_ana.toml`` (DRC, LVS, extraction and ``rn`` at four corners) and ``signoff/marxo.toml``
        with the macro's layout key.
      - in CI
+   * - N3
+     - ``pd`` averaged the power-down current at 39 to 40 us, while XS (71 pF) was still draining and T1 still
+       cut off: 0.177 uA at ff_hot against 0.499 uA settled, where T1 carries the tail's 329 nA of leakage,
+       the IBIAS switch leaks 91 nA and the buffer's headers 23 nA, leaving nothing for the logic.
+     - high
+     - A switch between XS and the tail's drains, and the IBIAS switch as two 0.13 um NMOS in series, where
+       the halo keeps the leakage lowest. ``pd`` takes the current from a second run with the motional arm at
+       rest, over two late windows (3.0 to 3.5 and 3.5 to 4.0 ms) that must agree
+       (``notes/power-down-settled-current.md``).
+     - ``pd`` prints both windows, the drift between them (project row ``ipd_settled``, within 5%) and the
+       macro's own share (project row ``ipd_analog``, 0.25 uA or less) beside the ``ipd`` row, at ff_hot.
+     - in CI
+   * - N4
+     - EN low for a few microseconds, then high again while the crystal still rings: the clamp lets go with
+       XG's bias at VSS, Rg takes about 6 us to rebuild it, and XG swings to -0.54 V at tt, with 1.74 V
+       between T1's drain and gate.
+     - high
+     - The clamp is released over about 0.2 us, and for about a microsecond and a half after EN rises a pump,
+       an NMOS from VDD whose gate sits one replica threshold above VSS, sources current into XG whenever XG
+       reaches VSS. XG's bias is back within two or three cycles (``notes/re-enable-during-ring-down.md``).
+       No minimum EN-low time is needed.
+     - ``reen`` raises EN 8 us after it fell, at four phases of the crystal, from 1 mA of motional current:
+       project rows ``reen_xg`` (-0.3 V or more), ``reen_t1_vdg`` and ``reen_t1_vgs`` (1.5 V or less) at
+       every corner.
+     - in CI
    * - N5
      - ``osc`` ran 60 us from a hand-set seed while the amplitude settles over about 0.36 ms, so it never saw the
        running state. At ff_hot the envelope converged toward 0.89 mA, where XG's top reached VDD + 0.39 V and
