@@ -36,7 +36,8 @@ startup:
 	cat runs/startup.txt
 
 # Block benches once at each crossing of the specification's ranges, then osc at the crossing of least
-# negative resistance and the one whose buffer duty is furthest from 50%; not in CI. Failures are recorded.
+# negative resistance and the one whose buffer duty is furthest from 50%, on the schematic; not in CI.
+# Failures are recorded.
 CROSSINGS := ss_1v08_m40 ff_1v08_85 ff_1v32_m40 ss_1v32_85 sf_1v08_m40 fs_1v08_m40 sf_1v32_85 fs_1v32_85 \
 	ss_bcs_1v08_85 ff_wcs_1v32_m40
 CROSSING_BENCHES := rn bufsense bufstart bufloop pd bufduty reen
@@ -45,9 +46,9 @@ JOBS ?= 6
 crossings:
 	mkdir -p build/crossings runs
 	-signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(subst $(space),$(comma),$(CROSSINGS)) \
-		--samples 0 -j $(JOBS) --out build/crossings/blocks > build/crossings/blocks.log 2>&1
+		--samples 0 --schematic -j $(JOBS) --out build/crossings/blocks > build/crossings/blocks.log 2>&1
 	-{ osc_at=$$($(PYTHON) measure/crossings_table.py worst benches/crossings.toml build/crossings) && \
-		signoff sim benches/crossings.toml osc --corner $$osc_at --samples 0 -j 2 --out build/crossings/osc; } \
+		signoff sim benches/crossings.toml osc --corner $$osc_at --samples 0 --schematic -j 2 --out build/crossings/osc; } \
 		> build/crossings/osc.log 2>&1
 	$(PYTHON) measure/crossings_table.py table benches/crossings.toml build/crossings \
 		build/crossings/blocks.log build/crossings/osc.log > runs/crossings.txt

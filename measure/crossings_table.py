@@ -1,5 +1,6 @@
 """Tabulate the block benches run at the crossings of the specification's ranges, failures too."""
 
+import csv
 import pathlib
 import sys
 import tomllib
@@ -91,7 +92,7 @@ def table(run_folder, crossings, verdicts):
     folders = runs(run_folder)
     if not folders:
         raise TableError(f"no runs under {run_folder}")
-    lines = ["# crossing          conditions"]
+    lines = [f"# netlist: {netlists(run_folder)}", "", "# crossing          conditions"]
     lines += [f"{name:<19} {conditions}" for name, conditions in crossings]
     names = {name for name, _ in crossings}
     try:
@@ -112,6 +113,15 @@ def table(run_folder, crossings, verdicts):
     lines += ["", "# rows as signoff judged them over the crossings"]
     lines += verdicts or ["(no row verdict was printed)"]
     return "\n".join(lines) + "\n"
+
+
+def netlists(run_folder):
+    """The netlists that signoff says it simulated (schematic, layout), from each run's values.csv."""
+    kinds = set()
+    for path in sorted(pathlib.Path(run_folder).glob("*/spec/values.csv")):
+        with open(path, newline="") as handle:
+            kinds.update(row.get("netlist") or "unknown" for row in csv.DictReader(handle))
+    return ", ".join(sorted(kinds)) or "not stated (no values.csv)"
 
 
 def read_verdicts(logs):

@@ -159,3 +159,10 @@ def test_table_says_why_osc_was_not_run(tmp_path):
     write_run(tmp_path, "rn", "hot", post="rn_ohm = 201.5\n")
     text = ct.table(str(tmp_path), ct.read_crossings(write_config(tmp_path)), [])
     assert "# osc not run: rn at cold: no run log" in text
+
+
+def test_table_names_the_netlist(tmp_path):
+    run = write_run(tmp_path, "rn", "hot", post="rn_ohm = 201.5\n")
+    (run.parent.parent / "values.csv").write_text("row,where,value,unit,netlist\nrn,hot,201.5,ohm,schematic\n")
+    text = ct.table(str(tmp_path), ct.read_crossings(write_config(tmp_path)), [])
+    assert text.startswith("# netlist: schematic\n")
