@@ -23,7 +23,7 @@ XMclamp XG clampgate VSS VSS sg13_lv_nmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=
 * gradually instead of at one edge.
 XMset clampgate EN VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ sets the clamp within a few ns
 XRrelease clampgate ENB VSS rhigh w=0.5u l=170u b=0 $ about 0.5 Mohm
-XCrelease clampgate VSS cap_cmim w=16u l=16u $ 0.38 pF, 0.2 us with the resistor
+XCrelease clampgate VSS cap_cmim w=8u l=32u $ 0.38 pF, 0.2 us with the resistor; tall for the macro's left column
 
 * RE-ENABLE PUMP
 * EN may rise while the crystal still rings and XG's bias sits at VSS. Rg alone takes 6 us to rebuild
@@ -31,13 +31,13 @@ XCrelease clampgate VSS cap_cmim w=16u l=16u $ 0.38 pF, 0.2 us with the resistor
 * current into XG whenever XG falls to VSS, so the bias is back within two or three cycles. The pump's
 * gate sits one replica threshold above VSS, which places that level at VSS over the corners.
 XMwreset window ENB VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ rearms at once when EN falls
-XMwcharge window ENB VDD VDD sg13_lv_pmos w=0.15u l=20u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ weak, charges the window
+XMwcharge window ENB VDD VDD sg13_lv_pmos w=0.3u l=20u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ weak, charges the window; 0.3 um wide, the narrowest that the row draws cleanly
 XCwindow window VSS cap_cmim w=20u l=20u $ 0.6 pF
 XMfeed feed window EN VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ feeds the replica while the window is open
 XRfeed feed pumpgate VSS rhigh w=0.5u l=34u b=0 $ about 0.1 Mohm, 5 to 10 uA
 XMreplica pumpgate pumpgate VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ one twentieth of the pump
 XMoff pumpgate window VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ pump off once the window closes
 XMoffpd pumpgate ENB VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ pump off in power-down
-XMpumpsw pumptop ENB VDD VDD sg13_lv_pmos w=20u l=0.3u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u $ L 0.3 um: 8 nA in power-down at ff_hot, 50 nA at 0.13 um
+XMpumpsw pumptop ENB VDD VDD sg13_lv_pmos w=20u l=0.3u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u $ L 0.3 um: 8 nA in power-down at ff_hot, 50 nA at 0.13 um
 XMpump pumptop pumpgate XG VSS sg13_lv_nmos w=40u l=0.13u ng=8 as=9.1p ad=7.6p ps=53.64u pd=43.04u $ 0.1 to 0.2 mA at XG = VSS; from VDD, since node1 sagged with XG
 .ends marxo_bias

@@ -200,6 +200,7 @@ X_C4, Y_C4, Y_C4_TAB = 29.6, 27.6, 50.0
 X_CAC, Y_CAC = 74.9, 56.6
 X_GATE, X_XG = round(X_C4 - 1.9, 3), round(X_CAC - 1.9, 3)  # Metal4 verticals from the top plates
 X_RG, Y_RG = 14.0, 26.0
+X_XS_DROP, X_DRAIN_DROP = 41.0, 42.0  # Metal4 down to the tail switch's tracks
 X_RF, Y_RF = 78.5, 26.2
 
 
@@ -208,16 +209,23 @@ X_RF, Y_RF = 78.5, 26.2
 NMOS_ROW = [
     ("Mne1", 0.5, 0.13, 1, "VSS", "EN", "enb"),
     ("Mne2", 0.5, 0.13, 1, "VSS", "enb", "eni"),
-    ("Msw", 5, 0.5, 1, "IBIAS", "eni", "gate"),
+    ("Msw1", 10, 0.13, 2, "IBIAS", "eni", "ibmid"),
+    ("Msw2", 10, 0.13, 2, "ibmid", "eni", "gate"),
     ("Mgnd_tail", 1, 0.13, 1, "VSS", "enb", "gate"),
     ("Mgnd_bias", 1, 0.13, 1, "VSS", "enb", "node1"),
-    ("Mclamp", 20, 0.13, 4, "VSS", "enb", "XG"),
+    ("Mclamp", 20, 0.13, 4, "VSS", "clampgate", "XG"),
     ("Mn1", 0.5, 0.25, 1, "VSS", "IN", "o1"),
     ("Mn1s", 0.5, 0.13, 1, "VSS", "o1", "nx"),
     ("Mn2s", 0.5, 0.13, 1, "nx", "o1", "o2"),
     ("Mn3s", 0.5, 0.13, 1, "nx", "o2", "vddd"),
     ("Mn4", 1, 0.13, 1, "VSS", "o2", "CLKRAW"),
     ("Moff", 0.5, 0.13, 1, "VSS", "enb", "CLKRAW"),
+    ("Mpd", 20, 0.13, 4, "drain", "eni", "XS"),
+    ("Mwreset", 1, 0.13, 1, "VSS", "enb", "window"),
+    ("Mreplica", 2, 0.13, 1, "VSS", "pumpgate", "pumpgate"),
+    ("Mpumpoff", 0.5, 0.13, 1, "VSS", "window", "pumpgate"),
+    ("Mpumpoffpd", 0.5, 0.13, 1, "VSS", "enb", "pumpgate"),
+    ("Mpump", 40, 0.13, 8, "XG", "pumpgate", "pumptop"),
 ]
 PMOS_ROW = [
     ("Mpe1", 1, 0.13, 1, "VDD", "EN", "enb"),
@@ -231,12 +239,17 @@ PMOS_ROW = [
     ("Mp2s", 1.5, 0.13, 1, "px", "o1", "o2"),
     ("Mp3s", 1.5, 0.13, 1, "px", "o2", "VSS"),
     ("Mp4", 2.5, 0.13, 1, "vddd", "o2", "CLKRAW"),
+    ("Mset", 1, 0.13, 1, "VDD", "eni", "clampgate"),
+    ("Mfeed", 1, 0.13, 1, "eni", "window", "feed"),
+    ("Mpumpsw", 20, 0.3, 4, "VDD", "enb", "pumptop"),
+    ("Mwcharge", 0.3, 20, 1, "VDD", "enb", "window"),
 ]
 M4_OWN_WELL = ("M4", 0.5, 2, 1, "node1", "VSS", "VSS")  # its well is tied to its source
 
 # tracks from the bottom; nets on one line share a track
-TRACK_ORDER = [["EN", "eni", "vdda", "nx"], ["IBIAS", "top", "vddd"], ["gate", "CLKRAW"], ["node1", "o2"],
-               ["px"], ["enb"], ["XG"], ["IN"], ["o1"], ["VSS"]]
+TRACK_ORDER = [["EN", "ibmid", "vdda", "nx", "pumpgate"], ["IBIAS", "vddd", "pumptop"], ["gate", "CLKRAW"],
+               ["node1", "o2"], ["px", "feed"], ["enb"], ["XG"], ["IN"], ["o1"], ["VSS"], ["eni"], ["clampgate"],
+               ["window"], ["drain", "top"], ["XS"]]
 TRACK_Y = {net: round(8.3 + 0.6 * k, 3) for k, nets in enumerate(TRACK_ORDER) for net in nets}
 Y_PMOS = round(max(TRACK_Y.values()) + 6.2, 3)  # top of the PMOS actives
 Y_RAIL_VDD = round(Y_PMOS + 1.3, 3)
@@ -250,17 +263,21 @@ def row_device(spec, x, kind, rail, rail_y):
     side = "n" if kind == "nmos" else "p"
     bar_y = m.gate_bar("top" if kind == "nmos" else "bottom")
     y_mid = round(m.y + m.wf / 2, 3)
-    for net, parity in ((source, 0), (drain, 1)):
+    # with both ends on tracks, the source's strap sits below the drain's, and its drop climbs beside it
+    routed_ends = [net for net in (source, drain) if net not in (rail, gate)]
+    shift = round(m.wf / 4, 3) if len(routed_ends) == 2 and ng > 1 else 0
+    for net, parity, y_strap in ((source, 0, y_mid - shift), (drain, 1, y_mid + shift)):
         strips = m.strips(parity)
         if net == rail:
             m.extend(strips, rail_y)
         elif net == gate:
             m.extend(strips, bar_y)
         elif len(strips) > 1:
-            m.strap(strips, y_mid, net)
-            drop(net, m.sx(strips[-1]), y_mid, 2, side)
+            m.strap(strips, y_strap, net)
+            drop(net, m.sx(strips[-1]), y_strap, 2, side)
         else:
-            drop(net, m.sx(strips[0]), y_mid, 1, side)
+            # a narrow strip alone is under Metal1's minimum area, so its pad is wider
+            drop(net, m.sx(strips[0]), y_strap, 1, side, pad1=(0.32, 0.3) if m.wf < 0.5 else (0.21, 0.3))
     drop(gate, m.tap_x, bar_y, 1, side, pad1=(0.4, 0.26))
     return m
 
@@ -315,13 +332,14 @@ def tail():
     inner = [m for role, m in units if role != "dummy"]
     box("m1", inner[0].gx(0) - 0.13, bar_y - 0.13, inner[-1].gx(TAIL_UNIT[2] - 1) + 0.13, bar_y + 0.13)
 
-    # drains to the XS strap, gate line on Metal2 out to the Metal4 of C4 and the switches
+    # drains to their strap, which the switch in the logic band joins to XS; gate line on Metal2 out to
+    # the Metal4 of C4 and the switches
     y_xs = round(first.y2 - 1.3, 3)
     for role, m in units:
         if role == "out":
             for i in m.strips(1):
-                via(m.sx(i), y_xs, 1, 2, "XS", pad1=(0.21, 0.3))
-    wire("m2", inner[0].sx(1), y_xs, inner[-1].sx(1), y_xs, "XS", w=1.0)
+                via(m.sx(i), y_xs, 1, 2, "drain", pad1=(0.21, 0.3))
+    wire("m2", inner[0].sx(1), y_xs, inner[-1].sx(1), y_xs, "drain", w=1.0)
     for m in inner:
         via(round((m.x + m.x2) / 2, 3), bar_y, 1, 2, "gate", pad1=(0.4, 0.26))
     wire("m2", X_GATE, bar_y, inner[-1].x2, bar_y, "gate")
@@ -372,6 +390,12 @@ CAC = (9, 9)  # 123 fF
 # schematic's straight length; the model counts a bend shorter and simulates the folded one 2% lower.
 RG = (0.5, 19.85, 5)  # w, l, b: 125 um
 RF = (0.5, 23.86, 27)  # 700 um
+RREL = (0.5, 13.08, 11)  # 170 um
+RFEED = (0.5, 7.615, 3)  # 34 um
+CREL = (8, 32)  # 0.38 pF, the clamp's release
+CWIN = (20, 20)  # 0.6 pF, the pump's window
+X_CREL, Y_CREL, X_CWIN, Y_CWIN = 4.9, 24.0, 4.0, 63.5
+X_RREL, Y_RREL, X_RFEED, Y_RFEED = 88.5, 69.0, 69.5, 72.0
 
 
 def passives():
@@ -382,7 +406,17 @@ def passives():
     box("m5", X_IN - 0.5, Y_CAC - 1.4, X_IN + 0.5, Y_CAC - 0.5)
     via(X_IN, Y_CAC - 1.0, 4, 5, "IN")
 
-    for spec, x, y, nets in ((RG, X_RG, Y_RG, ("node1", "XG")), (RF, X_RF, Y_RF, ("IN", "o1"))):
+    # the release and window capacitors, bottom plates to the VSS trunk on Metal5
+    for (w, l), x, y, net in ((CREL, X_CREL, Y_CREL, "clampgate"), (CWIN, X_CWIN, Y_CWIN, "window")):
+        tab_y = round(y + l / 2, 3)
+        mim(w, l, x, y, tab_y)
+        drop(net, round(x - 1.9, 3), tab_y, 4, "p")
+        box("m5", x + w - 0.5, y + 2.0, X_VSS + 0.75, y + 4.0)
+        via(X_VSS, y + 3.0, 4, 5)
+
+    for spec, x, y, nets in ((RG, X_RG, Y_RG, ("node1", "XG")), (RF, X_RF, Y_RF, ("IN", "o1")),
+                             (RREL, X_RREL, Y_RREL, ("clampgate", "enb")),
+                             (RFEED, X_RFEED, Y_RFEED, ("feed", "pumpgate"))):
         for net, (xp, yp) in zip(nets, resistor(spec, x, y)):
             via(xp, yp, 1, 4, net, pad1=(0.3, 0.26))
             drop(net, xp, yp, 4, "p")
@@ -399,18 +433,15 @@ def main():
     t1, y_xg, y_t1_xs = core()
     core_ties(t1)
 
-    # XS: tail drains to T1's source strap, the middle line on to the port, wide for the load's current
+    # XS: T1's source strap up to the port, wide for the load's current, and down on Metal4 to the tail's
+    # switch in the logic band, as is the tail's drain strap
     x_xs_port = round((t1.x + t1.x2) / 2, 3)
     x_xg_port = x_xs_port + 5.4
-    sides = [round(t1.x + 2.2, 3), round(t1.x2 - 2.2, 3)] if t1.x2 - t1.x > 10 else []
-    for x in [x_xs_port] + sides:
-        via(x, y_xs, 2, 3, "XS")
-        if x == x_xs_port:
-            wire("m3", x, y_xs, x, Y_TOP - 0.5, "XS", w=1.0)
-        else:
-            wire("m3", x, y_xs, x, y_t1_xs, "XS")
-        via(x, y_t1_xs, 2, 3, "XS")
+    via(x_xs_port, y_t1_xs, 2, 3, "XS")
+    wire("m3", x_xs_port, y_t1_xs, x_xs_port, Y_TOP - 0.5, "XS", w=1.0)
     label("m3", x_xs_port, Y_TOP - 0.3, "XS")
+    drop("XS", X_XS_DROP, y_t1_xs, 2, "p")
+    drop("drain", X_DRAIN_DROP, y_xs, 2, "p")
 
     # XG: T1's gate line down to the clamp, Rg and C_ac, and up to the port
     drop("XG", X_XG, y_xg, 4, "p")
