@@ -78,3 +78,13 @@ still high and XG clamped.
 The lowest XG now comes in the first three cycles after EN rises. XG's top after EN rises is 1.60 V at
 tt and 1.74 V at ff_hot, below the 1.91 V and 2.01 V it reaches in the bench's first 0.5 us, running
 from 1 mA. Each corner takes 7 to 8 minutes on one core, most of it the four runs after EN rises.
+
+## Drawn
+
+Three sizes changed when the circuit was drawn in the logic band of `layout/marxo_ana.py`. The window's
+charger is 0.3 um / 20 um, not 0.15 um / 20 um, because the row drew the narrower device with a gate cut off
+from its bar and Metal1 under the minimum area (DRC and LVS of `signoff run signoff/marxo_ana.toml`). It
+charges the window about twice as fast, so the window is about half as long as the figures above. The release
+capacitor is 8 um by 32 um, the same area as 16 um by 16 um, to fit the macro's left column, and the pump's
+supply switch has four fingers of 5 um in place of two of 10 um. The `reen` figures of the drawn macro are in
+the README, from the CI run that names them.
