@@ -8,7 +8,7 @@ XMgnd gate ENB VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u
 * MIRROR 1:5 INTO SIX TAIL UNITS
 * One 10 um / 2 um unit at 20 uA: VDSAT 0.14 to 0.20 V over the corners and 5 to 10 uS each, so six units
 * add 0.03 to 0.06 mS to Gs. The tail sinks 122 uA at tt, 107 uA at ss_cold, where it keeps 0.21 V, and
-* 133 uA at ff_hot: 1:6 ran XG up to VDD + 0.39 V at ff_hot (notes/running-amplitude.md).
+* 133 uA at ff_hot: 1:6 ran XG up to VDD + 0.40 V at ff_hot (notes/running-amplitude.md).
 XM5 gate gate VSS VSS sg13_lv_nmos w=12u l=2u ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u $ reference, 1.2 units
 XM2a XS gate VSS VSS sg13_lv_nmos w=10u l=2u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u $ tail unit 1 of 6
 XM2b XS gate VSS VSS sg13_lv_nmos w=10u l=2u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u $ tail unit 2 of 6
