@@ -15,7 +15,7 @@ model of the three-point circuit, with a safety factor of four on the crystal's 
  gate│     │src   └─────┬──────────┘        │ Schmitt trigger  │
  XG ●┴─────┼──────── Rg (rhigh) ────────────▶                  │
      │     │                                └──────────────────┘
-     │  XS ●────── T2 ◀─ T5 ◀── IBIAS 25 uA     (tail, 1:6, C4 on the mirror gate)
+     │  XS ●────── T2 ◀─ T5 ◀── IBIAS 25 uA     (tail, 1:5 into six units, C4 on the mirror gate)
  crystal  60 pF        (10 pF XG-XS)            EN ──▶ every block
 ```
 
@@ -26,27 +26,35 @@ built yet, nor is the layout; `signoff/pending` lists everything still open.
 
 ## Results
 
-Every figure below comes from the schematic (transistors with junction areas and estimated wire loads), simulated
-by `signoff run signoff/marxo.toml` in the CI run of commit 60b9b62 on a clean clone; the bench named in the last
-column made it. "tt" is 1.2 V and 27 C; the worst is taken over tt, ss_cold (1.08 V, -40 C), ss_hot (1.08 V,
-85 C) and ff_hot (1.32 V, 85 C). No figure here comes from an extracted layout or from the model: neither
-exists yet.
+Every figure below comes from the schematic (transistors with junction areas and estimated wire loads); the
+bench named in the last column made it. "tt" is 1.2 V and 27 C; the worst is taken over tt, ss_cold (1.08 V,
+-40 C), ss_hot (1.08 V, 85 C) and ff_hot (1.32 V, 85 C). No figure here comes from an extracted layout or from
+the model: neither exists yet.
+
+The rows of `rn`, `osc` and `pn` come from `signoff sim signoff/marxo.toml BENCH --corner CORNER --samples 0`
+(`--samples 30` for rn_mismatch) on the present tail and divider
+([notes/running-amplitude.md](notes/running-amplitude.md)). The other rows come from the CI run of commit
+60b9b62 (`signoff run signoff/marxo.toml` on a clean clone). The buffer benches and `xtal` hold no block that
+changed since, but the `pd` rows (ipd, pd_xg) were made with the previous tail and divider and have not been
+run again.
 
 | row | limit | tt | worst over the corners | bench, netlist |
 |---|---|---|---|---|
-| rn, negative resistance at 13.56 MHz | >= 140 ohm | 231.2 ohm | 205.4 ohm, ss_hot | `rn`, schematic |
-| rn_mismatch, 30 fixed-seed samples | >= 140 ohm | | 203.6 ohm, ss_hot sample 12 | `rn`, schematic |
-| freq | 13.553 to 13.567 MHz | 13.55667 MHz | 13.55666 to 13.55667 MHz | `osc`, schematic |
-| duty | 45 to 55 % | 49.84 % | 50.21 %, ss_cold | `osc`, schematic |
-| idd_run, VDD plus IBIAS | <= 600 uA, tt | 201.1 uA | | `osc`, schematic |
+| rn, negative resistance at 13.56 MHz | >= 140 ohm | 195.4 ohm | 171.6 ohm, ss_hot | `rn`, schematic |
+| rn_mismatch, 30 fixed-seed samples | >= 140 ohm | | 169.9 ohm, ss_hot sample 12 | `rn`, schematic |
+| freq | 13.553 to 13.567 MHz | 13.55662 MHz | 13.55662 MHz at every corner | `osc`, schematic |
+| duty | 45 to 55 % | 49.78 % | 49.78 %, tt | `osc`, schematic |
+| idd_run, VDD plus IBIAS | <= 600 uA, tt | 165.8 uA | | `osc`, schematic |
 | ipd, power-down | <= 0.5 uA, ff_hot | | 0.177 uA, ff_hot | `pd`, schematic |
 | runs_tt and runs, good cycles | >= 99 % | 100 % | 100 % at every corner | `osc`, schematic |
-| phase_noise (stretch, a Leeson estimate) | <= -130 dBc/Hz | -144.7 dBc/Hz | -144.1 dBc/Hz, ff_hot | `pn`, schematic |
+| phase_noise (stretch, a Leeson estimate) | <= -130 dBc/Hz | -143.5 dBc/Hz | -143.2 dBc/Hz, ff_hot | `pn`, schematic |
 | buf_start, buffer bias settling | <= 20 us | 0.24 us | 0.27 us, ss_hot | `bufstart`, schematic |
 | buf_stable, bias loop phase margin | >= 60 deg | 80.1 deg | 69.4 deg, ss_cold | `bufloop`, schematic |
 | xtal_freq (project), crystal alone | within 30 ppm | -6.3 ppm | run at tt only | `xtal`, no transistors |
-| lowest XG, XS, buffer input (project) | >= -0.3 V | 0.33, 0.73, 0.21 V | 0.17 V ss_cold, 0.50 V ss_cold, 0.14 V ss_hot | `osc`, schematic |
-| highest XG, XS, buffer input above VDD (project) | <= 0.3 V | 0.20, -0.24, -0.20 V | 0.26 V ff_hot, -0.13 V ff_hot, -0.12 V ss_cold | `osc`, schematic |
+| osc_drift (project), motional current's envelope | within 2 %/100 us | -0.03 %/100 us | -0.21 %/100 us, ss_cold | `osc`, schematic |
+| lowest XG, XS, buffer input (project) | >= -0.3 V | 0.20, 0.64, 0.21 V | 0.12 V ss_cold, 0.43 V ss_cold, 0.16 V ss_hot | `osc`, schematic |
+| highest XG, XS, buffer input above VDD (project) | <= 0.3 V | 0.06, -0.36, -0.20 V | 0.08 V ss_hot, -0.29 V ff_hot, -0.15 V ss_hot | `osc`, schematic |
+| oxide (project), largest voltage across an oxide on XG, XS, buffer input | <= 1.5 V | 1.26 V | 1.38 V, ff_hot | `osc`, schematic |
 | pd_xg (project), lowest XG in power-down | >= -0.3 V | -0.030 V | -0.042 V, ss_hot | `pd`, schematic |
 | buf_toggle (project), XG swing that toggles CLKRAW | >= 5 mV | 13.6 mV | 12.1 mV, ss_hot | `bufsense`, schematic |
 | buf_noise_margin (project), in rms of the buffer's noise | >= 7 | 77.6 | 64.6, ss_hot | `bufsense`, schematic |
@@ -55,8 +63,9 @@ exists yet.
 | model_rn, clkok_time, clkok_time_fast | | | not built: they need the model | pending |
 | logic_bench, logic_reset, slack_slow, slack_fast, routed | | | not built: they need `marxo_ctl` | pending |
 
-The motional current at the end of `osc` is 0.70 to 0.71 mA at every corner (`im_end_ma`, same CI run,
-schematic). `make startup` runs the long start-up from 1 nA of motional current for 2 ms at every corner. With a maximum
+`osc` finds the running motional current itself before its measured run (`im_run_ma`): 0.705 mA at tt,
+0.657 mA at ss_cold, 0.676 mA at ss_hot and 0.728 mA at ff_hot (same runs as its rows, schematic). `pn` runs the
+same search for its signal power. `make startup` runs the long start-up from 1 nA of motional current for 2 ms at every corner. With a maximum
 step of T/100 it stopped at the first CLKRAW edges at each of them, and [runs/startup.txt](runs/startup.txt)
 records those failures (written by an earlier version of its generator; see the note). At T/400, the deck's step now, it ran through those edges at tt over the first 700 us,
 with the 20th CLKRAW edge at 516 us ([notes/startup-timestep.md](notes/startup-timestep.md)); the 2 ms runs at
@@ -82,8 +91,8 @@ schematic, tt). The copy in `doc/` was written by `measure/plot_start.py`.
 
 ![XG and CLKRAW at the start of osc](doc/osc_start.png)
 
-XG's first swings reach 1.68 V, above the 1.40 V of the running window, while the seeded crystal and T1's gate
-bias settle from the bench's start; the project's extreme rows judge the running window only, and the start
+XG's first swings reach 1.59 V, above the 1.26 V of the running window, while XS and T1's gate bias move from
+rest to their running levels after the bench's start at the running current; the project's extreme rows judge the running window only, and the start
 from 1 nA (`make startup`) has no row for its extremes yet.
 
 The measurement and sizing tests:
@@ -92,7 +101,7 @@ The measurement and sizing tests:
 make test
 ```
 
-`make run` takes about a quarter of an hour on one core. `CORNER=ss_hot make run` runs another corner of
+`make run` takes about twenty minutes on one core, most of it the search and run of `osc`. `CORNER=ss_hot make run` runs another corner of
 `signoff/marxo.limits.toml`.
 
 ## Sign-off

@@ -3,8 +3,8 @@
 MARXO is a 13.56 MHz crystal oscillator macro for the reader front end of an ISO 14443 RFID chip, on IHP SG13G2
 `sg13_lv` devices at 1.2 V. It is a Colpitts three-point oscillator. The crystal runs from XG to ground, and two
 load capacitors off chip close the loop: 10 pF from XG to XS and 60 pF from XS to ground. One wide NMOS, T1,
-sustains the oscillation with its drain at VDD and its source at XS, where an NMOS tail mirror sinks 150 uA. A
-PMOS divider biases T1's gate near 0.7 VDD through an rhigh grid resistor, and an AC-coupled, self-biased
+sustains the oscillation with its drain at VDD and its source at XS, where an NMOS tail mirror sinks 122 uA. A
+PMOS divider biases T1's gate near 0.6 VDD through an rhigh grid resistor, and an AC-coupled, self-biased
 squaring buffer turns XG into the rail-to-rail clock CLKRAW.
 
 This is the first cut of the analog macro `marxo_ana`. The edge counter, clock-ok and the glitch-free clock gate
@@ -36,21 +36,27 @@ models. `signoff/pending` lists what is still open.
 
 ## Electrical characteristics
 
-Simulated on the schematic by `signoff run signoff/marxo.toml` in the CI run of commit 60b9b62 (bench in
-brackets). "Range" spans tt, ss_cold (1.08 V, -40 C), ss_hot (1.08 V, 85 C) and ff_hot (1.32 V, 85 C). Nothing
+Simulated on the schematic (bench in brackets). The rows of osc, rn and pn come from `signoff sim
+signoff/marxo.toml BENCH --corner CORNER --samples 0` (`--samples 30` for mismatch) on the present tail and
+divider. The other rows come from `signoff run signoff/marxo.toml` in the CI run of commit 60b9b62; the buffer's
+rows hold no block that changed since, but the pd rows were made with the previous tail and divider and have not
+been run again. "Range" spans tt, ss_cold (1.08 V, -40 C), ss_hot (1.08 V, 85 C) and ff_hot (1.32 V, 85 C). Nothing
 here is measured on silicon, on an extracted layout or on the model.
 
 | parameter | tt | range over the corners | limit |
 |---|---|---|---|
-| frequency (osc) | 13.55667 MHz | 13.55666 to 13.55667 MHz | 13.553 to 13.567 MHz |
-| duty cycle of CLKRAW into the clock load (osc) | 49.84 % | 49.84 to 50.21 % | 45 to 55 % |
-| negative resistance at the crystal, small signal (rn) | 231 ohm | 205 to 256 ohm | >= 140 ohm |
-| negative resistance, 30 mismatch samples at ss_cold and ss_hot (rn) | | 204 to 260 ohm | >= 140 ohm |
-| running current, VDD plus IBIAS (osc) | 201 uA | 185 to 221 uA | <= 600 uA at tt |
+| frequency (osc) | 13.55662 MHz | 13.55662 MHz | 13.553 to 13.567 MHz |
+| duty cycle of CLKRAW into the clock load (osc) | 49.78 % | 49.78 to 50.15 % | 45 to 55 % |
+| negative resistance at the crystal, small signal (rn) | 195 ohm | 172 to 217 ohm | >= 140 ohm |
+| negative resistance, 30 mismatch samples at ss_cold and ss_hot (rn) | | 170 to 221 ohm | >= 140 ohm |
+| running current, VDD plus IBIAS (osc) | 166 uA | 149 to 185 uA | <= 600 uA at tt |
 | power-down current, VDD plus IBIAS (pd) | | 0.18 uA at ff_hot | <= 0.5 uA at ff_hot |
-| phase noise at 10 kHz, Leeson estimate from .noise (pn) | -144.7 dBc/Hz | -145.6 to -144.1 dBc/Hz | <= -130 dBc/Hz (stretch) |
-| XG swing, lowest to highest (osc) | 0.33 to 1.40 V | 0.17 to 1.58 V | -0.3 V to VDD + 0.3 V |
-| motional current, running (osc) | 0.71 mA | 0.70 to 0.71 mA | |
+| phase noise at 10 kHz, Leeson estimate from .noise (pn) | -143.5 dBc/Hz | -143.9 to -143.2 dBc/Hz | <= -130 dBc/Hz (stretch) |
+| XG swing, lowest to highest (osc) | 0.20 to 1.26 V | 0.12 to 1.38 V | -0.3 V to VDD + 0.3 V |
+| highest XG above VDD (osc) | 0.06 V | 0.04 to 0.08 V | <= 0.3 V |
+| largest voltage across an oxide on XG, XS or the buffer input (osc) | 1.26 V | 1.12 to 1.38 V | <= 1.5 V |
+| motional current, running, found by the bench (osc) | 0.705 mA | 0.657 to 0.728 mA | |
+| drift of the motional current's envelope (osc) | -0.03 %/100 us | -0.21 to 0.01 %/100 us | within 2 %/100 us |
 | lowest XG while ringing down in power-down (pd) | -0.030 V | -0.042 to -0.030 V | >= -0.3 V |
 | buffer bias settling after EN (bufstart) | 0.24 us | 0.15 to 0.27 us | <= 20 us |
 | buffer bias loop phase margin (bufloop) | 80 deg | 69 to 84 deg | >= 60 deg |
@@ -60,11 +66,14 @@ here is measured on silicon, on an extracted layout or on the model.
 
 ## Operation
 
-With EN high the tail sinks 150 uA from XS, 1:6 from the 25 uA at IBIAS, and the divider holds T1's gate near
-0.7 VDD through the grid resistor Rg (about 370 kohm). T1 runs in weak inversion, where its transconductance per
+With EN high the tail sinks 122 uA from XS, six output units mirroring the 25 uA at IBIAS from a reference of
+1.2 units (107 uA at ss_cold to 133 uA at ff_hot), and the divider holds T1's gate at 0.56 to 0.63 VDD through
+the grid resistor Rg (about 370 kohm). T1 runs in weak inversion, where its transconductance per
 unit of current is highest. Small-signal, the three-point circuit then shows the crystal a negative resistance of
 several times R1, and the oscillation grows from noise until the tail current limits it. In steady state XG swings
-about 0.5 V peak around its bias, and nothing but the tail current sets that amplitude.
+0.50 to 0.55 V peak around its bias over the corners, and nothing but the tail current sets that amplitude. The
+tail current and the divider were set together so that XG's top stays 0.22 V or more below VDD + 0.3 V and
+0.12 V or more below the 1.5 V across T1's oxide at 1.32 V (`notes/running-amplitude.md`).
 
 T1 was sized by critical transconductance. `model/size_core.py` evaluates the admittance at the crystal terminals,
 
@@ -89,10 +98,10 @@ millivolts of VSS while it does (row pd_xg).
 ## What changed for 1.2 V
 
 The published design biases the gate at VDD/2 on 2.2 V with T1 in strong inversion. At 1.08 V that would leave the
-tail no headroom. Here the gate sits near 0.7 VDD and T1 is wide and in weak inversion, so its gate-source voltage
+tail no headroom. Here the gate sits near 0.6 VDD and T1 is wide and in weak inversion, so its gate-source voltage
 is low and its g_m per unit of current is high. This is what lets a safety factor of four on R1 coexist with a
 swing that fits the supply, because the tail-limited amplitude falls as g_m/I_D rises. The tail uses long devices
-with a low saturation voltage, and the reference is 25 uA mirrored 1:6 instead of a large reference at 1:0.5.
+with a low saturation voltage, and the reference is 25 uA mirrored 1:5 instead of a large reference at 1:0.5.
 
 ## Application notes
 
