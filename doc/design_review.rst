@@ -144,3 +144,54 @@ carries this file.
      - Project rows ``osc_drift`` (2% per 100 us at most) and ``oxide`` (1.5 V at most) beside the node-extreme
        rows, at every corner; ``pn`` takes its signal power from the same search.
      - in CI
+
+Review of the re-enable circuit
+-------------------------------
+
+The clamp release and the re-enable pump (N4) add a timed block to the gate bias, so they had a review of their
+own. It was held on the circuit's first cut, before it landed, by a reader with no part in it, who got the
+requirements and the changed plan and ran every case below on the schematic at the corner named, with the
+crystal at 0.70 mA, the lowest running current that ``osc`` finds.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 12 40 18
+
+   * - Case
+     - Corners
+     - Result
+     - Verdict
+   * - EN high again 8 us after it fell, four phases
+     - tt, ff_hot, ff at 1.32 V -40 C with high-end resistors
+     - XG -0.022 to -0.051 V at its lowest and at most 0.10 V above VDD after EN rises; T1's drain-gate
+       voltage 1.37 V at most; the pump's window 0.86 to 1.51 us
+     - sound
+   * - Cold start: EN rises from the power-down state with the crystal at 1 nA
+     - ss_cold, ff_hot
+     - the clamp lets go after 0.46 to 1.13 us and the window closes after 1.27 to 1.74 us; XG rises to
+       node1 without overshoot
+     - sound
+   * - EN low for 1 ns to 1 us while running
+     - ss_cold, ff_hot, fs at 1.08 V -40 C
+     - from 2 ns on the window resets and the pump rearms; XG stays above -0.071 V
+     - sound
+   * - EN falls at four phases, buffer input and XS
+     - tt, ff_hot
+     - buffer input -0.184 V at its lowest in power-down; XS 0.356 to 0.971 V after EN rises
+     - sound
+   * - Settled power-down current, negative resistance, tail headroom
+     - ff_hot; the four corners; ss_cold
+     - 0.113 uA in all (0.073 uA the macro); rn 170.9 ohm at its least; tail V_DS 0.214 V
+     - sound
+   * - The ``reen`` bench itself
+     - tt, ff_hot
+     - its drain-gate and gate-source figures began 0.5 us after the kicked start, so they read the start's
+       transient (the gate-source figure was the same at every phase), and it read neither XG's top nor the
+       buffer input after EN rose
+     - fault: fixed in the bench, which now lets the start settle for 3 us, takes every figure from EN's fall
+       on and holds XG's top and the buffer input with rows of their own (``reen_xg_top``,
+       ``reen_bufin_bottom``, ``reen_bufin_top``)
+
+The review did not run ``osc`` on the new cells, the sf and fs crossings at 1.32 V and 85 C, or ``reen`` at
+1 mA; ``make crossings`` and CI run those. After the review the window's charger was widened from 0.15 um to
+0.3 um to be drawn (``notes/re-enable-during-ring-down.md``), which halves the window.
