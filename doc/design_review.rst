@@ -21,12 +21,12 @@ carries this file.
        gate drive at the critical G_m, so XG would swing from about -0.1 to 1.7 V at 1.08 V and XS would push T1
        into triode.
      - high
-     - The tail is set for the amplitude (150 uA from 25 uA at 1:6) and T1 runs in weak inversion for its g_m.
-       Amplitude regulation stays a later mode.
-     - ``osc`` prints the extremes of XG, XS and the buffer input, held by the project's rows to VSS - 0.3 V and
-       VDD + 0.3 V, and its motional current at the end of the run (``im_end_ma``). ``make startup`` records the running
-       amplitude from 1 nA; at T/100 it stopped at the first CLKRAW edges at every corner, and its 2 ms runs at
-       T/400 are not recorded yet (``notes/startup-timestep.md``).
+     - The tail is set for the amplitude (150 uA from 25 uA at 1:6 in the first cut, 122 uA from a reference of
+       1.2 units since N5) and T1 runs in weak inversion for its g_m. Amplitude regulation stays a later mode.
+     - ``osc`` finds the running motional current (``im_run_ma``) and prints the extremes of XG, XS and the
+       buffer input there, held by the project's rows to VSS - 0.3 V and VDD + 0.3 V (N5). The transistor
+       start-up from 1 nA (``make startup``) stopped at the first CLKRAW edges at T/100 and is not run again:
+       the start-up moves to the model (``notes/startup-timestep.md``).
      - in CI
    * - R2
      - EN falls while the crystal runs. With node1 grounded, the gate bias collapses in a few microseconds while the
@@ -39,12 +39,12 @@ carries this file.
      - ``osc`` passes with a dead amplifier: the crystal's Q of about 16,800 lets it ring down only 10% in the
        40 us window, rail to rail at the right frequency.
      - high
-     - ``osc`` starts at 0.8 times the recorded running current, and ``good_cycles_pct`` is 0 when XG's envelope
-       decays faster than R1/(4 L1).
+     - ``osc`` starts at the running current that it finds itself (N5), and ``good_cycles_pct`` is 0 when XG's
+       envelope decays faster than R1/(4 L1).
      - Known-answer tests of the envelope rule on both sides of the threshold. A planted copy with T1's drain on
        XS, a dead amplifier, fails ``runs_tt`` while ``freq`` and ``duty`` still pass. The planted one-finger T1
-       keeps 102 ohm, about three times R1, so it still runs: it fails ``rn``, and its ``runs_tt`` entry is a
-       listed miss.
+       keeps more than twice R1, so it still runs: it fails ``rn``, and its ``runs_tt`` entry is a listed miss.
+       Both are planted in the schematic and the layout, which ``rn`` and ``osc`` simulate.
      - in CI
    * - R4
      - Trapezoidal integration lowers a resonator's frequency by (w h)^2/12. At 100 points a period that is
