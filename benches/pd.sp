@@ -21,8 +21,8 @@ Xload xg xs bench_loads
 Xarm xg bench_motional im0={im_run}
 Xclk clkraw vdd_load bench_load
 
-* 1 mA, above the running motional current at every corner (at most 0.74 mA in the runs of osc, notes/running-amplitude.md), so the
-* ring-down starts from at least the running swing.
+* 1 mA, above the running motional current at every corner (at most 0.74 mA in the runs of osc,
+* notes/running-amplitude.md), so the ring-down starts from at least the running swing.
 .param im_run=1m
 
 .save v(xg) i(vsense_vdd) i(vsense_load) i(vsense_ib)
