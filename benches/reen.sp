@@ -41,13 +41,16 @@ foreach ph 0 1 2 3
   reset
   tran 0.1n 14.6u 0 0.1n
 
-  * EXTREMES AFTER EN FALLS
-  * Tops are heights above VDD.
+  * EXTREMES AFTER EN FALLS, TOPS AFTER IT RISES
+  * Tops are heights above VDD. Before EN falls the crystal carries the seed, more than its running
+  * current, so the tops are taken from EN's rise on; osc holds them at the true running amplitude.
   let after = time ge 3u
+  let rise_time = 11u + $ph*18.44n
+  let again = time ge rise_time
   let xg_low = vecmin(v(xg) + 10*(1 - after))
-  let xg_top = vecmax((v(xg) - v(vdd))*after - 10*(1 - after))
+  let xg_top = vecmax((v(xg) - v(vdd))*again - 10*(1 - again))
   let bufin_low = vecmin(v(xanalog.xbuf.in) + 10*(1 - after))
-  let bufin_top = vecmax((v(xanalog.xbuf.in) - v(vdd))*after - 10*(1 - after))
+  let bufin_top = vecmax((v(xanalog.xbuf.in) - v(vdd))*again - 10*(1 - again))
   let vdg_high = vecmax(abs(v(vdd) - v(xg))*after)
   let vgs_high = vecmax(abs(v(xg) - v(xs))*after)
   echo "phase $ph: XG $&xg_low V to $&xg_top V above VDD, buffer input $&bufin_low V to $&bufin_top V above VDD"
