@@ -88,12 +88,31 @@ resistor. A Schmitt trigger follows, then an output inverter that drives CLKRAW.
 the gain stage's own noise, so that CLKRAW stays still while XG carries only microvolts after EN rises, and it
 starts toggling on a 13.56 MHz swing of about 14 mV at XG.
 
-## Power-down
+## Power-down and re-enable
 
-EN low opens the IBIAS path and grounds the mirror gate, opens the divider's top and grounds its output, clamps XG
-to VSS through an NMOS of under 100 ohm, and cuts the buffer's supply with CLKRAW held low. The crystal rings
-down with the time constant 2 L1/R1, about 0.4 ms, after EN falls, and the clamp keeps XG within a few tens of
-millivolts of VSS while it does (row pd_xg).
+EN low opens the IBIAS path with two stacked switches, opens the tail's path to XS, grounds the mirror gate,
+opens the divider's top and grounds its output, clamps XG to VSS through an NMOS of under 100 ohm, and cuts the
+buffer's supply with CLKRAW held low. The crystal rings down with the time constant 2 L1/R1, about 0.4 ms, after
+EN falls, and the clamp keeps XG within a few tens of millivolts of VSS while it does (row pd_xg). The power-down
+current is the settled one: XS (71 pF) drains through the tail's leakage for about 2 ms at ff_hot, and `pd`
+averages the current over 3.0 to 3.5 ms and 3.5 to 4.0 ms and requires the two to agree within 5%.
+
+EN may rise again at any moment of the ring-down. The clamp then lets go over about 0.2 us, and for about a
+microsecond a pump from VDD, an NMOS whose gate sits one threshold above VSS, sources current into XG whenever XG
+reaches VSS, so XG's bias is back within two or three crystal cycles instead of the 6 us that Rg alone would
+take. The pump's window rearms at once when EN falls, so a short low pulse on EN needs no minimum length
+(`notes/re-enable-during-ring-down.md`; the pulse cases are in `doc/design_review.rst`).
+
+## Layout
+
+`marxo_ana` is drawn whole by `layout/marxo_ana.py` with the kit's PCells, 98.5 by 84.7 um. T1's forty fingers
+sit in one row inside a substrate-tie ring of their own, the tail's reference and six output units in one row
+about the reference with a dummy at each end, and the small devices in an NMOS and a PMOS row around a band of
+Metal3 tracks. The capacitors are MIM and the resistors folded rhigh. Every bench that holds the macro simulates
+its extracted netlist (capacitance only). The kit's DRC deck and LVS are clean, and the project's own script
+measures LU.b (6.2 um at most from any N+ area to a substrate tie) and the space beside wide metal (no error).
+
+![marxo_ana as drawn](marxo_ana_layout.png)
 
 ## What changed for 1.2 V
 
