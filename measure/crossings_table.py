@@ -92,7 +92,8 @@ def table(run_folder, crossings, verdicts):
     folders = runs(run_folder)
     if not folders:
         raise TableError(f"no runs under {run_folder}")
-    lines = [f"# netlist: {netlists(run_folder)}", "", "# crossing          conditions"]
+    lines = ["# written by measure/crossings_table.py from the runs of `make crossings`",
+             f"# netlist: {netlists(run_folder)}", "", "# crossing          conditions"]
     lines += [f"{name:<19} {conditions}" for name, conditions in crossings]
     names = {name for name, _ in crossings}
     try:

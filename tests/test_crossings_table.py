@@ -165,4 +165,4 @@ def test_table_names_the_netlist(tmp_path):
     run = write_run(tmp_path, "rn", "hot", post="rn_ohm = 201.5\n")
     (run.parent.parent / "values.csv").write_text("row,where,value,unit,netlist\nrn,hot,201.5,ohm,schematic\n")
     text = ct.table(str(tmp_path), ct.read_crossings(write_config(tmp_path)), [])
-    assert text.startswith("# netlist: schematic\n")
+    assert "\n# netlist: schematic\n" in text
