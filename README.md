@@ -31,50 +31,63 @@ everything still open.
 
 ## Results
 
-Every figure below comes from the schematic (transistors with junction areas and estimated wire loads); the
-bench named in the last column made it. "tt" is 1.2 V and 27 C; the worst is taken over tt, ss_cold (1.08 V,
--40 C), ss_hot (1.08 V, 85 C) and ff_hot (1.32 V, 85 C). No figure here comes from an extracted layout or from
-the model: neither exists yet.
+The rows below were judged by `signoff` on the drawn macro: `rn` and every other bench that holds `marxo_ana`
+simulate the netlist that Magic extracts from `layout/marxo_ana.py` (capacitance only); the buffer's own benches
+run its schematic. "tt" is 1.2 V and 27 C; the worst is taken over tt, ss_cold (1.08 V, -40 C), ss_hot (1.08 V,
+85 C) and ff_hot (1.32 V, 85 C). No figure comes from the model, which is not built yet.
 
-The rows of `rn`, `osc` and `pn` come from `signoff sim signoff/marxo.toml BENCH --corner CORNER --samples 0`
-(`--samples 30` for rn_mismatch) on the present tail and divider
-([notes/running-amplitude.md](notes/running-amplitude.md)). The other rows come from the CI run of commit
-60b9b62 (`signoff run signoff/marxo.toml` on a clean clone). The buffer benches and `xtal` hold no block that
-changed since, but the `pd` rows (ipd, pd_xg) were made with the previous tail and divider and have not been
-run again.
+`signoff run signoff/marxo_ana.toml` ends SIGNOFF PASS: zero DRC errors in the kit's deck, an LVS match, and `rn`
+at the four corners on the extracted macro (193.3, 212.8, 169.1 and 180.9 ohm at tt, ss_cold, ss_hot and ff_hot),
+with the project's own LU.b (6.2 um at most) and wide-metal spacing (no error) rows and the planted missing
+substrate ties caught by both. The full `signoff run signoff/marxo.toml` on this commit had not finished when
+these figures were written: the table names the run that made each figure.
 
-| row | limit | tt | worst over the corners | bench, netlist |
+| row | limit | tt | worst over the corners | bench, netlist, run |
 |---|---|---|---|---|
-| rn, negative resistance at 13.56 MHz | >= 140 ohm | 195.4 ohm | 171.6 ohm, ss_hot | `rn`, schematic |
-| rn_mismatch, 30 fixed-seed samples | >= 140 ohm | | 169.9 ohm, ss_hot sample 12 | `rn`, schematic |
-| freq | 13.553 to 13.567 MHz | 13.55662 MHz | 13.55662 MHz at every corner | `osc`, schematic |
-| duty | 45 to 55 % | 49.78 % | 49.78 %, tt | `osc`, schematic |
-| idd_run, VDD plus IBIAS | <= 600 uA, tt | 165.8 uA | | `osc`, schematic |
-| ipd, power-down | <= 0.5 uA, ff_hot | | 0.177 uA, ff_hot | `pd`, schematic |
-| runs_tt and runs, good cycles | >= 99 % | 100 % | 100 % at every corner | `osc`, schematic |
-| phase_noise (stretch, a Leeson estimate) | <= -130 dBc/Hz | -143.5 dBc/Hz | -143.2 dBc/Hz, ff_hot | `pn`, schematic |
-| buf_start, buffer bias settling | <= 20 us | 0.24 us | 0.27 us, ss_hot | `bufstart`, schematic |
-| buf_stable, bias loop phase margin | >= 60 deg | 80.1 deg | 69.4 deg, ss_cold | `bufloop`, schematic |
-| xtal_freq (project), crystal alone | within 30 ppm | -6.3 ppm | run at tt only | `xtal`, no transistors |
-| osc_drift (project), motional current's envelope | within 2 %/100 us | -0.03 %/100 us | -0.21 %/100 us, ss_cold | `osc`, schematic |
-| lowest XG, XS, buffer input (project) | >= -0.3 V | 0.20, 0.64, 0.21 V | 0.12 V ss_cold, 0.43 V ss_cold, 0.16 V ss_hot | `osc`, schematic |
-| highest XG, XS, buffer input above VDD (project) | <= 0.3 V | 0.06, -0.36, -0.20 V | 0.08 V ss_hot, -0.29 V ff_hot, -0.15 V ss_hot | `osc`, schematic |
-| oxide (project), largest voltage across an oxide on XG, XS, buffer input | <= 1.5 V | 1.26 V | 1.38 V, ff_hot | `osc`, schematic |
-| pd_xg (project), lowest XG in power-down | >= -0.3 V | -0.030 V | -0.042 V, ss_hot | `pd`, schematic |
-| buf_toggle (project), XG swing that toggles CLKRAW | >= 5 mV | 13.6 mV | 12.1 mV, ss_hot | `bufsense`, schematic |
-| buf_noise_margin (project), in rms of the buffer's noise | >= 7 | 77.6 | 64.6, ss_hot | `bufsense`, schematic |
-| buf_duty (project), 350 to 600 mV at XG | 45 to 55 % | 49.63 % | 49.63 %, tt | `bufduty`, schematic |
-| buf_idd (project), buffer with XG quiet | <= 120 uA | 34.7 uA | 92.6 uA, ff_hot | `bufstart`, schematic |
+| rn, negative resistance at 13.56 MHz | >= 140 ohm | 193.3 ohm | 169.1 ohm, ss_hot | `rn`, extracted, marxo_ana.toml |
+| rn_mismatch, 30 fixed-seed samples | >= 140 ohm | | 169.9 ohm, ss_hot sample 12 | `rn`, schematic before the layout, A |
+| freq | 13.553 to 13.567 MHz | 13.55662 MHz | 13.55662 MHz at every corner | `osc`, schematic before the layout, A |
+| duty | 45 to 55 % | 49.78 % | 50.15 %, ss_cold | `osc`, schematic before the layout, A |
+| idd_run, VDD plus IBIAS | <= 600 uA, tt | 165.8 uA | | `osc`, schematic before the layout, A |
+| runs_tt and runs, good cycles | >= 99 % | 100 % | 100 % at every corner | `osc`, schematic before the layout, A |
+| osc_drift (project) | within 2 %/100 us | -0.03 %/100 us | -0.21 %/100 us, ss_cold | `osc`, schematic before the layout, A |
+| highest XG above VDD (project) | <= 0.3 V | 0.06 V | 0.08 V, ss_hot | `osc`, schematic before the layout, A |
+| lowest XG (project) | >= -0.3 V | 0.20 V | 0.12 V, ss_cold | `osc`, schematic before the layout, A |
+| oxide (project), on XG, XS, buffer input | <= 1.5 V | 1.26 V | 1.38 V, ff_hot | `osc`, schematic before the layout, A |
+| phase_noise (stretch, a Leeson estimate) | <= -130 dBc/Hz | -143.5 dBc/Hz | -143.2 dBc/Hz, ff_hot | `pn`, extracted at tt (-143.48), schematic elsewhere, A |
+| ipd, power-down, settled | <= 0.5 uA, ff_hot | | 0.113 uA, ff_hot | `pd`, schematic, B |
+| ipd_analog (project), the macro alone | <= 0.25 uA, ff_hot | | 0.073 uA, ff_hot | `pd`, schematic, B |
+| pd_xg (project), lowest XG in power-down | >= -0.3 V | -0.031 V | -0.042 V, ss_hot | `pd`, schematic, B |
+| reen_xg (project), lowest XG on re-enable | >= -0.3 V | -0.076 V | -0.098 V, ss_cold | `reen`, extracted at tt and ff_hot, schematic elsewhere, B |
+| buf_start, buf_stable, buf_toggle, buf_noise_margin, buf_duty, buf_idd | as in the datasheet | | met at every corner and crossing | buffer benches, schematic, C |
 | model_rn, clkok_time, clkok_time_fast | | | not built: they need the model | pending |
 | logic_bench, logic_reset, slack_slow, slack_fast, routed | | | not built: they need `marxo_ctl` | pending |
 
+Runs: A, `signoff sim signoff/marxo.toml BENCH --corner C --samples 0` on the present tail and divider with the
+estimated wire loads of the time ([notes/running-amplitude.md](notes/running-amplitude.md)); B, the same for
+`pd` and `reen` on the power-down and re-enable circuit as first built
+([notes/power-down-settled-current.md](notes/power-down-settled-current.md),
+[notes/re-enable-during-ring-down.md](notes/re-enable-during-ring-down.md)); C, `make crossings`
+([runs/crossings.txt](runs/crossings.txt)) and the CI run of commit 60b9b62 for the four corners. Since runs A and
+B the macro was drawn, the re-enable window's charger was widened to be drawn, and `reen` takes XG's and the
+buffer input's tops from EN's rise on; the rows of `reen` besides reen_xg, and every row on the extracted macro
+other than `rn`, are judged by the CI run of the landing.
+
 `osc` finds the running motional current itself before its measured run (`im_run_ma`): 0.705 mA at tt,
-0.657 mA at ss_cold, 0.676 mA at ss_hot and 0.728 mA at ff_hot (same runs as its rows, schematic). `pn` runs the
-same search for its signal power. `make startup` runs the long start-up from 1 nA of motional current for 2 ms at every corner. With a maximum
-step of T/100 it stopped at the first CLKRAW edges at each of them, and [runs/startup.txt](runs/startup.txt)
-records those failures (written by an earlier version of its generator; see the note). At T/400, the deck's step now, it ran through those edges at tt over the first 700 us,
-with the 20th CLKRAW edge at 516 us ([notes/startup-timestep.md](notes/startup-timestep.md)); the 2 ms runs at
-T/400 take about four hours a corner and are not recorded yet.
+0.657 mA at ss_cold, 0.676 mA at ss_hot and 0.728 mA at ff_hot (run A). `pn` runs the same search for its signal
+power. The transistor start-up from 1 nA (`make startup`) stopped at the first CLKRAW edges at T/100
+([runs/startup.txt](runs/startup.txt), [notes/startup-timestep.md](notes/startup-timestep.md)) and is not run
+again: the start-up moves to the model.
+
+## Crossings
+
+`make crossings` runs the block benches once at ten crossings of the specification's ranges (slow and fast at both
+ends of supply and temperature, sf and fs, and passives against transistors), on the schematic, and then `osc` at
+the crossing of least negative resistance and the one whose buffer duty is furthest from 50%. It writes
+[runs/crossings.txt](runs/crossings.txt), failures included. In its last run every row held at every crossing
+except three items listed in `signoff/pending`: `pd` stopped with a timestep too small at ff devices with wcs
+passives at 1.32 V and -40 C, `reen` read its tops with the older window, and `osc` at the two chosen crossings was
+stopped before its end. The least negative resistance was 169.6 ohm (ss devices with bcs passives, 1.08 V, 85 C).
 
 ## Use
 
