@@ -58,7 +58,7 @@ these figures were written: the table names the run that made each figure.
 | ipd, power-down, settled | <= 0.5 uA, ff_hot | | 0.113 uA, ff_hot | `pd`, schematic, B |
 | ipd_analog (project), the macro alone | <= 0.25 uA, ff_hot | | 0.073 uA, ff_hot | `pd`, schematic, B |
 | pd_xg (project), lowest XG in power-down | >= -0.3 V | -0.031 V | -0.042 V, ss_hot | `pd`, schematic, B |
-| reen_xg (project), lowest XG on re-enable | >= -0.3 V | -0.076 V | -0.098 V, ss_cold | `reen`, extracted at tt and ff_hot, schematic elsewhere, B |
+| reen_xg (project), lowest XG on re-enable | >= -0.3 V | -0.076 V, extracted, D | -0.098 V, ss_cold, schematic, B | `reen` |
 | buf_start, buf_stable, buf_toggle, buf_noise_margin, buf_duty, buf_idd | as in the datasheet | | met at every corner and crossing | buffer benches, schematic, C |
 | model_rn, clkok_time, clkok_time_fast | | | not built: they need the model | pending |
 | logic_bench, logic_reset, slack_slow, slack_fast, routed | | | not built: they need `marxo_ctl` | pending |
@@ -68,7 +68,9 @@ estimated wire loads of the time ([notes/running-amplitude.md](notes/running-amp
 `pd` and `reen` on the power-down and re-enable circuit as first built
 ([notes/power-down-settled-current.md](notes/power-down-settled-current.md),
 [notes/re-enable-during-ring-down.md](notes/re-enable-during-ring-down.md)); C, `make crossings`
-([runs/crossings.txt](runs/crossings.txt)) and the CI run of commit 60b9b62 for the four corners. Since runs A and
+([runs/crossings.txt](runs/crossings.txt)) and the CI run of commit 60b9b62 for the four corners; D,
+`signoff sim signoff/marxo.toml reen --corner tt,ff_hot` on the drawn macro with the widened charger, before
+`reen` moved its window (-0.048 V at ff_hot). Since runs A and
 B the macro was drawn, the re-enable window's charger was widened to be drawn, and `reen` takes XG's and the
 buffer input's tops from EN's rise on; the rows of `reen` besides reen_xg, and every row on the extracted macro
 other than `rn`, are judged by the CI run of the landing.
@@ -138,8 +140,9 @@ pending list.
 | `benches/` | ngspice decks, one a bench, and the bench parts in `fixture.inc` |
 | `measure/` | Python posts of the benches and their shared waveform measurements |
 | `model/size_core.py` | critical-transconductance sizing of T1 from an operating-point run |
+| `layout/` | the klayout.db script that draws `marxo_ana`, its picture, and the project's own LU.b and wide-metal spacing measurement |
 | `tests/` | tests of the measurements and the sizing script, planted faults in `tests/faults/` |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `signoff/` | the sign-off configurations (`marxo.toml`, and `marxo_ana.toml` for the drawn macro), the locked limits and the pending list |
 | `doc/` | datasheet, design review table, plots |
 | `notes/` | design failures met, with their causes and fixes |
-| `runs/` | recorded results of the long make targets |
+| `runs/` | recorded results of the long make targets (`startup`, `crossings`); `benches/crossings.toml` adds the crossings' corners |
