@@ -99,6 +99,9 @@ The Python packages first (numpy, matplotlib, pytest), then the two commands:
 pip install -r requirements.txt
 ```
 
+`make build` draws the macro into `build/gds/marxo_ana.gds` with KLayout and the kit's PCells; every bench that
+holds `marxo_ana` needs it. `make layout-png` redraws the picture above.
+
 The oscillator at the typical corner, printing frequency, duty cycle, good cycles, current and the node
 extremes from `osc`, then the negative resistance from `rn`:
 
