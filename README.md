@@ -93,7 +93,7 @@ stopped before its end. The least negative resistance was 169.6 ohm (ss devices 
 
 ## Use
 
-The Python packages first (numpy, matplotlib, pytest), then the two commands:
+The Python packages first (numpy, matplotlib, pytest, klayout), then the commands:
 
 ```
 pip install -r requirements.txt

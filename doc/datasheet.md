@@ -7,10 +7,11 @@ sustains the oscillation with its drain at VDD and its source at XS, where an NM
 PMOS divider biases T1's gate near 0.6 VDD through an rhigh grid resistor, and an AC-coupled, self-biased
 squaring buffer turns XG into the rail-to-rail clock CLKRAW.
 
-This is the first cut of the analog macro `marxo_ana`. The edge counter, clock-ok and the glitch-free clock gate
-(`marxo_ctl`, pins CLK and CLKOK) are not built yet, nor is the layout, so every figure below comes from the
-schematic: transistors with junction areas and estimated wire loads, simulated in ngspice 45 with the kit's
-models. `signoff/pending` lists what is still open.
+The analog macro `marxo_ana` is drawn (98.5 by 84.7 um), and `rn` is signed off on its extracted netlist. The
+edge counter, clock-ok and the glitch-free clock gate (`marxo_ctl`, pins CLK and CLKOK) and the model are not
+built yet. Each figure below names the run that made it and whether it comes from the schematic (transistors
+with junction areas, and estimated wire loads where the row says so) or the extracted layout, simulated in
+ngspice 45 with the kit's models. `signoff/pending` lists what is still open.
 
 ## Pins
 
@@ -38,10 +39,11 @@ models. `signoff/pending` lists what is still open.
 
 Simulated on the schematic (bench in brackets). The rows of osc, rn and pn come from `signoff sim
 signoff/marxo.toml BENCH --corner CORNER --samples 0` (`--samples 30` for mismatch) on the present tail and
-divider. The other rows come from `signoff run signoff/marxo.toml` in the CI run of commit 60b9b62; the buffer's
-rows hold no block that changed since, but the pd rows were made with the previous tail and divider and have not
-been run again. "Range" spans tt, ss_cold (1.08 V, -40 C), ss_hot (1.08 V, 85 C) and ff_hot (1.32 V, 85 C). Nothing
-here is measured on silicon, on an extracted layout or on the model.
+divider, before the layout. The power-down rows come from `signoff sim signoff/marxo.toml pd` on the schematic of
+the power-down circuit as first built (`notes/power-down-settled-current.md`), and the buffer's rows from the CI
+run of commit 60b9b62; the buffer holds no block that changed since. The negative resistance on the extracted
+macro is 193.3 ohm at tt and 169.1 to 212.8 ohm over the corners (`signoff run signoff/marxo_ana.toml`). "Range" spans tt, ss_cold (1.08 V, -40 C), ss_hot (1.08 V, 85 C) and ff_hot (1.32 V, 85 C). Nothing
+here is measured on silicon or on the model.
 
 | parameter | tt | range over the corners | limit |
 |---|---|---|---|
@@ -50,14 +52,15 @@ here is measured on silicon, on an extracted layout or on the model.
 | negative resistance at the crystal, small signal (rn) | 195 ohm | 172 to 217 ohm | >= 140 ohm |
 | negative resistance, 30 mismatch samples at ss_cold and ss_hot (rn) | | 170 to 221 ohm | >= 140 ohm |
 | running current, VDD plus IBIAS (osc) | 166 uA | 149 to 185 uA | <= 600 uA at tt |
-| power-down current, VDD plus IBIAS (pd) | | 0.18 uA at ff_hot | <= 0.5 uA at ff_hot |
+| power-down current settled, VDD plus IBIAS (pd) | | 0.113 uA at ff_hot, 0.073 uA the macro alone | <= 0.5 uA at ff_hot |
 | phase noise at 10 kHz, Leeson estimate from .noise (pn) | -143.5 dBc/Hz | -143.9 to -143.2 dBc/Hz | <= -130 dBc/Hz (stretch) |
 | XG swing, lowest to highest (osc) | 0.20 to 1.26 V | 0.12 to 1.38 V | -0.3 V to VDD + 0.3 V |
 | highest XG above VDD (osc) | 0.06 V | 0.04 to 0.08 V | <= 0.3 V |
 | largest voltage across an oxide on XG, XS or the buffer input (osc) | 1.26 V | 1.12 to 1.38 V | <= 1.5 V |
 | motional current, running, found by the bench (osc) | 0.705 mA | 0.657 to 0.728 mA | |
 | drift of the motional current's envelope (osc) | -0.03 %/100 us | -0.21 to 0.01 %/100 us | within 2 %/100 us |
-| lowest XG while ringing down in power-down (pd) | -0.030 V | -0.042 to -0.030 V | >= -0.3 V |
+| lowest XG while ringing down in power-down (pd) | -0.031 V | -0.042 to -0.031 V | >= -0.3 V |
+| lowest XG with EN high again 8 us after it fell (reen) | -0.079 V | -0.098 to -0.050 V | >= -0.3 V |
 | buffer bias settling after EN (bufstart) | 0.24 us | 0.15 to 0.27 us | <= 20 us |
 | buffer bias loop phase margin (bufloop) | 80 deg | 69 to 84 deg | >= 60 deg |
 | smallest XG swing that toggles CLKRAW (bufsense) | 13.6 mV | 12.1 to 20.3 mV | >= 5 mV |
