@@ -102,11 +102,12 @@ carries this file.
      - Negative resistance, its mismatch run and frequency signed off on the schematic alone: a worst sample of
        143 ohm before wiring, 138 ohm after, would pass.
      - high
-     - ``marxo_ana`` is drawn whole, and ``rn``, ``rn_mismatch``, ``freq`` and every other bench that holds the
-       macro simulate its extracted netlist at the locked corners and limits.
-     - ``signoff/marxo_ana.toml`` (DRC, LVS, extraction and ``rn`` at four corners) and ``signoff/marxo.toml``
-       with the macro's layout key.
-     - in CI
+     - ``marxo_ana`` is drawn whole, and ``rn`` runs on its extracted netlist at the locked corners and limits.
+       ``rn_mismatch``, ``freq`` and the whole-circuit rows are to follow: on the extracted macro ``osc`` took
+       about three times as long as on the schematic, beyond CI's time.
+     - ``signoff/marxo_ana.toml`` (DRC, LVS, extraction and ``rn`` at four corners); ``marxo_ana_extracted``
+       in ``signoff/pending``.
+     - rn in CI; the rest pending
    * - N3
      - ``pd`` averaged the power-down current at 39 to 40 us, while XS (71 pF) was still draining and T1 still
        cut off: 0.177 uA at ff_hot against 0.499 uA settled, where T1 carries the tail's 329 nA of leakage,

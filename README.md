@@ -31,16 +31,19 @@ everything still open.
 
 ## Results
 
-The rows below were judged by `signoff` on the drawn macro: `rn` and every other bench that holds `marxo_ana`
-simulate the netlist that Magic extracts from `layout/marxo_ana.py` (capacitance only); the buffer's own benches
-run its schematic. "tt" is 1.2 V and 27 C; the worst is taken over tt, ss_cold (1.08 V, -40 C), ss_hot (1.08 V,
-85 C) and ff_hot (1.32 V, 85 C). No figure comes from the model, which is not built yet.
+`signoff/marxo_ana.toml` judges the drawn macro: `rn` there simulates the netlist that Magic extracts from
+`layout/marxo_ana.py` (capacitance only). `signoff/marxo.toml` still simulates the macro's schematic, now without
+estimated wire loads, because on the extracted macro `osc` takes about three times as long, beyond CI's time;
+`signoff/pending` lists that. "tt" is 1.2 V and 27 C; the worst is taken over tt, ss_cold (1.08 V, -40 C),
+ss_hot (1.08 V, 85 C) and ff_hot (1.32 V, 85 C). No figure comes from the model, which is not built yet.
 
 `signoff run signoff/marxo_ana.toml` ends SIGNOFF PASS: zero DRC errors in the kit's deck, an LVS match, and `rn`
 at the four corners on the extracted macro (193.3, 212.8, 169.1 and 180.9 ohm at tt, ss_cold, ss_hot and ff_hot),
 with the project's own LU.b (6.2 um at most) and wide-metal spacing (no error) rows and the planted missing
-substrate ties caught by both. The full `signoff run signoff/marxo.toml` on this commit had not finished when
-these figures were written: the table names the run that made each figure.
+substrate ties caught by both. On the extracted macro `pd` read 0.111 uA settled at ff_hot (0.072 uA the macro,
+XG -0.031 V at its lowest) in a run of `.ci/run` that was stopped before its end. The full `signoff run
+signoff/marxo.toml` on this commit had not finished when these figures were written: the table names the run
+that made each figure.
 
 | row | limit | tt | worst over the corners | bench, netlist, run |
 |---|---|---|---|---|

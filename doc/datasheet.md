@@ -111,8 +111,8 @@ take. The pump's window rearms at once when EN falls, so a short low pulse on EN
 `marxo_ana` is drawn whole by `layout/marxo_ana.py` with the kit's PCells, 98.5 by 84.7 um. T1's forty fingers
 sit in one row inside a substrate-tie ring of their own, the tail's reference and six output units in one row
 about the reference with a dummy at each end, and the small devices in an NMOS and a PMOS row around a band of
-Metal3 tracks. The capacitors are MIM and the resistors folded rhigh. Every bench that holds the macro simulates
-its extracted netlist (capacitance only). The kit's DRC deck and LVS are clean, and the project's own script
+Metal3 tracks. The capacitors are MIM and the resistors folded rhigh. The negative resistance is signed off on
+its extracted netlist (capacitance only); the whole-circuit benches still run its schematic. The kit's DRC deck and LVS are clean, and the project's own script
 measures LU.b (6.2 um at most from any N+ area to a substrate tie) and the space beside wide metal (no error).
 
 ![marxo_ana as drawn](marxo_ana_layout.png)
