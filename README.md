@@ -75,8 +75,7 @@ estimated wire loads of the time ([notes/running-amplitude.md](notes/running-amp
 `signoff sim signoff/marxo.toml reen --corner tt,ff_hot` on the drawn macro with the widened charger, before
 `reen` moved its window (-0.048 V at ff_hot). Since runs A and
 B the macro was drawn, the re-enable window's charger was widened to be drawn, and `reen` takes XG's and the
-buffer input's tops from EN's rise on; the rows of `reen` besides reen_xg, and every row on the extracted macro
-other than `rn`, are judged by the CI run of the landing.
+buffer input's tops from EN's rise on; the rows of `reen` besides reen_xg are judged by the CI run of the landing.
 
 `osc` finds the running motional current itself before its measured run (`im_run_ma`): 0.705 mA at tt,
 0.657 mA at ss_cold, 0.676 mA at ss_hot and 0.728 mA at ff_hot (run A). `pn` runs the same search for its signal
