@@ -61,7 +61,10 @@ that made each figure.
 | ipd, power-down, settled | <= 0.5 uA, ff_hot | | 0.113 uA, ff_hot | `pd`, schematic, B |
 | ipd_analog (project), the macro alone | <= 0.25 uA, ff_hot | | 0.073 uA, ff_hot | `pd`, schematic, B |
 | pd_xg (project), lowest XG in power-down | >= -0.3 V | -0.031 V | -0.042 V, ss_hot | `pd`, schematic, B |
-| reen_xg (project), lowest XG on re-enable | >= -0.3 V | -0.076 V, extracted, D | -0.098 V, ss_cold, schematic, B | `reen` |
+| reen_xg (project), lowest XG on re-enable | >= -0.3 V | -0.060 V | -0.080 V, ss_cold | `reen`, schematic, E |
+| reen_xg_top (project), highest XG above VDD after EN rises | <= 0.3 V | 0.154 V | 0.210 V, ss_hot | `reen`, schematic, E |
+| reen_bufin_bottom and reen_bufin_top (project) | -0.3 V to VDD + 0.3 V | -0.135, 0.171 V | -0.177 V ss_cold, 0.185 V ss_hot | `reen`, schematic, E |
+| reen_t1_vdg and reen_t1_vgs (project), T1's oxide | <= 1.5 V | 1.26, 0.81 V | 1.35 V, 0.92 V, ff_hot | `reen`, schematic, E |
 | buf_start, buf_stable, buf_toggle, buf_noise_margin, buf_duty, buf_idd | as in the datasheet | | met at every corner and crossing | buffer benches, schematic, C |
 | model_rn, clkok_time, clkok_time_fast | | | not built: they need the model | pending |
 | logic_bench, logic_reset, slack_slow, slack_fast, routed | | | not built: they need `marxo_ctl` | pending |
@@ -73,9 +76,10 @@ estimated wire loads of the time ([notes/running-amplitude.md](notes/running-amp
 [notes/re-enable-during-ring-down.md](notes/re-enable-during-ring-down.md)); C, `make crossings`
 ([runs/crossings.txt](runs/crossings.txt)) and the CI run of commit 60b9b62 for the four corners; D,
 `signoff sim signoff/marxo.toml reen --corner tt,ff_hot` on the drawn macro with the widened charger, before
-`reen` moved its window (-0.048 V at ff_hot). Since runs A and
+`reen` moved its window (-0.076 V at tt, -0.048 V at ff_hot); E, `signoff sim signoff/marxo.toml reen --corner
+tt,ss_cold,ss_hot,ff_hot --samples 0` on this commit's schematic. Since runs A and
 B the macro was drawn, the re-enable window's charger was widened to be drawn, and `reen` takes XG's and the
-buffer input's tops from EN's rise on; the rows of `reen` besides reen_xg are judged by the CI run of the landing.
+buffer input's tops from EN's rise on (run E).
 
 `osc` finds the running motional current itself before its measured run (`im_run_ma`): 0.705 mA at tt,
 0.657 mA at ss_cold, 0.676 mA at ss_hot and 0.728 mA at ff_hot (run A). `pn` runs the same search for its signal
