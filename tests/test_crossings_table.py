@@ -89,14 +89,18 @@ def test_crashed_post_fails(tmp_path):
     assert "Traceback" in ct.read_run(run)[1]
 
 
+def write_rn_and_duty(folder, rn, duty, names):
+    """rn and bufduty runs at each crossing, written in the order of `names`."""
+    for name in names:
+        write_run(folder, "rn", name, post=f"rn_ohm = {rn[name]}\n")
+        write_run(folder, "bufduty", name, post=f"duty_pct = {duty[name]}\n")
+
+
 @pytest.mark.parametrize("order", [0, 1])
 def test_worst_picks_least_rn_then_widest_duty(tmp_path, order):
     rn = {"hot": 180.0, "cold": 250.0, "third": 210.0}
     duty = {"hot": 58.0, "cold": 44.0, "third": 50.5}
-    names = list(rn) if order == 0 else list(reversed(rn))
-    for name in names:
-        write_run(tmp_path, "rn", name, post=f"rn_ohm = {rn[name]}\n")
-        write_run(tmp_path, "bufduty", name, post=f"duty_pct = {duty[name]}\n")
+    write_rn_and_duty(tmp_path, rn, duty, list(rn) if order == 0 else list(reversed(rn)))
     crossings = ct.read_crossings(write_config(tmp_path))
     # hot has the least rn; of the others cold's duty is 6 from 50, further than third's 0.5
     assert ct.worst(str(tmp_path), crossings) == ["hot", "cold"]
@@ -105,9 +109,7 @@ def test_worst_picks_least_rn_then_widest_duty(tmp_path, order):
 def test_worst_duty_on_either_side(tmp_path):
     rn = {"hot": 300.0, "cold": 250.0, "third": 210.0}
     duty = {"hot": 53.0, "cold": 46.0, "third": 50.0}
-    for name in rn:
-        write_run(tmp_path, "rn", name, post=f"rn_ohm = {rn[name]}\n")
-        write_run(tmp_path, "bufduty", name, post=f"duty_pct = {duty[name]}\n")
+    write_rn_and_duty(tmp_path, rn, duty, list(rn))
     crossings = ct.read_crossings(write_config(tmp_path))
     assert ct.worst(str(tmp_path), crossings) == ["third", "cold"]
 
@@ -145,9 +147,8 @@ def test_table_without_runs_or_log_fails(tmp_path):
 
 
 def test_table_names_the_osc_crossings_and_a_missing_osc_run(tmp_path):
-    for name, rn, duty in (("hot", 180.0, 50.0), ("cold", 250.0, 47.0), ("third", 210.0, 51.0)):
-        write_run(tmp_path, "rn", name, post=f"rn_ohm = {rn}\n")
-        write_run(tmp_path, "bufduty", name, post=f"duty_pct = {duty}\n")
+    rn = {"hot": 180.0, "cold": 250.0, "third": 210.0}
+    write_rn_and_duty(tmp_path, rn, {"hot": 50.0, "cold": 47.0, "third": 51.0}, list(rn))
     write_run(tmp_path, "osc", "hot", post="freq_mhz = 13.557\n", group="osc")
     text = ct.table(str(tmp_path), ct.read_crossings(write_config(tmp_path)), [])
     assert "# osc at hot and cold" in text
