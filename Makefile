@@ -9,10 +9,18 @@ space := $(empty) $(empty)
 
 .PHONY: build test run signoff startup crossings layout-png clean
 
-build: build/gds/marxo_ana.gds
+build: build/gds/marxo_ana.gds build/extracted/marxo_ana_merged.spice
 
 build/gds/marxo_ana.gds: layout/marxo_ana.py
 	KLAYOUT_PATH=$(KLAYOUT_PATH) $(KLAYOUT) -zz -r layout/marxo_ana.py
+
+# Magic's extraction (capacitance only), as signoff makes it, then one instance for each set of parallel fingers:
+# signoff/marxo.toml simulates the merged netlist, signoff/marxo_ana.toml Magic's own.
+build/extracted/marxo_ana.spice: build/gds/marxo_ana.gds $(wildcard cells/*.sp) signoff/marxo_ana.toml
+	signoff extract signoff/marxo_ana.toml marxo_ana
+
+build/extracted/marxo_ana_merged.spice: build/extracted/marxo_ana.spice layout/merge_fingers.py
+	$(PYTHON) layout/merge_fingers.py $< $@
 
 layout-png: build/gds/marxo_ana.gds
 	PDK_ROOT=$(PDK_ROOT) $(KLAYOUT) -zz -r layout/plot_layout.py
@@ -20,35 +28,35 @@ layout-png: build/gds/marxo_ana.gds
 test:
 	$(PYTHON) -m pytest -q tests
 
-run:
+run: build
 	signoff sim signoff/marxo.toml osc rn --corner $(CORNER) --samples 0 --out build/run
 	$(PYTHON) measure/plot_start.py build/run/spec/osc/$(CORNER) build/run/osc_start.png
 	@echo "start of XG and CLKRAW: build/run/osc_start.png"
 
-signoff:
+signoff: build
 	signoff run signoff/marxo.toml
 
 # Long start-up from 1 nA at every corner; not in CI. The table records failures too.
-startup:
+startup: build
 	-signoff sim signoff/marxo.toml startup --corner $(subst $(space),$(comma),$(CORNERS)) -j 4 --out build/startup
 	mkdir -p runs
 	$(PYTHON) measure/startup_table.py build/startup/spec/startup $(CORNERS) > runs/startup.txt
 	cat runs/startup.txt
 
 # Block benches once at each crossing of the specification's ranges, then osc at the crossing of least
-# negative resistance and the one whose buffer duty is furthest from 50%, on the schematic; not in CI.
+# negative resistance and the one whose buffer duty is furthest from 50%, on the extracted macro; not in CI.
 # Failures are recorded.
 CROSSINGS := ss_1v08_m40 ff_1v08_85 ff_1v32_m40 ss_1v32_85 sf_1v08_m40 fs_1v08_m40 sf_1v32_85 fs_1v32_85 \
 	ss_bcs_1v08_85 ff_wcs_1v32_m40
 CROSSING_BENCHES := rn bufsense bufstart bufloop pd bufduty reen
 JOBS ?= 6
 
-crossings:
+crossings: build
 	mkdir -p build/crossings runs
 	-signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(subst $(space),$(comma),$(CROSSINGS)) \
-		--samples 0 --schematic -j $(JOBS) --out build/crossings/blocks > build/crossings/blocks.log 2>&1
+		--samples 0 -j $(JOBS) --out build/crossings/blocks > build/crossings/blocks.log 2>&1
 	-{ osc_at=$$($(PYTHON) measure/crossings_table.py worst benches/crossings.toml build/crossings) && \
-		signoff sim benches/crossings.toml osc --corner $$osc_at --samples 0 --schematic -j 2 --out build/crossings/osc; } \
+		signoff sim benches/crossings.toml osc --corner $$osc_at --samples 0 -j 2 --out build/crossings/osc; } \
 		> build/crossings/osc.log 2>&1
 	$(PYTHON) measure/crossings_table.py table benches/crossings.toml build/crossings \
 		build/crossings/blocks.log build/crossings/osc.log > runs/crossings.txt

@@ -29,7 +29,9 @@ Xclk clkraw vdd bench_load
 .include running_current.inc
 .control
 * SIGNAL POWER
-* The carrier's power in R1 at the running motional current that the search found, as in osc
+* The carrier's power in R1 at the running motional current that the search found from its two bounds,
+* the current from which osc starts its measured run. That run finds the line's zero within a few
+* percent of its own (osc.im_err_pct), which moves the power by twice that, a few tenths of a dB.
 if $running_found eq 1
   let power = 0.5*$running_seed^2*35
   wrdata pn_power.txt power

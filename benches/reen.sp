@@ -39,7 +39,7 @@ set complete = 1
 foreach ph 0 1 2 3
   alterparam phase=$ph
   reset
-  tran 0.1n 14.6u 0 0.1n
+  tran 0.2n 14.6u 0 0.2n
 
   * EXTREMES AFTER EN FALLS, TOPS AFTER IT RISES
   * Tops are heights above VDD. Before EN falls the crystal carries the seed, more than its running

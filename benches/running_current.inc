@@ -1,30 +1,31 @@
 * MARXO RUNNING MOTIONAL CURRENT
 * Needs the seeded arm Xarm (bench_motional, im0={im_seed}), method=trap and the saves i(v.xarm.vm),
 * v(xarm.m1), v(xarm.m2). Leaves $running_found (1 or 0) and $running_seed, the running motional current
-* in A, or the nearer bound when the envelope does not change sign between the bounds.
+* in A, or the nearer bound when the envelope does not change sign between the bounds. For a deck that
+* runs once more from there, it also leaves the bounds' envelopes and growth rates ($envelope_0,
+* $growth_0 at the low bound, $envelope_1, $growth_1 at the high one).
 .control
 * SEARCH BOUNDS
 * 0.35 and 1.05 mA put about 0.26 and 0.78 V on XG (0.75 V/mA), well below and above the core's 350 to
 * 600 mV design amplitude, so the running current lies between them at every corner.
-set seed_low = 0.35m
-set seed_high = 1.05m
+set seed_0 = 0.35m
+set seed_1 = 1.05m
 
 * SEARCH RUNS
-* One run at each bound, then one at the zero of the growth rate between them, which the last step
-* brackets again with the bound of the other sign. Under a tail-limited drive the growth rate falls
-* about as 1/A, so each zero is taken on a straight line in 1/A.
-* Stored energy of the motional arm, L1 i^2 + C1 v^2, is the squared envelope times L1 without the
-* carrier's ripple. The growth is read over 10 to 16 us: the gate bias and XS settle from the bench's
-* start through Rg in about 6 us, and from 10 us on they move the growth by less than 15 per second,
-* under 1% of the running current.
-set seed = $seed_low
-set running_found = 0
+* One run at each bound. Stored energy of the motional arm, L1 i^2 + C1 v^2, is the squared envelope
+* times L1 without the carrier's ripple. The growth is read over 10 to 16 us: the gate bias and XS
+* settle from the bench's start through Rg in about 6 us, and from 10 us on they move the growth by
+* less than 15 per second, under 1% of the running current.
 let search = 0
-let searches = 3
-while search < searches
+while search < 2
+  if search eq 0
+    set seed = $seed_0
+  else
+    set seed = $seed_1
+  end
   alterparam im_seed = $seed
   reset
-  tran 0.1n 16u 0 0.1n
+  tran 0.2n 16u 0 0.2n
   let arm_energy = 6.9m*i(v.xarm.vm)^2 + 0.02p*(v(xarm.m1) - v(xarm.m2))^2
   meas tran energy_early avg arm_energy from=10u to=12u
   meas tran energy_late avg arm_energy from=14u to=16u
@@ -34,50 +35,30 @@ while search < searches
   set growth_$&search = "$&growth"
   echo search: seed $seed A, envelope $&envelope A, growth $&growth per second
   destroy all
-
-  if search eq 0
-    set seed = $seed_high
-  end
-
-  * FIRST ZERO, BETWEEN THE BOUNDS
-  if search eq 1
-    let growth_low = $growth_0
-    let growth_high = $growth_1
-    if growth_low le 0
-      echo search: no growth even at $seed_low A, so the amplifier does not sustain the crystal
-      set seed = $seed_low
-      let searches = 2
-    else
-      if growth_high ge 0
-        echo search: growth even at $seed_high A, so the running current lies above the bounds
-        let searches = 2
-      else
-        let inverse_low = 1/$envelope_0
-        let inverse_high = 1/$envelope_1
-        let inverse = inverse_low + (inverse_high - inverse_low)*growth_low/(growth_low - growth_high)
-        let estimate = 1/inverse
-        set seed = "$&estimate"
-      end
-    end
-  end
-
-  * SECOND ZERO, WITH THE BOUND OF THE OTHER SIGN
-  if search eq 2
-    let growth_middle = $growth_2
-    let inverse_middle = 1/$envelope_2
-    if growth_middle gt 0
-      let inverse_other = 1/$envelope_1
-      let growth_other = $growth_1
-    else
-      let inverse_other = 1/$envelope_0
-      let growth_other = $growth_0
-    end
-    let inverse = inverse_middle + (inverse_other - inverse_middle)*growth_middle/(growth_middle - growth_other)
-    let running = 1/inverse
-    set seed = "$&running"
-    set running_found = 1
-  end
   let search = search + 1
 end
-set running_seed = $seed
+
+* ZERO OF THE GROWTH
+* Under a tail-limited drive the growth rate falls about as 1/A, so the zero is taken on a straight
+* line in 1/A. The growth is slightly convex in 1/A, so the line lands a few percent low; a deck that
+* runs from here reads how far from its own growth.
+set running_found = 0
+let growth_low = $growth_0
+let growth_high = $growth_1
+if growth_low le 0
+  echo search: no growth even at $seed_0 A, so the amplifier does not sustain the crystal
+  set running_seed = $seed_0
+else
+  if growth_high ge 0
+    echo search: growth even at $seed_1 A, so the running current lies above the bounds
+    set running_seed = $seed_1
+  else
+    let inverse_low = 1/$envelope_0
+    let inverse_high = 1/$envelope_1
+    let inverse = inverse_low + (inverse_high - inverse_low)*growth_low/(growth_low - growth_high)
+    let running = 1/inverse
+    set running_seed = "$&running"
+    set running_found = 1
+  end
+end
 .endc

@@ -7,9 +7,9 @@ Xarm xg bench_motional im0=0.5m
 Rxg xg 0 100meg
 Rxs xs 0 100meg
 
-* Same integration as osc: trap, at most 0.1 ns (T/737)
+* Same integration as osc: trap, at most 0.2 ns (T/369)
 .options method=trap
-.tran 0.1n 20u 0 0.1n
+.tran 0.2n 20u 0 0.2n
 .control
 run
 wrdata xtal.txt v(xg)
