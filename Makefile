@@ -11,8 +11,11 @@ space := $(empty) $(empty)
 
 build: build/gds/marxo_ana.gds build/extracted/marxo_ana_merged.spice
 
+# The kit's PCell library writes its preprocessed modules under TMPDIR, which builds running side by side
+# (signoff's fault copies) must not share.
 build/gds/marxo_ana.gds: layout/marxo_ana.py
-	KLAYOUT_PATH=$(KLAYOUT_PATH) $(KLAYOUT) -zz -r layout/marxo_ana.py
+	mkdir -p build/tmp
+	TMPDIR=$(CURDIR)/build/tmp KLAYOUT_PATH=$(KLAYOUT_PATH) $(KLAYOUT) -zz -r layout/marxo_ana.py
 
 # Magic's extraction (capacitance only), as signoff makes it, then one instance for each set of parallel fingers:
 # signoff/marxo.toml simulates the merged netlist, signoff/marxo_ana.toml Magic's own.

@@ -29,14 +29,14 @@ Xclk clkraw vdd bench_load
 .include running_current.inc
 .control
 * MEASURED RUN
-* The last 20 us of 32 are measured: the first microsecond overshoots while XS and the gate bias move
-* from rest to their running levels, and from 10 us on the settling moves the growth by under 15 per
-* second.
+* The last 16 us of 26 are measured: the first microsecond overshoots while XS and the gate bias move
+* from rest to their running levels, and from 10 us on the settling moves the growth by about 15 per
+* second or less.
 alterparam im_seed = $running_seed
 reset
-tran 0.2n 32u 0 0.2n
-meas tran ivdd avg i(vsense_vdd) from=12u to=32u
-meas tran iref avg i(vsense_ib) from=12u to=32u
+tran 0.2n 26u 0 0.2n
+meas tran ivdd avg i(vsense_vdd) from=10u to=26u
+meas tran iref avg i(vsense_ib) from=10u to=26u
 let idd_ua = (ivdd + iref)*1e6
 print idd_ua
 
@@ -47,10 +47,10 @@ if $running_found eq 1
   let im_run_ma = $running_seed*1e3
   print im_run_ma
   let arm_energy = 6.9m*i(v.xarm.vm)^2 + 0.02p*(v(xarm.m1) - v(xarm.m2))^2
-  meas tran energy_early avg arm_energy from=12u to=14u
-  meas tran energy_late avg arm_energy from=30u to=32u
+  meas tran energy_early avg arm_energy from=10u to=11u
+  meas tran energy_late avg arm_energy from=25u to=26u
   let envelope = sqrt(sqrt(energy_early*energy_late)/6.9m)
-  let growth = ln(energy_late/energy_early)/(2*18u)
+  let growth = ln(energy_late/energy_early)/(2*15u)
   echo measured run: envelope $&envelope A, growth $&growth per second
   if growth gt 0
     let inverse_other = 1/$envelope_1

@@ -29,9 +29,11 @@ Xclk clkraw vdd_load bench_load
 .options method=trap
 .control
 * RING-DOWN FROM THE RUNNING CURRENT
-tran 0.1n 40u 0 0.18n
+* The crystal's current only falls after EN does (2 L1/R1 is about 0.4 ms), so XG's lowest comes in the
+* first microseconds of the clamp, and 18 us of ring-down hold it.
+tran 0.1n 20u 0 0.2n
 let xg_min = 1e30
-meas tran xg_min min v(xg) from=2u to=40u
+meas tran xg_min min v(xg) from=2u to=20u
 if xg_min < 1e29
   let xg_min_v = xg_min
   print xg_min_v

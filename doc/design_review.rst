@@ -50,9 +50,11 @@ carries this file.
      - Trapezoidal integration lowers a resonator's frequency by (w h)^2/12. At 100 points a period that is
        -330 ppm, more than the room in the frequency window; gear damps a 1 nA start-up away.
      - high
-     - method=trap in every crystal deck, at most T/400 in ``osc`` and ``pn`` (``osc`` and ``xtal`` run at 0.1 ns,
-       T/737, since ``osc`` stopped at ff_hot at T/400), T/400 with tight vntol and abstol in the start-up run
-       (T/100 stopped it at the first clock edges).
+     - method=trap in every crystal deck. ``osc``, ``pn``, ``xtal`` and ``reen`` run at 0.2 ns (T/369), where
+       trap's error is -24 ppm: after ``osc`` stopped once at ff_hot at 0.18 ns they ran at 0.1 ns, and went
+       back when the whole-circuit benches moved to the extracted macro (``notes/osc-ff-hot-timestep.md``,
+       ``notes/extracted-osc-time.md``). The start-up run uses T/400 with tight vntol and abstol (T/100
+       stopped it at the first clock edges).
      - ``xtal`` rings the crystal and its loads alone with ``osc``'s options and prints its error against
        f_s (1 + C1/(2 (C_0 + C_L))) (project row ``xtal_freq``, 30 ppm).
      - in CI
@@ -102,12 +104,13 @@ carries this file.
      - Negative resistance, its mismatch run and frequency signed off on the schematic alone: a worst sample of
        143 ohm before wiring, 138 ohm after, would pass.
      - high
-     - ``marxo_ana`` is drawn whole, and ``rn`` runs on its extracted netlist at the locked corners and limits.
-       ``rn_mismatch``, ``freq`` and the whole-circuit rows are to follow: on the extracted macro ``osc`` took
-       about three times as long as on the schematic, beyond CI's time.
-     - ``signoff/marxo_ana.toml`` (DRC, LVS, extraction and ``rn`` at four corners); ``marxo_ana_extracted``
-       in ``signoff/pending``.
-     - rn in CI; the rest pending
+     - ``marxo_ana`` is drawn whole. ``signoff/marxo.toml`` simulates its extracted netlist in every bench that
+       holds the macro (``rn`` and its mismatch run, ``osc``, ``pd``, ``reen``, ``pn``), with each transistor's
+       parallel fingers merged into one instance so that the benches fit CI's time
+       (``notes/extracted-osc-time.md``).
+     - ``signoff/marxo_ana.toml`` (DRC, LVS, Magic's extraction and ``rn`` at four corners) and every row of
+       ``signoff/marxo.toml`` on the merged extraction.
+     - in CI
    * - N3
      - ``pd`` averaged the power-down current at 39 to 40 us, while XS (71 pF) was still draining and T1 still
        cut off: 0.177 uA at ff_hot against 0.499 uA settled, where T1 carries the tail's 329 nA of leakage,
@@ -129,7 +132,7 @@ carries this file.
        an NMOS from VDD whose gate sits one replica threshold above VSS, sources current into XG whenever XG
        reaches VSS. XG's bias is back within two or three cycles (``notes/re-enable-during-ring-down.md``).
        No minimum EN-low time is needed.
-     - ``reen`` raises EN 8 us after it fell, at four phases of the crystal, from 1 mA of motional current:
+     - ``reen`` raises EN 8 us after it fell, at four phases of the crystal, from 0.8 mA of motional current:
        project rows ``reen_xg`` (-0.3 V or more), ``reen_t1_vdg`` and ``reen_t1_vgs`` (1.5 V or less) at
        every corner.
      - in CI
@@ -138,11 +141,12 @@ carries this file.
        running state. At ff_hot the envelope converged toward 0.89 mA, where XG's top reached VDD + 0.39 V and
        T1's oxide saw more than 1.5 V.
      - medium-high
-     - ``osc`` finds the running motional current itself (two bounding runs, the zero of the envelope's growth,
-       a third run bracketing it again) and measures from there. The divider moves less over the corners
+     - ``osc`` finds the running motional current itself (two bounding runs and the zero of the envelope's
+       growth on a straight line in 1/A) and measures from there. The divider moves less over the corners
        (node1 0.60 to 0.84 V) and the tail sinks 122 uA at tt, from a reference of 1.2 units
        (``notes/running-amplitude.md``).
-     - Project rows ``osc_drift`` (2% per 100 us at most) and ``oxide`` (1.5 V at most) beside the node-extreme
+     - Project rows ``osc_drift`` (2% per 100 us at most), ``osc_current`` (the measured window within 5% of
+       the running current that its own growth gives) and ``oxide`` (1.5 V at most) beside the node-extreme
        rows, at every corner; ``pn`` takes its signal power from the same search.
      - in CI
 

@@ -437,6 +437,9 @@ def main():
     # switch in the logic band, as is the tail's drain strap
     x_xs_port = round((t1.x + t1.x2) / 2, 3)
     x_xg_port = x_xs_port + 5.4
+    sources = [t1.sx(i) for i in t1.strips(0)]
+    wire("m2", min(sources + [x_xs_port, X_XS_DROP]), y_t1_xs, max(sources + [x_xs_port, X_XS_DROP]), y_t1_xs,
+         "XS", w=1.0)
     via(x_xs_port, y_t1_xs, 2, 3, "XS")
     wire("m3", x_xs_port, y_t1_xs, x_xs_port, Y_TOP - 0.5, "XS", w=1.0)
     label("m3", x_xs_port, Y_TOP - 0.3, "XS")

@@ -1,5 +1,5 @@
 """Whole circuit running: frequency, duty and good cycles of CLKRAW, node extremes and the motional current's
-envelope drift, in the last 20 us."""
+envelope drift, in the last 16 us."""
 
 import os
 import sys
@@ -9,7 +9,7 @@ import numpy as np
 from waveform import (MeasureError, crossings, duty_cycle, envelope_decay_rate, envelope_drift_pct, good_cycles,
                       main, mean_period, midline, read_wrdata, report, run_dir, supply_voltage, window)
 
-WINDOW = 20e-6
+WINDOW = 16e-6
 MIN_PERIODS = 10
 
 # CRYSTAL
@@ -32,7 +32,7 @@ def measure():
     start = stop - WINDOW
     # the deck may start saving a hair after the window's start
     if time[0] > start + 0.01 * WINDOW:
-        raise MeasureError(f"{path} spans {(stop - time[0]) * 1e6:.3g} us, less than the 20 us window")
+        raise MeasureError(f"{path} spans {(stop - time[0]) * 1e6:.3g} us, less than the 16 us window")
     nodes = {}
     for number, name in enumerate(NODES):
         window_time, nodes[name] = window(time, data[:, number], start, stop)

@@ -41,7 +41,7 @@ def test_xtal_known_error(tmp_path, ppm):
 
 
 # OSC
-def osc_record(folder, f=13.5565e6, decay=0.0, duty=0.5, clock=None, span=32e-6, start=0.0,
+def osc_record(folder, f=13.5565e6, decay=0.0, duty=0.5, clock=None, span=26e-6, start=0.0,
                step=0.5e-9, spike=None, arm_growth=None):
     time = start + np.arange(0, span + step / 2, step)
     theta = 2 * np.pi * f * (time - start)
@@ -137,7 +137,7 @@ def test_osc_oxide_stress_of_the_running_window(tmp_path):
     ("bufin", 1.55, 1.55),
     ("xs", -0.35, 1.55),   # VDD against XS
 ])
-@pytest.mark.parametrize("at", [12.5e-6, 31.5e-6])
+@pytest.mark.parametrize("at", [10.5e-6, 25.5e-6])
 def test_osc_oxide_stress_picks_the_largest(tmp_path, node, value, expected, at):
     osc_record(tmp_path, spike=(at, node, value))
     figures = run_post("osc_post.py", tmp_path)[1]
@@ -162,7 +162,7 @@ def test_osc_top_follows_vdd(tmp_path):
     assert figures["xg_top_v"] == pytest.approx(0.17, abs=1e-3)
 
 
-@pytest.mark.parametrize("at", [12.5e-6, 31.5e-6])
+@pytest.mark.parametrize("at", [10.5e-6, 25.5e-6])
 def test_osc_extremes_at_either_end(tmp_path, at):
     osc_record(tmp_path, spike=(at, "xs", 1.4))
     figures = run_post("osc_post.py", tmp_path)[1]
@@ -195,24 +195,25 @@ def test_osc_dead_amplifier_fails_runs(tmp_path):
 
 
 def test_osc_clock_off_the_crystal_period(tmp_path):
-    time = np.arange(0, 32e-6 + 0.25e-9, 0.5e-9)
+    time = np.arange(0, 26e-6 + 0.25e-9, 0.5e-9)
     clock = VDD * np.clip(0.5 + 20 * np.sin(2 * np.pi * 13.5565e6 * 1.02 * time), 0, 1)
     osc_record(tmp_path, clock=clock)
     figures = run_post("osc_post.py", tmp_path)[1]
     assert figures["good_cycles_pct"] == 0
-    assert figures["freq_mhz"] == pytest.approx(13.5565 * 1.02, rel=1e-6)
+    # the clipped clock's crossings on a 0.5 ns grid read the period to a few ppm over the 16 us window
+    assert figures["freq_mhz"] == pytest.approx(13.5565 * 1.02, rel=1e-5)
 
 
 def test_osc_clock_that_stops_halfway(tmp_path):
-    time = np.arange(0, 32e-6 + 0.25e-9, 0.5e-9)
+    time = np.arange(0, 26e-6 + 0.25e-9, 0.5e-9)
     running = VDD * np.clip(0.5 + 5 * np.sin(2 * np.pi * 13.5565e6 * time), 0, 1)
-    osc_record(tmp_path, clock=np.where(time < 22e-6, running, 0.0))
+    osc_record(tmp_path, clock=np.where(time < 18e-6, running, 0.0))
     figures = run_post("osc_post.py", tmp_path)[1]
     assert figures["good_cycles_pct"] == pytest.approx(50, abs=0.5)
 
 
 def test_osc_clock_that_never_toggles(tmp_path):
-    time = np.arange(0, 32e-6 + 0.25e-9, 0.5e-9)
+    time = np.arange(0, 26e-6 + 0.25e-9, 0.5e-9)
     osc_record(tmp_path, clock=np.zeros_like(time))
     done, figures = run_post("osc_post.py", tmp_path)
     assert done.returncode == 0, done.stderr
@@ -228,7 +229,7 @@ def test_osc_too_few_crystal_periods_fail(tmp_path):
 
 
 def test_osc_record_shorter_than_the_window_fails(tmp_path):
-    osc_record(tmp_path, span=15e-6)
+    osc_record(tmp_path, span=12e-6)
     done, figures = run_post("osc_post.py", tmp_path)
     assert done.returncode != 0 and not figures
 

@@ -17,3 +17,12 @@ named node makes it worse, so the named node is where Newton gave up and not a w
 Fix: `osc` runs at a maximum step of 0.1 ns, within the plan's T/400 or less. `xtal`, which must integrate as
 `osc` does, moved with it; the trapezoidal rule's frequency error there falls from -19.8 to -6.3 ppm at tt,
 as (w h)^2/12 predicts (20 and 6 ppm).
+
+## A coarser step again
+
+When the whole-circuit benches moved to the extracted macro, the 0.1 ns step doubled CI's time for no figure
+that needs it, so `osc`, `pn`, `xtal` and `reen` went to 0.2 ns (T/369), where trap's frequency error is
+-24 ppm (`xtal` reads -24.4 ppm at tt against its 30 ppm row). That is a little coarser than the plan's T/400
+(0.18 ns, -20 ppm), which fixed no figure beyond that row. On the present circuit, extracted with its fingers
+merged, 40 us runs from 0.9 mA of motional current at 0.2 ns ran through at all four corners (a deck of
+`osc`'s circuit run by hand), and so did `osc` in `signoff sim` and in CI.

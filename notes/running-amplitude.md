@@ -12,29 +12,36 @@ together reached past the rail.
 
 ## Bench
 
-`osc` now finds the running motional current itself (benches/running_current.inc). It runs 16 us from
-0.35 mA and from 1.05 mA, reads the growth of the motional arm's stored energy over 10 to 16 us, takes the
-zero on a straight line in 1/A, runs once more there and brackets the zero again with the bound of the
-other sign. The measured 60 us run starts from that current, and the post prints the envelope's drift
-over the last 40 us (`drift_pct_100us`, project row `osc_drift`, 2% per 100 us at most) and the largest
-voltage across an oxide on XG, XS or the buffer input (`oxide_max_v`, project row `oxide`, 1.5 V at most).
-A run takes about 17 minutes a corner on one core (1030 to 1060 s with other runs on the machine),
-against about 11 minutes for the seeded 60 us run.
+`osc` finds the running motional current itself (benches/running_current.inc). It runs 16 us from 0.35 mA
+and from 1.05 mA, reads the growth of the motional arm's stored energy over 10 to 16 us and takes the zero on
+a straight line in 1/A. The measured run starts from that current, and the post prints the envelope's drift
+over its window (`drift_pct_100us`, project row `osc_drift`, 2% per 100 us at most) and the largest voltage
+across an oxide on XG, XS or the buffer input (`oxide_max_v`, project row `oxide`, 1.5 V at most). The deck
+also reads the measured run's own growth and puts it on a straight line in 1/A with the bound of the other
+sign, which gives the running current again; `im_err_pct` is how far the window's envelope lies from it
+(project row `osc_current`, 5% at most).
 
-Two details came from trial runs at tt and ff_hot:
+Details from trial runs at tt and ff_hot:
 - The settling of the bias after the bench's start adds 35 to 60 per second to the growth in the first
   5 us, about 15 at 10 us and under 5 from 13 us on (80 us runs from 0.4 and 0.9 mA at tt, the growth
   fitted against 1/A over their last 50 us).
-- The straight line through the two bounds alone landed 2% low on this circuit and 4.5% low on the
-  previous one (0.848 against 0.895 mA at ff_hot), because the growth is convex in 1/A. The third run
-  brings the drift of the measured window from 0.2 to 0.5% per 100 us down to 0.2% or less.
+- The straight line through the two bounds lands 2 to 3% low on this circuit and landed 4.5% low on the
+  previous one (0.848 against 0.895 mA at ff_hot), because the growth is convex in 1/A. A third run there,
+  bracketed again with the bound of the other sign, brought the drift of the measured window from 0.2 to
+  0.5% per 100 us down to 0.2% or less. The bench had that third run and a 60 us measured run (40 us
+  window from 20 us on) until the whole-circuit benches moved to the extracted macro. To fit CI's time it
+  now has two search runs of 12 us, with the growth read over 8 to 12 us, and a 26 us measured run with a
+  16 us window from 10 us on (notes/extracted-osc-time.md). The earlier read raises the line's zero by about
+  2% while the bias still settles, and at tt and ff_hot the measured window lies 2.2% below the running
+  current, drifting 0.50 to 0.54% per 100 us (`signoff sim ... osc pd --corner tt,ff_hot --samples 0`,
+  extracted).
 
 With a dead amplifier (T1's drain on XS, tried on a copy at tt) the envelope decays at both bounds, the
 search says so, and the measured run from 0.35 mA gives 0% good cycles and -32% per 100 us, so `runs_tt`
 and `osc_drift` fail while the deck runs through.
 
 The first microsecond of the measured run still overshoots (XG to 1.59 V at tt, 1.70 V at ff_hot) while
-XS and the gate bias move from rest to their running levels; the rows judge the window from 20 us on.
+XS and the gate bias move from rest to their running levels; the rows judge the window from 10 us on.
 
 ## Choice
 
