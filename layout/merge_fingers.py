@@ -1,13 +1,15 @@
 """Magic's extracted marxo_ana with each transistor's parallel fingers merged into one instance.
 
 Magic extracts every gate finger as a transistor of its own, so T1's forty fingers and the tail's six units
-become 54 instances that ngspice evaluates one by one, and osc ran about twice as long on that netlist as on
-the schematic. Fingers in parallel (same model, gate, bulk, length and finger width, the same two diffusion
-nets in either order) become one instance with ng fingers: w, ng and the junction areas and perimeters add up,
-each side's area going with its own net. The kit's models take as, ad, ps and pd as given when as is set, and
-scale the mismatch with the total w l, so the merged instance simulates as its fingers do, and its mismatch
-draw has the spread of their sum. A transistor with all four terminals on one net (a shorted dummy) carries no
-current and is left out, as LVS leaves it out. Every other line, the wiring capacitances too, is kept as it is.
+become 52 instances that ngspice evaluates one by one, and osc ran about twice as long on that netlist as on
+the schematic. Fingers in parallel (same model, gate, bulk, length and width, the same two diffusion nets in
+either order) become one finger with the kit's multiplier m, and the finger's junction areas and perimeters
+are the group's means, each side's going with its own net. The junction model is linear in them, and the
+kit's mismatch scales with m w l, so the instance simulates exactly as its fingers do (rn the same to
+1e-9 at tt) and its one mismatch draw has the spread of their sum. Fingers merged into ng instead would
+not: the models' finger handling read 1.2 to 1.4% more negative resistance at the four corners. A
+transistor with all four terminals on one net (a shorted dummy) carries no current and is left out, as LVS
+leaves it out. Every other line, the wiring capacitances too, is kept as it is.
 
     python3 layout/merge_fingers.py build/extracted/marxo_ana.spice build/extracted/marxo_ana_merged.spice
 """
@@ -62,14 +64,13 @@ def parse_mos(number, fields):
             raise NetlistError(f"{where}: no {key}")
     if "m" in params and value(params["m"], where) != 1:
         raise NetlistError(f"{where}: m={params['m']}, which the merge does not read")
-    ng = int(value(params.get("ng", "1"), where))
-    if ng < 1:
-        raise NetlistError(f"{where}: ng={ng}")
+    if value(params.get("ng", "1"), where) != 1:
+        raise NetlistError(f"{where}: ng={params['ng']}; the merge reads single fingers")
     sums = {key: value(params[key], where) for key in SUMMED}
     drain, gate, source, bulk = fields[1:5]
     return dict(name=fields[0], drain=drain, gate=gate, source=source, bulk=bulk, model=fields[5],
-                l=value(params["l"], where), ng=ng, sums=sums, rest={k: v for k, v in params.items()
-                                                                      if k not in SUMMED + ("l", "ng")})
+                l=value(params["l"], where), count=1, sums=sums, rest={k: v for k, v in params.items()
+                                                                         if k not in SUMMED + ("l", "ng", "m")})
 
 
 def oriented(mos):
@@ -83,17 +84,18 @@ def oriented(mos):
 
 
 def group_key(mos):
-    finger = mos["sums"]["w"] / mos["ng"]
     return (mos["model"], mos["gate"], mos["bulk"], mos["drain"], mos["source"], f"{mos['l']:.6g}",
-            f"{finger:.6g}", tuple(sorted(mos["rest"].items())))
+            f"{mos['sums']['w']:.6g}", tuple(sorted(mos["rest"].items())))
 
 
 def format_mos(mos):
-    sums = mos["sums"]
+    count = mos["count"]
+    mean = {key: total / count for key, total in mos["sums"].items()}
     rest = "".join(f" {key}={text}" for key, text in sorted(mos["rest"].items()))
+    multiplier = f" m={count}" if count > 1 else ""
     return (f"{mos['name']} {mos['drain']} {mos['gate']} {mos['source']} {mos['bulk']} {mos['model']}"
-            f" w={sums['w']:.6g} l={mos['l']:.6g} ng={mos['ng']} ad={sums['ad']:.6g} as={sums['as']:.6g}"
-            f" pd={sums['pd']:.6g} ps={sums['ps']:.6g}{rest}")
+            f" w={mean['w']:.6g} l={mos['l']:.6g} ad={mean['ad']:.6g} as={mean['as']:.6g}"
+            f" pd={mean['pd']:.6g} ps={mean['ps']:.6g}{rest}{multiplier}")
 
 
 def merge(text):
@@ -117,7 +119,7 @@ def merge(text):
         key = group_key(mos)
         if key in groups:
             merged = groups[key]
-            merged["ng"] += mos["ng"]
+            merged["count"] += 1
             for name in SUMMED:
                 merged["sums"][name] += mos["sums"][name]
         else:

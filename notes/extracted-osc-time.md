@@ -15,7 +15,7 @@ core (the first two ran side by side, the third alone):
 |---|---|---|
 | schematic | 43 instances (T1 one instance of 40 fingers) | 62 s |
 | Magic's extraction | 115 instances, one a finger | 119 s |
-| Magic's extraction, parallel fingers merged | 38 instances | 56 s |
+| Magic's extraction, parallel fingers merged (into ng, the first merge below) | 38 instances | 56 s |
 
 - The time goes into the transistor models, about 1.4 ms a point, and Magic writes a transistor for every gate
   finger: T1 alone is 40 instances and the tail's output units 12. With the fingers merged the 250 wiring
@@ -25,12 +25,17 @@ core (the first two ran side by side, the third alone):
 
 ## Fix
 
-- `layout/merge_fingers.py` merges Magic's parallel fingers (same model, gate, bulk, length and finger width, same
-  two diffusion nets) into one instance with `ng` fingers, adding w and the junction areas and perimeters side by
-  side, and leaves out the four shorted dummies. `make build` writes it from `signoff extract`, and
-  `signoff/marxo.toml` names it as `marxo_ana`'s `extracted` netlist, which signoff matches to the schematic
-  before it is simulated. The kit's mismatch scales with the total w l, so a merged transistor draws the spread
-  of its fingers' sum. `signoff/marxo_ana.toml` keeps Magic's own netlist.
+- `layout/merge_fingers.py` merges Magic's parallel fingers (same model, gate, bulk, length and width, same
+  two diffusion nets) into one finger with the kit's multiplier m, whose junction areas and perimeters are the
+  group's means side by side, and leaves out the four shorted dummies. `make build` writes it from
+  `signoff extract`, and `signoff/marxo.toml` names it as `marxo_ana`'s `extracted` netlist, which signoff
+  matches to the schematic before it is simulated. `rn` on it equals `rn` on Magic's own netlist to 1e-9
+  (193.03 ohm at tt, 169.09 ohm at ss_hot). The kit's mismatch scales with m w l, so a merged transistor
+  draws the spread of its fingers' sum. `signoff/marxo_ana.toml` keeps Magic's own netlist.
+- A first merge gave each group `ng` fingers instead of m. It ran as fast, but PSP's handling of fingers
+  within one instance read 1.2 to 1.4% more negative resistance than Magic's separate fingers at the four
+  corners (195.70 against 193.03 ohm at tt, in one CI run and in a run of `rn` on both netlists; merging T1
+  alone gave 195.28). The schematic's T1, one instance of 40 fingers, is modelled the same way.
 - The step is 0.2 ns (T/369) in `osc`, `pn`, `reen` and `xtal`. The trapezoidal rule keeps the crystal's
   energy at any step and moves the frequency by -(w h)^2/12, -24 ppm (`xtal` reads -24.4 ppm at tt, row
   `xtal_freq` 30 ppm). At 0.18 ns the old circuit once stopped at ff_hot (notes/osc-ff-hot-timestep.md); 40 us
