@@ -1,11 +1,14 @@
 """Tabulate the block benches run at the crossings of the specification's ranges, failures too."""
 
-import csv
 import pathlib
+import re
 import sys
 import tomllib
 
 from runlog import read_log
+
+
+CELL_LABEL = re.compile(r"\* (\S+?)(?:, extracted by (.+))?")
 
 
 class TableError(Exception):
@@ -117,12 +120,25 @@ def table(run_folder, crossings, verdicts):
 
 
 def netlists(run_folder):
-    """The netlists that signoff says it simulated (schematic, layout), from each run's values.csv."""
-    kinds = set()
-    for path in sorted(pathlib.Path(run_folder).glob("*/spec/values.csv")):
-        with open(path, newline="") as handle:
-            kinds.update(row.get("netlist") or "unknown" for row in csv.DictReader(handle))
-    return ", ".join(sorted(kinds)) or "not stated (no values.csv)"
+    """Each cell's netlist as the runs' cells.spice name it: '* CELL, extracted by WHOM' above an extracted
+    cell, '* CELL' alone above a schematic; signoff's values.csv names only one kind for a whole run."""
+    kinds = {}
+    for path in sorted(pathlib.Path(run_folder).glob("*/spec/*/*/cells.spice")):
+        for line in path.read_text(errors="replace").splitlines():
+            match = CELL_LABEL.fullmatch(line.strip())
+            if not match or match.group(1) == "The":
+                continue
+            cell, extractor = match.group(1), match.group(2)
+            if extractor:
+                kinds[cell] = f"extracted by {extractor}"
+            else:
+                kinds.setdefault(cell, "schematic")
+    if not kinds:
+        return "not stated (no cells.spice)"
+    groups = {}
+    for cell, kind in sorted(kinds.items()):
+        groups.setdefault(kind, []).append(cell)
+    return "; ".join(f"{', '.join(cells)} {kind}" for kind, cells in sorted(groups.items()))
 
 
 def read_verdicts(logs):

@@ -162,8 +162,17 @@ def test_table_says_why_osc_was_not_run(tmp_path):
     assert "# osc not run: rn at cold: no run log" in text
 
 
-def test_table_names_the_netlist(tmp_path):
+def test_table_names_each_cells_netlist(tmp_path):
     run = write_run(tmp_path, "rn", "hot", post="rn_ohm = 201.5\n")
-    (run.parent.parent / "values.csv").write_text("row,where,value,unit,netlist\nrn,hot,201.5,ohm,schematic\n")
+    (run / "cells.spice").write_text("* The cells of bench rn\n* marxo_ana, extracted by the project\n"
+                                     "* marxo_ana\n.subckt marxo_ana A\n.ends\n* sg13g2_inv_4\n")
+    other = write_run(tmp_path, "bufsense", "hot", post="toggle_mv = 13\n")
+    (other / "cells.spice").write_text("* The cells of bench bufsense\n* marxo_buf\n* sg13g2_inv_4\n")
     text = ct.table(str(tmp_path), ct.read_crossings(write_config(tmp_path)), [])
-    assert "\n# netlist: schematic\n" in text
+    assert "\n# netlist: marxo_ana extracted by the project; marxo_buf, sg13g2_inv_4 schematic\n" in text
+
+
+def test_table_without_cells_says_so(tmp_path):
+    write_run(tmp_path, "rn", "hot", post="rn_ohm = 201.5\n")
+    text = ct.table(str(tmp_path), ct.read_crossings(write_config(tmp_path)), [])
+    assert "\n# netlist: not stated (no cells.spice)\n" in text

@@ -31,71 +31,69 @@ everything still open.
 
 ## Results
 
-`signoff/marxo_ana.toml` judges the drawn macro: `rn` there simulates the netlist that Magic extracts from
-`layout/marxo_ana.py` (capacitance only). `signoff/marxo.toml` still simulates the macro's schematic, now without
-estimated wire loads, because on the extracted macro `osc` takes about three times as long, beyond CI's time;
-`signoff/pending` lists that. "tt" is 1.2 V and 27 C; the worst is taken over tt, ss_cold (1.08 V, -40 C),
-ss_hot (1.08 V, 85 C) and ff_hot (1.32 V, 85 C). No figure comes from the model, which is not built yet.
+Every figure below is from the `.ci/run` of commit 16f7592 on a clean clone (run F, 1422 s on 8 cores) unless
+the row names another run. `signoff/marxo.toml` simulates the drawn macro's extracted netlist in every bench that
+holds it: Magic's extraction (capacitance only) with each transistor's parallel fingers merged into one finger
+times the kit's multiplier m by `layout/merge_fingers.py`, which simulates exactly as Magic's own netlist (`rn`
+the same to 1e-9) in half the time ([notes/extracted-osc-time.md](notes/extracted-osc-time.md)). The buffer's own
+benches run the buffer's schematic with its estimated wire loads. `signoff/marxo_ana.toml` judges the drawn macro
+on Magic's netlist as it is. "tt" is 1.2 V and 27 C; the worst is taken over tt, ss_cold (1.08 V, -40 C), ss_hot
+(1.08 V, 85 C) and ff_hot (1.32 V, 85 C). No figure comes from the model, which is not built yet.
 
 `signoff run signoff/marxo_ana.toml` ends SIGNOFF PASS: zero DRC errors in the kit's deck, an LVS match, and `rn`
-at the four corners on the extracted macro (193.3, 212.8, 169.1 and 180.9 ohm at tt, ss_cold, ss_hot and ff_hot),
-with the project's own LU.b (6.2 um at most) and wide-metal spacing (no error) rows and the planted missing
-substrate ties caught by both. On the extracted macro `pd` read 0.111 uA settled at ff_hot (0.072 uA the macro,
-XG -0.031 V at its lowest) in a run of `.ci/run` that was stopped before its end. The full `signoff run
-signoff/marxo.toml` on this commit had not finished when these figures were written: the table names the run
-that made each figure.
+at the four corners (193.3, 212.8, 169.1 and 180.9 ohm at tt, ss_cold, ss_hot and ff_hot), with the project's own
+LU.b (6.2 um at most) and wide-metal spacing (no error) rows and the planted missing substrate ties caught by both.
+`signoff run signoff/marxo.toml` ends SIGNOFF OPEN: every row met except the model's and the logic's, which are not
+built, and the listed miss of the one-finger T1 under `runs_tt`.
 
-| row | limit | tt | worst over the corners | bench, netlist, run |
+| row | limit | tt | worst over the corners | bench, netlist |
 |---|---|---|---|---|
-| rn, negative resistance at 13.56 MHz | >= 140 ohm | 193.3 ohm | 169.1 ohm, ss_hot | `rn`, extracted, marxo_ana.toml |
-| rn_mismatch, 30 fixed-seed samples | >= 140 ohm | | 169.9 ohm, ss_hot sample 12 | `rn`, schematic before the layout, A |
-| freq | 13.553 to 13.567 MHz | 13.55662 MHz | 13.55662 MHz at every corner | `osc`, schematic before the layout, A |
-| duty | 45 to 55 % | 49.78 % | 50.15 %, ss_cold | `osc`, schematic before the layout, A |
-| idd_run, VDD plus IBIAS | <= 600 uA, tt | 165.8 uA | | `osc`, schematic before the layout, A |
-| runs_tt and runs, good cycles | >= 99 % | 100 % | 100 % at every corner | `osc`, schematic before the layout, A |
-| osc_drift (project) | within 2 %/100 us | -0.03 %/100 us | -0.21 %/100 us, ss_cold | `osc`, schematic before the layout, A |
-| highest XG above VDD (project) | <= 0.3 V | 0.06 V | 0.08 V, ss_hot | `osc`, schematic before the layout, A |
-| lowest XG (project) | >= -0.3 V | 0.20 V | 0.12 V, ss_cold | `osc`, schematic before the layout, A |
-| oxide (project), on XG, XS, buffer input | <= 1.5 V | 1.26 V | 1.38 V, ff_hot | `osc`, schematic before the layout, A |
-| phase_noise (stretch, a Leeson estimate) | <= -130 dBc/Hz | -143.5 dBc/Hz | -143.2 dBc/Hz, ff_hot | `pn`, extracted at tt (-143.48), schematic elsewhere, A |
-| ipd, power-down, settled | <= 0.5 uA, ff_hot | | 0.113 uA, ff_hot | `pd`, schematic, B |
-| ipd_analog (project), the macro alone | <= 0.25 uA, ff_hot | | 0.073 uA, ff_hot | `pd`, schematic, B |
-| pd_xg (project), lowest XG in power-down | >= -0.3 V | -0.031 V | -0.042 V, ss_hot | `pd`, schematic, B |
-| reen_xg (project), lowest XG on re-enable | >= -0.3 V | -0.060 V | -0.080 V, ss_cold | `reen`, schematic, E |
-| reen_xg_top (project), highest XG above VDD after EN rises | <= 0.3 V | 0.154 V | 0.210 V, ss_hot | `reen`, schematic, E |
-| reen_bufin_bottom and reen_bufin_top (project) | -0.3 V to VDD + 0.3 V | -0.135, 0.171 V | -0.177 V ss_cold, 0.185 V ss_hot | `reen`, schematic, E |
-| reen_t1_vdg and reen_t1_vgs (project), T1's oxide | <= 1.5 V | 1.26, 0.81 V | 1.35 V, 0.92 V, ff_hot | `reen`, schematic, E |
-| buf_start, buf_stable, buf_toggle, buf_noise_margin, buf_duty, buf_idd | as in the datasheet | | met at every corner and crossing | buffer benches, schematic, C |
+| rn, negative resistance at 13.56 MHz | >= 140 ohm | 193.0 ohm | 169.1 ohm, ss_hot | `rn`, extracted |
+| rn_mismatch, 30 fixed-seed samples | >= 140 ohm | | 166.1 ohm, ss_hot sample 9 | `rn`, extracted |
+| freq | 13.553 to 13.567 MHz | 13.55629 MHz | 13.55626 MHz, ss_cold | `osc`, extracted |
+| duty | 45 to 55 % | 49.66 % | 50.13 %, ss_cold | `osc`, extracted |
+| idd_run, VDD plus IBIAS | <= 600 uA, tt | 164.9 uA | | `osc`, extracted |
+| runs_tt and runs, good cycles | >= 99 % | 100 % | 100 % at every corner | `osc`, extracted |
+| osc_drift (project) | within 2 %/100 us | 0.54 %/100 us | 0.59 %/100 us, ss_cold | `osc`, extracted |
+| osc_current (project), window against the running current | within 5 % | -2.3 % | -2.5 %, ss_cold | `osc`, extracted |
+| highest XG above VDD (project) | <= 0.3 V | 0.05 V | 0.07 V, ss_hot | `osc`, extracted |
+| lowest XG (project) | >= -0.3 V | 0.23 V | 0.16 V, ss_cold | `osc`, extracted |
+| oxide (project), on XG, XS, buffer input | <= 1.5 V | 1.25 V | 1.36 V, ff_hot | `osc`, extracted |
+| phase_noise (stretch, a Leeson estimate) | <= -130 dBc/Hz | -143.1 dBc/Hz | -142.8 dBc/Hz, ss_hot | `pn`, extracted |
+| ipd, power-down, settled | <= 0.5 uA, ff_hot | | 0.111 uA, ff_hot | `pd`, extracted |
+| ipd_analog (project), the macro alone | <= 0.25 uA, ff_hot | | 0.072 uA, ff_hot | `pd`, extracted |
+| pd_xg (project), lowest XG in power-down | >= -0.3 V | -0.030 V | -0.041 V, ss_hot | `pd`, extracted |
+| reen_xg (project), lowest XG on re-enable | >= -0.3 V | -0.059 V | -0.080 V, ss_cold | `reen`, extracted |
+| reen_xg_top (project), highest XG above VDD after EN rises | <= 0.3 V | 0.143 V | 0.206 V, ss_hot | `reen`, extracted |
+| reen_bufin_bottom and reen_bufin_top (project) | -0.3 V to VDD + 0.3 V | -0.110, 0.084 V | -0.151 V ss_cold, 0.105 V ss_hot | `reen`, extracted |
+| reen_t1_vdg and reen_t1_vgs (project), T1's oxide | <= 1.5 V | 1.26, 0.82 V | 1.35 V, 0.92 V, ff_hot | `reen`, extracted |
+| buf_start, buf_stable, buf_toggle, buf_noise_margin, buf_duty, buf_idd | as in the datasheet | | met at every corner | buffer benches, schematic |
 | model_rn, clkok_time, clkok_time_fast | | | not built: they need the model | pending |
 | logic_bench, logic_reset, slack_slow, slack_fast, routed | | | not built: they need `marxo_ctl` | pending |
 
-Runs: A, `signoff sim signoff/marxo.toml BENCH --corner C --samples 0` on the present tail and divider with the
-estimated wire loads of the time ([notes/running-amplitude.md](notes/running-amplitude.md)); B, the same for
-`pd` and `reen` on the power-down and re-enable circuit as first built
-([notes/power-down-settled-current.md](notes/power-down-settled-current.md),
-[notes/re-enable-during-ring-down.md](notes/re-enable-during-ring-down.md)); C, `make crossings`
-([runs/crossings.txt](runs/crossings.txt)) and the CI run of commit 60b9b62 for the four corners; D,
-`signoff sim signoff/marxo.toml reen --corner tt,ff_hot` on the drawn macro with the widened charger, before
-`reen` moved its window (-0.076 V at tt, -0.048 V at ff_hot); E, `signoff sim signoff/marxo.toml reen --corner
-tt,ss_cold,ss_hot,ff_hot --samples 0` on this commit's schematic. Since runs A and
-B the macro was drawn, the re-enable window's charger was widened to be drawn, and `reen` takes XG's and the
-buffer input's tops from EN's rise on (run E).
+The three planted T1 faults run in the same CI: T1 typed as one finger reads 83.3 ohm at tt and 68.1 ohm at
+ss_hot and fails `rn`, but still runs the crystal (100% good cycles at tt), so its `runs_tt` entry stays a listed
+miss; T1's drain on XS, a dead amplifier, fails `runs_tt` with 0%.
 
-`osc` finds the running motional current itself before its measured run (`im_run_ma`): 0.705 mA at tt,
-0.657 mA at ss_cold, 0.676 mA at ss_hot and 0.728 mA at ff_hot (run A). `pn` runs the same search for its signal
-power. The transistor start-up from 1 nA (`make startup`) stopped at the first CLKRAW edges at T/100
+`osc` finds the running motional current itself from two bounding runs before its measured run (`im_run_ma`):
+0.671 mA at tt, 0.616 mA at ss_cold, 0.636 mA at ss_hot and 0.699 mA at ff_hot. The measured window lies 2.2 to
+2.5% below the current that its own growth gives (`osc_current`). `pn` runs the same search for its signal power.
+The transistor start-up from 1 nA (`make startup`) stopped at the first CLKRAW edges at T/100
 ([runs/startup.txt](runs/startup.txt), [notes/startup-timestep.md](notes/startup-timestep.md)) and is not run
 again: the start-up moves to the model.
 
 ## Crossings
 
 `make crossings` runs the block benches once at ten crossings of the specification's ranges (slow and fast at both
-ends of supply and temperature, sf and fs, and passives against transistors), on the schematic, and then `osc` at
-the crossing of least negative resistance and the one whose buffer duty is furthest from 50%. It writes
-[runs/crossings.txt](runs/crossings.txt), failures included. In its last run every row held at every crossing
-except three items listed in `signoff/pending`: `pd` stopped with a timestep too small at ff devices with wcs
-passives at 1.32 V and -40 C, `reen` read its tops with the older window, and `osc` at the two chosen crossings was
-stopped before its end. The least negative resistance was 169.6 ohm (ss devices with bcs passives, 1.08 V, 85 C).
+ends of supply and temperature, sf and fs, and passives against transistors), on the extracted macro and the
+buffer's schematic, and then `osc` at the crossing of least negative resistance and the one whose buffer duty is
+furthest from 50%. It writes [runs/crossings.txt](runs/crossings.txt), failures included. In its last run, on
+commit 16f7592, every bench ran through and every row held at every crossing. The least negative resistance
+was 168.5 ohm (ss devices with bcs passives, 1.08 V, 85 C) and the lowest buffer duty 48.3% (fs, 1.08 V, -40 C).
+Two re-enable figures came closest to their limits, 35 mV short each: T1's drain-to-gate voltage, 1.465 V of
+1.5 V (ff devices with wcs passives, 1.32 V, -40 C), and XG's top after EN rises, 0.265 V above VDD (ff, 1.08 V,
+85 C). `osc` at the two chosen crossings ran with 100% good cycles, its window 2.4 to 2.5% from the running
+current and XG's top at most 0.064 V above VDD.
 
 ## Use
 
@@ -105,8 +103,9 @@ The Python packages first (numpy, matplotlib, pytest, klayout), then the command
 pip install -r requirements.txt
 ```
 
-`make build` draws the macro into `build/gds/marxo_ana.gds` with KLayout and the kit's PCells; every bench that
-holds `marxo_ana` needs it. `make layout-png` redraws the picture above.
+`make build` draws the macro into `build/gds/marxo_ana.gds` with KLayout and the kit's PCells, extracts it with
+`signoff extract` and merges its parallel fingers into `build/extracted/marxo_ana_merged.spice`, the netlist that
+every bench holding `marxo_ana` simulates. `make layout-png` redraws the picture above.
 
 The oscillator at the typical corner, printing frequency, duty cycle, good cycles, current and the node
 extremes from `osc`, then the negative resistance from `rn`:
@@ -115,14 +114,14 @@ extremes from `osc`, then the negative resistance from `rn`:
 make run
 ```
 
-It also writes `build/run/osc_start.png`, the first microsecond of XG and CLKRAW (below, from the same run,
-schematic, tt). The copy in `doc/` was written by `measure/plot_start.py`.
+It also writes `build/run/osc_start.png`, the first microsecond of XG and CLKRAW (below, from `make run` on
+commit 16f7592, extracted, tt). The copy in `doc/` was written by `measure/plot_start.py`.
 
 ![XG and CLKRAW at the start of osc](doc/osc_start.png)
 
-XG's first swings reach 1.59 V, above the 1.26 V of the running window, while XS and T1's gate bias move from
-rest to their running levels after the bench's start at the running current; the project's extreme rows judge the running window only, and the start
-from 1 nA (`make startup`) has no row for its extremes yet.
+XG's first swings reach 1.54 V, above the 1.25 V of the running window, while XS and T1's gate bias move from
+rest to their running levels after the bench's start at the running current. The project's extreme rows judge
+the running window only, and the start from 1 nA (`make startup`) has no row for its extremes yet.
 
 The measurement and sizing tests:
 
@@ -130,7 +129,8 @@ The measurement and sizing tests:
 make test
 ```
 
-`make run` takes about twenty minutes on one core, most of it the search and run of `osc`. `CORNER=ss_hot make run` runs another corner of
+`make run` took seven and a half minutes on one core beside eight other runs, most of it the search and run of
+`osc`. `CORNER=ss_hot make run` runs another corner of
 `signoff/marxo.limits.toml`.
 
 ## Sign-off
@@ -149,7 +149,7 @@ pending list.
 | `benches/` | ngspice decks, one a bench, and the bench parts in `fixture.inc` |
 | `measure/` | Python posts of the benches and their shared waveform measurements |
 | `model/size_core.py` | critical-transconductance sizing of T1 from an operating-point run |
-| `layout/` | the klayout.db script that draws `marxo_ana`, its picture, and the project's own LU.b and wide-metal spacing measurement |
+| `layout/` | the klayout.db script that draws `marxo_ana`, its picture, the merge of the extracted netlist's parallel fingers, and the project's own LU.b and wide-metal spacing measurement |
 | `tests/` | tests of the measurements and the sizing script, planted faults in `tests/faults/` |
 | `signoff/` | the sign-off configurations (`marxo.toml`, and `marxo_ana.toml` for the drawn macro), the locked limits and the pending list |
 | `doc/` | datasheet, design review table, plots |

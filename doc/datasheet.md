@@ -7,8 +7,8 @@ sustains the oscillation with its drain at VDD and its source at XS, where an NM
 PMOS divider biases T1's gate near 0.6 VDD through an rhigh grid resistor, and an AC-coupled, self-biased
 squaring buffer turns XG into the rail-to-rail clock CLKRAW.
 
-The analog macro `marxo_ana` is drawn (98.5 by 84.7 um), and `rn` is signed off on its extracted netlist. The
-edge counter, clock-ok and the glitch-free clock gate (`marxo_ctl`, pins CLK and CLKOK) and the model are not
+The analog macro `marxo_ana` is drawn (98.5 by 84.7 um), and its rows are signed off on its extracted netlist.
+The edge counter, clock-ok and the glitch-free clock gate (`marxo_ctl`, pins CLK and CLKOK) and the model are not
 built yet. Each figure below names the run that made it and whether it comes from the schematic (transistors
 with junction areas, and estimated wire loads where the row says so) or the extracted layout, simulated in
 ngspice 45 with the kit's models. `signoff/pending` lists what is still open.
@@ -37,34 +37,32 @@ ngspice 45 with the kit's models. `signoff/pending` lists what is still open.
 
 ## Electrical characteristics
 
-Simulated on the schematic (bench in brackets). The rows of osc, rn and pn come from `signoff sim
-signoff/marxo.toml BENCH --corner CORNER --samples 0` (`--samples 30` for mismatch) on the present tail and
-divider, before the layout. The power-down rows come from `signoff sim signoff/marxo.toml pd` on the schematic of
-the power-down circuit as first built (`notes/power-down-settled-current.md`), and the buffer's rows from the CI
-run of commit 60b9b62; the buffer holds no block that changed since. The negative resistance on the extracted
-macro is 193.3 ohm at tt and 169.1 to 212.8 ohm over the corners (`signoff run signoff/marxo_ana.toml`). "Range" spans tt, ss_cold (1.08 V, -40 C), ss_hot (1.08 V, 85 C) and ff_hot (1.32 V, 85 C). Nothing
-here is measured on silicon or on the model.
+From the `.ci/run` of commit 16f7592 (bench in brackets). The macro is simulated as extracted from its layout
+(Magic, capacitance only, parallel fingers merged by the kit's multiplier), the buffer's own benches on its
+schematic with estimated wire loads. "Range" spans tt, ss_cold (1.08 V, -40 C), ss_hot (1.08 V, 85 C) and
+ff_hot (1.32 V, 85 C). Nothing here is measured on silicon or on the model.
 
 | parameter | tt | range over the corners | limit |
 |---|---|---|---|
-| frequency (osc) | 13.55662 MHz | 13.55662 MHz | 13.553 to 13.567 MHz |
-| duty cycle of CLKRAW into the clock load (osc) | 49.78 % | 49.78 to 50.15 % | 45 to 55 % |
-| negative resistance at the crystal, small signal (rn) | 195 ohm | 172 to 217 ohm | >= 140 ohm |
-| negative resistance, 30 mismatch samples at ss_cold and ss_hot (rn) | | 170 to 221 ohm | >= 140 ohm |
-| running current, VDD plus IBIAS (osc) | 166 uA | 149 to 185 uA | <= 600 uA at tt |
-| power-down current settled, VDD plus IBIAS (pd) | | 0.113 uA at ff_hot, 0.073 uA the macro alone | <= 0.5 uA at ff_hot |
-| phase noise at 10 kHz, Leeson estimate from .noise (pn) | -143.5 dBc/Hz | -143.9 to -143.2 dBc/Hz | <= -130 dBc/Hz (stretch) |
-| XG swing, lowest to highest (osc) | 0.20 to 1.26 V | 0.12 to 1.38 V | -0.3 V to VDD + 0.3 V |
-| highest XG above VDD (osc) | 0.06 V | 0.04 to 0.08 V | <= 0.3 V |
-| largest voltage across an oxide on XG, XS or the buffer input (osc) | 1.26 V | 1.12 to 1.38 V | <= 1.5 V |
-| motional current, running, found by the bench (osc) | 0.705 mA | 0.657 to 0.728 mA | |
-| drift of the motional current's envelope (osc) | -0.03 %/100 us | -0.21 to 0.01 %/100 us | within 2 %/100 us |
-| lowest XG while ringing down in power-down (pd) | -0.031 V | -0.042 to -0.031 V | >= -0.3 V |
-| lowest XG with EN high again 8 us after it fell (reen) | -0.079 V | -0.098 to -0.050 V | >= -0.3 V |
-| buffer bias settling after EN (bufstart) | 0.24 us | 0.15 to 0.27 us | <= 20 us |
-| buffer bias loop phase margin (bufloop) | 80 deg | 69 to 84 deg | >= 60 deg |
-| smallest XG swing that toggles CLKRAW (bufsense) | 13.6 mV | 12.1 to 20.3 mV | >= 5 mV |
-| buffer supply current with XG quiet (bufstart) | 34.7 uA | 4.7 to 92.6 uA | <= 120 uA |
+| frequency (osc) | 13.55629 MHz | 13.55626 to 13.55631 MHz | 13.553 to 13.567 MHz |
+| duty cycle of CLKRAW into the clock load (osc) | 49.66 % | 49.66 to 50.13 % | 45 to 55 % |
+| negative resistance at the crystal, small signal (rn) | 193 ohm | 169 to 213 ohm | >= 140 ohm |
+| negative resistance, 30 mismatch samples at ss_cold and ss_hot (rn) | | 166 to 216 ohm | >= 140 ohm |
+| running current, VDD plus IBIAS (osc) | 165 uA | 147 to 188 uA | <= 600 uA at tt |
+| power-down current settled, VDD plus IBIAS (pd) | 0.002 uA | 0.111 uA at ff_hot, 0.072 uA the macro alone | <= 0.5 uA at ff_hot |
+| phase noise at 10 kHz, Leeson estimate from .noise (pn) | -143.1 dBc/Hz | -143.4 to -142.8 dBc/Hz | <= -130 dBc/Hz (stretch) |
+| XG swing, lowest to highest (osc) | 0.23 to 1.25 V | 0.16 to 1.36 V | -0.3 V to VDD + 0.3 V |
+| highest XG above VDD (osc) | 0.05 V | 0.04 to 0.07 V | <= 0.3 V |
+| largest voltage across an oxide on XG, XS or the buffer input (osc) | 1.25 V | 1.13 to 1.36 V | <= 1.5 V |
+| motional current, running, found by the bench (osc) | 0.671 mA | 0.616 to 0.699 mA | |
+| drift of the motional current's envelope (osc) | 0.54 %/100 us | 0.50 to 0.59 %/100 us | within 2 %/100 us |
+| lowest XG while ringing down in power-down (pd) | -0.030 V | -0.041 to -0.030 V | >= -0.3 V |
+| lowest XG with EN high again 8 us after it fell (reen) | -0.059 V | -0.080 to -0.028 V | >= -0.3 V |
+| highest XG above VDD after EN rises again (reen) | 0.14 V | 0.07 to 0.21 V | <= 0.3 V |
+| buffer bias settling after EN (bufstart, schematic) | 0.24 us | 0.15 to 0.27 us | <= 20 us |
+| buffer bias loop phase margin (bufloop, schematic) | 80 deg | 69 to 84 deg | >= 60 deg |
+| smallest XG swing that toggles CLKRAW (bufsense, schematic) | 13.6 mV | 12.1 to 20.3 mV | >= 5 mV |
+| buffer supply current with XG quiet (bufstart, schematic) | 34.7 uA | 4.7 to 92.6 uA | <= 120 uA |
 | start-up time, EN to clock-ok | | not a figure yet: needs the model and marxo_ctl | <= 3 ms |
 
 ## Operation
@@ -74,9 +72,9 @@ With EN high the tail sinks 122 uA from XS, six output units mirroring the 25 uA
 the grid resistor Rg (about 370 kohm). T1 runs in weak inversion, where its transconductance per
 unit of current is highest. Small-signal, the three-point circuit then shows the crystal a negative resistance of
 several times R1, and the oscillation grows from noise until the tail current limits it. In steady state XG swings
-0.50 to 0.55 V peak around its bias over the corners, and nothing but the tail current sets that amplitude. The
+0.48 to 0.52 V peak around its bias over the corners, and nothing but the tail current sets that amplitude. The
 tail current and the divider were set together so that XG's top stays 0.22 V or more below VDD + 0.3 V and
-0.12 V or more below the 1.5 V across T1's oxide at 1.32 V (`notes/running-amplitude.md`).
+0.14 V or more below the 1.5 V across T1's oxide at 1.32 V (`notes/running-amplitude.md`).
 
 T1 was sized by critical transconductance. `model/size_core.py` evaluates the admittance at the crystal terminals,
 
@@ -111,8 +109,8 @@ take. The pump's window rearms at once when EN falls, so a short low pulse on EN
 `marxo_ana` is drawn whole by `layout/marxo_ana.py` with the kit's PCells, 98.5 by 84.7 um. T1's forty fingers
 sit in one row inside a substrate-tie ring of their own, the tail's reference and six output units in one row
 about the reference with a dummy at each end, and the small devices in an NMOS and a PMOS row around a band of
-Metal3 tracks. The capacitors are MIM and the resistors folded rhigh. The negative resistance is signed off on
-its extracted netlist (capacitance only); the whole-circuit benches still run its schematic. The kit's DRC deck and LVS are clean, and the project's own script
+Metal3 tracks. The capacitors are MIM and the resistors folded rhigh. Every row that holds the macro is signed off
+on its extracted netlist (capacitance only). The kit's DRC deck and LVS are clean, and the project's own script
 measures LU.b (6.2 um at most from any N+ area to a substrate tie) and the space beside wide metal (no error).
 
 ![marxo_ana as drawn](marxo_ana_layout.png)

@@ -40,7 +40,8 @@ With a dead amplifier (T1's drain on XS, tried on a copy at tt) the envelope dec
 search says so, and the measured run from 0.35 mA gives 0% good cycles and -32% per 100 us, so `runs_tt`
 and `osc_drift` fail while the deck runs through.
 
-The first microsecond of the measured run still overshoots (XG to 1.59 V at tt, 1.70 V at ff_hot) while
+The first microsecond of the measured run still overshoots (XG to 1.54 V at tt on the extracted macro in
+`make run`, 1.59 V at tt and 1.70 V at ff_hot on the schematic before the layout) while
 XS and the gate bias move from rest to their running levels; the rows judge the window from 10 us on.
 
 ## Choice
