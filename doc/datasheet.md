@@ -65,6 +65,19 @@ ff_hot (1.32 V, 85 C). Nothing here is measured on silicon or on the model.
 | buffer supply current with XG quiet (bufstart, schematic) | 34.7 uA | 4.7 to 92.6 uA | <= 120 uA |
 | start-up time, EN to clock-ok | | not a figure yet: needs the model and marxo_ctl | <= 3 ms |
 
+## Crystal requirements
+
+The macro is designed for the crystal in the operating conditions (C0 6 pF with 10 pF and 60 pF of load). With
+these loads the smallest negative resistance at the crystal is 169.1 ohm at ss_hot, and 166.1 ohm in the worst of
+30 mismatch samples there (`rn`, extracted, the `.ci/run` of commit 16f7592). A crystal with a motional
+resistance up to 42 ohm therefore still sees four times its R1 at every corner, and up to 41 ohm under mismatch;
+R1 up to 166 ohm would still start, without that margin. A larger C0 or larger load capacitors lower the
+negative resistance: the figures hold for these values only.
+
+The drive level is set by the tail current. At the running motional current that `osc` finds (0.616 to
+0.699 mA over the corners, 0.671 mA at tt) the crystal dissipates I^2 R1 / 2, 6.6 to 8.6 uW (7.9 uW at tt) with
+R1 = 35 ohm.
+
 ## Operation
 
 With EN high the tail sinks 122 uA from XS, six output units mirroring the 25 uA at IBIAS from a reference of
