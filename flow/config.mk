@@ -14,6 +14,8 @@ export FAST_LIB_FILES = $(STDCELL_LIB)/sg13g2_stdcell_fast_1p32V_m40C.lib
 export HOLD_SLACK_MARGIN = 0.1
 
 # FLOORPLAN AND PLACEMENT
+# The stock power grid's TopMetal1 straps need a core wider than about 55 um: at 45% the core was 53 um wide
+# and the grid stopped with PDN-0185.
 export CORE_UTILIZATION = 25
 export PLACE_DENSITY = 0.6
 

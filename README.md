@@ -24,8 +24,8 @@ drawn whole by `layout/marxo_ana.py` (98.5 x 84.7 um). Power-down (EN low) opens
 grounds the mirror gate and the divider's output, clamps XG to VSS and cuts the buffer's supply with CLKRAW held
 low. When EN rises again the clamp lets go over about 0.2 us, and for about a microsecond a pump from VDD holds
 XG's bias up while the crystal may still ring, so EN may rise at any moment of the ring-down. The edge counter,
-clock-ok and the glitch-free clock gate (`marxo_ctl`) and the model are not built yet; `signoff/pending` lists
-everything still open.
+clock-ok and the glitch-free clock gate (`marxo_ctl`) are built and routed, with the count still to be set on the
+model, which is not built yet; `signoff/pending` lists everything still open.
 
 ![marxo_ana as drawn](doc/marxo_ana_layout.png)
 
@@ -69,7 +69,11 @@ built, and the listed miss of the one-finger T1 under `runs_tt`.
 | reen_t1_vdg and reen_t1_vgs (project), T1's oxide | <= 1.5 V | 1.26, 0.82 V | 1.35 V, 0.92 V, ff_hot | `reen`, extracted |
 | buf_start, buf_stable, buf_toggle, buf_noise_margin, buf_duty, buf_idd | as in the datasheet | | met at every corner | buffer benches, schematic |
 | model_rn, clkok_time, clkok_time_fast | | | not built: they need the model | pending |
-| logic_bench, logic_reset, slack_slow, slack_fast, routed | | | not built: they need `marxo_ctl` | pending |
+| logic_bench, failed checks of the Icarus testbench | <= 0 | 0 | no corners | `logic`, RTL, run of 669d4f2 |
+| logic_reset, unknown CLK or CLKOK from the first EN low on | <= 0 | 0 | no corners | `logic`, RTL, run of 669d4f2 |
+| slack_slow, worst of setup and hold, 5% derate | >= 0 ns | | 0.377 ns, hold, slow Liberty | `flow`, routed, run of 669d4f2 |
+| slack_fast, worst of setup and hold, 5% derate | >= 0 ns | | 0.130 ns, hold, fast Liberty | `flow`, routed, run of 669d4f2 |
+| routed, routing DRC and antenna violations | <= 0 | 0 | no corners | `flow`, routed, run of 669d4f2 |
 
 The three planted T1 faults run in the same CI: T1 typed as one finger reads 83.3 ohm at tt and 68.1 ohm at
 ss_hot and fails `rn`, but still runs the crystal (100% good cycles at tt), so its `runs_tt` entry stays a listed
@@ -94,6 +98,56 @@ Two re-enable figures came closest to their limits, 35 mV short each: T1's drain
 1.5 V (ff devices with wcs passives, 1.32 V, -40 C), and XG's top after EN rises, 0.265 V above VDD (ff, 1.08 V,
 85 C). `osc` at the two chosen crossings ran with 100% good cycles, its window 2.4 to 2.5% from the running
 current and XG's top at most 0.064 V above VDD.
+
+## Clock-ok and the output gate
+
+`marxo_ctl` (`rtl/marxo_ctl.sv`, SystemVerilog) sits behind the squaring buffer. EN is brought into the CLKRAW
+domain by two flip-flops, which then release a counter of CLKRAW's rising edges. After `EDGES` counted edges
+CLKOK rises, so it rises on the (`EDGES` + 2)th rising edge of CLKRAW after EN, and it stays high until EN falls.
+CLK is CLKRAW through the kit's latch clock gate `sg13g2_lgcp_1`, enabled by CLKOK, so the first pulse on CLK is
+a whole one. EN low clears every flip-flop at once, and CLKOK also gates the latch's output, so CLK falls with EN
+even in a high phase. `EDGES` is 4096 until the amplifier model sets it so that XG has reached half its running
+amplitude by CLKOK at every corner. The counter has 12 bits for 4096, and the block holds 15 flip-flops.
+
+| port | direction | function |
+|---|---|---|
+| EN | input | high runs the block, low clears it asynchronously and holds CLK and CLKOK low |
+| CLKRAW | input | the squaring buffer's clock, 13.56 MHz, held low by the macro while EN is low |
+| CLK | output | CLKRAW from the first whole pulse after CLKOK rises, low before |
+| CLKOK | output | high from the (`EDGES` + 2)th rising edge of CLKRAW after EN rose until EN falls |
+
+The testbench `tb/marxo_ctl_tb.sv` drives a behavioural CLKRAW through a quiet start, runt pulses at the
+buffer's threshold, a growing duty, the running clock and stops in either level, with EN glitches and EN falling
+during start-up and in a high phase. It checks after every change of an input or output that CLKOK rises on
+exactly the right edge and not before, that CLK passes only whole CLKRAW pulses once CLKOK was already high, and
+that EN low clears CLK and CLKOK at once. It counts every unknown on CLK and CLKOK from the first EN low on.
+`tb/logic_bench.py` compiles it with Icarus (`iverilog -g2012`) and the kit's cell models, runs it with a count
+of 16 and with the RTL's own count, and prints the summed `failures` and `unknown_outputs`:
+
+```
+python3 tb/logic_bench.py
+```
+
+`flow/run.sh` runs the stock OpenROAD flow (`$FLOW_HOME`, platform ihp-sg13g2, `flow/config.mk`,
+`flow/marxo_ctl.sdc`) on three cores into `build/flow/work`, then times the routed design with OpenSTA at the slow
+(1.08 V, 125 C) and the fast (1.32 V, -40 C) Liberty, one corner a session, with a 5% derate on cells and nets
+and the flow's extracted parasitics. It prints the worst of setup and hold slack at each corner and the routing
+DRC and antenna violations left:
+
+```
+flow/run.sh build/flow
+```
+
+The logic's rows come from `signoff sim signoff/marxo.toml logic flow --corner tt --samples 0 --out build/ctl`
+on commit 669d4f2 (the Results table); they have no process corner, and the flow times the slow and fast Liberty
+itself. Both testbench runs, with 16 and with 4096 edges, passed every check with no unknown output. The worst
+setup slack is EN's release against its bound of a quarter period, 17.59 ns at the slow corner and 17.97 ns at
+the fast one, and the worst of each corner is a hold slack between counter bits. The routed block has 85
+standard cells, 1479 um2 of them, in a core of 4899 um2 (die 11542 um2, most of it the margin for the stock
+power ring), and the flow with its timing takes about a minute. The planted AND in place of the latch
+(`tests/faults/logic_and_gate.patch`) was applied to a copy by hand and failed 24 checks, two for each of the
+six times that CLKOK rose: CLK rose on the very CLKRAW edge that raised CLKOK. The clean RTL passes. CLKOK's second gate at the output AND is not timed by OpenSTA, and needs no check, because CLKOK rises
+only while the latch holds its output low and falls only with EN.
 
 ## Use
 
@@ -149,6 +203,9 @@ pending list.
 | `benches/` | ngspice decks, one a bench, and the bench parts in `fixture.inc` |
 | `measure/` | Python posts of the benches and their shared waveform measurements |
 | `model/size_core.py` | critical-transconductance sizing of T1 from an operating-point run |
+| `rtl/` | `marxo_ctl`, SystemVerilog |
+| `tb/` | the Icarus testbench of `marxo_ctl` and the script that runs it for the `logic` bench |
+| `flow/` | the OpenROAD flow's configuration, constraints and run script for `marxo_ctl`, and its sign-off timing |
 | `layout/` | the klayout.db script that draws `marxo_ana`, its picture, the merge of the extracted netlist's parallel fingers, and the project's own LU.b and wide-metal spacing measurement |
 | `tests/` | tests of the measurements and the sizing script, planted faults in `tests/faults/` |
 | `signoff/` | the sign-off configurations (`marxo.toml`, and `marxo_ana.toml` for the drawn macro), the locked limits and the pending list |

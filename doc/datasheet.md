@@ -8,8 +8,8 @@ PMOS divider biases T1's gate near 0.6 VDD through an rhigh grid resistor, and a
 squaring buffer turns XG into the rail-to-rail clock CLKRAW.
 
 The analog macro `marxo_ana` is drawn (98.5 by 84.7 um), and its rows are signed off on its extracted netlist.
-The edge counter, clock-ok and the glitch-free clock gate (`marxo_ctl`, pins CLK and CLKOK) and the model are not
-built yet. Each figure below names the run that made it and whether it comes from the schematic (transistors
+The edge counter, clock-ok and the glitch-free clock gate (`marxo_ctl`, pins CLK and CLKOK) are built and
+routed, and their count is set on the model, which is not built yet. Each figure below names the run that made it and whether it comes from the schematic (transistors
 with junction areas, and estimated wire loads where the row says so) or the extracted layout, simulated in
 ngspice 45 with the kit's models. `signoff/pending` lists what is still open.
 
@@ -22,6 +22,8 @@ ngspice 45 with the kit's models. `signoff/pending` lists what is still open.
 | IBIAS | input | 25 uA reference current sunk by the macro while EN is high |
 | EN | input | high runs the oscillator, low powers every block down |
 | CLKRAW | output | squared crystal clock, held low while EN is low |
+| CLK | output | CLKRAW through a latch clock gate, from the first whole pulse after CLKOK rises; low while CLKOK is low |
+| CLKOK | output | clock-ok: high from the (N + 2)th rising edge of CLKRAW after EN rises until EN falls, N = 4096 until the model sets it |
 | VDD, VSS | supply | 1.2 V core supply and ground, one ground for substrate and circuits |
 
 ## Operating conditions
@@ -89,6 +91,30 @@ resistor. A Schmitt trigger follows, then an output inverter that drives CLKRAW.
 the gain stage's own noise, so that CLKRAW stays still while XG carries only microvolts after EN rises, and it
 starts toggling on a 13.56 MHz swing of about 14 mV at XG.
 
+## Clock-ok and the output clock
+
+EN is synchronised into the CLKRAW domain by two flip-flops, which then release a counter of CLKRAW's rising
+edges. CLKOK rises on the (N + 2)th rising edge after EN, two edges for the synchroniser and N counted, and CLK
+follows CLKRAW from the next whole pulse on. The count N is meant to let XG reach half its running amplitude by
+CLKOK at every corner, and it is set on the amplifier model. The start-up time from EN to CLKOK is therefore not
+a figure yet.
+
+| EN | state | CLKOK | CLK | analog macro |
+|---|---|---|---|---|
+| low | power-down | low | low | powered down, CLKRAW held low |
+| high | start-up, fewer than N + 2 edges of CLKRAW since EN rose | low | low | crystal growing, CLKRAW from runt pulses to full swing |
+| high | running | high | CLKRAW, whole pulses only | running |
+| falls | any | low at once | low at once, which may cut a high phase short | powering down |
+
+Runt pulses of CLKRAW count as edges. A low pulse on EN of any width clears the count, and it starts again when
+EN rises. The logic's rows were met on `signoff sim` of commit 669d4f2: the Icarus testbench (RTL, counts of 16
+and 4096) failed no check and saw no unknown output from the first EN low on, and the routed block (OpenROAD,
+85 standard cells, 1479 um2 of cells) left no routing or antenna violation, with a worst slack of 0.377 ns at
+the slow Liberty and 0.130 ns at the fast one under a 5% derate. The picture is the routed block from the
+same run, inside the stock flow's margin for its power ring.
+
+![marxo_ctl as routed](marxo_ctl_routed.png)
+
 ## Power-down and re-enable
 
 EN low opens the IBIAS path with two stacked switches, opens the tail's path to XS, grounds the mirror gate,
@@ -127,7 +153,7 @@ with a low saturation voltage, and the reference is 25 uA mirrored 1:5 instead o
 
 - The frequency is not trimmed. It follows the load by f_s C1/(2 (C_0 + C_L)^2), about -0.5 kHz per pF of C_L
   (a hand estimate from the plan's crystal, not a run).
-- Stop using CLKRAW (and later CLK) before taking EN low, because power-down may shorten the last high phase.
+- Stop using CLK and CLKRAW before taking EN low, because power-down may shorten the last high phase.
 - The buffer's bias settles within 0.3 us of EN rising (row buf_start). The start-up time of the crystal is not
   a figure yet. From 1 nA of motional current, the 20th CLKRAW edge came 516 us after EN at tt (a 700 us run of
   the start-up deck, schematic, `notes/startup-timestep.md`); the 2 ms runs at every corner are not recorded
