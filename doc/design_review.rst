@@ -82,13 +82,15 @@ carries this file.
      - The count is set on the model so that XG has reached half its running amplitude at the slowest corner; the
        buffer's last stage has hysteresis.
      - The model deck's amplitude at CLKOK against the running one, and the logic bench's runt pulses.
-     - logic and model not built yet
+     - logic bench in CI (runt pulses at the threshold, ``logic_bench``); the start-up deck on the model, which
+       sets the count, not built yet (``EDGES`` stays at 4096)
    * - R8
      - No transistor run ever sees CLK, so a dead or mis-wired output path passes every transistor row.
      - medium
      - Once the logic exists, ``osc`` or a recorded make target measures CLK after CLKOK.
      - The third step's whole-circuit run.
-     - logic not built yet
+     - ``marxo_ctl`` is built and passes its own bench, but ``osc`` does not carry it yet (``osc_logic`` in
+       ``signoff/pending``)
    * - N1
      - While XG is still quiet after EN rises, the buffer's first stages rest at their trip points at full gain,
        and their amplified noise could toggle CLKRAW. The counter would then raise CLKOK with no oscillation, and no
