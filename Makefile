@@ -9,7 +9,7 @@ space := $(empty) $(empty)
 
 .PHONY: build test run signoff startup crossings layout-png clean
 
-build: build/gds/marxo_ana.gds build/extracted/marxo_ana_merged.spice
+build: build/gds/marxo_ana.gds build/extracted/marxo_ana_merged.spice build/marxo_amp.osdi
 
 # The kit's PCell library writes its preprocessed modules under TMPDIR, which builds running side by side
 # (signoff's fault copies) must not share.
@@ -24,6 +24,11 @@ build/extracted/marxo_ana.spice: build/gds/marxo_ana.gds $(wildcard cells/*.sp) 
 
 build/extracted/marxo_ana_merged.spice: build/extracted/marxo_ana.spice layout/merge_fingers.py
 	$(PYTHON) layout/merge_fingers.py $< $@
+
+# The sustaining amplifier's Verilog-A model, loaded by the model bench's decks
+build/marxo_amp.osdi: model/marxo_amp.va
+	mkdir -p build
+	openvaf $< -o $@
 
 layout-png: build/gds/marxo_ana.gds
 	PDK_ROOT=$(PDK_ROOT) $(KLAYOUT) -zz -r layout/plot_layout.py

@@ -1,0 +1,291 @@
+"""The model bench: transistor runs of the macro, the fit of model/marxo_amp.va, and the model against them.
+
+Run by signoff as a command bench at one corner; prints `name = number` and exits non-zero on any failure.
+"""
+
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+import fit
+
+ROOT = Path(__file__).resolve().parents[1]
+DECKS = ROOT / "benches" / "model"
+OSDI = ROOT / "build" / "marxo_amp.osdi"
+STDCELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+F_CARRIER = 13.56e6
+BOLTZMANN = 1.380649e-23
+CHARGE = 1.602176634e-19
+
+# SWEEPS
+SOURCE_STEP = 0.03     # XS step between the two gate sweeps, V
+DRAIN_STEP = 0.02      # VDD step of sweep_transistors.sp, V
+CLAMP_TEST_V = 0.05    # XG above VSS where the clamp's resistance is read, V
+
+# GROWTH WINDOW
+# The kick at t = 0 starts the arm with the bias at rest; the window begins once the load network's own
+# transients are gone and is cut in two halves, whose rates show that it has settled.
+GROWTH_START = 10e-6
+GROWTH_STOP = 60e-6
+
+PRINTED = re.compile(r"^\s*([a-z][a-z0-9_]*)\s*=\s*(\S+)\s*$")
+FAILURES = re.compile(r"(^error|timestep too small|doanalyses|simulation\(s\) aborted|no such vector|"
+                      r"cannot open|could not find|unknown|not found|singular matrix|failed)", re.IGNORECASE)
+
+
+class BenchError(Exception):
+    """A run or a figure of the bench that failed."""
+
+
+# DECKS
+def environment(name):
+    value = os.environ.get(name)
+    if not value:
+        raise BenchError(f"{name} is not set")
+    return value
+
+
+def prepare(template, params=None, model_card=None, transistors=True):
+    """The deck to run: the template with absolute paths, the corner's header (and the netlist of the macro for
+    transistor decks) in place of its own cell includes, its .param lines and model card replaced."""
+    lines = template.read_text(encoding="utf-8").splitlines()
+    head = [lines[0], f".include {environment('SIGNOFF_HEADER')}"]
+    if transistors:
+        head.append(f".include {STDCELLS}")
+        head.append(f".include {environment('SIGNOFF_NETLIST')}")
+    params = dict(params or {})
+    body = []
+    replaced_card = False
+    for line in lines[1:]:
+        words = line.split()
+        if words[:1] == [".include"]:
+            target = (template.parent / words[1]).resolve()
+            if target.parent.name == "cells":
+                continue
+            line = f".include {target}"
+        elif words[:1] == ["pre_osdi"]:
+            line = f"pre_osdi {(template.parent / words[1]).resolve()}"
+        elif words[:1] == [".param"]:
+            pairs = dict(word.split("=", 1) for word in words[1:])
+            for name in list(pairs):
+                if name in params:
+                    pairs[name] = repr(float(params.pop(name)))
+            line = ".param " + " ".join(f"{name}={value}" for name, value in pairs.items())
+        elif words[:2] == [".model", "amp"] and model_card is not None:
+            line = model_card
+            replaced_card = True
+        body.append(line)
+    if params:
+        raise BenchError(f"{template.name} has no .param for {', '.join(params)}")
+    if model_card is not None and not replaced_card:
+        raise BenchError(f"{template.name} has no .model amp line")
+    return "\n".join(head + body) + "\n"
+
+
+def run_deck(folder, name, text, expect):
+    """Run one deck in batch mode and read the figures it prints; any error or missing figure fails."""
+    deck = folder / f"{name}.sp"
+    log = folder / f"{name}.log"
+    deck.write_text(text, encoding="utf-8")
+    with open(log, "w", encoding="utf-8") as handle:
+        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
+    output = log.read_text(encoding="utf-8", errors="replace")
+    for line in output.splitlines():
+        if FAILURES.search(line) and "gmin stepping completed" not in line.lower():
+            raise BenchError(f"{name}: {line.strip()} (see {log})")
+    if done.returncode != 0:
+        raise BenchError(f"{name}: ngspice exit status {done.returncode} (see {log})")
+    return read_printed(output, expect, name)
+
+
+def read_printed(output, expect, name="log"):
+    """The values printed as `name = number` for each expected name, each exactly once and finite."""
+    found = {}
+    for line in output.splitlines():
+        match = PRINTED.match(line)
+        if not match or match.group(1) not in expect:
+            continue
+        key, raw = match.groups()
+        if key in found:
+            raise BenchError(f"{name}: {key} printed twice")
+        try:
+            value = float(raw)
+        except ValueError:
+            raise BenchError(f"{name}: {key} is not a number: {raw!r}") from None
+        if not math.isfinite(value):
+            raise BenchError(f"{name}: {key} is not finite")
+        found[key] = value
+    missing = [key for key in expect if key not in found]
+    if missing:
+        raise BenchError(f"{name}: missing {', '.join(missing)}")
+    return found
+
+
+def read_table(path, columns, min_rows=10):
+    """Numeric table of wrdata, `columns` wide, every value finite."""
+    if not path.is_file():
+        raise BenchError(f"missing {path}")
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except ValueError as error:
+        raise BenchError(f"garbled {path}: {error}") from None
+    if data.shape[1] != columns or data.shape[0] < min_rows:
+        raise BenchError(f"garbled {path}: {data.shape[0]} rows of {data.shape[1]} columns")
+    if not np.all(np.isfinite(data)):
+        raise BenchError(f"garbled {path}: nan or inf")
+    return data
+
+
+# FIT
+def fit_parameters(folder, pins, sweep, vdd, ut):
+    """Every parameter of marxo_amp from the pin run and the sweeps."""
+    xg0, xs0 = pins["xg_free_v"], pins["xs_free_v"]
+    w = 2 * math.pi * F_CARRIER
+    y = np.array([[pins["y11_re"] + 1j * pins["y11_im"], pins["y12_re"] + 1j * pins["y12_im"]],
+                  [pins["y21_re"] + 1j * pins["y21_im"], pins["y22_re"] + 1j * pins["y22_im"]]])
+
+    # tail: the source at XS takes the tail's current with T1 off
+    tail = read_table(folder / "sweep_tail.txt", 2)
+    v_tail, i_tail = tail[:, 0], -tail[:, 1]
+    itail, gtail, vsat = fit.fit_tail(v_tail, i_tail, xs0)
+
+    # T1: tail current less what the source at XS takes
+    gate = read_table(folder / "sweep_gate.txt", 4)
+    gate_step = read_table(folder / "sweep_gate_step.txt", 2)
+    vg = gate[:, 0]
+    if not np.array_equal(gate_step[:, 0], vg) or not np.array_equal(gate[:, 2], vg):
+        raise BenchError("the gate sweeps differ in their points")
+    tail_at = float(np.interp(xs0, v_tail, i_tail))
+    tail_at_step = float(np.interp(xs0 + SOURCE_STEP, v_tail, i_tail))
+    i_t1 = gate[:, 1] + tail_at
+    i_t1_step = gate_step[:, 1] + tail_at_step
+
+    # output conductance from the drain step, then forward currents
+    gds = (sweep["ixs_at_vdd_step"] - sweep["ixs_at_vdd"]) / DRAIN_STEP
+    i_op = sweep["ixs_at_vdd"] + tail_at
+    lam = fit.drain_lambda(i_op, gds, vdd - xs0)
+    forward = i_t1 / (1 + lam * (vdd - xs0))
+    forward_step = i_t1_step / (1 + lam * (vdd - xs0 - SOURCE_STEP))
+    centre = i_op / (1 + lam * (vdd - xs0))
+    rising = forward > centre / 100
+    n = fit.slope_factor(vg[rising], forward[rising], forward_step[rising], SOURCE_STEP, centre)
+    ispec, v0, residual = fit.fit_ekv(vg[rising], forward[rising], xs0, n, ut, centre)
+
+    # gate bias: the source at XG takes the divider's current through Rg
+    kdiv, rg = fit.fit_bias(vg, -gate[:, 3], xg0, vdd)
+
+    # enable and the clamp in power-down
+    enable = read_table(folder / "sweep_enable.txt", 2)
+    ven, venwidth = fit.fit_enable(enable[:, 0], enable[:, 1])
+    clamp = read_table(folder / "sweep_clamp.txt", 2)
+    rclamp = fit.fit_clamp(clamp[::-1, 0], -clamp[::-1, 1], CLAMP_TEST_V)
+
+    # capacitances at the operating point
+    cgs, cgd, csb = fit.capacitances(y, w)
+
+    params = {"ispec": ispec, "v0": v0, "n": n, "lambda": lam, "cgs": cgs, "cgd": cgd, "csb": csb,
+              "itail": itail, "gtail": gtail, "vs0": xs0, "vsat": vsat, "kdiv": kdiv, "rg": rg,
+              "ven": ven, "venwidth": venwidth, "rclamp": rclamp}
+    checks = {
+        "t1_id_ua": i_op * 1e6,
+        "t1_gm_ac_ms": -y[1, 0].real * 1e3,
+        "t1_gm_model_ms": float(fit.ekv_gm(xg0, xs0, ispec, v0, n, ut)) * (1 + lam * (vdd - xs0)) * 1e3,
+        "fit_residual_mv": residual * 1e3,
+        "xg_loss_us": (y[0, 0].real - 1 / rg) * 1e6,
+    }
+    return params, checks
+
+
+def model_card(params):
+    return ".model amp marxo_amp " + " ".join(f"{name}={value:.9g}" for name, value in params.items())
+
+
+# BENCH
+def run_bench(folder):
+    vdd = float(environment("SIGNOFF_VDD"))
+    temp = float(environment("SIGNOFF_TEMP"))
+    ut = BOLTZMANN * (temp + 273.15) / CHARGE
+    if not OSDI.is_file():
+        raise BenchError(f"missing {OSDI}: run make build")
+
+    # TRANSISTORS
+    rn_tr = run_deck(folder, "rn_transistors", prepare(DECKS / "rn_transistors.sp"),
+                     ["xg_op_v", "xs_op_v", "rn_transistors_ohm"])
+    pins = run_deck(folder, "pins_transistors", prepare(DECKS / "pins_transistors.sp"),
+                    ["xg_free_v", "xs_free_v", "y11_re", "y11_im", "y12_re", "y12_im",
+                     "y21_re", "y21_im", "y22_re", "y22_im"])
+    sweep = run_deck(folder, "sweep_transistors",
+                     prepare(DECKS / "sweep_transistors.sp",
+                             {"xg0": pins["xg_free_v"], "xs0": pins["xs_free_v"], "step": SOURCE_STEP}),
+                     ["ixs_at_vdd", "ixs_at_vdd_step"])
+
+    # FIT
+    try:
+        params, checks = fit_parameters(folder, pins, sweep, vdd, ut)
+    except fit.FitError as error:
+        raise BenchError(f"fit: {error}") from None
+    card = model_card(params)
+    (folder / "marxo_amp.model").write_text(card + "\n", encoding="utf-8")
+
+    # MODEL
+    rn_va = run_deck(folder, "rn_model", prepare(DECKS / "rn_model.sp", model_card=card, transistors=False),
+                     ["xg_model_v", "xs_model_v", "rn_model_ohm"])
+    crystal = run_deck(folder, "growth_model", prepare(DECKS / "growth_model.sp", model_card=card, transistors=False),
+                       ["l1_h", "c1_f", "r1_ohm"])
+    growth = read_table(folder / "growth.txt", 6, min_rows=1000)
+    if not (np.array_equal(growth[:, 2], growth[:, 0]) and np.array_equal(growth[:, 4], growth[:, 0])):
+        raise BenchError("growth.txt: the time columns differ")
+    try:
+        # C1 holds XG's bias at rest, from the operating point at t = 0
+        arm_voltage = growth[:, 3] - growth[:, 5]
+        rate, rate_early, rate_late = fit.growth_rate(
+            growth[:, 0], growth[:, 1], arm_voltage, arm_voltage[0], crystal["l1_h"], crystal["c1_f"],
+            GROWTH_START, GROWTH_STOP)
+        expected = fit.expected_growth(rn_va["rn_model_ohm"], crystal["r1_ohm"], crystal["l1_h"])
+        figures = {
+            "rn_transistors_ohm": rn_tr["rn_transistors_ohm"],
+            "rn_model_ohm": rn_va["rn_model_ohm"],
+            "rn_err_pct": fit.error_pct(rn_va["rn_model_ohm"], rn_tr["rn_transistors_ohm"]),
+            "growth_per_ms": rate * 1e-3,
+            "growth_expected_per_ms": expected * 1e-3,
+            "growth_drift_pct": fit.error_pct(rate_late, rate_early),
+            "growth_err_pct": fit.error_pct(rate, expected),
+            "xs_model_err_mv": (rn_va["xs_model_v"] - rn_tr["xs_op_v"]) * 1e3,
+            "xg_model_err_mv": (rn_va["xg_model_v"] - rn_tr["xg_op_v"]) * 1e3,
+        }
+    except fit.FitError as error:
+        raise BenchError(f"growth: {error}") from None
+    figures.update(checks)
+    figures.update({
+        "ispec_ua": params["ispec"] * 1e6, "v0_v": params["v0"], "n": params["n"], "lambda_per_v": params["lambda"],
+        "cgs_ff": params["cgs"] * 1e15, "cgd_ff": params["cgd"] * 1e15, "csb_ff": params["csb"] * 1e15,
+        "itail_ua": params["itail"] * 1e6, "gtail_us": params["gtail"] * 1e6, "vsat_v": params["vsat"],
+        "kdiv": params["kdiv"], "rg_kohm": params["rg"] * 1e-3,
+        "ven_v": params["ven"], "venwidth_mv": params["venwidth"] * 1e3, "rclamp_ohm": params["rclamp"],
+    })
+    return figures
+
+
+def main():
+    try:
+        folder = Path(environment("SIGNOFF_DIR")).resolve()
+        figures = run_bench(folder)
+    except BenchError as error:
+        print(f"model bench: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        if not math.isfinite(value):
+            print(f"model bench: {name} is not finite", file=sys.stderr)
+            return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

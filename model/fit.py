@@ -1,0 +1,293 @@
+"""Parameters of model/marxo_amp.va from the transistor runs of one corner, and the model's known-answer figures."""
+
+import math
+
+import numpy as np
+
+
+class FitError(Exception):
+    """A parameter that can't be fitted from the data."""
+
+
+# EKV
+def softplus(u):
+    """ln(1 + exp(u)) without overflow."""
+    u = np.asarray(u, dtype=float)
+    return np.maximum(u, 0) + np.log1p(np.exp(-np.abs(u)))
+
+
+def ekv_f(x):
+    """Normalised EKV current, ln^2(1 + exp(x/2)): exp(x) in weak inversion, x^2/4 in strong."""
+    return softplus(np.asarray(x, dtype=float) / 2) ** 2
+
+
+def ekv_f_inverse(current):
+    """x with ekv_f(x) = current, for current > 0."""
+    current = np.asarray(current, dtype=float)
+    if np.any(current <= 0):
+        raise FitError("the EKV inverse needs positive currents")
+    root = np.sqrt(current)
+    # ln(exp(s) - 1) = s + ln(1 - exp(-s))
+    return 2 * (root + np.log(-np.expm1(-root)))
+
+
+def ekv_current(vg, vs, ispec, v0, n, ut, vd=None):
+    """Forward current of T1 referred to the bulk, less the reverse one when the drain is given."""
+    vp = (np.asarray(vg, dtype=float) - v0) / n
+    current = ispec * ekv_f((vp - vs) / ut)
+    if vd is not None:
+        current = current - ispec * ekv_f((vp - vd) / ut)
+    return current
+
+
+def ekv_gm(vg, vs, ispec, v0, n, ut):
+    """dI/dv_g of the forward current."""
+    x = ((np.asarray(vg, dtype=float) - v0) / n - vs) / ut
+    # d/dx ln^2(1 + e^(x/2)) = ln(1 + e^(x/2)) / (1 + e^(-x/2))
+    derivative = softplus(x / 2) / (1 + np.exp(-x / 2))
+    return ispec * derivative / (n * ut)
+
+
+# CHECKS
+def monotonic_rising(x, name):
+    x = np.asarray(x, dtype=float)
+    if x.ndim != 1 or x.size < 3:
+        raise FitError(f"{name}: fewer than three points")
+    if not np.all(np.isfinite(x)):
+        raise FitError(f"{name}: not finite")
+    if np.any(np.diff(x) <= 0):
+        raise FitError(f"{name}: does not rise")
+    return x
+
+
+def band(current, centre, ratio):
+    """Points whose current lies within a factor `ratio` of `centre`."""
+    return (current >= centre / ratio) & (current <= centre * ratio)
+
+
+# T1
+def slope_factor(vg, current, current_step, step, centre, ratio=2.0):
+    """n from two sweeps of the gate at source voltages `step` apart: at equal current the gate moves n times
+    the source, so g_mb = (n - 1) g_m. Averaged over currents within `ratio` of `centre`."""
+    vg = monotonic_rising(vg, "gate sweep")
+    if step <= 0:
+        raise FitError("the source step must be positive")
+    current = np.asarray(current, dtype=float)
+    current_step = np.asarray(current_step, dtype=float)
+    shifts = []
+    for level in np.geomspace(centre / ratio, centre * ratio, 9):
+        shifts.append(gate_at(vg, current_step, level) - gate_at(vg, current, level))
+    n = float(np.mean(shifts)) / step
+    if not 1.0 <= n <= 3.0:
+        raise FitError(f"slope factor {n:.4g} lies outside 1 to 3")
+    return n
+
+
+def gate_at(vg, current, level):
+    """Gate voltage where the swept current reaches `level`, interpolated in log current."""
+    if not np.all(current[1:] > current[:-1]):
+        raise FitError("T1's current does not rise with its gate")
+    if not current[0] < level < current[-1]:
+        raise FitError(f"{level:.4g} A lies outside the sweep, {current[0]:.4g} to {current[-1]:.4g} A")
+    return float(np.interp(math.log(level), np.log(np.maximum(current, 1e-30)), vg))
+
+
+def fit_ekv(vg, current, vs, n, ut, centre, ratio=4.0):
+    """Specific current I_S and threshold V_0 of T1 for a given n, from a sweep of the gate at source voltage vs.
+
+    The residual is the gate voltage that the model needs for each measured current, over currents within
+    `ratio` of `centre`; V_0 is its mean for each I_S, and I_S is searched in log scale."""
+    vg = monotonic_rising(vg, "gate sweep")
+    current = np.asarray(current, dtype=float)
+    keep = band(current, centre, ratio)
+    if np.count_nonzero(keep) < 5:
+        raise FitError(f"fewer than five points within a factor {ratio} of {centre:.4g} A")
+    gate = vg[keep]
+    level = current[keep]
+
+    def residual(log_ispec):
+        shape = n * vs + n * ut * ekv_f_inverse(level / math.exp(log_ispec))
+        v0 = float(np.mean(gate - shape))
+        return v0, gate - shape - v0
+
+    def cost(log_ispec):
+        return float(np.sqrt(np.mean(residual(log_ispec)[1] ** 2)))
+
+    low, high = math.log(centre / 1e3), math.log(centre * 1e4)
+    grid = np.linspace(low, high, 141)
+    costs = [cost(value) for value in grid]
+    best = int(np.argmin(costs))
+    if best in (0, len(grid) - 1):
+        raise FitError("the specific current lies at the edge of its search")
+    low, high = grid[best - 1], grid[best + 1]
+    for _ in range(80):
+        a = low + 0.382 * (high - low)
+        b = low + 0.618 * (high - low)
+        if cost(a) < cost(b):
+            high = b
+        else:
+            low = a
+    log_ispec = 0.5 * (low + high)
+    v0, error = residual(log_ispec)
+    return math.exp(log_ispec), v0, float(np.sqrt(np.mean(error ** 2)))
+
+
+def drain_lambda(current, gds, vds):
+    """lambda of I = I_f (1 + lambda v_ds) from the current and g_ds at v_ds."""
+    if current <= 0:
+        raise FitError("T1 carries no current at the operating point")
+    if gds < 0:
+        raise FitError(f"negative output conductance {gds:.4g} S")
+    forward = current - gds * vds
+    if forward <= 0:
+        raise FitError("the output conductance exceeds the current's own scale")
+    return gds / forward
+
+
+# TAIL
+def headroom(v, vsat):
+    """Tail's share of its saturated current at v_xs: tanh(v |v| / vsat^2)."""
+    v = np.asarray(v, dtype=float)
+    return np.tanh(v * np.abs(v) / vsat ** 2)
+
+
+def headroom_slope(v, vsat):
+    return 2 * abs(v) / vsat ** 2 / math.cosh(v * abs(v) / vsat ** 2) ** 2
+
+
+def fit_tail(v, current, v_op, span=0.02):
+    """I_T, g_tail at v_op and the headroom vsat, from the tail's current against XS with T1 off.
+
+    vsat is where the current is tanh(1) of the straight line through the operating point; I_T and g_tail are
+    then set so that the model's current and slope at v_op are the measured ones."""
+    v = monotonic_rising(v, "tail sweep")
+    current = np.asarray(current, dtype=float)
+    if not (v[0] <= v_op - span and v_op + span <= v[-1]):
+        raise FitError(f"the tail sweep does not span {v_op:.4g} V +- {span} V")
+    i_op = float(np.interp(v_op, v, current))
+    if i_op <= 0:
+        raise FitError("the tail sinks no current at the operating point")
+    slope = (float(np.interp(v_op + span, v, current)) - float(np.interp(v_op - span, v, current))) / (2 * span)
+    below = v <= v_op
+    share = current[below] / (i_op + slope * (v[below] - v_op))
+    target = math.tanh(1.0)
+    index = np.nonzero((share[:-1] < target) & (share[1:] >= target))[0]
+    if index.size == 0:
+        raise FitError("the tail's current never crosses its knee below the operating point")
+    k = int(index[-1])
+    vsat = float(np.interp(target, share[k:k + 2], v[below][k:k + 2]))
+    h = float(headroom(v_op, vsat))
+    itail = i_op / h
+    gtail = (slope - itail * headroom_slope(v_op, vsat)) / h
+    return itail, gtail, vsat
+
+
+# GATE BIAS
+def fit_bias(vg, current_in, v_op, vdd, span=0.05):
+    """Divider ratio and the resistance behind XG, from the current into XG near its operating point:
+    i = (v_g - kdiv VDD) / R_g on a straight line."""
+    vg = monotonic_rising(vg, "gate sweep")
+    keep = np.abs(vg - v_op) <= span
+    if np.count_nonzero(keep) < 5:
+        raise FitError(f"fewer than five points within {span} V of {v_op:.4g} V")
+    slope, intercept = np.polyfit(vg[keep], np.asarray(current_in, dtype=float)[keep], 1)
+    if slope <= 0:
+        raise FitError("the gate bias has no positive conductance")
+    rg = 1 / slope
+    kdiv = -intercept * rg / vdd
+    if not 0 < kdiv < 1:
+        raise FitError(f"divider ratio {kdiv:.4g} lies outside 0 to 1")
+    return kdiv, rg
+
+
+# ENABLE
+def fit_enable(v_en, current):
+    """Enable threshold and width of 0.5 (1 + tanh((v - ven)/width)) from the tail's current against EN.
+
+    The share runs from the current at EN low (0) to the one at EN high (1); ven is where it is one half, and
+    width the mean distance from there to the shares 0.119 and 0.881."""
+    v_en = monotonic_rising(v_en, "enable sweep")
+    current = np.asarray(current, dtype=float)
+    span = current[-1] - current[0]
+    if span == 0:
+        raise FitError("the enable sweep moves no current")
+    share = (current - current[0]) / span
+
+    def level(target):
+        index = np.nonzero((share[:-1] < target) & (share[1:] >= target))[0]
+        if index.size != 1:
+            raise FitError(f"the enable share crosses {target:.3g} {index.size} times, not once")
+        k = int(index[0])
+        return float(np.interp(target, share[k:k + 2], v_en[k:k + 2]))
+
+    middle = level(0.5)
+    low = level(0.5 * (1 - math.tanh(1.0)))
+    high = level(0.5 * (1 + math.tanh(1.0)))
+    return middle, 0.5 * (high - low)
+
+
+# CLAMP
+def fit_clamp(vg, current_in, level):
+    """Resistance of the power-down clamp from the current into XG: the chord from XG at VSS to `level`."""
+    vg = monotonic_rising(vg, "clamp sweep")
+    if not vg[0] <= 0 < level <= vg[-1]:
+        raise FitError(f"the clamp sweep does not span 0 to {level} V")
+    current_in = np.asarray(current_in, dtype=float)
+    step = float(np.interp(level, vg, current_in) - np.interp(0.0, vg, current_in))
+    if step <= 0:
+        raise FitError("the clamp sinks no current from XG")
+    return level / step
+
+
+# CAPACITANCES
+def capacitances(y, w):
+    """C_gs, C_gd (XG to AC ground) and C_sb from the macro's admittance matrix [[y11, y12], [y21, y22]]."""
+    y = np.asarray(y, dtype=complex)
+    if y.shape != (2, 2) or not np.all(np.isfinite(y)):
+        raise FitError("the admittance matrix is not a finite 2 x 2")
+    cgs = -y[0, 1].imag / w
+    cgd = y[0, 0].imag / w - cgs
+    csb = y[1, 1].imag / w - cgs
+    for name, value in (("C_gs", cgs), ("C_gd", cgd), ("C_sb", csb)):
+        if value < 0:
+            raise FitError(f"{name} from the admittance matrix is negative: {value:.4g} F")
+    return cgs, cgd, csb
+
+
+# KNOWN ANSWERS
+def growth_rate(time, current, voltage, rest, inductance, capacitance, start, stop):
+    """Growth rate (1/s) of the motional arm's envelope over [start, stop], with its rates over each half.
+
+    The arm's stored energy L i^2 + C v^2, with v the capacitor's voltage from its rest level (XG's bias),
+    holds the squared envelope without the carrier's ripple, so half the slope of its logarithm is the
+    envelope's growth."""
+    time = monotonic_rising(time, "time")
+    if not time[0] <= start < stop <= time[-1]:
+        raise FitError(f"the window {start:.4g} to {stop:.4g} s lies outside the run")
+    swing = np.asarray(voltage, dtype=float) - rest
+    energy = inductance * np.asarray(current, dtype=float) ** 2 + capacitance * swing ** 2
+    if np.any(energy[(time >= start) & (time <= stop)] <= 0):
+        raise FitError("the arm holds no energy in the window")
+
+    def rate(begin, end):
+        keep = (time >= begin) & (time <= end)
+        if np.count_nonzero(keep) < 10:
+            raise FitError("fewer than ten samples in the window")
+        return float(np.polyfit(time[keep], np.log(energy[keep]), 1)[0]) / 2
+
+    middle = 0.5 * (start + stop)
+    return rate(start, stop), rate(start, middle), rate(middle, stop)
+
+
+def expected_growth(rn, r1, l1):
+    """(R_n - R1) / (2 L1)."""
+    if l1 <= 0:
+        raise FitError("the motional inductance must be positive")
+    return (rn - r1) / (2 * l1)
+
+
+def error_pct(value, reference):
+    """Signed error of value against reference, in percent of the reference's size."""
+    if reference == 0 or not math.isfinite(reference) or not math.isfinite(value):
+        raise FitError("no reference to compare with")
+    return 100.0 * (value - reference) / abs(reference)

@@ -1,0 +1,92 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
+sys.path.insert(0, str(ROOT / "model"))
+
+import bench  # noqa: E402
+
+
+@pytest.fixture
+def corner(monkeypatch, tmp_path):
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "netlist.spice"))
+    return tmp_path
+
+
+# PRINTED FIGURES
+def test_read_printed():
+    text = "Circuit: x\nxg_op_v = 7.210000e-01\nnoise\nxs_op_v = 2.9e-01\n"
+    assert bench.read_printed(text, ["xg_op_v", "xs_op_v"]) == {"xg_op_v": 0.721, "xs_op_v": 0.29}
+
+
+@pytest.mark.parametrize("text", [
+    "xg_op_v = 0.72\n",
+    "xg_op_v = 0.72\nxs_op_v = nan\n",
+    "xg_op_v = 0.72\nxs_op_v = 0.3\nxs_op_v = 0.31\n",
+    "xg_op_v = 0.72\nxs_op_v = 0,3\n",
+])
+def test_read_printed_missing_or_garbled_fails(text):
+    with pytest.raises(bench.BenchError):
+        bench.read_printed(text, ["xg_op_v", "xs_op_v"])
+
+
+# DECKS
+def test_prepare_transistor_deck(corner):
+    text = bench.prepare(bench.DECKS / "sweep_transistors.sp", {"xg0": 0.7, "xs0": 0.25, "step": 0.03})
+    lines = text.splitlines()
+    assert lines[0].startswith("MARXO model bench")
+    assert lines[1] == f".include {corner / 'header.spice'}"
+    assert lines[2] == f".include {bench.STDCELLS}"
+    assert lines[3] == f".include {corner / 'netlist.spice'}"
+    assert f".include {ROOT / 'benches' / 'fixture.inc'}" in lines
+    assert not any("cells/" in line for line in lines)
+    assert ".param xg0=0.7 xs0=0.25 step=0.03" in lines
+
+
+def test_prepare_unknown_param_fails(corner):
+    with pytest.raises(bench.BenchError):
+        bench.prepare(bench.DECKS / "sweep_transistors.sp", {"xg1": 0.7})
+
+
+def test_prepare_model_deck(corner):
+    card = ".model amp marxo_amp ispec=0.001 n=1.3"
+    text = bench.prepare(bench.DECKS / "rn_model.sp", model_card=card, transistors=False)
+    lines = text.splitlines()
+    assert card in lines
+    assert ".model amp marxo_amp" not in lines
+    assert f"pre_osdi {ROOT / 'build' / 'marxo_amp.osdi'}" in lines
+    assert not any("netlist.spice" in line for line in lines)
+
+
+def test_prepare_without_model_line_fails(corner):
+    with pytest.raises(bench.BenchError):
+        bench.prepare(bench.DECKS / "rn_transistors.sp", model_card=".model amp marxo_amp n=1.3")
+
+
+# TABLES
+def test_read_table(tmp_path):
+    path = tmp_path / "table.txt"
+    np.savetxt(path, np.arange(40.0).reshape(20, 2))
+    assert bench.read_table(path, 2).shape == (20, 2)
+
+
+def test_read_table_missing_fails(tmp_path):
+    with pytest.raises(bench.BenchError):
+        bench.read_table(tmp_path / "none.txt", 2)
+
+
+def test_read_table_garbled_fails():
+    with pytest.raises(bench.BenchError):
+        bench.read_table(CASES / "model_growth_garbled.txt", 6)
+
+
+def test_read_table_wrong_width_fails(tmp_path):
+    path = tmp_path / "table.txt"
+    np.savetxt(path, np.arange(40.0).reshape(20, 2))
+    with pytest.raises(bench.BenchError):
+        bench.read_table(path, 6)

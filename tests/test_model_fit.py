@@ -1,0 +1,230 @@
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "model"))
+
+import fit  # noqa: E402
+
+UT = 0.02585
+W = 2 * math.pi * 13.56e6
+
+
+# EKV
+def test_ekv_limits():
+    assert fit.ekv_f(-20.0) == pytest.approx(math.exp(-20.0), rel=1e-3)
+    assert fit.ekv_f(40.0) == pytest.approx(400.0, rel=1e-6)
+
+
+@pytest.mark.parametrize("x", [-12.0, -3.0, 0.0, 2.5, 30.0])
+def test_ekv_inverse(x):
+    assert fit.ekv_f_inverse(fit.ekv_f(x)) == pytest.approx(x, abs=1e-9)
+
+
+def test_ekv_inverse_refuses_zero():
+    with pytest.raises(fit.FitError):
+        fit.ekv_f_inverse(np.array([1.0, 0.0]))
+
+
+def test_ekv_gm_weak_inversion():
+    current = fit.ekv_current(0.5, 0.3, 1e-3, 0.6, 1.3, UT)
+    gm = fit.ekv_gm(0.5, 0.3, 1e-3, 0.6, 1.3, UT)
+    assert gm == pytest.approx(current / (1.3 * UT), rel=0.01)
+
+
+# T1
+def t1_sweep(vs, ispec=2e-3, v0=0.35, n=1.25):
+    vg = np.arange(0.3, 0.9, 0.002)
+    return vg, fit.ekv_current(vg, vs, ispec, v0, n, UT)
+
+
+def test_slope_factor_known():
+    vg, current = t1_sweep(0.3)
+    _, current_step = t1_sweep(0.33)
+    assert fit.slope_factor(vg, current, current_step, 0.03, 120e-6) == pytest.approx(1.25, rel=1e-3)
+
+
+def test_slope_factor_swapped_sweeps_fail():
+    vg, current = t1_sweep(0.3)
+    _, current_step = t1_sweep(0.33)
+    with pytest.raises(fit.FitError):
+        fit.slope_factor(vg, current_step, current, 0.03, 120e-6)
+
+
+def test_slope_factor_centre_outside_sweep_fails():
+    vg, current = t1_sweep(0.3)
+    _, current_step = t1_sweep(0.33)
+    with pytest.raises(fit.FitError):
+        fit.slope_factor(vg, current, current_step, 0.03, 1.0)
+
+
+def test_fit_ekv_known():
+    vg, current = t1_sweep(0.3)
+    ispec, v0, residual = fit.fit_ekv(vg, current, 0.3, 1.25, UT, 120e-6)
+    assert ispec == pytest.approx(2e-3, rel=0.02)
+    assert v0 == pytest.approx(0.35, abs=2e-3)
+    assert residual < 1e-4
+
+
+def test_fit_ekv_gm_at_operating_point():
+    vg, current = t1_sweep(0.3, ispec=5e-3, v0=0.4, n=1.3)
+    ispec, v0, _ = fit.fit_ekv(vg, current, 0.3, 1.3, UT, 150e-6)
+    vg_op = np.interp(math.log(150e-6), np.log(current), vg)
+    gm = fit.ekv_gm(vg_op, 0.3, ispec, v0, 1.3, UT)
+    assert gm == pytest.approx(fit.ekv_gm(vg_op, 0.3, 5e-3, 0.4, 1.3, UT), rel=0.005)
+
+
+def test_fit_ekv_garbled_sweep_fails():
+    vg, current = t1_sweep(0.3)
+    with pytest.raises(fit.FitError):
+        fit.fit_ekv(vg[::-1], current[::-1], 0.3, 1.25, UT, 120e-6)
+    with pytest.raises(fit.FitError):
+        fit.fit_ekv(vg, current, 0.3, 1.25, UT, 10.0)
+
+
+def test_drain_lambda():
+    lam = fit.drain_lambda(122e-6, 20e-6, 0.9)
+    forward = 122e-6 / (1 + lam * 0.9)
+    assert forward * lam == pytest.approx(20e-6, rel=1e-9)
+    with pytest.raises(fit.FitError):
+        fit.drain_lambda(122e-6, -1e-6, 0.9)
+
+
+# TAIL
+def tail_curve(itail, gtail, vsat, vs0=0.3):
+    v = np.arange(0.0, 0.5, 0.002)
+    return v, (itail + gtail * (v - vs0)) * fit.headroom(v, vsat)
+
+
+def test_fit_tail_known():
+    v, current = tail_curve(120e-6, 40e-6, 0.1)
+    itail, gtail, vsat = fit.fit_tail(v, current, 0.3)
+    assert itail == pytest.approx(120e-6, rel=0.01)
+    assert gtail == pytest.approx(40e-6, rel=0.05)
+    assert vsat == pytest.approx(0.1, rel=0.02)
+
+
+def test_fit_tail_matches_operating_point():
+    v, current = tail_curve(100e-6, 10e-6, 0.16, vs0=0.22)
+    itail, gtail, vsat = fit.fit_tail(v, current, 0.22)
+    model = (itail + gtail * (v - 0.22)) * fit.headroom(v, vsat)
+    assert np.interp(0.22, v, model) == pytest.approx(np.interp(0.22, v, current), rel=1e-3)
+
+
+def test_fit_tail_without_current_fails():
+    v, current = tail_curve(120e-6, 40e-6, 0.1)
+    with pytest.raises(fit.FitError):
+        fit.fit_tail(v, -current, 0.3)
+    with pytest.raises(fit.FitError):
+        fit.fit_tail(v, current, 0.6)
+
+
+# GATE BIAS
+def test_fit_bias_known():
+    vg = np.arange(0.5, 0.9, 0.002)
+    kdiv, rg = fit.fit_bias(vg, (vg - 0.6 * 1.2) / 370e3, 0.72, 1.2)
+    assert kdiv == pytest.approx(0.6, rel=1e-6)
+    assert rg == pytest.approx(370e3, rel=1e-6)
+
+
+def test_fit_bias_wrong_sign_fails():
+    vg = np.arange(0.5, 0.9, 0.002)
+    with pytest.raises(fit.FitError):
+        fit.fit_bias(vg, -(vg - 0.72) / 370e3, 0.72, 1.2)
+
+
+# CAPACITANCES
+def test_capacitances_known():
+    gm, gs, cgs, cgd, csb = 3.5e-3, 0.8e-3, 0.3e-12, 0.5e-12, 1.1e-12
+    y = np.array([[1j * W * (cgs + cgd), -1j * W * cgs],
+                  [-gm - 1j * W * cgs, gm + gs + 1j * W * (cgs + csb)]])
+    assert fit.capacitances(y, W) == pytest.approx((cgs, cgd, csb), rel=1e-9)
+
+
+def test_capacitances_swapped_ports_fail():
+    y = np.array([[1j * W * 0.8e-12, +1j * W * 0.3e-12], [-3.5e-3, 4e-3 + 1j * W * 1.4e-12]])
+    with pytest.raises(fit.FitError):
+        fit.capacitances(y, W)
+    with pytest.raises(fit.FitError):
+        fit.capacitances(np.zeros((2, 3)), W)
+
+
+# GROWTH
+def arm(rate, inductance=6.9e-3, capacitance=0.02e-12, stop=60.1e-6):
+    time = np.arange(0.0, stop, 0.1e-9)
+    w = 1 / math.sqrt(inductance * capacitance)
+    envelope = 1e-6 * np.exp(rate * time)
+    current = envelope * np.cos(w * time)
+    voltage = envelope * np.sin(w * time) * math.sqrt(inductance / capacitance)
+    return time, current, voltage
+
+
+@pytest.mark.parametrize("rate", [11450.0, -2500.0])
+def test_growth_rate_known(rate):
+    time, current, voltage = arm(rate)
+    total, early, late = fit.growth_rate(time, current, voltage + 0.72, 0.72, 6.9e-3, 0.02e-12, 10e-6, 60e-6)
+    assert total == pytest.approx(rate, rel=1e-3)
+    assert early == pytest.approx(rate, rel=1e-3)
+    assert late == pytest.approx(rate, rel=1e-3)
+
+
+def test_growth_rate_needs_the_rest_level():
+    # 1 uA in the arm swings C1 by about 0.6 V, so XG's bias of 0.72 V left on it skews the growth
+    time, current, voltage = arm(11450.0)
+    total, early, late = fit.growth_rate(time, current, voltage + 0.72, 0.0, 6.9e-3, 0.02e-12, 10e-6, 60e-6)
+    assert abs(total - 11450.0) > 0.05 * 11450.0
+    assert abs(late - early) > 0.1 * 11450.0
+
+
+def test_growth_rate_window_outside_run_fails():
+    time, current, voltage = arm(11450.0, stop=30e-6)
+    with pytest.raises(fit.FitError):
+        fit.growth_rate(time, current, voltage, 0.0, 6.9e-3, 0.02e-12, 10e-6, 60e-6)
+
+
+def test_expected_growth():
+    assert fit.expected_growth(193.0, 35.0, 6.9e-3) == pytest.approx(11449.3, rel=1e-4)
+    assert fit.expected_growth(20.0, 35.0, 6.9e-3) < 0
+
+
+def test_error_pct_sign():
+    assert fit.error_pct(110.0, 100.0) == pytest.approx(10.0)
+    assert fit.error_pct(100.0, 110.0) == pytest.approx(-9.0909, rel=1e-4)
+    with pytest.raises(fit.FitError):
+        fit.error_pct(1.0, 0.0)
+
+
+# ENABLE
+@pytest.mark.parametrize("sign", [1.0, -1.0])
+def test_fit_enable_known(sign):
+    v = np.arange(0.0, 1.2, 0.002)
+    current = 50e-6 + sign * 120e-6 * 0.5 * (1 + np.tanh((v - 0.55) / 0.03))
+    middle, width = fit.fit_enable(v, current)
+    assert middle == pytest.approx(0.55, abs=1e-3)
+    assert width == pytest.approx(0.03, rel=0.02)
+
+
+def test_fit_enable_flat_fails():
+    v = np.arange(0.0, 1.2, 0.002)
+    with pytest.raises(fit.FitError):
+        fit.fit_enable(v, np.full_like(v, 1e-4))
+
+
+# CLAMP
+def test_fit_clamp_known():
+    vg = np.arange(0.0, 0.721, 0.005)
+    assert fit.fit_clamp(vg, vg / 40.0 + 1e-9, 0.05) == pytest.approx(40.0, rel=1e-6)
+
+
+def test_fit_clamp_wrong_sign_or_span_fails():
+    vg = np.arange(0.0, 0.721, 0.005)
+    with pytest.raises(fit.FitError):
+        fit.fit_clamp(vg, -vg / 40.0, 0.05)
+    with pytest.raises(fit.FitError):
+        fit.fit_clamp(vg[::-1], vg[::-1] / 40.0, 0.05)
+    with pytest.raises(fit.FitError):
+        fit.fit_clamp(vg[20:], vg[20:] / 40.0, 0.05)
