@@ -186,9 +186,9 @@ def fit_parameters(folder, pins, sweep, vdd, ut):
     rclamp = fit.fit_clamp(clamp[::-1, 0], -clamp[::-1, 1], CLAMP_TEST_V)
 
     # capacitances at the operating point
-    cgs, cgd, csb = fit.capacitances(y, w)
+    cgs, cgd, rgd, csb = fit.capacitances(y, w, 1 / rg)
 
-    params = {"ispec": ispec, "v0": v0, "n": n, "lambda": lam, "cgs": cgs, "cgd": cgd, "csb": csb,
+    params = {"ispec": ispec, "v0": v0, "n": n, "lambda": lam, "cgs": cgs, "cgd": cgd, "rgd": rgd, "csb": csb,
               "itail": itail, "gtail": gtail, "vs0": xs0, "vsat": vsat, "kdiv": kdiv, "rg": rg,
               "ven": ven, "venwidth": venwidth, "rclamp": rclamp}
     checks = {
@@ -196,7 +196,6 @@ def fit_parameters(folder, pins, sweep, vdd, ut):
         "t1_gm_ac_ms": -y[1, 0].real * 1e3,
         "t1_gm_model_ms": float(fit.ekv_gm(xg0, xs0, ispec, v0, n, ut)) * (1 + lam * (vdd - xs0)) * 1e3,
         "fit_residual_mv": residual * 1e3,
-        "xg_loss_us": (y[0, 0].real - 1 / rg) * 1e6,
     }
     return params, checks
 
@@ -250,7 +249,9 @@ def run_bench(folder):
         figures = {
             "rn_transistors_ohm": rn_tr["rn_transistors_ohm"],
             "rn_model_ohm": rn_va["rn_model_ohm"],
-            "rn_err_pct": fit.error_pct(rn_va["rn_model_ohm"], rn_tr["rn_transistors_ohm"]),
+            # the row bounds the size of the disagreement, either way
+            "rn_err_pct": abs(fit.error_pct(rn_va["rn_model_ohm"], rn_tr["rn_transistors_ohm"])),
+            "rn_diff_pct": fit.error_pct(rn_va["rn_model_ohm"], rn_tr["rn_transistors_ohm"]),
             "growth_per_ms": rate * 1e-3,
             "growth_expected_per_ms": expected * 1e-3,
             "growth_drift_pct": fit.error_pct(rate_late, rate_early),
@@ -263,7 +264,7 @@ def run_bench(folder):
     figures.update(checks)
     figures.update({
         "ispec_ua": params["ispec"] * 1e6, "v0_v": params["v0"], "n": params["n"], "lambda_per_v": params["lambda"],
-        "cgs_ff": params["cgs"] * 1e15, "cgd_ff": params["cgd"] * 1e15, "csb_ff": params["csb"] * 1e15,
+        "cgs_ff": params["cgs"] * 1e15, "cgd_ff": params["cgd"] * 1e15, "rgd_kohm": params["rgd"] * 1e-3, "csb_ff": params["csb"] * 1e15,
         "itail_ua": params["itail"] * 1e6, "gtail_us": params["gtail"] * 1e6, "vsat_v": params["vsat"],
         "kdiv": params["kdiv"], "rg_kohm": params["rg"] * 1e-3,
         "ven_v": params["ven"], "venwidth_mv": params["venwidth"] * 1e3, "rclamp_ohm": params["rclamp"],

@@ -240,18 +240,25 @@ def fit_clamp(vg, current_in, level):
 
 
 # CAPACITANCES
-def capacitances(y, w):
-    """C_gs, C_gd (XG to AC ground) and C_sb from the macro's admittance matrix [[y11, y12], [y21, y22]]."""
+def capacitances(y, w, g_bias):
+    """C_gs, C_gd (XG to AC ground), its series loss R_gd and C_sb from the macro's admittance matrix
+    [[y11, y12], [y21, y22]] at w; g_bias is the conductance of the gate bias, the rest of Re(y11) is R_gd's:
+    Re = (w C)^2 R / (1 + (w C R)^2) and Im = w C / (1 + (w C R)^2) of the series branch."""
     y = np.asarray(y, dtype=complex)
     if y.shape != (2, 2) or not np.all(np.isfinite(y)):
         raise FitError("the admittance matrix is not a finite 2 x 2")
     cgs = -y[0, 1].imag / w
-    cgd = y[0, 0].imag / w - cgs
+    branch = y[0, 0] - g_bias - 1j * w * cgs
+    if branch.real <= 0 or branch.imag <= 0:
+        raise FitError(f"XG's admittance beyond C_gs and the bias is not a lossy capacitance: {branch:.4g} S")
+    impedance = 1 / branch
+    rgd = impedance.real
+    cgd = -1 / (w * impedance.imag)
     csb = y[1, 1].imag / w - cgs
-    for name, value in (("C_gs", cgs), ("C_gd", cgd), ("C_sb", csb)):
+    for name, value in (("C_gs", cgs), ("C_sb", csb)):
         if value < 0:
             raise FitError(f"{name} from the admittance matrix is negative: {value:.4g} F")
-    return cgs, cgd, csb
+    return cgs, cgd, rgd, csb
 
 
 # KNOWN ANSWERS

@@ -6,6 +6,7 @@ module marxo_amp(xg, xs, en, vdd, vss);
     inout xg, xs, en, vdd, vss;
     electrical xg, xs, en, vdd, vss;
     electrical tail_on, bias_on, clamp_off; // enable states, 0 to 1, held as voltages
+    electrical xgc;                         // inner end of C_gd
 
     // T1, EKV referred to the bulk (VSS)
     parameter real ispec = 1e-3 from (0:inf);       // specific current 2 n beta U_T^2
@@ -14,6 +15,7 @@ module marxo_amp(xg, xs, en, vdd, vss);
     parameter real lambda = 0.0 from [0:inf);       // output conductance, 1/V
     parameter real cgs = 0.0 from [0:inf);          // XG to XS
     parameter real cgd = 0.0 from [0:inf);          // XG to VDD, with the rest of XG to AC ground
+    parameter real rgd = 1e-3 from (0:inf);         // loss in series with C_gd, the buffer's input
     parameter real csb = 0.0 from [0:inf);          // XS to VSS
 
     // TAIL
@@ -72,7 +74,8 @@ module marxo_amp(xg, xs, en, vdd, vss);
         ids = ispec * (forward - reverse) * (1 + lambda * V(vdd, xs));
         I(vdd, xs) <+ ids;
         I(xg, xs) <+ ddt(cgs * V(xg, xs));
-        I(xg, vdd) <+ ddt(cgd * V(xg, vdd));
+        I(xg, xgc) <+ V(xg, xgc) / rgd;
+        I(xgc, vdd) <+ ddt(cgd * V(xgc, vdd));
         I(xs, vss) <+ ddt(csb * V(xs, vss));
 
         // TAIL

@@ -1,3 +1,5 @@
+import os
+import subprocess
 import sys
 from pathlib import Path
 
@@ -90,3 +92,29 @@ def test_read_table_wrong_width_fails(tmp_path):
     np.savetxt(path, np.arange(40.0).reshape(20, 2))
     with pytest.raises(bench.BenchError):
         bench.read_table(path, 6)
+
+
+# WHOLE BENCH
+def run_bench(tmp_path, extra):
+    env = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
+    env.update(extra)
+    return subprocess.run([sys.executable, "model/bench.py"], cwd=ROOT, env=env, capture_output=True, text=True,
+                          timeout=300)
+
+
+def test_bench_without_its_environment_fails(tmp_path):
+    done = run_bench(tmp_path, {})
+    assert done.returncode == 1
+    assert "SIGNOFF_DIR is not set" in done.stderr
+    assert " = " not in done.stdout
+
+
+def test_bench_with_a_failing_simulation_fails(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("* no cells\n", encoding="utf-8")
+    done = run_bench(tmp_path, {"SIGNOFF_DIR": str(tmp_path), "SIGNOFF_VDD": "1.2", "SIGNOFF_TEMP": "27",
+                                "SIGNOFF_HEADER": str(CASES / "model_header_missing_lib.spice"),
+                                "SIGNOFF_NETLIST": str(netlist)})
+    assert done.returncode == 1
+    assert "rn_transistors" in done.stderr
+    assert "rn_err_pct" not in done.stdout

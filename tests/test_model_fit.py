@@ -139,18 +139,25 @@ def test_fit_bias_wrong_sign_fails():
 
 # CAPACITANCES
 def test_capacitances_known():
-    gm, gs, cgs, cgd, csb = 3.5e-3, 0.8e-3, 0.3e-12, 0.5e-12, 1.1e-12
-    y = np.array([[1j * W * (cgs + cgd), -1j * W * cgs],
+    gm, gs, cgs, cgd, rgd, csb, gbias = 3.5e-3, 0.8e-3, 0.3e-12, 0.5e-12, 2e3, 1.1e-12, 2.5e-6
+    branch = 1 / (rgd + 1 / (1j * W * cgd))
+    y = np.array([[gbias + 1j * W * cgs + branch, -1j * W * cgs],
                   [-gm - 1j * W * cgs, gm + gs + 1j * W * (cgs + csb)]])
-    assert fit.capacitances(y, W) == pytest.approx((cgs, cgd, csb), rel=1e-9)
+    assert fit.capacitances(y, W, gbias) == pytest.approx((cgs, cgd, rgd, csb), rel=1e-9)
 
 
 def test_capacitances_swapped_ports_fail():
-    y = np.array([[1j * W * 0.8e-12, +1j * W * 0.3e-12], [-3.5e-3, 4e-3 + 1j * W * 1.4e-12]])
+    y = np.array([[3e-6 + 1j * W * 0.8e-12, +1j * W * 0.3e-12], [-3.5e-3, 4e-3 + 1j * W * 1.4e-12]])
     with pytest.raises(fit.FitError):
-        fit.capacitances(y, W)
+        fit.capacitances(y, W, 2.5e-6)
     with pytest.raises(fit.FitError):
-        fit.capacitances(np.zeros((2, 3)), W)
+        fit.capacitances(np.zeros((2, 3)), W, 2.5e-6)
+
+
+def test_capacitances_bias_beyond_the_loss_fails():
+    y = np.array([[2e-6 + 1j * W * 0.8e-12, -1j * W * 0.3e-12], [-3.5e-3, 4e-3 + 1j * W * 1.4e-12]])
+    with pytest.raises(fit.FitError):
+        fit.capacitances(y, W, 2.5e-6)
 
 
 # GROWTH

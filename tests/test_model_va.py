@@ -15,7 +15,7 @@ import size_core  # noqa: E402
 
 UT = 1.380649e-23 * 300.15 / 1.602176634e-19
 VDD = 1.2
-PARAMS = {"ispec": 2e-3, "v0": 0.35, "n": 1.25, "lambda": 0.05, "cgs": 0.3e-12, "cgd": 0.5e-12,
+PARAMS = {"ispec": 2e-3, "v0": 0.35, "n": 1.25, "lambda": 0.05, "cgs": 0.3e-12, "cgd": 0.5e-12, "rgd": 2e3,
           "csb": 1.1e-12, "itail": 120e-6, "gtail": 40e-6, "vs0": 0.3, "vsat": 0.1, "kdiv": 0.6, "rg": 370e3,
           "rclamp": 50.0, "roff": 1e9}
 
@@ -73,7 +73,11 @@ def expected():
     g_source = -(t1_current(vg, vs + h) - t1_current(vg, vs - h)) / (2 * h)
     g_tail = (tail_current(vs + h) - tail_current(vs - h)) / (2 * h)
     gs = g_source - gm + g_tail
-    rn = size_core.rn(float(gm), float(gs), 7e-12 + p["cgd"], 10e-12 + p["cgs"], 61e-12 + p["csb"], g0)
+    # C_gd's branch with its series loss, as a capacitance and a conductance at 13.56 MHz
+    w = 2 * math.pi * 13.56e6
+    branch = 1 / (p["rgd"] + 1 / (1j * w * p["cgd"]))
+    rn = size_core.rn(float(gm), float(gs), 7e-12 + branch.imag / w, 10e-12 + p["cgs"], 61e-12 + p["csb"],
+                      g0 + branch.real)
     return vg, vs, rn, float(gs / gm)
 
 
