@@ -26,6 +26,9 @@ CHARGE = 1.602176634e-19
 SOURCE_STEP = 0.03     # XS step between the two gate sweeps, V
 DRAIN_STEP = 0.02      # VDD step of sweep_transistors.sp, V
 CLAMP_TEST_V = 0.05    # XG above VSS where the clamp's resistance is read, V
+PUMP_TEST_V = 0.1      # XG above VSS where the pump's fall is read, V
+ENABLE_STEP = 3e-6     # EN's rise in the enable decks, s
+BIAS_SEARCH = (1e-9, 1e-4)  # bounds of the divider's time constant, s
 
 # GROWTH WINDOW
 # The kick at t = 0 starts the arm with the bias at rest; the window begins once the load network's own
@@ -34,8 +37,11 @@ GROWTH_START = 10e-6
 GROWTH_STOP = 60e-6
 
 PRINTED = re.compile(r"^\s*([a-z][a-z0-9_]*)\s*=\s*(\S+)\s*$")
+# A failed gmin stepping is a warning only when another stepping then completes; the transient operating
+# point that ngspice falls back on after the last one fails can leave the buffer's latches metastable.
 FAILURES = re.compile(r"(^error|timestep too small|doanalyses|simulation\(s\) aborted|no such vector|"
-                      r"cannot open|could not find|unknown|not found|singular matrix|failed)", re.IGNORECASE)
+                      r"cannot open|could not find|unknown|not found|singular matrix|source stepping failed|"
+                      r"transient op started)", re.IGNORECASE)
 
 
 class BenchError(Exception):
@@ -96,7 +102,7 @@ def run_deck(folder, name, text, expect):
         done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
     output = log.read_text(encoding="utf-8", errors="replace")
     for line in output.splitlines():
-        if FAILURES.search(line) and "gmin stepping completed" not in line.lower():
+        if FAILURES.search(line):
             raise BenchError(f"{name}: {line.strip()} (see {log})")
     if done.returncode != 0:
         raise BenchError(f"{name}: ngspice exit status {done.returncode} (see {log})")
@@ -175,6 +181,7 @@ def fit_parameters(folder, pins, sweep, vdd, ut):
     rising = forward > centre / 100
     n = fit.slope_factor(vg[rising], forward[rising], forward_step[rising], SOURCE_STEP, centre)
     ispec, v0, residual = fit.fit_ekv(vg[rising], forward[rising], xs0, n, ut, centre)
+    spread = fit.ekv_error(vg[rising], forward[rising], xs0, ispec, v0, n, ut, centre, 10)
 
     # gate bias: the source at XG takes the divider's current through Rg
     kdiv, rg = fit.fit_bias(vg, -gate[:, 3], xg0, vdd)
@@ -196,12 +203,58 @@ def fit_parameters(folder, pins, sweep, vdd, ut):
         "t1_gm_ac_ms": -y[1, 0].real * 1e3,
         "t1_gm_model_ms": float(fit.ekv_gm(xg0, xs0, ispec, v0, n, ut)) * (1 + lam * (vdd - xs0)) * 1e3,
         "fit_residual_mv": residual * 1e3,
+        "t1_decade_err_pct": spread,
     }
     return params, checks
 
 
 def model_card(params):
     return ".model amp marxo_amp " + " ".join(f"{name}={value:.9g}" for name, value in params.items())
+
+
+def fit_enable_times(folder, params, xg0, xs0):
+    """The tail's, the clamp's and the pump's times after EN rises from the transistor run, then the divider's
+    time constant that gives the model XG's rise of the transistors: the time to 1 - 1/e of its way."""
+    run_deck(folder, "enable_transistors",
+             prepare(DECKS / "enable_transistors.sp", {"xg0": xg0, "xs0": xs0, "pumptest": PUMP_TEST_V}), [])
+    data = read_table(folder / "enable_transistors.txt", 10, min_rows=1000)
+    time = data[:, 0]
+    if any(not np.array_equal(data[:, column], time) for column in range(2, 10, 2)):
+        raise BenchError("enable_transistors.txt: the time columns differ")
+    times = {"tautail": fit.settle_time(time, data[:, 1], ENABLE_STEP)}
+    times["tauclamp"], times["kclamp"] = fit.fit_clamp_release(time, -data[:, 5], ENABLE_STEP)
+    times["ipump"], times["vpump"], times["tpump"] = fit.fit_pump(
+        time, data[:, 3], data[:, 5], PUMP_TEST_V, ENABLE_STEP)
+    target = fit.settle_time(time, data[:, 7], ENABLE_STEP)
+    xg = data[:, 7]
+    start = float(np.interp(ENABLE_STEP, time, xg))
+    level = start + (1 - math.exp(-1)) * (xg[-1] - start)
+
+    def rise(taubias):
+        trial = {**params, **times, "taubias": taubias}
+        run_deck(folder, "enable_model",
+                 prepare(DECKS / "enable_model.sp", model_card=model_card(trial), transistors=False), [])
+        model = read_table(folder / "enable_model.txt", 4, min_rows=100)
+        return fit.reach_time(model[:, 0], model[:, 1], ENABLE_STEP, level)
+
+    low, high = BIAS_SEARCH
+    if not rise(low) <= target <= rise(high):
+        raise BenchError(f"no divider time constant from {low:.3g} to {high:.3g} s gives XG's rise of "
+                         f"{target * 1e6:.4g} us")
+    for _ in range(30):
+        middle = math.sqrt(low * high)
+        if rise(middle) < target:
+            low = middle
+        else:
+            high = middle
+    times["taubias"] = math.sqrt(low * high)
+
+    # the model's XG against the transistors' from EN's rise on, at the fitted time constants
+    rise(times["taubias"])
+    model = read_table(folder / "enable_model.txt", 4, min_rows=100)
+    after = time >= ENABLE_STEP
+    follow = float(np.max(np.abs(np.interp(time[after], model[:, 0], model[:, 1]) - xg[after])))
+    return times, target, follow
 
 
 # BENCH
@@ -228,6 +281,13 @@ def run_bench(folder):
         params, checks = fit_parameters(folder, pins, sweep, vdd, ut)
     except fit.FitError as error:
         raise BenchError(f"fit: {error}") from None
+    try:
+        times, xg_rise, xg_follow = fit_enable_times(folder, params, pins["xg_free_v"], pins["xs_free_v"])
+    except fit.FitError as error:
+        raise BenchError(f"enable fit: {error}") from None
+    params.update(times)
+    checks["xg_rise_us"] = xg_rise * 1e6
+    checks["xg_enable_err_mv"] = xg_follow * 1e3
     card = model_card(params)
     (folder / "marxo_amp.model").write_text(card + "\n", encoding="utf-8")
 
@@ -268,6 +328,9 @@ def run_bench(folder):
         "itail_ua": params["itail"] * 1e6, "gtail_us": params["gtail"] * 1e6, "vsat_v": params["vsat"],
         "kdiv": params["kdiv"], "rg_kohm": params["rg"] * 1e-3,
         "ven_v": params["ven"], "venwidth_mv": params["venwidth"] * 1e3, "rclamp_ohm": params["rclamp"],
+        "tautail_ns": params["tautail"] * 1e9, "tauclamp_ns": params["tauclamp"] * 1e9, "kclamp": params["kclamp"],
+        "taubias_ns": params["taubias"] * 1e9, "ipump_ua": params["ipump"] * 1e6,
+        "vpump_mv": params["vpump"] * 1e3, "tpump_us": params["tpump"] * 1e6,
     })
     return figures
 

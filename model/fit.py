@@ -132,6 +132,17 @@ def fit_ekv(vg, current, vs, n, ut, centre, ratio=4.0):
     return math.exp(log_ispec), v0, float(np.sqrt(np.mean(error ** 2)))
 
 
+def ekv_error(vg, current, vs, ispec, v0, n, ut, centre, ratio):
+    """Largest error of the model's current against the swept one, in percent of the swept, over currents
+    within `ratio` of `centre`."""
+    current = np.asarray(current, dtype=float)
+    keep = band(current, centre, ratio)
+    if np.count_nonzero(keep) < 5:
+        raise FitError(f"fewer than five points within a factor {ratio} of {centre:.4g} A")
+    model = ekv_current(np.asarray(vg, dtype=float)[keep], vs, ispec, v0, n, ut)
+    return float(100 * np.max(np.abs(model / current[keep] - 1)))
+
+
 def drain_lambda(current, gds, vds):
     """lambda of I = I_f (1 + lambda v_ds) from the current and g_ds at v_ds."""
     if current <= 0:
@@ -237,6 +248,91 @@ def fit_clamp(vg, current_in, level):
     if step <= 0:
         raise FitError("the clamp sinks no current from XG")
     return level / step
+
+
+# ENABLE TRANSIENTS
+def settle_time(time, values, start, share=1 - math.exp(-1)):
+    """Time from `start` until values have moved `share` of the way from their level at start to their
+    last level: a first-order lag's time constant for the default share."""
+    time = monotonic_rising(time, "time")
+    values = np.asarray(values, dtype=float)
+    if not time[0] < start < time[-1]:
+        raise FitError(f"{start:.4g} s lies outside the run")
+    first = float(np.interp(start, time, values))
+    span = values[-1] - first
+    if span == 0:
+        raise FitError("the record does not move after the step")
+    moved = (values - first) / span
+    after = time > start
+    index = np.nonzero(after[1:] & (moved[:-1] < share) & (moved[1:] >= share))[0]
+    if index.size == 0:
+        raise FitError(f"the record never moves {share:.3g} of its way")
+    k = int(index[0])
+    return float(np.interp(share, moved[k:k + 2], time[k:k + 2])) - start
+
+
+def reach_time(time, values, start, level):
+    """Time from `start` until values first rise to `level`; infinite if they never do."""
+    time = monotonic_rising(time, "time")
+    values = np.asarray(values, dtype=float)
+    if not time[0] < start < time[-1]:
+        raise FitError(f"{start:.4g} s lies outside the run")
+    after = time > start
+    index = np.nonzero(after[1:] & (values[:-1] < level) & (values[1:] >= level))[0]
+    if index.size == 0:
+        return math.inf
+    k = int(index[0])
+    return float(np.interp(level, values[k:k + 2], time[k:k + 2])) - start
+
+
+def fit_clamp_release(time, current, start):
+    """The clamp's gate fall time constant and threshold share from its current after EN rises, with XG held
+    above VSS: the conductance falls as (exp(-t/tau) - k)/(1 - k), a linear-region NMOS whose gate decays
+    through its RC. Read where the current has fallen to one half and to one tenth of its way."""
+    half = settle_time(time, current, start, 0.5)
+    tenth = settle_time(time, current, start, 0.9)
+
+    def tau_for(k):
+        return -half / math.log(0.5 + 0.5 * k)
+
+    def mismatch(k):
+        return math.exp(-tenth / tau_for(k)) - (0.1 + 0.9 * k)
+
+    low, high = 0.0, 0.95
+    if mismatch(low) * mismatch(high) > 0:
+        raise FitError("the clamp's release has no threshold between 0 and 0.95 of its gate's swing")
+    for _ in range(60):
+        middle = 0.5 * (low + high)
+        if mismatch(low) * mismatch(middle) <= 0:
+            high = middle
+        else:
+            low = middle
+    k = 0.5 * (low + high)
+    return tau_for(k), k
+
+
+def fit_pump(time, low, high, level, start):
+    """Re-enable pump from the current that XG sources into a pin held at VSS (`low`) and at `level` above
+    (`high`), both less their last value, the grid resistor's: its current at VSS, the time from `start` until it
+    halves, and the rise of XG that cuts it by e, read late in the window, where the clamp has let go."""
+    time = monotonic_rising(time, "time")
+    low = np.asarray(low, dtype=float) - low[-1]
+    high = np.asarray(high, dtype=float) - high[-1]
+    after = time > start
+    ipump = float(np.max(low[after]))
+    if ipump <= 0:
+        raise FitError("the pump sources no current at VSS")
+    on = after & (low >= 0.9 * ipump)
+    last = int(np.nonzero(on)[0][-1])
+    falling = np.nonzero(after & (np.arange(time.size) > last) & (low < 0.5 * ipump))[0]
+    if falling.size == 0:
+        raise FitError("the pump's window never closes in the run")
+    k = int(falling[0])
+    tpump = float(np.interp(0.5 * ipump, [low[k], low[k - 1]], [time[k], time[k - 1]])) - start
+    if not 0 < high[last] < low[last]:
+        raise FitError("the pump's current does not fall as XG rises")
+    vpump = level / math.log(low[last] / high[last])
+    return ipump, vpump, tpump
 
 
 # CAPACITANCES

@@ -6,6 +6,7 @@ module marxo_amp(xg, xs, en, vdd, vss);
     inout xg, xs, en, vdd, vss;
     electrical xg, xs, en, vdd, vss;
     electrical tail_on, bias_on, clamp_off; // enable states, 0 to 1, held as voltages
+    electrical window;                      // re-enable pump's window, 0 to 1 after EN rises
     electrical xgc;                         // inner end of C_gd
 
     // T1, EKV referred to the bulk (VSS)
@@ -33,11 +34,15 @@ module marxo_amp(xg, xs, en, vdd, vss);
     parameter real venwidth = 0.02 from (0:inf);    // enable's input width
     parameter real tautail = 50e-9 from (0:inf);    // mirror gate's time constant
     parameter real taubias = 1e-6 from (0:inf);     // divider's time constant
-    parameter real tauclamp = 0.2e-6 from (0:inf);  // clamp release
+    parameter real tauclamp = 0.2e-6 from (0:inf);  // fall of the clamp's gate after EN rises
+    parameter real kclamp = 0.3 from [0:1);         // clamp's threshold, as a share of its gate's swing
     parameter real rclamp = 50 from (0:inf);        // clamp resistance in power-down
-    parameter real roff = 1e9 from (0:inf);         // clamp and tail when off
+    parameter real ipump = 0.0 from [0:inf);        // re-enable pump's current into XG at VSS
+    parameter real vpump = 0.05 from (0:inf);       // XG's rise that cuts the pump's current by e
+    parameter real tpump = 1e-6 from (0:inf);       // pump's time on after EN rises
+    parameter real roff = 1e9 from (0:inf);         // leak of the clamp and the tail when off
 
-    real ut, vp, xf, xr, forward, reverse, ids, headroom, itailv, enable;
+    real ut, vp, xf, xr, forward, reverse, ids, headroom, itailv, enable, pump, clamp;
 
     // softplus ln(1 + exp(u)), without overflow
     analog function real softplus;
@@ -55,14 +60,19 @@ module marxo_amp(xg, xs, en, vdd, vss);
         ut = $vt;
 
         // ENABLE STATES
-        // First-order lags of the enable input, continuous in time, so no event is needed.
+        // First-order lags of the enable input, continuous in time, so no event is needed. Each rises with
+        // its own time constant; in power-down the switches act as fast as the mirror gate falls. The time
+        // constant sits in the conductance, so that each state keeps a fixed capacitance.
         enable = 0.5 * (1 + tanh((V(en, vss) - ven) / venwidth));
         I(tail_on) <+ V(tail_on) - enable;
         I(tail_on) <+ ddt(tautail * V(tail_on));
-        I(bias_on) <+ V(bias_on) - enable;
-        I(bias_on) <+ ddt(taubias * V(bias_on));
-        I(clamp_off) <+ V(clamp_off) - enable;
-        I(clamp_off) <+ ddt(tauclamp * V(clamp_off));
+        I(bias_on) <+ (V(bias_on) - enable) * tautail / (enable * taubias + (1 - enable) * tautail);
+        I(bias_on) <+ ddt(tautail * V(bias_on));
+        I(clamp_off) <+ (V(clamp_off) - enable) * tautail / (enable * tauclamp + (1 - enable) * tautail);
+        I(clamp_off) <+ ddt(tautail * V(clamp_off));
+        // the window closes as its state passes one half, tpump after EN rises
+        I(window) <+ (V(window) - enable) * tautail / (enable * tpump / ln(2) + (1 - enable) * tautail);
+        I(window) <+ ddt(tautail * V(window));
 
         // T1
         // i = I_S (F(x_f) - F(x_r)), x = (v_g - V_0 - n v)/(n U_T), F = ln^2(1 + exp(x/2))
@@ -85,6 +95,12 @@ module marxo_amp(xg, xs, en, vdd, vss);
 
         // GATE BIAS AND CLAMP
         I(xg, vss) <+ (V(xg, vss) - V(bias_on) * kdiv * V(vdd, vss)) / rg;
-        I(xg, vss) <+ V(xg, vss) / (rclamp + V(clamp_off) * roff);
+        // the clamp conducts as its gate, 1 - clamp_off of its swing, stands above its threshold
+        clamp = 0.02 * softplus((1 - V(clamp_off) - kclamp) / (1 - kclamp) / 0.02);
+        I(xg, vss) <+ V(xg, vss) * (clamp / rclamp + 1 / roff);
+
+        // RE-ENABLE PUMP
+        pump = enable * 0.5 * (1 - tanh((V(window) - 0.5) / 0.05));
+        I(vdd, xg) <+ ipump * pump * limexp(-V(xg, vss) / vpump);
     end
 endmodule

@@ -118,3 +118,15 @@ def test_bench_with_a_failing_simulation_fails(tmp_path):
     assert done.returncode == 1
     assert "rn_transistors" in done.stderr
     assert "rn_err_pct" not in done.stdout
+
+
+@pytest.mark.parametrize("line, fails", [
+    ("Warning: Dynamic gmin stepping failed", False),
+    ("Note: Source stepping completed", False),
+    ("Warning: source stepping failed", True),
+    ("Note: Transient op started", True),
+    ("doAnalyses: TRAN:  Timestep too small; time = 5.03e-04", True),
+    ("Error: no such vector i(vxs)", True),
+])
+def test_log_lines_that_fail_a_run(line, fails):
+    assert bool(bench.FAILURES.search(line)) == fails

@@ -235,3 +235,81 @@ def test_fit_clamp_wrong_sign_or_span_fails():
         fit.fit_clamp(vg[::-1], vg[::-1] / 40.0, 0.05)
     with pytest.raises(fit.FitError):
         fit.fit_clamp(vg[20:], vg[20:] / 40.0, 0.05)
+
+
+def test_ekv_error_known():
+    vg, current = t1_sweep(0.3)
+    assert fit.ekv_error(vg, current, 0.3, 2e-3, 0.35, 1.25, UT, 120e-6, 10) < 1e-9
+    error = fit.ekv_error(vg, 1.2 * current, 0.3, 2e-3, 0.35, 1.25, UT, 120e-6, 10)
+    assert error == pytest.approx(100 / 6, rel=1e-6)
+
+
+# ENABLE TRANSIENTS
+@pytest.mark.parametrize("sign", [1.0, -1.0])
+def test_settle_time_known(sign):
+    time = np.arange(0.0, 10e-6, 1e-9)
+    values = 0.3 + sign * 0.5 * np.where(time > 1e-6, 1 - np.exp(-(time - 1e-6) / 0.8e-6), 0.0)
+    assert fit.settle_time(time, values, 1e-6) == pytest.approx(0.8e-6, rel=1e-3)
+    assert fit.settle_time(time, values, 1e-6, 0.5) == pytest.approx(0.8e-6 * math.log(2), rel=1e-3)
+
+
+def test_settle_time_flat_fails():
+    time = np.arange(0.0, 10e-6, 1e-9)
+    with pytest.raises(fit.FitError):
+        fit.settle_time(time, np.ones_like(time), 1e-6)
+    with pytest.raises(fit.FitError):
+        fit.settle_time(time, time, 20e-6)
+
+
+def pump_record(ipump=300e-6, vpump=0.045, tpump=0.7e-6, level=0.1, start=1e-6):
+    time = np.arange(0.0, 5e-6, 1e-9)
+    window = np.where((time > start) & (time < start + tpump), 1.0, 0.0)
+    low = ipump * window - 1.7e-6
+    high = ipump * math.exp(-level / vpump) * window - 1.4e-6
+    return time, low, high
+
+
+def test_fit_pump_known():
+    time, low, high = pump_record()
+    ipump, vpump, tpump = fit.fit_pump(time, low, high, 0.1, 1e-6)
+    assert ipump == pytest.approx(300e-6, rel=1e-6)
+    assert vpump == pytest.approx(0.045, rel=1e-6)
+    assert tpump == pytest.approx(0.7e-6, abs=2e-9)
+
+
+def test_fit_pump_swapped_pins_fail():
+    time, low, high = pump_record()
+    with pytest.raises(fit.FitError):
+        fit.fit_pump(time, high, low, 0.1, 1e-6)
+
+
+def test_fit_pump_open_window_fails():
+    time, low, high = pump_record(tpump=10e-6)
+    with pytest.raises(fit.FitError):
+        fit.fit_pump(time, low, high, 0.1, 1e-6)
+
+
+@pytest.mark.parametrize("tau, k", [(0.2e-6, 1 / 3), (0.1e-6, 0.5)])
+def test_fit_clamp_release_known(tau, k):
+    time = np.arange(0.0, 3e-6, 0.5e-9)
+    after = np.clip(time - 1e-6, 0, None)
+    share = np.clip((np.exp(-after / tau) - k) / (1 - k), 0, None)
+    current = 2.9e-3 * share - 1.4e-6
+    fitted_tau, fitted_k = fit.fit_clamp_release(time, current, 1e-6)
+    assert fitted_tau == pytest.approx(tau, rel=0.01)
+    assert fitted_k == pytest.approx(k, abs=0.01)
+
+
+def test_fit_clamp_release_exponential_has_no_threshold():
+    time = np.arange(0.0, 3e-6, 0.5e-9)
+    current = 2.9e-3 * np.exp(-np.clip(time - 1e-6, 0, None) / 0.1e-6)
+    tau, k = fit.fit_clamp_release(time, current, 1e-6)
+    assert k == pytest.approx(0.0, abs=0.01)
+    assert tau == pytest.approx(0.1e-6, rel=0.01)
+
+
+def test_reach_time_known():
+    time = np.arange(0.0, 10e-6, 1e-9)
+    values = 0.7 * np.where(time > 1e-6, 1 - np.exp(-(time - 1e-6) / 2e-6), 0.0)
+    assert fit.reach_time(time, values, 1e-6, 0.7 * (1 - math.exp(-1))) == pytest.approx(2e-6, rel=1e-3)
+    assert fit.reach_time(time, values, 1e-6, 0.8) == math.inf

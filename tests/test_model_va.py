@@ -58,8 +58,8 @@ def tail_current(vs):
 def expected():
     """Operating point by bisection, then R_n from the plan's admittance with the model's own elements."""
     p = PARAMS
-    g0 = 1 / p["rg"] + 1 / (p["rclamp"] + p["roff"])
-    vg = p["kdiv"] * VDD / (1 + p["rg"] / (p["rclamp"] + p["roff"]))
+    g0 = 1 / p["rg"] + 1 / p["roff"]
+    vg = p["kdiv"] * VDD / (1 + p["rg"] / p["roff"])
     low, high = 0.0, vg
     for _ in range(200):
         vs = 0.5 * (low + high)
