@@ -104,6 +104,97 @@ reaches VSS, so XG's bias is back within two or three crystal cycles instead of 
 take. The pump's window rearms at once when EN falls, so a short low pulse on EN needs no minimum length
 (`notes/re-enable-during-ring-down.md`; the pulse cases are in `doc/design_review.rst`).
 
+## Sustaining-amplifier model
+
+`model/marxo_amp.va` describes the macro as the crystal sees it: T1, the tail, the gate bias and the power-down
+between XG, XS, EN, VDD and VSS. `make build` compiles it with OpenVAF into `build/marxo_amp.osdi`, which the
+model decks load with `pre_osdi`. It stands in for the transistors in runs too long for them, such as the
+crystal's growth from a small current and, once `marxo_ctl` exists, the start-up from EN to clock-ok.
+
+The model is written as its equations, every voltage referred to VSS:
+
+- T1 is an EKV transconductor, i_D = I_S (F(x_f) - F(x_r)) (1 + lambda v_DS) with F(x) = ln^2(1 + e^(x/2)),
+  x_f = (v_G - V_0 - n v_S)/(n U_T) and x_r the same at the drain. Referred to the bulk, it carries
+  g_mb = (n - 1) g_m.
+- C_gs from XG to XS, C_sb from XS to VSS, and C_gd from XG to VDD in series with R_gd, which holds the loss of
+  the buffer's input at 13.56 MHz.
+- The tail sinks (I_T + g_T (v_XS - V_S0)) tanh(v_XS |v_XS| / V_sat^2) from XS.
+- The divider gives k VDD behind R_g, which includes the divider's own resistance.
+- EN passes a tanh threshold into four first-order states that rise with their own time constants: the tail
+  (tau_tail), the divider (tau_bias), the clamp's gate (tau_clamp, the clamp conducting as
+  (e^(-t/tau_clamp) - k_clamp)/(1 - k_clamp) of its power-down conductance 1/R_clamp) and the re-enable pump's
+  window, which closes t_pump after EN rises. While it is open the pump sources I_pump e^(-v_XG/V_pump) into XG.
+  In power-down every state falls with tau_tail. No event, timer or transition is used, because OpenVAF
+  compiles them wrongly.
+
+### Fit
+
+The `model` bench fits every parameter at each corner from runs of the extracted macro at that corner, reached
+only through its pins, with no figure typed in and nothing kept between runs:
+
+- the operating point and the `.ac` of `rn`, which give the transistors' R_n;
+- XG's and XS's admittance matrix at 13.56 MHz, without the loads, for C_gs, C_gd, R_gd and C_sb;
+- DC sweeps with XG and XS held at their operating point: the gate swept at XS and at XS + 30 mV gives n from
+  the gate's shift at equal current, then I_S and V_0 within a factor of four of T1's current; the tail alone
+  (T1 off) gives I_T, g_T and V_sat; VDD + 20 mV gives lambda; XG's current gives k and R_g; EN swept gives the
+  threshold; XG swept in power-down gives R_clamp;
+- an EN step after 2.9 us of power-down, with the pins held (tail, clamp, pump) and with the loads free. The
+  divider's tau_bias is then searched on the model until its XG reaches 63% of its way when the transistors' does.
+
+The fitting and measuring code is `model/fit.py` and `model/bench.py`, with tests in `tests/test_model_fit.py`
+and `tests/test_model_bench.py`. `tests/test_model_va.py` holds the compiled model to its own equations, the
+operating point and R_n of a case worked by hand.
+
+Parameters fitted at each corner (run below):
+
+| parameter | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| I_S, specific current (uA) | 163.7 | 172.5 | 374.2 | 203.0 |
+| V_0, threshold (V) | 0.297 | 0.398 | 0.336 | 0.210 |
+| n, slope factor | 1.096 | 1.099 | 1.102 | 1.092 |
+| lambda (1/V) | 3.95 | 3.00 | 3.57 | 4.36 |
+| C_gs, C_gd, C_sb (fF) | 215, 419, 290 | 218, 409, 311 | 209, 414, 278 | 217, 414, 273 |
+| R_gd (kohm) | 1.85 | 3.15 | 2.88 | 1.56 |
+| I_T (uA), g_T (uS), V_sat (V) | 121.8, 40.0, 0.082 | 106.3, 55.7, 0.064 | 117.2, 37.8, 0.097 | 132.4, 30.3, 0.101 |
+| k, R_g (kohm) | 0.599, 431 | 0.559, 637 | 0.592, 495 | 0.626, 283 |
+| EN threshold (V), R_clamp (ohm) | 0.629, 32.4 | 0.567, 38.5 | 0.569, 45.5 | 0.700, 32.7 |
+| tau_tail, tau_clamp, tau_bias (ns) | 44, 261, 499 | 56, 234, 409 | 53, 219, 512 | 34, 279, 518 |
+| k_clamp | 0.46 | 0.36 | 0.39 | 0.58 |
+| I_pump (uA), V_pump (mV), t_pump (us) | 299, 43.9, 0.73 | 158, 29.8, 0.92 | 221, 43.4, 1.28 | 526, 60.3, 0.52 |
+
+R_g here is the resistance that XG sees at DC, so at ff_hot it also holds the clamp's leakage.
+
+### Agreement
+
+| figure | tt | ss_cold | ss_hot | ff_hot | limit |
+|---|---|---|---|---|---|
+| R_n of the transistors, extracted (ohm) | 193.0 | 212.8 | 169.1 | 180.9 | |
+| R_n of the model (ohm) | 193.4 | 212.4 | 168.6 | 181.1 | |
+| model against transistors (model_rn, %) | 0.17 | 0.16 | 0.29 | 0.14 | <= 10 |
+| envelope growth on the model (1/ms) | 11.478 | 12.860 | 9.685 | 10.592 | |
+| (R_n - R1)/(2 L1) from the model's R_n (1/ms) | 11.476 | 12.859 | 9.681 | 10.589 | |
+| growth against it (model_growth, %) | 0.02 | 0.01 | 0.03 | 0.03 | -10 to 10 |
+| change of the growth from the first half of the window to the second (%) | -0.005 | -0.009 | -0.003 | -0.003 | |
+| T1's g_m at the operating point, .ac of the transistors and model (mS) | 3.497, 3.534 | 3.958, 3.959 | 3.001, 2.994 | 3.240, 3.274 | |
+| largest difference of XG after EN rises, model against transistors (mV) | 43 | 25 | 39 | 60 | |
+
+The growth is read from the motional arm's stored energy (L1 i^2 + C1 v^2, with C1's voltage taken from its rest
+level) over 10 to 60 us of a 60 us trap run at a 0.1 ns step, started from 1 uA of motional current, under a
+millivolt on XG, so the amplifier stays linear. The model starts there from its operating point, so nothing
+settles in the window, as the two halves show.
+
+The model keeps n = 1 + g_mb/g_m, 1.10 at every corner, which sets G_s and so R_n. In weak inversion the
+transistors' current rises more slowly with the gate than that n implies (the tt gate sweep of the same run
+gives a slope factor of 1.27), so the fit places T1 nearer moderate inversion, its forward current 0.09 to
+0.18 of I_S, to match g_m at the operating point. Its current stays within 5.8 to 9.0% of the transistors' for currents within a factor
+of ten of the operating one, and departs further beyond that. The large-signal figures of the model, its running
+amplitude in particular, are therefore estimates until they are checked against the transistors.
+
+All figures in this section come from one run of `signoff sim signoff/marxo.toml model --corner
+tt,ss_cold,ss_hot,ff_hot --samples 0 --out build/model` on commit 822ff88, transistors extracted, model fitted in
+the same run. The start-up from EN with `marxo_ctl` through d_cosim is not built yet, so the clock-ok rows have
+no figure.
+
 ## Layout
 
 `marxo_ana` is drawn whole by `layout/marxo_ana.py` with the kit's PCells, 98.5 by 84.7 um. T1's forty fingers
