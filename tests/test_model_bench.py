@@ -1,0 +1,132 @@
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
+sys.path.insert(0, str(ROOT / "model"))
+
+import bench  # noqa: E402
+
+
+@pytest.fixture
+def corner(monkeypatch, tmp_path):
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "netlist.spice"))
+    return tmp_path
+
+
+# PRINTED FIGURES
+def test_read_printed():
+    text = "Circuit: x\nxg_op_v = 7.210000e-01\nnoise\nxs_op_v = 2.9e-01\n"
+    assert bench.read_printed(text, ["xg_op_v", "xs_op_v"]) == {"xg_op_v": 0.721, "xs_op_v": 0.29}
+
+
+@pytest.mark.parametrize("text", [
+    "xg_op_v = 0.72\n",
+    "xg_op_v = 0.72\nxs_op_v = nan\n",
+    "xg_op_v = 0.72\nxs_op_v = 0.3\nxs_op_v = 0.31\n",
+    "xg_op_v = 0.72\nxs_op_v = 0,3\n",
+])
+def test_read_printed_missing_or_garbled_fails(text):
+    with pytest.raises(bench.BenchError):
+        bench.read_printed(text, ["xg_op_v", "xs_op_v"])
+
+
+# DECKS
+def test_prepare_transistor_deck(corner):
+    text = bench.prepare(bench.DECKS / "sweep_transistors.sp", {"xg0": 0.7, "xs0": 0.25, "step": 0.03})
+    lines = text.splitlines()
+    assert lines[0].startswith("MARXO model bench")
+    assert lines[1] == f".include {corner / 'header.spice'}"
+    assert lines[2] == f".include {bench.STDCELLS}"
+    assert lines[3] == f".include {corner / 'netlist.spice'}"
+    assert f".include {ROOT / 'benches' / 'fixture.inc'}" in lines
+    assert not any("cells/" in line for line in lines)
+    assert ".param xg0=0.7 xs0=0.25 step=0.03" in lines
+
+
+def test_prepare_unknown_param_fails(corner):
+    with pytest.raises(bench.BenchError):
+        bench.prepare(bench.DECKS / "sweep_transistors.sp", {"xg1": 0.7})
+
+
+def test_prepare_model_deck(corner):
+    card = ".model amp marxo_amp ispec=0.001 n=1.3"
+    text = bench.prepare(bench.DECKS / "rn_model.sp", model_card=card, transistors=False)
+    lines = text.splitlines()
+    assert card in lines
+    assert ".model amp marxo_amp" not in lines
+    assert f"pre_osdi {ROOT / 'build' / 'marxo_amp.osdi'}" in lines
+    assert not any("netlist.spice" in line for line in lines)
+
+
+def test_prepare_without_model_line_fails(corner):
+    with pytest.raises(bench.BenchError):
+        bench.prepare(bench.DECKS / "rn_transistors.sp", model_card=".model amp marxo_amp n=1.3")
+
+
+# TABLES
+def test_read_table(tmp_path):
+    path = tmp_path / "table.txt"
+    np.savetxt(path, np.arange(40.0).reshape(20, 2))
+    assert bench.read_table(path, 2).shape == (20, 2)
+
+
+def test_read_table_missing_fails(tmp_path):
+    with pytest.raises(bench.BenchError):
+        bench.read_table(tmp_path / "none.txt", 2)
+
+
+def test_read_table_garbled_fails():
+    with pytest.raises(bench.BenchError):
+        bench.read_table(CASES / "model_growth_garbled.txt", 6)
+
+
+def test_read_table_wrong_width_fails(tmp_path):
+    path = tmp_path / "table.txt"
+    np.savetxt(path, np.arange(40.0).reshape(20, 2))
+    with pytest.raises(bench.BenchError):
+        bench.read_table(path, 6)
+
+
+# WHOLE BENCH
+def run_bench(tmp_path, extra):
+    env = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
+    env.update(extra)
+    return subprocess.run([sys.executable, "model/bench.py"], cwd=ROOT, env=env, capture_output=True, text=True,
+                          timeout=300)
+
+
+def test_bench_without_its_environment_fails(tmp_path):
+    done = run_bench(tmp_path, {})
+    assert done.returncode == 1
+    assert "SIGNOFF_DIR is not set" in done.stderr
+    assert " = " not in done.stdout
+
+
+def test_bench_with_a_failing_simulation_fails(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("* no cells\n", encoding="utf-8")
+    done = run_bench(tmp_path, {"SIGNOFF_DIR": str(tmp_path), "SIGNOFF_VDD": "1.2", "SIGNOFF_TEMP": "27",
+                                "SIGNOFF_HEADER": str(CASES / "model_header_missing_lib.spice"),
+                                "SIGNOFF_NETLIST": str(netlist)})
+    assert done.returncode == 1
+    assert "rn_transistors" in done.stderr
+    assert "rn_err_pct" not in done.stdout
+
+
+@pytest.mark.parametrize("line, fails", [
+    ("Warning: Dynamic gmin stepping failed", False),
+    ("Note: Source stepping completed", False),
+    ("Warning: source stepping failed", True),
+    ("Note: Transient op started", True),
+    ("doAnalyses: TRAN:  Timestep too small; time = 5.03e-04", True),
+    ("Error: no such vector i(vxs)", True),
+])
+def test_log_lines_that_fail_a_run(line, fails):
+    assert bool(bench.FAILURES.search(line)) == fails
