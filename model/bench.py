@@ -15,9 +15,17 @@ import numpy as np
 import fit
 
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "measure"))
+
+from bufsense_post import toggle_amplitude  # noqa: E402
+from waveform import MeasureError  # noqa: E402
+
 DECKS = ROOT / "benches" / "model"
 OSDI = ROOT / "build" / "marxo_amp.osdi"
-STDCELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
+STDCELLS = KIT / "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+LOGIC = [DECKS / "marxo_ctl_cosim.sv", ROOT / "rtl" / "marxo_ctl.sv",
+         KIT / "libs.ref/sg13g2_stdcell/verilog/sg13g2_udp.v", KIT / "libs.ref/sg13g2_stdcell/verilog/sg13g2_stdcell.v"]
 F_CARRIER = 13.56e6
 BOLTZMANN = 1.380649e-23
 CHARGE = 1.602176634e-19
@@ -101,12 +109,21 @@ def run_deck(folder, name, text, expect):
     with open(log, "w", encoding="utf-8") as handle:
         done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
     output = log.read_text(encoding="utf-8", errors="replace")
-    for line in output.splitlines():
-        if FAILURES.search(line):
-            raise BenchError(f"{name}: {line.strip()} (see {log})")
+    check_log(output, f"{name} (see {log})")
     if done.returncode != 0:
         raise BenchError(f"{name}: ngspice exit status {done.returncode} (see {log})")
     return read_printed(output, expect, name)
+
+
+def check_log(output, name="log"):
+    """Fail on any line of a failed run. A run that a `stop when` interrupts reports the pause on the next
+    line, with the last message of its operating point when that needed stepping, so that line is let pass."""
+    previous = ""
+    for line in output.splitlines():
+        if FAILURES.search(line) and "condition met" not in previous:
+            raise BenchError(f"{name}: {line.strip()}")
+        if line.strip():
+            previous = line
 
 
 def read_printed(output, expect, name="log"):
@@ -208,6 +225,30 @@ def fit_parameters(folder, pins, sweep, vdd, ut):
     return params, checks
 
 
+def buffer_toggle(folder, xg0, vdd):
+    """Smallest 13.56 MHz amplitude at XG that toggles CLKRAW, on the macro's own buffer."""
+    run_deck(folder, "toggle_transistors", prepare(DECKS / "toggle_transistors.sp", {"xg0": xg0}), [])
+    data = read_table(folder / "toggle.txt", 4, min_rows=1000)
+    if not np.array_equal(data[:, 2], data[:, 0]):
+        raise BenchError("toggle.txt: the time columns differ")
+    try:
+        return toggle_amplitude(data[:, 0], data[:, 1], data[:, 3], vdd)
+    except MeasureError as error:
+        raise BenchError(f"toggle: {error}") from None
+
+
+def compile_logic(folder):
+    """marxo_ctl for d_cosim, compiled into the run folder."""
+    for source in LOGIC:
+        if not source.is_file():
+            raise BenchError(f"missing {source}")
+    command = ["iverilog", "-g2012", "-s", "marxo_ctl_cosim", "-o", str(folder / "marxo_ctl.vvp")]
+    done = subprocess.run(command + [str(source) for source in LOGIC], capture_output=True, text=True)
+    (folder / "marxo_ctl.compile.log").write_text(done.stdout + done.stderr, encoding="utf-8")
+    if done.returncode != 0:
+        raise BenchError(f"iverilog exit status {done.returncode} (see {folder / 'marxo_ctl.compile.log'})")
+
+
 def model_card(params):
     return ".model amp marxo_amp " + " ".join(f"{name}={value:.9g}" for name, value in params.items())
 
@@ -296,6 +337,13 @@ def run_bench(folder):
                      ["xg_model_v", "xs_model_v", "rn_model_ohm"])
     crystal = run_deck(folder, "growth_model", prepare(DECKS / "growth_model.sp", model_card=card, transistors=False),
                        ["l1_h", "c1_f", "r1_ohm"])
+    # START-UP
+    toggle = buffer_toggle(folder, pins["xg_free_v"], vdd)
+    compile_logic(folder)
+    startup = run_deck(folder, "startup_model",
+                       prepare(DECKS / "startup_model.sp", {"toggle": toggle}, model_card=card, transistors=False),
+                       ["t_clkok_ms", "t_edge10_ms", "im_clkok_ua", "xg_clkok_mv"])
+
     growth = read_table(folder / "growth.txt", 6, min_rows=1000)
     if not (np.array_equal(growth[:, 2], growth[:, 0]) and np.array_equal(growth[:, 4], growth[:, 0])):
         raise BenchError("growth.txt: the time columns differ")
@@ -321,6 +369,8 @@ def run_bench(folder):
         }
     except fit.FitError as error:
         raise BenchError(f"growth: {error}") from None
+    figures.update(startup)
+    figures["toggle_mv"] = toggle * 1e3
     figures.update(checks)
     figures.update({
         "ispec_ua": params["ispec"] * 1e6, "v0_v": params["v0"], "n": params["n"], "lambda_per_v": params["lambda"],

@@ -130,3 +130,22 @@ def test_bench_with_a_failing_simulation_fails(tmp_path):
 ])
 def test_log_lines_that_fail_a_run(line, fails):
     assert bool(bench.FAILURES.search(line)) == fails
+
+
+def test_pause_of_a_stop_passes():
+    bench.check_log("3 : condition met: stop  when v(clkraw) < 0.12\n"
+                    "doAnalyses: Too many iterations without convergence\n\nrun simulation interrupted\n")
+
+
+def test_failure_without_a_stop_fails():
+    with pytest.raises(bench.BenchError):
+        bench.check_log("Doing analysis at TEMP = 27.0\ndoAnalyses: Too many iterations without convergence\n")
+    with pytest.raises(bench.BenchError):
+        bench.check_log("3 : condition met: stop  when v(clkraw) < 0.12\ndoAnalyses: pause requested\n"
+                        "doAnalyses: TRAN:  Timestep too small; time = 5e-06\n")
+
+
+def test_logic_without_its_source_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(bench, "LOGIC", [bench.DECKS / "marxo_ctl_cosim.sv", tmp_path / "marxo_ctl.sv"])
+    with pytest.raises(bench.BenchError, match="missing"):
+        bench.compile_logic(tmp_path)

@@ -1,0 +1,77 @@
+MARXO model bench: start-up from EN with 1 nA in the crystal, on the Verilog-A amplifier and marxo_ctl
+.include ../fixture.inc
+
+* Fitted at the corner by model/bench.py, which replaces this line
+.model amp marxo_amp
+
+* Toggle amplitude of the macro's buffer at XG, measured at the corner by model/bench.py
+.param toggle=0.014
+
+* SUPPLIES
+Vdd vdd 0 {vdd}
+
+* ENABLE RISES AT 100 NS
+Ven en_src 0 pwl(0 0 100n 0 101n {vdd})
+Ren en_src en 1k
+
+* AMPLIFIER, CRYSTAL AND LOADS
+Namp xg xs en vdd 0 amp
+Xload xg xs bench_loads
+Xarm xg bench_motional im0=1n
+
+* BUFFER AS ITS TOGGLE THRESHOLD
+* A copy of XG without load, high-passed at 0.16 MHz as the buffer's coupling does, sets CLKRAW when it
+* passes +toggle and clears it below -toggle, so CLKRAW toggles once XG's swing exceeds the amplitude that
+* toggles the transistor buffer. EN low holds CLKRAW low, as the buffer's power-down does.
+Aen [en] [en_d] enable
+.model enable adc_bridge in_low={vdd/2} in_high={vdd/2}
+Exg xg_copy 0 xg 0 1
+Chp xg_copy hp 1p
+Rhp hp 0 1meg
+Bneg hp_neg 0 v = -v(hp)
+Aabove [hp] [above] threshold
+Abelow [hp_neg] [below] threshold
+.model threshold adc_bridge in_low={toggle} in_high={toggle}
+Aenb en_d en_n inverter
+.model inverter d_inverter
+Abuffer above below en_d NULL en_n clkraw NULL latch
+.model latch d_srlatch ic=0
+
+* MARXO_CTL THROUGH ICARUS
+* Icarus sees no edge on an input that starts low, so a pulse on the logic's EN before EN rises gives it the
+* reset that the power-down before the run would have. d_cosim lists a vector's bits from the highest.
+Vpor por 0 pwl(0 0 10n 0 11n {vdd} 20n {vdd} 21n 0)
+Apor [por] [por_d] enable
+Aen_logic [en_d por_d] en_logic either
+.model either d_or
+Actl [clkraw en_logic] [clkok_d clk_d] ctl
+.model ctl d_cosim simulation="ivlng" sim_args=["marxo_ctl.vvp"]
+Aout [clk_d clkok_d clkraw] [clk clkok clkraw_a] logic
+.model logic dac_bridge out_low=0 out_high={vdd}
+
+* A 1 nA start needs tight absolute tolerances, and gear would damp it away: trap at T/100.
+.options method=trap vntol=1n abstol=1e-15
+.save v(xg) v(clkok) v(clkraw_a) i(v.xarm.vm)
+.tran 0.5n 3.2m 0 0.737n
+.csparam clkok_high={0.9*vdd}
+.csparam clkok_level={0.75*vdd}
+.csparam half_vdd={vdd/2}
+
+.control
+pre_osdi ../../build/marxo_amp.osdi
+* The run ends at CLKOK. A CLKOK that never rises leaves the measures below failed, and the bench fails.
+stop when v(clkok) > $&clkok_high
+run
+meas tran t_clkok when v(clkok)=$&clkok_level rise=1
+meas tran t_edge10 when v(clkraw_a)=$&half_vdd rise=10
+let t_before = t_clkok - 1u
+meas tran im_clkok max i(v.xarm.vm) from=$&t_before to=$&t_clkok
+meas tran xg_hi max v(xg) from=$&t_before to=$&t_clkok
+meas tran xg_lo min v(xg) from=$&t_before to=$&t_clkok
+let t_clkok_ms = t_clkok*1e3
+let t_edge10_ms = t_edge10*1e3
+let im_clkok_ua = im_clkok*1e6
+let xg_clkok_mv = (xg_hi - xg_lo)/2*1e3
+print t_clkok_ms t_edge10_ms im_clkok_ua xg_clkok_mv
+.endc
+.end
