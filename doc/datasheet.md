@@ -109,7 +109,7 @@ take. The pump's window rearms at once when EN falls, so a short low pulse on EN
 `model/marxo_amp.va` describes the macro as the crystal sees it: T1, the tail, the gate bias and the power-down
 between XG, XS, EN, VDD and VSS. `make build` compiles it with OpenVAF into `build/marxo_amp.osdi`, which the
 model decks load with `pre_osdi`. It stands in for the transistors in runs too long for them, such as the
-crystal's growth from a small current and, once `marxo_ctl` exists, the start-up from EN to clock-ok.
+crystal's growth from a small current and the start-up from EN to clock-ok.
 
 The model is written as its equations, every voltage referred to VSS:
 
@@ -190,10 +190,30 @@ gives a slope factor of 1.27), so the fit places T1 nearer moderate inversion, i
 of ten of the operating one, and departs further beyond that. The large-signal figures of the model, its running
 amplitude in particular, are therefore estimates until they are checked against the transistors.
 
+### Start-up from EN
+
+The same bench starts the model from EN with 1 nA in the crystal's motional arm (trap at T/100, vntol 1 nV,
+abstol 1e-15). The buffer is represented by its toggle amplitude: a copy of XG, high-passed at 0.16 MHz, sets a
+latch above that amplitude and clears it below its negative, so CLKRAW toggles once XG's swing exceeds it, and
+EN low holds CLKRAW low. The amplitude is measured in the same run on the extracted macro's own buffer, with a
+13.56 MHz sine at XG growing 5 mV/us through 35 ohm, as the peak swing in the period that ends at CLKRAW's second
+rail-to-rail transition. `rtl/marxo_ctl.sv` runs in Icarus through d_cosim and counts CLKRAW from EN.
+
+| figure (model, start-up deck) | tt | ss_cold | ss_hot | ff_hot | limit |
+|---|---|---|---|---|---|
+| toggle amplitude of the macro's buffer at XG, extracted (mV) | 27.1 | 34.2 | 27.5 | 33.1 | |
+| tenth CLKRAW edge after EN (ms) | 0.617 | 0.655 | 0.747 | 0.600 | |
+| EN to CLKOK (clkok_time, ms) | 0.918 | 0.956 | 1.049 | 0.902 | <= 3, stretch <= 1.5 |
+| XG's amplitude at CLKOK (mV) | 194 | 195 | 173 | 208 | |
+| motional current at CLKOK (uA) | 256 | 256 | 227 | 275 | |
+
+The growth to the buffer's toggle amplitude takes 0.6 to 0.75 ms and the count of `marxo_ctl` 0.3 ms more.
+XG's amplitude at CLKOK is 35 to 40% of the 0.48 to 0.52 V that the transistors run at, not the half that the
+count is meant to reach.
+
 All figures in this section come from one run of `signoff sim signoff/marxo.toml model --corner
-tt,ss_cold,ss_hot,ff_hot --samples 0 --out build/model` on commit 822ff88, transistors extracted, model fitted in
-the same run. The start-up from EN with `marxo_ctl` through d_cosim is not built yet, so the clock-ok rows have
-no figure.
+tt,ss_cold,ss_hot,ff_hot --samples 0 --out build/model` on commit 730915c with `rtl/marxo_ctl.sv` of the logic's
+commit 669d4f2, transistors extracted, model fitted in the same run.
 
 ## Layout
 
