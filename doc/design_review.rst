@@ -82,8 +82,9 @@ carries this file.
      - The count is set on the model so that XG has reached half its running amplitude at the slowest corner; the
        buffer's last stage has hysteresis.
      - The model deck's amplitude at CLKOK against the running one, and the logic bench's runt pulses.
-     - logic bench in CI (runt pulses at the threshold, ``logic_bench``); the start-up deck on the model, which
-       sets the count, not built yet (``EDGES`` stays at 4096)
+     - logic bench in CI (runt pulses at the threshold, ``logic_bench``); the start-up on the model runs in CI
+       (``clkok_time``), but with ``EDGES`` = 4096 CLKOK comes at 35 to 40% of the running amplitude, and the
+       row on it is not built (``clkok_amplitude`` in ``signoff/pending``)
    * - R8
      - No transistor run ever sees CLK, so a dead or mis-wired output path passes every transistor row.
      - medium

@@ -24,27 +24,32 @@ drawn whole by `layout/marxo_ana.py` (98.5 x 84.7 um). Power-down (EN low) opens
 grounds the mirror gate and the divider's output, clamps XG to VSS and cuts the buffer's supply with CLKRAW held
 low. When EN rises again the clamp lets go over about 0.2 us, and for about a microsecond a pump from VDD holds
 XG's bias up while the crystal may still ring, so EN may rise at any moment of the ring-down. The edge counter,
-clock-ok and the glitch-free clock gate (`marxo_ctl`) are built and routed, with the count still to be set on the
-model, which is not built yet; `signoff/pending` lists everything still open.
+clock-ok and the glitch-free clock gate (`marxo_ctl`) are built and routed. A Verilog-A model of the sustaining
+amplifier (`model/marxo_amp.va`), fitted at each corner from the extracted macro, runs the start-up from 1 nA of
+motional current with `marxo_ctl` through ngspice's d_cosim. Its count, `EDGES` = 4096, is not yet set on the model:
+CLKOK rises with XG at 35 to 40% of its running amplitude, short of the half that the plan asks.
+`signoff/pending` lists everything still open.
 
 ![marxo_ana as drawn](doc/marxo_ana_layout.png)
 
 ## Results
 
-Every figure below is from the `.ci/run` of commit 16f7592 on a clean clone (run F, 1422 s on 8 cores) unless
-the row names another run. `signoff/marxo.toml` simulates the drawn macro's extracted netlist in every bench that
+Every figure below is from the `.ci/run` of commit b14c657 on a clean clone (run G) unless the row names another
+run; the analog figures are the same as in the run of 16f7592 (run F, 1422 s on 8 cores), whose circuits, benches
+and netlists are unchanged. `signoff/marxo.toml` simulates the drawn macro's extracted netlist in every bench that
 holds it: Magic's extraction (capacitance only) with each transistor's parallel fingers merged into one finger
 times the kit's multiplier m by `layout/merge_fingers.py`, which simulates exactly as Magic's own netlist (`rn`
 the same to 1e-9) in half the time ([notes/extracted-osc-time.md](notes/extracted-osc-time.md)). The buffer's own
 benches run the buffer's schematic with its estimated wire loads. `signoff/marxo_ana.toml` judges the drawn macro
 on Magic's netlist as it is. "tt" is 1.2 V and 27 C; the worst is taken over tt, ss_cold (1.08 V, -40 C), ss_hot
-(1.08 V, 85 C) and ff_hot (1.32 V, 85 C). No figure comes from the model, which is not built yet.
+(1.08 V, 85 C) and ff_hot (1.32 V, 85 C). The rows of the `model` bench come from the model, fitted in the same
+run from the extracted macro.
 
 `signoff run signoff/marxo_ana.toml` ends SIGNOFF PASS: zero DRC errors in the kit's deck, an LVS match, and `rn`
 at the four corners (193.3, 212.8, 169.1 and 180.9 ohm at tt, ss_cold, ss_hot and ff_hot), with the project's own
 LU.b (6.2 um at most) and wide-metal spacing (no error) rows and the planted missing substrate ties caught by both.
-`signoff run signoff/marxo.toml` ends SIGNOFF OPEN: every row met except the model's and the logic's, which are not
-built, and the listed miss of the one-finger T1 under `runs_tt`.
+`signoff run signoff/marxo.toml` ends SIGNOFF OPEN: every row is met, and the one open item is the listed miss of
+the one-finger T1 under `runs_tt`; the items still to build are in `signoff/pending`.
 
 | row | limit | tt | worst over the corners | bench, netlist |
 |---|---|---|---|---|
@@ -68,12 +73,15 @@ built, and the listed miss of the one-finger T1 under `runs_tt`.
 | reen_bufin_bottom and reen_bufin_top (project) | -0.3 V to VDD + 0.3 V | -0.110, 0.084 V | -0.151 V ss_cold, 0.105 V ss_hot | `reen`, extracted |
 | reen_t1_vdg and reen_t1_vgs (project), T1's oxide | <= 1.5 V | 1.26, 0.82 V | 1.35 V, 0.92 V, ff_hot | `reen`, extracted |
 | buf_start, buf_stable, buf_toggle, buf_noise_margin, buf_duty, buf_idd | as in the datasheet | | met at every corner | buffer benches, schematic |
-| model_rn, clkok_time, clkok_time_fast | | | not built: they need the model | pending |
-| logic_bench, failed checks of the Icarus testbench | <= 0 | 0 | no corners | `logic`, RTL, run of 669d4f2 |
-| logic_reset, unknown CLK or CLKOK from the first EN low on | <= 0 | 0 | no corners | `logic`, RTL, run of 669d4f2 |
-| slack_slow, worst of setup and hold, 5% derate | >= 0 ns | | 0.377 ns, hold, slow Liberty | `flow`, routed, run of 669d4f2 |
-| slack_fast, worst of setup and hold, 5% derate | >= 0 ns | | 0.130 ns, hold, fast Liberty | `flow`, routed, run of 669d4f2 |
-| routed, routing DRC and antenna violations | <= 0 | 0 | no corners | `flow`, routed, run of 669d4f2 |
+| model_rn, the model's R_n against the transistors' | <= 10 % | 0.17 % | 0.29 %, ss_hot | `model`, model and extracted |
+| model_growth (project), envelope growth against (R_n - R1)/(2 L1) | within 10 % | 0.02 % | 0.03 %, ss_hot | `model`, model |
+| clkok_time, EN to CLKOK from 1 nA | <= 3 ms | 0.918 ms | 1.049 ms, ss_hot | `model`, model with the RTL |
+| clkok_time_fast (stretch) | <= 1.5 ms | 0.918 ms | 1.049 ms, ss_hot | `model`, model with the RTL |
+| logic_bench, failed checks of the Icarus testbench | <= 0 | 0 | no corners | `logic`, RTL, run G |
+| logic_reset, unknown CLK or CLKOK from the first EN low on | <= 0 | 0 | no corners | `logic`, RTL, run G |
+| slack_slow, worst of setup and hold, 5% derate | >= 0 ns | | 0.377 ns, hold, slow Liberty | `flow`, routed, run G |
+| slack_fast, worst of setup and hold, 5% derate | >= 0 ns | | 0.130 ns, hold, fast Liberty | `flow`, routed, run G |
+| routed, routing DRC and antenna violations | <= 0 | 0 | no corners | `flow`, routed, run G |
 
 The three planted T1 faults run in the same CI: T1 typed as one finger reads 83.3 ohm at tt and 68.1 ohm at
 ss_hot and fails `rn`, but still runs the crystal (100% good cycles at tt), so its `runs_tt` entry stays a listed
@@ -138,9 +146,9 @@ DRC and antenna violations left:
 flow/run.sh build/flow
 ```
 
-The logic's rows come from `signoff sim signoff/marxo.toml logic flow --corner tt --samples 0 --out build/ctl`
-on commit 669d4f2 (the Results table); they have no process corner, and the flow times the slow and fast Liberty
-itself. Both testbench runs, with 16 and with 4096 edges, passed every check with no unknown output. The worst
+The logic's rows in the Results table come from run G, and the same figures from `signoff sim
+signoff/marxo.toml logic flow --corner tt --samples 0 --out build/ctl` on commit 669d4f2; they have no process
+corner, and the flow times the slow and fast Liberty itself. Both testbench runs, with 16 and with 4096 edges, passed every check with no unknown output. The worst
 setup slack is EN's release against its bound of a quarter period, 17.59 ns at the slow corner and 17.97 ns at
 the fast one, and the worst of each corner is a hold slack between counter bits. The routed block has 85
 standard cells, 1479 um2 of them, in a core of 4899 um2 (die 11542 um2, most of it the margin for the stock

@@ -9,9 +9,10 @@ squaring buffer turns XG into the rail-to-rail clock CLKRAW.
 
 The analog macro `marxo_ana` is drawn (98.5 by 84.7 um), and its rows are signed off on its extracted netlist.
 The edge counter, clock-ok and the glitch-free clock gate (`marxo_ctl`, pins CLK and CLKOK) are built and
-routed, and their count is set on the model, which is not built yet. Each figure below names the run that made it and whether it comes from the schematic (transistors
-with junction areas, and estimated wire loads where the row says so) or the extracted layout, simulated in
-ngspice 45 with the kit's models. `signoff/pending` lists what is still open.
+routed. A Verilog-A model of the sustaining amplifier, fitted at each corner from the extracted macro, runs the
+start-up with the logic through d_cosim; the count N = 4096 is not yet set on it. Each figure below names the run
+that made it and whether it comes from the schematic (transistors with junction areas, and estimated wire loads
+where the row says so), the extracted layout or the model, simulated in ngspice 45 with the kit's models. `signoff/pending` lists what is still open.
 
 ## Pins
 
@@ -42,7 +43,8 @@ ngspice 45 with the kit's models. `signoff/pending` lists what is still open.
 From the `.ci/run` of commit 16f7592 (bench in brackets). The macro is simulated as extracted from its layout
 (Magic, capacitance only, parallel fingers merged by the kit's multiplier), the buffer's own benches on its
 schematic with estimated wire loads. "Range" spans tt, ss_cold (1.08 V, -40 C), ss_hot (1.08 V, 85 C) and
-ff_hot (1.32 V, 85 C). Nothing here is measured on silicon or on the model.
+ff_hot (1.32 V, 85 C). The start-up row comes from the model with the RTL, in the `.ci/run` of commit b14c657.
+Nothing here is measured on silicon.
 
 | parameter | tt | range over the corners | limit |
 |---|---|---|---|
@@ -65,7 +67,7 @@ ff_hot (1.32 V, 85 C). Nothing here is measured on silicon or on the model.
 | buffer bias loop phase margin (bufloop, schematic) | 80 deg | 69 to 84 deg | >= 60 deg |
 | smallest XG swing that toggles CLKRAW (bufsense, schematic) | 13.6 mV | 12.1 to 20.3 mV | >= 5 mV |
 | buffer supply current with XG quiet (bufstart, schematic) | 34.7 uA | 4.7 to 92.6 uA | <= 120 uA |
-| start-up time, EN to clock-ok | | not a figure yet: needs the model and marxo_ctl | <= 3 ms |
+| start-up time, EN to clock-ok from 1 nA, N = 4096 (model with the RTL) | 0.92 ms | 0.90 to 1.05 ms | <= 3 ms |
 
 ## Crystal requirements
 
@@ -109,8 +111,9 @@ starts toggling on a 13.56 MHz swing of about 14 mV at XG.
 EN is synchronised into the CLKRAW domain by two flip-flops, which then release a counter of CLKRAW's rising
 edges. CLKOK rises on the (N + 2)th rising edge after EN, two edges for the synchroniser and N counted, and CLK
 follows CLKRAW from the next whole pulse on. The count N is meant to let XG reach half its running amplitude by
-CLKOK at every corner, and it is set on the amplifier model. The start-up time from EN to CLKOK is therefore not
-a figure yet.
+CLKOK at every corner, and it is to be set on the amplifier model. With N = 4096 the model's start-up reaches
+CLKOK 0.90 to 1.05 ms after EN, with XG at 35 to 40% of its running amplitude (see the model's section), so N is
+still too small for that aim.
 
 | EN | state | CLKOK | CLK | analog macro |
 |---|---|---|---|---|
@@ -278,7 +281,7 @@ with a low saturation voltage, and the reference is 25 uA mirrored 1:5 instead o
 - The frequency is not trimmed. It follows the load by f_s C1/(2 (C_0 + C_L)^2), about -0.5 kHz per pF of C_L
   (a hand estimate from the plan's crystal, not a run).
 - Stop using CLK and CLKRAW before taking EN low, because power-down may shorten the last high phase.
-- The buffer's bias settles within 0.3 us of EN rising (row buf_start). The start-up time of the crystal is not
-  a figure yet. From 1 nA of motional current, the 20th CLKRAW edge came 516 us after EN at tt (a 700 us run of
-  the start-up deck, schematic, `notes/startup-timestep.md`); the 2 ms runs at every corner are not recorded
-  yet, and the row for clock-ok waits for the model.
+- The buffer's bias settles within 0.3 us of EN rising (row buf_start). From 1 nA of motional current CLKOK
+  rises 0.90 to 1.05 ms after EN on the model with the logic (N = 4096), with the tenth CLKRAW edge at 0.60 to
+  0.75 ms. On the transistors the 20th CLKRAW edge came 516 us after EN at tt (a 700 us run of the start-up
+  deck, schematic, `notes/startup-timestep.md`).
