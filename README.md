@@ -83,7 +83,7 @@ the one-finger T1 under `runs_tt`; the items still to build are in `signoff/pend
 | slack_fast, worst of setup and hold, 5% derate | >= 0 ns | | 0.130 ns, hold, fast Liberty | `flow`, routed, run G |
 | routed, routing DRC and antenna violations | <= 0 | 0 | no corners | `flow`, routed, run G |
 
-The three planted T1 faults run in the same CI: T1 typed as one finger reads 83.3 ohm at tt and 68.1 ohm at
+The three planted T1 faults and the planted AND gate (caught by `logic_bench`) run in the same CI: T1 typed as one finger reads 83.3 ohm at tt and 68.1 ohm at
 ss_hot and fails `rn`, but still runs the crystal (100% good cycles at tt), so its `runs_tt` entry stays a listed
 miss; T1's drain on XS, a dead amplifier, fails `runs_tt` with 0%.
 
@@ -153,7 +153,7 @@ setup slack is EN's release against its bound of a quarter period, 17.59 ns at t
 the fast one, and the worst of each corner is a hold slack between counter bits. The routed block has 85
 standard cells, 1479 um2 of them, in a core of 4899 um2 (die 11542 um2, most of it the margin for the stock
 power ring), and the flow with its timing takes about a minute. The planted AND in place of the latch
-(`tests/faults/logic_and_gate.patch`) was applied to a copy by hand and failed 24 checks, two for each of the
+(`tests/faults/logic_and_gate.patch`) fails `logic_bench` in CI (24 failed checks in run G), as it did when first applied to a copy by hand: it failed 24 checks, two for each of the
 six times that CLKOK rose: CLK rose on the very CLKRAW edge that raised CLKOK. The clean RTL passes. CLKOK's second gate at the output AND is not timed by OpenSTA, and needs no check, because CLKOK rises
 only while the latch holds its output low and falls only with EN.
 
