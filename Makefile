@@ -7,7 +7,7 @@ CORNERS := tt ss_cold ss_hot ff_hot
 comma := ,
 space := $(empty) $(empty)
 
-.PHONY: build test run signoff startup crossings layout-png clean
+.PHONY: build test run signoff startup crossings layout-png ctl-png startup-png clean
 
 build: build/gds/marxo_ana.gds build/extracted/marxo_ana_merged.spice build/marxo_amp.osdi
 
@@ -32,6 +32,16 @@ build/marxo_amp.osdi: model/marxo_amp.va
 
 layout-png: build/gds/marxo_ana.gds
 	PDK_ROOT=$(PDK_ROOT) $(KLAYOUT) -zz -r layout/plot_layout.py
+
+# The routed logic from the flow's last run (flow/run.sh build/flow, or the flow bench)
+ctl-png:
+	$(PYTHON) flow/picture.py build/flow/work doc/marxo_ctl_routed.png
+
+# The model's start-up at tt and at ss_hot, the slowest corner
+startup-png: build
+	signoff sim signoff/marxo.toml model --corner tt,ss_hot --samples 0 -j 2 --out build/model
+	$(PYTHON) measure/plot_startup_model.py doc/startup_model.png build/model/spec/model/tt tt \
+		build/model/spec/model/ss_hot ss_hot
 
 test:
 	$(PYTHON) -m pytest -q tests

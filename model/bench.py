@@ -44,6 +44,20 @@ BIAS_SEARCH = (1e-9, 1e-4)  # bounds of the divider's time constant, s
 GROWTH_START = 10e-6
 GROWTH_STOP = 60e-6
 
+# START-UP
+START_CURRENT = 1e-9    # motional current at EN's rise, A
+STARTUP_END = 6e-3      # end of the start-up run unless CLKOK ends it first, twice clkok_time's limit, s
+
+# RUNNING AMPLITUDE
+# Seeds on either side of the running motional current (0.26 and 0.78 V on XG), then the zero of the growth
+# on a straight line in 1/A, as osc finds it on the transistors. The window starts once the gate bias has
+# followed the seeded swing through Rg; the search stops at a drift of 0.1% of the envelope per 100 us.
+RUNNING_SEEDS = (0.35e-3, 1.05e-3)
+RUNNING_WINDOW = (20e-6, 40e-6)
+RUNNING_TAIL = 2e-6     # XG's amplitude is read over the window's last 2 us
+RUNNING_RUNS = 8
+RUNNING_DRIFT = 10.0    # growth, 1/s
+
 PRINTED = re.compile(r"^\s*([a-z][a-z0-9_]*)\s*=\s*(\S+)\s*$")
 # A failed gmin stepping is a warning only when another stepping then completes; the transient operating
 # point that ngspice falls back on after the last one fails can leave the buffer's latches metastable.
@@ -298,6 +312,56 @@ def fit_enable_times(folder, params, xg0, xs0):
     return times, target, follow
 
 
+def running_point(folder, card, crystal, seed):
+    """The model's envelope, its growth and XG's amplitude over the window, from a seeded motional current."""
+    run_deck(folder, "running_model",
+             prepare(DECKS / "running_model.sp", {"seed": seed}, model_card=card, transistors=False), [])
+    data = read_table(folder / "running.txt", 8, min_rows=1000)
+    time = data[:, 0]
+    if any(not np.array_equal(data[:, column], time) for column in range(2, 8, 2)):
+        raise BenchError("running.txt: the time columns differ")
+    inductance, capacitance = crystal["l1_h"], crystal["c1_f"]
+    arm_voltage = data[:, 3] - data[:, 5]
+    rate, _, _ = fit.growth_rate(time, data[:, 1], arm_voltage, arm_voltage[0], inductance, capacitance,
+                                 *RUNNING_WINDOW)
+    window = (time >= RUNNING_WINDOW[0]) & (time <= RUNNING_WINDOW[1])
+    energy = inductance * data[window, 1] ** 2 + capacitance * (arm_voltage[window] - arm_voltage[0]) ** 2
+    envelope = math.sqrt(float(np.mean(energy)) / inductance)
+    last = time >= RUNNING_WINDOW[1] - RUNNING_TAIL
+    xg_amplitude = float(np.max(data[last, 7]) - np.min(data[last, 7])) / 2
+    return {"seed": seed, "envelope": envelope, "growth": rate, "xg": xg_amplitude}
+
+
+def running_amplitude(folder, card, crystal):
+    """The model's running point: the motional current where the envelope neither grows nor decays."""
+    low, high = (running_point(folder, card, crystal, seed) for seed in RUNNING_SEEDS)
+    points = [low, high]
+    # an amplifier far from the design's, as a planted fault makes, may run outside the seeds
+    while low["growth"] <= 0 and len(points) < RUNNING_RUNS:
+        low = running_point(folder, card, crystal, low["seed"] / 3)
+        points.append(low)
+    while high["growth"] >= 0 and len(points) < RUNNING_RUNS:
+        high = running_point(folder, card, crystal, high["seed"] * 3)
+        points.append(high)
+    if not low["growth"] > 0 > high["growth"]:
+        raise BenchError(f"the envelope does not change sign from {low['seed']:.3g} to {high['seed']:.3g} A: "
+                         f"growth {low['growth']:.4g} and {high['growth']:.4g} per second")
+    try:
+        for _ in range(RUNNING_RUNS - len(points)):
+            best = min(points, key=lambda point: abs(point["growth"]))
+            if abs(best["growth"]) <= RUNNING_DRIFT:
+                return best
+            seed = 1 / fit.zero_in_inverse(points)
+            points.append(running_point(folder, card, crystal, seed))
+    except fit.FitError as error:
+        raise BenchError(f"running amplitude: {error}") from None
+    best = min(points, key=lambda point: abs(point["growth"]))
+    if abs(best["growth"]) > RUNNING_DRIFT:
+        raise BenchError(f"no running amplitude within {RUNNING_RUNS} runs: growth {best['growth']:.4g} per "
+                         f"second at {best['envelope']:.4g} A")
+    return best
+
+
 # BENCH
 def run_bench(folder):
     vdd = float(environment("SIGNOFF_VDD"))
@@ -337,15 +401,8 @@ def run_bench(folder):
                      ["xg_model_v", "xs_model_v", "rn_model_ohm"])
     crystal = run_deck(folder, "growth_model", prepare(DECKS / "growth_model.sp", model_card=card, transistors=False),
                        ["l1_h", "c1_f", "r1_ohm"])
-    # START-UP
-    toggle = buffer_toggle(folder, pins["xg_free_v"], vdd)
-    compile_logic(folder)
-    startup = run_deck(folder, "startup_model",
-                       prepare(DECKS / "startup_model.sp", {"toggle": toggle}, model_card=card, transistors=False),
-                       ["t_clkok_ms", "t_edge10_ms", "im_clkok_ua", "xg_clkok_mv"])
-
-    growth = read_table(folder / "growth.txt", 6, min_rows=1000)
-    if not (np.array_equal(growth[:, 2], growth[:, 0]) and np.array_equal(growth[:, 4], growth[:, 0])):
+    growth = read_table(folder / "growth.txt", 8, min_rows=1000)
+    if any(not np.array_equal(growth[:, column], growth[:, 0]) for column in range(2, 8, 2)):
         raise BenchError("growth.txt: the time columns differ")
     try:
         # C1 holds XG's bias at rest, from the operating point at t = 0
@@ -353,6 +410,8 @@ def run_bench(folder):
         rate, rate_early, rate_late = fit.growth_rate(
             growth[:, 0], growth[:, 1], arm_voltage, arm_voltage[0], crystal["l1_h"], crystal["c1_f"],
             GROWTH_START, GROWTH_STOP)
+        xg_per_ampere = fit.small_signal_ratio(growth[:, 0], growth[:, 7], growth[:, 1], GROWTH_STOP - 2e-6,
+                                               GROWTH_STOP)
         expected = fit.expected_growth(rn_va["rn_model_ohm"], crystal["r1_ohm"], crystal["l1_h"])
         figures = {
             "rn_transistors_ohm": rn_tr["rn_transistors_ohm"],
@@ -369,7 +428,27 @@ def run_bench(folder):
         }
     except fit.FitError as error:
         raise BenchError(f"growth: {error}") from None
+    # START-UP
+    toggle = buffer_toggle(folder, pins["xg_free_v"], vdd)
+    # A model that grows too slowly to toggle the buffer within the run fails here, without the run.
+    reach = math.log(toggle / (xg_per_ampere * START_CURRENT)) / rate if rate > 0 else math.inf
+    if reach > STARTUP_END:
+        raise BenchError(f"the model's growth of {rate:.4g} per second takes {reach * 1e3:.3g} ms from "
+                         f"{START_CURRENT:.3g} A to the buffer's toggle amplitude, beyond the start-up run's "
+                         f"{STARTUP_END * 1e3:.3g} ms")
+    compile_logic(folder)
+    startup = run_deck(folder, "startup_model",
+                       prepare(DECKS / "startup_model.sp",
+                               {"toggle": toggle, "im_start": START_CURRENT, "tstop": STARTUP_END},
+                               model_card=card, transistors=False),
+                       ["t_clkok_ms", "t_edge10_ms", "im_clkok_ua", "xg_clkok_mv"])
+    running = running_amplitude(folder, card, crystal)
+
     figures.update(startup)
+    figures["im_run_ma"] = running["envelope"] * 1e3
+    figures["xg_run_mv"] = running["xg"] * 1e3
+    figures["run_drift_pct_100us"] = running["growth"] * 1e-4 * 100
+    figures["xg_clkok_pct"] = 100 * startup["xg_clkok_mv"] / figures["xg_run_mv"]
     figures["toggle_mv"] = toggle * 1e3
     figures.update(checks)
     figures.update({

@@ -394,3 +394,34 @@ def error_pct(value, reference):
     if reference == 0 or not math.isfinite(reference) or not math.isfinite(value):
         raise FitError("no reference to compare with")
     return 100.0 * (value - reference) / abs(reference)
+
+
+def zero_in_inverse(points):
+    """1/A where the growth crosses zero, on the straight line in 1/A through the nearest growing and the
+    nearest decaying point (dicts with "envelope" in A and "growth" in 1/s)."""
+    growing = [point for point in points if point["growth"] > 0]
+    decaying = [point for point in points if point["growth"] < 0]
+    if not growing or not decaying:
+        raise FitError("the growth has no change of sign to interpolate")
+    below = min(growing, key=lambda point: point["growth"])
+    above = max(decaying, key=lambda point: point["growth"])
+    if not 0 < below["envelope"] < above["envelope"]:
+        raise FitError("the growing envelope is not the smaller one")
+    inverse_below, inverse_above = 1 / below["envelope"], 1 / above["envelope"]
+    share = below["growth"] / (below["growth"] - above["growth"])
+    return inverse_below + (inverse_above - inverse_below) * share
+
+
+def small_signal_ratio(time, response, drive, start, stop):
+    """RMS of response over RMS of drive over [start, stop], each about its own mean: the ratio of two
+    sinusoids' amplitudes."""
+    time = monotonic_rising(time, "time")
+    keep = (time >= start) & (time <= stop)
+    if np.count_nonzero(keep) < 10:
+        raise FitError("fewer than ten samples in the window")
+    response = np.asarray(response, dtype=float)[keep]
+    drive = np.asarray(drive, dtype=float)[keep]
+    drive_rms = float(np.std(drive))
+    if drive_rms <= 1e-9 * float(np.max(np.abs(drive))) or drive_rms == 0:
+        raise FitError("the drive does not move in the window")
+    return float(np.std(response)) / drive_rms

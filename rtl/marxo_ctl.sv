@@ -2,8 +2,8 @@
 `timescale 1ns / 1ps
 
 module marxo_ctl #(
-    // set on the amplifier model: XG at half its running amplitude by CLKOK at every corner
-    parameter int EDGES = 4096
+    // set on the amplifier model: XG at 0.58 of its running amplitude by CLKOK at ss_hot, the least
+    parameter int EDGES = 8192
 ) (
     input  logic EN,
     input  logic CLKRAW,

@@ -313,3 +313,58 @@ def test_reach_time_known():
     values = 0.7 * np.where(time > 1e-6, 1 - np.exp(-(time - 1e-6) / 2e-6), 0.0)
     assert fit.reach_time(time, values, 1e-6, 0.7 * (1 - math.exp(-1))) == pytest.approx(2e-6, rel=1e-3)
     assert fit.reach_time(time, values, 1e-6, 0.8) == math.inf
+
+
+# ZERO OF THE GROWTH
+def growth_in_inverse(envelope, running=0.7e-3, slope=3.0):
+    """A growth rate falling as 1/A, zero at the running envelope (1/s)."""
+    return slope * (1 / envelope - 1 / running)
+
+
+def test_zero_in_inverse_known():
+    points = [{"envelope": amp, "growth": growth_in_inverse(amp)} for amp in (0.35e-3, 1.05e-3)]
+    assert 1 / fit.zero_in_inverse(points) == pytest.approx(0.7e-3, rel=1e-9)
+
+
+def test_zero_in_inverse_takes_the_nearest_of_each_sign_in_either_order():
+    amplitudes = (0.2e-3, 0.6e-3, 0.8e-3, 2e-3)
+    points = [{"envelope": amp, "growth": growth_in_inverse(amp) + (5e-3 / amp) ** 2} for amp in amplitudes]
+    nearest = [points[1], points[2]]
+    expected = fit.zero_in_inverse(nearest)
+    assert fit.zero_in_inverse(points) == pytest.approx(expected, rel=1e-12)
+    assert fit.zero_in_inverse(points[::-1]) == pytest.approx(expected, rel=1e-12)
+    assert fit.zero_in_inverse(points) != pytest.approx(fit.zero_in_inverse([points[0], points[3]]), rel=1e-3)
+
+
+def test_zero_in_inverse_needs_both_signs():
+    growing = [{"envelope": amp, "growth": growth_in_inverse(amp)} for amp in (0.3e-3, 0.5e-3)]
+    with pytest.raises(fit.FitError):
+        fit.zero_in_inverse(growing)
+
+
+def test_zero_in_inverse_refuses_a_swapped_sign():
+    # a growth rising with the amplitude has no stable running point
+    points = [{"envelope": 0.35e-3, "growth": -100.0}, {"envelope": 1.05e-3, "growth": 100.0}]
+    with pytest.raises(fit.FitError):
+        fit.zero_in_inverse(points)
+
+
+# SMALL-SIGNAL RATIO
+def test_small_signal_ratio_known():
+    time = np.linspace(0, 2e-6, 4001)
+    drive = 1e-6 * np.sin(W * time)
+    response = 0.7 + 750.0 * 1e-6 * np.sin(W * time + 1.0)
+    assert fit.small_signal_ratio(time, response, drive, 0.5e-6, 2e-6) == pytest.approx(750.0, rel=2e-3)
+    assert fit.small_signal_ratio(time, drive, response, 0.5e-6, 2e-6) == pytest.approx(1 / 750.0, rel=2e-3)
+
+
+def test_small_signal_ratio_still_drive_fails():
+    time = np.linspace(0, 2e-6, 401)
+    with pytest.raises(fit.FitError):
+        fit.small_signal_ratio(time, np.sin(W * time), np.full_like(time, 1e-6), 0, 2e-6)
+
+
+def test_small_signal_ratio_empty_window_fails():
+    time = np.linspace(0, 2e-6, 401)
+    with pytest.raises(fit.FitError):
+        fit.small_signal_ratio(time, np.sin(W * time), np.cos(W * time), 3e-6, 4e-6)

@@ -25,7 +25,7 @@ Xarm xg bench_motional im0=1u
 .control
 pre_osdi ../../build/marxo_amp.osdi
 run
-wrdata growth.txt i(v.xarm.vm) v(xarm.m1) v(xarm.m2)
+wrdata growth.txt i(v.xarm.vm) v(xarm.m1) v(xarm.m2) v(xg)
 let l1_h = @l.xarm.lm[inductance]
 let c1_f = @c.xarm.cm[capacitance]
 let r1_ohm = @r.xarm.rm[resistance]

@@ -7,6 +7,9 @@ MARXO model bench: start-up from EN with 1 nA in the crystal, on the Verilog-A a
 * Toggle amplitude of the macro's buffer at XG, measured at the corner by model/bench.py
 .param toggle=0.014
 
+* Motional current at EN's rise and the run's end, set by model/bench.py
+.param im_start=1n tstop=6m
+
 * SUPPLIES
 Vdd vdd 0 {vdd}
 
@@ -17,7 +20,7 @@ Ren en_src en 1k
 * AMPLIFIER, CRYSTAL AND LOADS
 Namp xg xs en vdd 0 amp
 Xload xg xs bench_loads
-Xarm xg bench_motional im0=1n
+Xarm xg bench_motional im0={im_start}
 
 * BUFFER AS ITS TOGGLE THRESHOLD
 * A copy of XG without load, high-passed at 0.16 MHz as the buffer's coupling does, sets CLKRAW when it
@@ -52,14 +55,17 @@ Aout [clk_d clkok_d clkraw] [clk clkok clkraw_a] logic
 * A 1 nA start needs tight absolute tolerances, and gear would damp it away: trap at T/100.
 .options method=trap vntol=1n abstol=1e-15
 .save v(xg) v(clkok) v(clkraw_a) i(v.xarm.vm)
-.tran 0.5n 3.2m 0 0.737n
+* The 100 ns print step only sets the spacing of the waveform written for the datasheet, which runs on
+* to tstop with zeros after the stop.
+.tran 100n {tstop} 0 0.737n
 .csparam clkok_high={0.9*vdd}
 .csparam clkok_level={0.75*vdd}
 .csparam half_vdd={vdd/2}
 
 .control
 pre_osdi ../../build/marxo_amp.osdi
-* The run ends at CLKOK. A CLKOK that never rises leaves the measures below failed, and the bench fails.
+* The run ends at CLKOK, which a slow amplifier may reach past the 3 ms limit, so tstop is twice that.
+* A CLKOK that never rises leaves the measures below failed, and the bench fails.
 stop when v(clkok) > $&clkok_high
 run
 meas tran t_clkok when v(clkok)=$&clkok_level rise=1
@@ -73,5 +79,7 @@ let t_edge10_ms = t_edge10*1e3
 let im_clkok_ua = im_clkok*1e6
 let xg_clkok_mv = (xg_hi - xg_lo)/2*1e3
 print t_clkok_ms t_edge10_ms im_clkok_ua xg_clkok_mv
+linearize i(v.xarm.vm) v(clkok)
+wrdata startup.txt i(v.xarm.vm) v(clkok)
 .endc
 .end
