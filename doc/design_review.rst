@@ -82,9 +82,12 @@ carries this file.
      - The count is set on the model so that XG has reached half its running amplitude at the slowest corner; the
        buffer's last stage has hysteresis.
      - The model deck's amplitude at CLKOK against the running one, and the logic bench's runt pulses.
-     - logic bench in CI (runt pulses at the threshold, ``logic_bench``); the start-up on the model runs in CI
-       (``clkok_time``), but with ``EDGES`` = 4096 CLKOK comes at 35 to 40% of the running amplitude, and the
-       row on it is not built (``clkok_amplitude`` in ``signoff/pending``)
+     - in CI: ``EDGES`` = 8192, set on the model, whose bench finds the model's own running amplitude (drift
+       0.1% per 100 us or less) and holds XG's amplitude over the last microsecond before CLKOK to half of it
+       (project row ``clkok_amplitude``, 61.1% at ss_hot, the least, in the model bench's ``signoff sim`` run of
+       ad18e55); CLKOK 1.20 to 1.35 ms after EN; runt pulses in ``logic_bench``. Digital events damp the
+       model's crystal a little after the first edge, so the amplitude at CLKOK reads low
+       (``notes/model-startup-event-damping.md``)
    * - R8
      - No transistor run ever sees CLK, so a dead or mis-wired output path passes every transistor row.
      - medium

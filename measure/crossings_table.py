@@ -124,9 +124,13 @@ def netlists(run_folder):
     cell, '* CELL' alone above a schematic; signoff's values.csv names only one kind for a whole run."""
     kinds = {}
     for path in sorted(pathlib.Path(run_folder).glob("*/spec/*/*/cells.spice")):
-        for line in path.read_text(errors="replace").splitlines():
+        lines = path.read_text(errors="replace").splitlines()
+        # a comment names a cell only where the same file defines it
+        defined = {words[1].lower() for words in (line.split() for line in lines)
+                   if len(words) > 1 and words[0].lower() == ".subckt"}
+        for line in lines:
             match = CELL_LABEL.fullmatch(line.strip())
-            if not match or match.group(1) == "The":
+            if not match or match.group(1).lower() not in defined:
                 continue
             cell, extractor = match.group(1), match.group(2)
             if extractor:

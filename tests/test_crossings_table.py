@@ -165,11 +165,21 @@ def test_table_says_why_osc_was_not_run(tmp_path):
 def test_table_names_each_cells_netlist(tmp_path):
     run = write_run(tmp_path, "rn", "hot", post="rn_ohm = 201.5\n")
     (run / "cells.spice").write_text("* The cells of bench rn\n* marxo_ana, extracted by the project\n"
-                                     "* marxo_ana\n.subckt marxo_ana A\n.ends\n* sg13g2_inv_4\n")
+                                     "* marxo_ana\n.subckt marxo_ana A\n.ends\n* sg13g2_inv_4\n"
+                                     ".SUBCKT sg13g2_inv_4 A Y\n.ends\n")
     other = write_run(tmp_path, "bufsense", "hot", post="toggle_mv = 13\n")
-    (other / "cells.spice").write_text("* The cells of bench bufsense\n* marxo_buf\n* sg13g2_inv_4\n")
+    (other / "cells.spice").write_text("* The cells of bench bufsense\n* marxo_buf\n.subckt marxo_buf A\n.ends\n"
+                                       "* sg13g2_inv_4\n.subckt sg13g2_inv_4 A Y\n.ends\n* remark\n")
     text = ct.table(str(tmp_path), ct.read_crossings(write_config(tmp_path)), [])
     assert "\n# netlist: marxo_ana extracted by the project; marxo_buf, sg13g2_inv_4 schematic\n" in text
+
+
+def test_table_ignores_a_comment_that_names_no_cell(tmp_path):
+    run = write_run(tmp_path, "rn", "hot", post="rn_ohm = 201.5\n")
+    (run / "cells.spice").write_text("* The cells of bench rn\n* marxo_ana\n.subckt marxo_ana A\n.ends\n"
+                                     "* flattened\n* corner, extracted by nobody\n")
+    text = ct.table(str(tmp_path), ct.read_crossings(write_config(tmp_path)), [])
+    assert "\n# netlist: marxo_ana schematic\n" in text
 
 
 def test_table_without_cells_says_so(tmp_path):
