@@ -9,7 +9,7 @@ space := $(empty) $(empty)
 
 .PHONY: build test run signoff startup crossings layout-png clean
 
-build: build/gds/marxo_ana.gds build/extracted/marxo_ana_merged.spice build/marxo_amp.osdi
+build: build/gds/marxo_ana.gds build/extracted/marxo_ana_merged.spice build/marxo_amp.osdi build/marxo_ctl_osc.vvp
 
 # The kit's PCell library writes its preprocessed modules under TMPDIR, which builds running side by side
 # (signoff's fault copies) must not share.
@@ -29,6 +29,17 @@ build/extracted/marxo_ana_merged.spice: build/extracted/marxo_ana.spice layout/m
 build/marxo_amp.osdi: model/marxo_amp.va
 	mkdir -p build
 	openvaf $< -o $@
+
+# marxo_ctl for osc's d_cosim, with a short count so that CLKOK rises inside osc's measured window
+OSC_EDGES := 256
+STDCELL_VERILOG := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
+CTL_SOURCES := benches/model/marxo_ctl_cosim.sv rtl/marxo_ctl.sv
+
+build/marxo_ctl_osc.vvp: $(CTL_SOURCES) Makefile
+	mkdir -p build
+	iverilog -g2012 -s marxo_ctl_cosim -P marxo_ctl_cosim.EDGES=$(OSC_EDGES) -o $@ $(CTL_SOURCES) \
+		$(STDCELL_VERILOG)/sg13g2_udp.v $(STDCELL_VERILOG)/sg13g2_stdcell.v > build/marxo_ctl_osc.log 2>&1 \
+		|| { cat build/marxo_ctl_osc.log; exit 1; }
 
 layout-png: build/gds/marxo_ana.gds
 	PDK_ROOT=$(PDK_ROOT) $(KLAYOUT) -zz -r layout/plot_layout.py
