@@ -22,6 +22,30 @@ Xclk clkraw vdd bench_load
 * Seed of the motional current, set before every run by the search
 .param im_seed=0.35m
 
+* MARXO_CTL THROUGH ICARUS, IN THE MEASURED RUN ONLY
+* Icarus runs once in an ngspice session: a second tran finds the simulation already run, and d_cosim goes
+* on with no ports and CLK and CLKOK low, without an error. So the logic is in the netlist only once the
+* measured run sets with_logic before its reset, and the search runs see the circuit without it.
+* build/marxo_ctl_osc.vvp (make build) is marxo_ctl with EDGES = 256 in place of the product's count, so
+* that CLKOK rises at about 19 us, inside the measured window, after some 120 CLKRAW edges that CLK must
+* not pass; with the product's count CLKOK would rise hundreds of microseconds after the run ends.
+* The logic clears only on EN falling, and EN is high from the start, so a low pulse on the logic's EN at
+* 10 ns gives it the clear that the power-down before a run would have. An unknown output sits at VDD/2.
+.param with_logic=0
+.if (with_logic == 1)
+Vclear clear 0 pwl(0 0 10n 0 11n {vdd} 20n {vdd} 21n 0)
+Aen [en clear] [en_d clear_d] threshold
+Araw [clkraw] [clkraw_d] threshold
+.model threshold adc_bridge in_low={vdd/2} in_high={vdd/2}
+Aen_logic [en_d ~clear_d] en_logic both
+.model both d_and
+Actl [clkraw_d en_logic] [clkok_d clk_d] ctl
+.model ctl d_cosim simulation="ivlng" sim_args=["$ROOT/build/marxo_ctl_osc.vvp"]
+Aout [clk_d clkok_d] [clk clkok] to_analog
+.model to_analog dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2}
+.save v(clk) v(clkok)
+.endif
+
 .save v(clkraw) v(xg) v(xs) v(xanalog.xbuf.in) i(vsense_vdd) i(vsense_ib) i(v.xarm.vm) v(xarm.m1) v(xarm.m2)
 * Trap, and a maximum step of 0.2 ns (T/369); the trapezoidal rule keeps the crystal's energy, so the step
 * shifts only the frequency, by -(w h)^2/12 = -24 ppm (benches/xtal.sp integrates the crystal alone alike).
@@ -31,8 +55,13 @@ Xclk clkraw vdd bench_load
 * MEASURED RUN
 * The last 16 us of 26 are measured: the first microsecond overshoots while XS and the gate bias move
 * from rest to their running levels, and from 10 us on the settling moves the growth by about 15 per
-* second or less.
+* second or less. The logic's events are breakpoints of the analog step, which moved the growth at tt
+* from 59 to 42 per second (notes/osc-logic-one-icarus-run.md).
 alterparam im_seed = $running_seed
+alterparam with_logic = 1
+* XSPICE lowers trtol from 7 to 1 in a netlist with A devices; xtrtol keeps the search runs' 7, so that
+* the measured growth is compared with theirs under one truncation rule.
+set xtrtol = 7
 reset
 tran 0.2n 26u 0 0.2n
 meas tran ivdd avg i(vsense_vdd) from=10u to=26u
@@ -65,5 +94,6 @@ if $running_found eq 1
 end
 wrdata osc.txt v(clkraw) v(xg) v(xs) v(xanalog.xbuf.in)
 wrdata osc_arm.txt i(v.xarm.vm)
+wrdata osc_clk.txt v(clk) v(clkok)
 .endc
 .end

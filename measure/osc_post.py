@@ -1,5 +1,5 @@
-"""Whole circuit running: frequency, duty and good cycles of CLKRAW, node extremes and the motional current's
-envelope drift, in the last 16 us."""
+"""Whole circuit running: frequency, duty and good cycles of CLKRAW, node extremes, the motional current's
+envelope drift, and CLK against CLKRAW around CLKOK's rise, in the last 16 us."""
 
 import os
 import sys
@@ -23,6 +23,9 @@ NODES = ("clkraw", "xg", "xs", "bufin")
 # Drift of the motional current's envelope is stated per 100 us
 DRIFT_SPAN = 100e-6
 
+# Longest time a logic output may take between 10% and 90% of VDD
+UNKNOWN_TIME = 5e-9
+
 
 def measure():
     vdd = supply_voltage()
@@ -43,6 +46,14 @@ def measure():
     if not np.array_equal(arm_time, time):
         raise MeasureError(f"{arm_path} and {path} are not of one run: their time columns differ")
     motional = window(time, arm[:, 0], start, stop)[1]
+
+    # LOGIC OUTPUTS
+    logic_path = os.path.join(run_dir(), "osc_clk.txt")
+    logic_time, logic = read_wrdata(logic_path, 2)
+    if not np.array_equal(logic_time, time):
+        raise MeasureError(f"{logic_path} and {path} are not of one run: their time columns differ")
+    clk = window(time, logic[:, 0], start, stop)[1]
+    clkok = window(time, logic[:, 1], start, stop)[1]
     time = window_time
 
     # CRYSTAL PERIOD AND ENVELOPE
@@ -80,7 +91,76 @@ def measure():
         figures[f"{name}_top_v"] = float(nodes[name].max()) - vdd
         figures[f"{name}_bottom_v"] = float(nodes[name].min())
     figures["oxide_max_v"] = oxide_stress(nodes["xg"], nodes["xs"], nodes["bufin"], vdd)
+
+    # CLOCK GATE
+    # The analog figures are printed even when the gate's can't be taken, and the post still fails.
+    try:
+        gate = clock_gate(time, clock, clk, clkok, vdd)
+    except MeasureError:
+        report(figures)
+        raise
+    figures.update(gate)
     report(figures)
+
+
+def clock_gate(time, clkraw, clk, clkok, vdd):
+    """CLK rising edges while CLKOK is low, CLKRAW rising edges after CLKOK rose that CLK misses, and CLK's
+    shortest high phase after CLKOK rose over CLKRAW's mean period. CLKOK must rise once in the record,
+    with MIN_PERIODS of CLKRAW's rising edges before it and after it, and stay high."""
+    for name, values in (("CLK", clk), ("CLKOK", clkok)):
+        check_logic_levels(time, values, vdd, name)
+    ok_rising = crossings(time, clkok, vdd / 2, "rising")
+    ok_falling = crossings(time, clkok, vdd / 2, "falling")
+    if clkok[0] >= vdd / 2:
+        raise MeasureError(f"CLKOK is high from the window's start at {time[0] * 1e6:.4g} us, so no CLKRAW"
+                           " edge is seen gated")
+    if len(ok_rising) == 0:
+        raise MeasureError("CLKOK does not rise in the window")
+    if len(ok_falling) > 0:
+        raise MeasureError(f"CLKOK falls at {ok_falling[0] * 1e6:.4g} us while EN is high")
+    ok_time = ok_rising[0]
+
+    raw_rising = crossings(time, clkraw, vdd / 2, "rising")
+    before = np.count_nonzero(raw_rising < ok_time)
+    after = np.count_nonzero(raw_rising > ok_time)
+    if before < MIN_PERIODS or after < MIN_PERIODS:
+        raise MeasureError(f"CLKOK rises at {ok_time * 1e6:.4g} us with {before} CLKRAW edges before it and"
+                           f" {after} after it in the window, fewer than {MIN_PERIODS} on a side")
+    print(f"CLKOK rises at {ok_time * 1e6:.6g} us", file=sys.stderr)
+
+    clk_rising = crossings(time, clk, vdd / 2, "rising")
+    clk_falling = crossings(time, clk, vdd / 2, "falling")
+    early = np.count_nonzero(np.interp(clk_rising, time, clkok) < vdd / 2)
+    passed = clk_rising[clk_rising > ok_time]
+    lost = after - len(passed)
+
+    # high phases that end inside the window
+    ends = np.searchsorted(clk_falling, passed, side="right")
+    whole = ends < len(clk_falling)
+    if not np.any(whole):
+        raise MeasureError("CLK has no whole high phase after CLKOK rose")
+    shortest = float(np.min(clk_falling[ends[whole]] - passed[whole]))
+    return {"clk_early_edges": float(early), "clk_lost_edges": float(lost),
+            "clk_short_pct": 100 * shortest / mean_period(raw_rising, MIN_PERIODS)}
+
+
+def check_logic_levels(time, values, vdd, name):
+    """A logic output between 10% and 90% of VDD for longer than UNKNOWN_TIME is unknown or stuck between
+    levels; the bridge's edges take 1 ns."""
+    between = (values > 0.1 * vdd) & (values < 0.9 * vdd)
+    edges = np.diff(between.astype(int))
+    starts = np.nonzero(edges == 1)[0] + 1
+    stops = np.nonzero(edges == -1)[0] + 1
+    if between[0]:
+        starts = np.insert(starts, 0, 0)
+    if between[-1]:
+        stops = np.append(stops, len(values))
+    for first, end in zip(starts, stops):
+        # from the last level sample before to the first after
+        span = time[min(end, len(time) - 1)] - time[max(first - 1, 0)]
+        if span > UNKNOWN_TIME:
+            raise MeasureError(f"{name} stays between 10% and 90% of VDD for {span * 1e9:.3g} ns from"
+                               f" {time[first] * 1e6:.6g} us: unknown or stuck")
 
 
 def oxide_stress(xg, xs, bufin, vdd):

@@ -42,7 +42,7 @@ def test_xtal_known_error(tmp_path, ppm):
 
 # OSC
 def osc_record(folder, f=13.5565e6, decay=0.0, duty=0.5, clock=None, span=26e-6, start=0.0,
-               step=0.5e-9, spike=None, arm_growth=None):
+               step=0.5e-9, spike=None, arm_growth=None, ok_after=15e-6):
     time = start + np.arange(0, span + step / 2, step)
     theta = 2 * np.pi * f * (time - start)
     envelope = np.exp(-decay * (time - start))
@@ -58,7 +58,24 @@ def osc_record(folder, f=13.5565e6, decay=0.0, duty=0.5, clock=None, span=26e-6,
     # motional current, a quarter period behind XG, with its own envelope when asked
     arm_envelope = envelope if arm_growth is None else np.exp(arm_growth * (time - start))
     write(folder / "osc_arm.txt", [time, 0.6e-3 * arm_envelope * np.sin(theta - np.pi / 2)])
+    clk, clkok = gated_clock(time, clock, ok_after)
+    write(folder / "osc_clk.txt", [time, clk, time, clkok])
     return time, theta
+
+
+def gated_clock(time, clock, ok_after, opens=1):
+    """CLKOK rising 2 ns after CLKRAW's first rising edge past ok_after, and CLK passing CLKRAW from the
+    `opens`-th low phase after it, as the latch does for opens = 1."""
+    high = clock >= VDD / 2
+    rises = np.nonzero(~high[:-1] & high[1:])[0] + 1
+    falls = np.nonzero(high[:-1] & ~high[1:])[0] + 1
+    rises = rises[time[rises] > ok_after]
+    if len(rises) == 0:
+        return np.zeros_like(time), np.zeros_like(time)
+    ok_time = time[rises[0]] + 2e-9
+    clkok = VDD * np.clip((time - ok_time) / 1e-9, 0, 1)
+    opening = falls[time[falls] > ok_time][opens - 1]
+    return np.where(np.arange(len(time)) >= opening, clock, 0.0), clkok
 
 
 def test_osc_running(tmp_path):
@@ -213,12 +230,15 @@ def test_osc_clock_that_stops_halfway(tmp_path):
 
 
 def test_osc_clock_that_never_toggles(tmp_path):
+    # no CLKRAW edge to count, so CLKOK never rises and the post fails after printing the rest
     time = np.arange(0, 26e-6 + 0.25e-9, 0.5e-9)
     osc_record(tmp_path, clock=np.zeros_like(time))
     done, figures = run_post("osc_post.py", tmp_path)
-    assert done.returncode == 0, done.stderr
+    assert done.returncode != 0
+    assert "CLKOK does not rise" in done.stderr
     assert figures["good_cycles_pct"] == 0
     assert "freq_mhz" not in figures and "duty_pct" not in figures
+    assert "clk_lost_edges" not in figures
 
 
 def test_osc_too_few_crystal_periods_fail(tmp_path):
@@ -248,6 +268,147 @@ def test_osc_time_columns_must_agree(tmp_path):
     np.savetxt(tmp_path / "osc.txt", data, fmt="%.10e")
     done, figures = run_post("osc_post.py", tmp_path)
     assert done.returncode != 0 and not figures
+
+
+# OSC CLOCK GATE
+PERIOD = 1 / 13.5565e6
+
+
+def rewrite_logic(folder, clk=None, clkok=None):
+    data = np.loadtxt(folder / "osc_clk.txt")
+    if clk is not None:
+        data[:, 1] = clk
+    if clkok is not None:
+        data[:, 3] = clkok
+    np.savetxt(folder / "osc_clk.txt", data, fmt="%.10e")
+
+
+@pytest.mark.parametrize("duty", [0.3, 0.45, 0.6])
+def test_osc_gate_passes_whole_phases(tmp_path, duty):
+    osc_record(tmp_path, duty=duty)
+    done, figures = run_post("osc_post.py", tmp_path)
+    assert done.returncode == 0, done.stderr
+    assert figures["clk_early_edges"] == 0
+    assert figures["clk_lost_edges"] == 0
+    # the clipped sine's high phase on a 0.5 ns grid
+    assert figures["clk_short_pct"] == pytest.approx(100 * duty, abs=1.0)
+    assert "CLKOK rises at 15.0" in done.stderr
+
+
+def test_osc_gate_inverted_clk_reads_the_other_phase(tmp_path):
+    time, _ = osc_record(tmp_path, duty=0.3)
+    clk = np.loadtxt(tmp_path / "osc_clk.txt")[:, 1]
+    open_time = time[np.argmax(clk > VDD / 2)]
+    rewrite_logic(tmp_path, clk=np.where(time >= open_time, VDD - clk, 0.0))
+    figures = run_post("osc_post.py", tmp_path)[1]
+    assert figures["clk_short_pct"] == pytest.approx(70, abs=1.0)
+
+
+@pytest.mark.parametrize("opens, lost", [(2, 1), (4, 3)])
+def test_osc_gate_opening_late_loses_edges(tmp_path, opens, lost):
+    time, _ = osc_record(tmp_path)
+    clock = np.loadtxt(tmp_path / "osc.txt")[:, 1]
+    clk, clkok = gated_clock(time, clock, 15e-6, opens=opens)
+    rewrite_logic(tmp_path, clk=clk, clkok=clkok)
+    done, figures = run_post("osc_post.py", tmp_path)
+    assert done.returncode == 0, done.stderr
+    assert figures["clk_lost_edges"] == lost
+    assert figures["clk_early_edges"] == 0
+
+
+@pytest.mark.parametrize("early", [1, 3])
+def test_osc_gate_edges_while_clkok_is_low(tmp_path, early):
+    time, _ = osc_record(tmp_path)
+    clock = np.loadtxt(tmp_path / "osc.txt")[:, 1]
+    clk = np.loadtxt(tmp_path / "osc_clk.txt")[:, 1]
+    # CLK opened in the low phase `early` CLKRAW edges before its first edge after CLKOK
+    opening = np.argmax(clk > VDD / 2) - int(round((early + 0.25) * PERIOD / 0.5e-9))
+    rewrite_logic(tmp_path, clk=np.where(np.arange(len(time)) >= opening, clock, 0.0))
+    done, figures = run_post("osc_post.py", tmp_path)
+    assert done.returncode == 0, done.stderr
+    assert figures["clk_early_edges"] == early
+    assert figures["clk_lost_edges"] == 0
+
+
+def test_osc_gate_extra_clk_edge_reads_negative(tmp_path):
+    time, _ = osc_record(tmp_path)
+    clk = np.loadtxt(tmp_path / "osc_clk.txt")[:, 1]
+    # a 5 ns glitch in a low phase after CLKOK
+    at = np.argmax(time > 20e-6)
+    low = at + np.argmax(clk[at:] < 0.01)
+    clk[low:low + 10] = VDD
+    rewrite_logic(tmp_path, clk=clk)
+    figures = run_post("osc_post.py", tmp_path)[1]
+    assert figures["clk_lost_edges"] == -1
+    assert figures["clk_short_pct"] == pytest.approx(100 * 5e-9 / PERIOD, abs=1.0)
+
+
+@pytest.mark.parametrize("first, second", [(10e-9, 20e-9), (20e-9, 10e-9)])
+def test_osc_gate_shortest_of_two_cut_pulses(tmp_path, first, second):
+    time, _ = osc_record(tmp_path)
+    clk = np.loadtxt(tmp_path / "osc_clk.txt")[:, 1]
+    for at, width in ((16e-6, first), (22e-6, second)):
+        rise = np.nonzero((clk[:-1] < VDD / 2) & (clk[1:] >= VDD / 2) & (time[1:] > at))[0][0] + 1
+        cut = rise + int(round(width / 0.5e-9))
+        clk[cut:cut + int(round(0.6 * PERIOD / 0.5e-9))] = 0.0
+    rewrite_logic(tmp_path, clk=clk)
+    done, figures = run_post("osc_post.py", tmp_path)
+    assert done.returncode == 0, done.stderr
+    assert figures["clk_short_pct"] == pytest.approx(100 * 10e-9 / PERIOD, abs=0.5)
+    assert figures["clk_lost_edges"] == 0
+
+
+@pytest.mark.parametrize("ok_after, message", [(5e-6, "high from the window's start"),
+                                                (10.3e-6, "fewer than 10"), (25.5e-6, "fewer than 10"),
+                                                (30e-6, "CLKOK does not rise")])
+def test_osc_gate_clkok_outside_the_window_fails(tmp_path, ok_after, message):
+    osc_record(tmp_path, ok_after=ok_after)
+    done, figures = run_post("osc_post.py", tmp_path)
+    assert done.returncode != 0
+    assert message in done.stderr
+    assert "clk_short_pct" not in figures and "freq_mhz" in figures
+
+
+def test_osc_gate_clkok_that_falls_fails(tmp_path):
+    time, _ = osc_record(tmp_path)
+    clkok = np.loadtxt(tmp_path / "osc_clk.txt")[:, 3]
+    clkok[time > 22e-6] = 0.0
+    rewrite_logic(tmp_path, clkok=clkok)
+    done, figures = run_post("osc_post.py", tmp_path)
+    assert done.returncode != 0
+    assert "CLKOK falls at 22" in done.stderr
+
+
+@pytest.mark.parametrize("column", ["clk", "clkok"])
+def test_osc_gate_unknown_output_fails(tmp_path, column):
+    time, _ = osc_record(tmp_path)
+    values = np.loadtxt(tmp_path / "osc_clk.txt")[:, 1 if column == "clk" else 3]
+    values[(time > 12e-6) & (time < 12.02e-6)] = VDD / 2
+    rewrite_logic(tmp_path, **{column: values})
+    done, figures = run_post("osc_post.py", tmp_path)
+    assert done.returncode != 0
+    assert "unknown or stuck" in done.stderr
+
+
+def test_osc_gate_needs_the_logic_record(tmp_path):
+    osc_record(tmp_path)
+    (tmp_path / "osc_clk.txt").unlink()
+    done, figures = run_post("osc_post.py", tmp_path)
+    assert done.returncode != 0 and not figures
+    assert "missing" in done.stderr and "osc_clk.txt" in done.stderr
+    (tmp_path / "osc_clk.txt").write_text("0 0 0 0\n1e-9 1.2 1e-9 nan\n")
+    done, figures = run_post("osc_post.py", tmp_path)
+    assert done.returncode != 0 and not figures
+    assert "garbled" in done.stderr
+
+
+def test_osc_gate_record_of_another_run_fails(tmp_path):
+    osc_record(tmp_path)
+    data = np.loadtxt(tmp_path / "osc_clk.txt")
+    np.savetxt(tmp_path / "osc_clk.txt", data[:-10], fmt="%.10e")
+    done, figures = run_post("osc_post.py", tmp_path)
+    assert done.returncode != 0 and not figures
+    assert "not of one run" in done.stderr
 
 
 # RN
