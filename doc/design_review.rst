@@ -93,8 +93,11 @@ carries this file.
      - medium
      - Once the logic exists, ``osc`` or a recorded make target measures CLK after CLKOK.
      - The third step's whole-circuit run.
-     - ``marxo_ctl`` is built and passes its own bench, but ``osc`` does not carry it yet (``osc_logic`` in
-       ``signoff/pending``)
+     - in CI: ``osc``'s measured run carries ``marxo_ctl`` through d_cosim, compiled with a count of 256 so that
+       CLKOK rises inside the window (19.04 us), and project rows hold CLK to no edge while CLKOK is low
+       (``clk_early``, 0), to lose at most the one CLKRAW edge before the latch opens (``clk_lost``, 0) and to
+       pass no high phase shorter than 45% of the period (``clk_short``, 49.62 to 50.05%), at every corner
+       (``signoff sim`` of the osc bench, extracted, on fb0d477). The model deck does not check CLK.
    * - N1
      - While XG is still quiet after EN rises, the buffer's first stages rest at their trip points at full gain,
        and their amplified noise could toggle CLKRAW. The counter would then raise CLKOK with no oscillation, and no
