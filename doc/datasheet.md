@@ -76,7 +76,14 @@ these loads the smallest negative resistance at the crystal is 169.1 ohm at ss_h
 30 mismatch samples there (`rn`, extracted, the `.ci/run` of commit 16f7592). A crystal with a motional
 resistance up to 42 ohm therefore still sees four times its R1 at every corner, and up to 41 ohm under mismatch;
 R1 up to 166 ohm would still start, without that margin. A larger C0 or larger load capacitors lower the
-negative resistance: the figures hold for these values only.
+negative resistance: the figures hold for these values only. Over the corners, from the `.ci/run` of commit
+b14c657, whose rn figures equal those of 16f7592:
+
+| negative resistance at the crystal (rn, extracted) | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| nominal devices (ohm) | 193.0 | 212.8 | 169.1 | 180.9 |
+| worst of 30 mismatch samples (ohm) | | 208.4 | 166.1 | |
+| largest R1 with four times margin, nominal devices (ohm) | 48 | 53 | 42 | 45 |
 
 The drive level is set by the tail current. At the running motional current that `osc` finds (0.616 to
 0.699 mA over the corners, 0.671 mA at tt) the crystal dissipates I^2 R1 / 2, 6.6 to 8.6 uW (7.9 uW at tt) with
@@ -270,11 +277,31 @@ measures LU.b (6.2 um at most from any N+ area to a substrate tie) and the space
 
 ## What changed for 1.2 V
 
-The published design biases the gate at VDD/2 on 2.2 V with T1 in strong inversion. At 1.08 V that would leave the
-tail no headroom. Here the gate sits near 0.6 VDD and T1 is wide and in weak inversion, so its gate-source voltage
-is low and its g_m per unit of current is high. This is what lets a safety factor of four on R1 coexist with a
-swing that fits the supply, because the tail-limited amplitude falls as g_m/I_D rises. The tail uses long devices
-with a low saturation voltage, and the reference is 25 uA mirrored 1:5 instead of a large reference at 1:0.5.
+MARXO starts from the Colpitts three-point oscillator published as "Crystal Controlled CMOS Oscillator for
+13.56 MHz RFID Reader" (Motakabber and Ibrahimy), sections 3 and 4 and its Table 1, which runs on 2.2 V in a
+0.18 um process. The crystal, the two load capacitors and the negative-resistance design with a safety factor of
+four are kept. The bias and the sizes are not.
+
+| | published design | MARXO |
+|---|---|---|
+| supply | 2.2 V | 1.2 V (1.08 to 1.32 V) |
+| gate bias | VDD/2 from two PMOS of 0.6/4 um | 0.56 to 0.63 VDD from a PMOS divider behind an rhigh grid resistor of 280 to 640 kohm |
+| T1 | 13/0.2 um, 5.6 mA/V at 150 uA | forty 10/0.2 um fingers, 3.5 mS at 122 uA (tt), weak inversion |
+| tail | mirrored from 300 uA at 1:0.5 | six units mirrored from 25 uA at 1:5 through a reference of 1.2 units, long devices |
+| mirror gate filter | 5 pF | 2.4 pF MIM |
+| power | 1.25 mW | 0.20 mW (165 uA at tt, osc, extracted) |
+| phase noise at 10 kHz | -139.5 dBc/Hz | -143.1 dBc/Hz at tt (Leeson estimate from .noise) |
+| also on chip | an analog buffer | power-down with XG clamp and re-enable pump, squaring buffer, edge counter, clock-ok and clock gate |
+
+At VDD/2 and 1.08 V the gate would sit at 0.54 V, and a T1 in strong inversion would need most of that as
+gate-source voltage, leaving XS too close to ground for a tail in saturation. The gate therefore sits near
+0.6 VDD, and T1 is made wide enough to run in weak inversion, where its gate-source voltage is low and its g_m
+per unit of current is close to the ceiling (28.7 of 30.7 per volt at tt, `op`). Four times R1 then needs 2.44 mS
+(`model/size_core.py`), which 122 uA gives with margin at every corner. The tail uses 2 um long devices with a
+saturation voltage of 0.14 to 0.20 V, so that XS can swing low, and its current was set together with the
+divider so that the running swing keeps T1's oxide and XG's top within their limits at 1.32 V. The 25 uA
+reference at 1:5 keeps the host's bias branch small. Power-down, the squaring buffer and the logic have no
+counterpart in the published design.
 
 ## Application notes
 
