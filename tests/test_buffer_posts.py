@@ -156,8 +156,10 @@ def schmitt_sweep(swept, trip):
     return VDD * np.clip(0.5 - (swept - trip) / 2e-3, 0, 1)
 
 
-def toggle_record(threshold=12e-3, step=0.5e-9, start_low=False, runt=None, stop=8e-6):
-    """XG: a 13.56 MHz sine growing 2.5 mV/us from 1 us. CLKRAW: XG's comparator, hysteresis +-threshold."""
+def toggle_record(threshold=12e-3, step=0.5e-9, start_low=False, runt=None, stop=8e-6, lower=None):
+    """XG: a 13.56 MHz sine growing 2.5 mV/us from 1 us. CLKRAW: XG's comparator, falling above +threshold
+    and rising below -lower (-threshold unless given)."""
+    lower = threshold if lower is None else lower
     time = np.arange(0, stop + step / 2, step)
     amplitude = np.clip(2.5e3 * (time - 1e-6), 0, None)
     swing = amplitude * np.sin(2 * np.pi * F_DRIVE * time)
@@ -166,7 +168,7 @@ def toggle_record(threshold=12e-3, step=0.5e-9, start_low=False, runt=None, stop
     for index, value in enumerate(swing):
         if value > threshold:
             state = 0.0
-        elif value < -threshold:
+        elif value < -lower:
             state = VDD
         clock[index] = state
     if runt is not None:
@@ -230,6 +232,16 @@ def test_sense_toggle_amplitude(tmp_path, threshold):
     done, figures = run_post("bufsense_post.py", tmp_path)
     assert done.returncode == 0, done.stderr
     assert figures["toggle_mv"] == pytest.approx(threshold * 1e3, abs=0.3)
+
+
+# A rest level off the middle of the hysteresis flips CLKRAW once at the nearer trip point, and only the
+# farther one starts the toggling: the drawn buffer flipped at 22.5 mV and toggled from 27.1 mV.
+@pytest.mark.parametrize("upper, lower", [(22e-3, 27e-3), (27e-3, 22e-3)])
+def test_sense_toggle_reads_the_farther_trip_point(tmp_path, upper, lower):
+    write_sense(tmp_path, toggle=toggle_record(threshold=upper, lower=lower, stop=1.5e-6 + 30e-3 / 2.5e3))
+    done, figures = run_post("bufsense_post.py", tmp_path)
+    assert done.returncode == 0, done.stderr
+    assert figures["toggle_mv"] == pytest.approx(27.0, abs=0.3)
 
 
 def test_sense_toggle_either_start_state_and_runts(tmp_path):
