@@ -55,10 +55,13 @@ Both rows still hold (5 mV and 7), and by more than before. The deck without the
 tt, reads 13.56 mV, 1904 uV and 77.6: the same capacitance narrows the gain stage's bandwidth, so less of its
 noise reaches the Schmitt trigger. The rest level (0.592 V) and trip points (0.785 and 0.444 V) are unchanged.
 
-The lumped loads read 1.8 to 4.9% above the extracted macro, and we have not looked for the cause of that
-remainder. The ramp still stops at 50 mV, now 1.4 times the largest toggle amplitude.
+The lumped loads read 1.8 to 4.9% above the extracted macro. The schematic of `marxo_ana` with the same loads
+reads 28.08 mV at tt, as `bufsense` does, so that remainder lies between the buffer's schematic and its
+extracted devices and resistor, not in the bench; we have not pinned it down. The ramp still stops at 50 mV,
+now 1.4 times the largest toggle amplitude.
 
 Shielding IN from o1 in the layout (a quiet track between them) would bring the threshold back towards the
-schematic's, but no row asks for it, and the model already starts on the extracted figure. The other buffer
+schematic's: with 2 fF left between them and the other loads kept, the buffer's schematic reads 17.1 mV at tt.
+No row asks for it, and the model already starts on the extracted figure. The other buffer
 benches (`bufloop`, `bufstart`, `bufduty`) still run the schematic without these loads, and the crossings were
 not run again with them.
