@@ -1,6 +1,7 @@
 MARXO squaring buffer: CLKRAW duty and supply current for 350, 400 and 600 mV sines at XG
 .include fixture.inc
 .include ../cells/marxo_buf.sp
+.include buf_wires.inc
 
 * SUPPLIES AND SENSE
 Vdd vdd 0 {vdd}
@@ -32,10 +33,16 @@ Rxs600 xs600 0 10meg
 
 * BUFFERS AND THEIR LOADS
 Xbuf350 xg350 clk350 en enb vdd350 0 marxo_buf
+Xbuf350_wires xg350 xbuf350.in xbuf350.xopen.o1 xbuf350.xopen.o2 xbuf350.xopen.vdda xbuf350.xopen.vddd xbuf350.xopen.xst.nx
++ xbuf350.xopen.xst.px clk350 buf_wires
 Xclk350 clk350 vbench bench_load
 Xbuf400 xg400 clk400 en enb vdd400 0 marxo_buf
+Xbuf400_wires xg400 xbuf400.in xbuf400.xopen.o1 xbuf400.xopen.o2 xbuf400.xopen.vdda xbuf400.xopen.vddd xbuf400.xopen.xst.nx
++ xbuf400.xopen.xst.px clk400 buf_wires
 Xclk400 clk400 vbench bench_load
 Xbuf600 xg600 clk600 en enb vdd600 0 marxo_buf
+Xbuf600_wires xg600 xbuf600.in xbuf600.xopen.o1 xbuf600.xopen.o2 xbuf600.xopen.vdda xbuf600.xopen.vddd xbuf600.xopen.xst.nx
++ xbuf600.xopen.xst.px clk600 buf_wires
 Xclk600 clk600 vbench bench_load
 
 .save v(clk350) v(clk400) v(clk600) i(vsense350) i(vsense400) i(vsense600)

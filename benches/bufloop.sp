@@ -1,6 +1,7 @@
 MARXO squaring buffer: loop gain of the self-bias loop, broken at Rf by Tian's probe
 .include fixture.inc
 .include ../cells/marxo_buf.sp
+.include buf_wires.inc
 
 * SUPPLIES
 Vdd vdd 0 {vdd}
@@ -25,6 +26,7 @@ Rxs xs 0 10meg $ the tail's output resistance, a DC path for XS
 * Tian's probe: a series voltage (+ on the gate side) and a shunt current into the gate side, each run
 * once alone. The loop stays closed at DC.
 Xbuf xg in rfb clkraw en enb vdd 0 marxo_buf_open
+Xwires xg in xbuf.o1 xbuf.o2 xbuf.vdda xbuf.vddd xbuf.xst.nx xbuf.xst.px clkraw buf_wires
 Vprobe in rfb dc 0 ac 0
 Iprobe 0 in dc 0 ac 0
 Xclk clkraw vbench bench_load

@@ -1,6 +1,7 @@
 MARXO squaring buffer: enable step, bias settling, power-down and idle current
 .include fixture.inc
 .include ../cells/marxo_buf.sp
+.include buf_wires.inc
 
 * SUPPLIES AND SENSE
 Vdd vdd_src 0 {vdd}
@@ -20,11 +21,15 @@ Cxg xg 0 16p
 
 * BUFFER AND ITS LOAD
 Xbuf xg clkraw en enb vdd 0 marxo_buf
+Xbuf_wires xg xbuf.in xbuf.xopen.o1 xbuf.xopen.o2 xbuf.xopen.vdda xbuf.xopen.vddd xbuf.xopen.xst.nx
++ xbuf.xopen.xst.px clkraw buf_wires
 Xclk clkraw vbench bench_load
 
 * REFERENCE COPY, ENABLED FROM THE START: ITS OPERATING POINT IS THE FINAL BIAS
 Vxgf xgf 0 {0.7*vdd}
 Xfin xgf clkf vbench 0 vbench 0 marxo_buf
+Xfin_wires xgf xfin.in xfin.xopen.o1 xfin.xopen.o2 xfin.xopen.vdda xfin.xopen.vddd xfin.xopen.xst.nx
++ xfin.xopen.xst.px clkf buf_wires
 Xclkf clkf vbench bench_load
 
 .save v(xbuf.in) v(xfin.in) v(clkraw) i(vsense_vdd)
