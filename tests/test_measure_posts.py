@@ -118,22 +118,25 @@ def test_osc_drift_reads_the_window_only(tmp_path):
     assert figures["drift_pct_100us"] == pytest.approx(0, abs=0.01)
 
 
-def test_osc_needs_the_motional_current(tmp_path):
+@pytest.mark.parametrize("name, garbled", [("osc_arm.txt", "0 1e-3\n1e-9 oops\n"),
+                                           ("osc_clk.txt", "0 0 0 0\n1e-9 1.2 1e-9 nan\n")])
+def test_osc_needs_each_record(tmp_path, name, garbled):
     osc_record(tmp_path)
-    (tmp_path / "osc_arm.txt").unlink()
+    (tmp_path / name).unlink()
     done, figures = run_post("osc_post.py", tmp_path)
     assert done.returncode != 0 and not figures
-    assert "missing" in done.stderr and "osc_arm.txt" in done.stderr
-    (tmp_path / "osc_arm.txt").write_text("0 1e-3\n1e-9 oops\n")
+    assert "missing" in done.stderr and name in done.stderr
+    (tmp_path / name).write_text(garbled)
     done, figures = run_post("osc_post.py", tmp_path)
     assert done.returncode != 0 and not figures
     assert "garbled" in done.stderr
 
 
-def test_osc_motional_current_of_another_run_fails(tmp_path):
+@pytest.mark.parametrize("name", ["osc_arm.txt", "osc_clk.txt"])
+def test_osc_record_of_another_run_fails(tmp_path, name):
     osc_record(tmp_path)
-    arm = np.loadtxt(tmp_path / "osc_arm.txt")
-    np.savetxt(tmp_path / "osc_arm.txt", arm[:-10], fmt="%.10e")
+    data = np.loadtxt(tmp_path / name)
+    np.savetxt(tmp_path / name, data[:-10], fmt="%.10e")
     done, figures = run_post("osc_post.py", tmp_path)
     assert done.returncode != 0 and not figures
     assert "not of one run" in done.stderr
@@ -388,27 +391,6 @@ def test_osc_gate_unknown_output_fails(tmp_path, column):
     done, figures = run_post("osc_post.py", tmp_path)
     assert done.returncode != 0
     assert "unknown or stuck" in done.stderr
-
-
-def test_osc_gate_needs_the_logic_record(tmp_path):
-    osc_record(tmp_path)
-    (tmp_path / "osc_clk.txt").unlink()
-    done, figures = run_post("osc_post.py", tmp_path)
-    assert done.returncode != 0 and not figures
-    assert "missing" in done.stderr and "osc_clk.txt" in done.stderr
-    (tmp_path / "osc_clk.txt").write_text("0 0 0 0\n1e-9 1.2 1e-9 nan\n")
-    done, figures = run_post("osc_post.py", tmp_path)
-    assert done.returncode != 0 and not figures
-    assert "garbled" in done.stderr
-
-
-def test_osc_gate_record_of_another_run_fails(tmp_path):
-    osc_record(tmp_path)
-    data = np.loadtxt(tmp_path / "osc_clk.txt")
-    np.savetxt(tmp_path / "osc_clk.txt", data[:-10], fmt="%.10e")
-    done, figures = run_post("osc_post.py", tmp_path)
-    assert done.returncode != 0 and not figures
-    assert "not of one run" in done.stderr
 
 
 # RN
