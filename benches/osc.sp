@@ -8,6 +8,9 @@ Vsense_vdd vdd_src vdd 0
 Vbench vbench 0 {vdd}
 Xref ib_src vbench bench_reference
 Vsense_ib ib_src ibias 0
+* The host's bias line. Without it the reference's output, a PMOS drain with nothing else on it, stopped
+* runs with 'timestep too small' at the seed's fall once the logic was in the netlist.
+Cib ib_src 0 100f
 
 * ENABLE
 Ven en_src 0 {vdd}

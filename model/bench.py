@@ -65,6 +65,10 @@ FAILURES = re.compile(r"(^error|timestep too small|doanalyses|simulation\(s\) ab
                       r"cannot open|could not find|unknown|not found|singular matrix|source stepping failed|"
                       r"transient op started)", re.IGNORECASE)
 
+# The power-down sweeps start from EN low, where the buffer is off and holds no latch, so an operating point
+# found only by the transient fallback is sound there.
+TRANSIENT_OP = re.compile(r"(source stepping failed|transient op started)", re.IGNORECASE)
+
 
 class BenchError(Exception):
     """A run or a figure of the bench that failed."""
@@ -115,7 +119,7 @@ def prepare(template, params=None, model_card=None, transistors=True):
     return "\n".join(head + body) + "\n"
 
 
-def run_deck(folder, name, text, expect):
+def run_deck(folder, name, text, expect, fallback=False):
     """Run one deck in batch mode and read the figures it prints; any error or missing figure fails."""
     deck = folder / f"{name}.sp"
     log = folder / f"{name}.log"
@@ -123,21 +127,27 @@ def run_deck(folder, name, text, expect):
     with open(log, "w", encoding="utf-8") as handle:
         done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
     output = log.read_text(encoding="utf-8", errors="replace")
-    check_log(output, f"{name} (see {log})")
+    check_log(output, f"{name} (see {log})", fallback)
     if done.returncode != 0:
         raise BenchError(f"{name}: ngspice exit status {done.returncode} (see {log})")
     return read_printed(output, expect, name)
 
 
-def check_log(output, name="log"):
+def check_log(output, name="log", fallback=False):
     """Fail on any line of a failed run. A run that a `stop when` interrupts reports the pause on the next
-    line, with the last message of its operating point when that needed stepping, so that line is let pass."""
+    line, with the last message of its operating point when that needed stepping, so that line is let pass.
+    With fallback, an operating point that only ngspice's transient one found is let pass too, provided that
+    every one of them finished."""
     previous = ""
     for line in output.splitlines():
+        if fallback and TRANSIENT_OP.search(line):
+            continue
         if FAILURES.search(line) and "condition met" not in previous:
             raise BenchError(f"{name}: {line.strip()}")
         if line.strip():
             previous = line
+    if fallback and output.count("Transient op started") != output.count("Transient op finished successfully"):
+        raise BenchError(f"{name}: a transient operating point did not finish")
 
 
 def read_printed(output, expect, name="log"):
@@ -380,6 +390,9 @@ def run_bench(folder):
                      prepare(DECKS / "sweep_transistors.sp",
                              {"xg0": pins["xg_free_v"], "xs0": pins["xs_free_v"], "step": SOURCE_STEP}),
                      ["ixs_at_vdd", "ixs_at_vdd_step"])
+    run_deck(folder, "sweep_powerdown",
+             prepare(DECKS / "sweep_powerdown.sp", {"xg0": pins["xg_free_v"], "xs0": pins["xs_free_v"]}), [],
+             fallback=True)
 
     # FIT
     try:

@@ -149,3 +149,28 @@ def test_logic_without_its_source_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(bench, "LOGIC", [bench.DECKS / "marxo_ctl_cosim.sv", tmp_path / "marxo_ctl.sv"])
     with pytest.raises(bench.BenchError, match="missing"):
         bench.compile_logic(tmp_path)
+
+
+# TRANSIENT OPERATING POINT
+FALLBACK_LOG = ("Note: Starting source stepping\nWarning: source stepping failed\nNote: Transient op started\n"
+                "Note: Transient op finished successfully\n")
+
+
+def test_transient_operating_point_fails_a_deck_without_fallback():
+    with pytest.raises(bench.BenchError, match="source stepping failed"):
+        bench.check_log(FALLBACK_LOG)
+
+
+def test_finished_transient_operating_point_passes_with_fallback():
+    bench.check_log(FALLBACK_LOG + FALLBACK_LOG, fallback=True)
+
+
+def test_unfinished_transient_operating_point_fails_even_with_fallback():
+    with pytest.raises(bench.BenchError, match="did not finish"):
+        bench.check_log(FALLBACK_LOG + "Warning: source stepping failed\nNote: Transient op started\n",
+                        fallback=True)
+
+
+def test_fallback_lets_no_other_failure_pass():
+    with pytest.raises(bench.BenchError, match="singular"):
+        bench.check_log(FALLBACK_LOG + "Error: singular matrix\n", fallback=True)

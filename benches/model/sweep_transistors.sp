@@ -46,26 +46,18 @@ dc vxs 0 $&xs_hi 2m
 wrdata sweep_tail.txt i(vxs)
 
 * DRAIN STEP OF T1
-alter vxg dc = $&xg_rest
+* Read off gate sweeps at XG's bias rather than solved there at once: with the one-finger T1 planted,
+* that operating point fell back on a transient one at ss_cold, while a sweep carries its solution along.
 alter vxs dc = $&xs_rest
-op
-let ixs_at_vdd = i(vxs)
+dc vxg $&xg_lo $&xg_hi 2m
+meas dc ixs_rest find i(vxs) at=$&xg_rest
+let ixs_at_vdd = ixs_rest
 print ixs_at_vdd
 alter vdd dc = $&vdd_step
-op
-let ixs_at_vdd_step = i(vxs)
+dc vxg $&xg_lo $&xg_hi 2m
+meas dc ixs_step find i(vxs) at=$&xg_rest
+let ixs_at_vdd_step = ixs_step
 print ixs_at_vdd_step
 
-* ENABLE
-alter vdd dc = $&vdd_rest
-dc ven 0 $&vdd_rest 2m
-wrdata sweep_enable.txt i(vxs)
-
-* CLAMP IN POWER-DOWN
-* Swept down from XG's bias: an operating point with XG held near VSS in power-down fails to converge at
-* ss_cold and ff_hot, while the sweep carries its solution down from the one at EN low found above.
-alter ven dc = 0
-dc vxg $&xg_rest -0.01 -5m
-wrdata sweep_clamp.txt i(vxg)
 .endc
 .end

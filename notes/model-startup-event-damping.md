@@ -15,5 +15,5 @@ so from the first edge on the crystal grows more slowly than the amplifier makes
 Fix: none in the deck. The growth up to the first edges has no events, and the count that follows is fixed, so
 t_clkok_ms is not affected. XG's amplitude at CLKOK is read low, by about 11% at tt, so `clkok_amplitude`
 (62.2% at tt, 61.1% at ss_hot, the least, in the runs of the final model bench) errs on the safe side. The model's
-running amplitude comes from a deck without the logic and is not affected. `osc` shows the same effect of the logic's events on its measured growth
-(`notes/osc-logic-one-icarus-run.md`).
+running amplitude comes from a deck without the logic and is not affected. `osc` shows the same effect of the
+logic's events on its measured growth (`notes/osc-logic-one-icarus-run.md`).

@@ -47,3 +47,18 @@ Frequency, duty, current, good cycles and the extremes agree to four or more dig
 signoff/marxo.toml osc --corner tt` and `ss_hot`, extracted, on the deck before and after). Both rows keep wide
 margins. Keeping them exactly would need the logic in a fourth run after the measured one, about half as much
 simulated time again, with the CLK figures then taken from another run than the window they describe.
+
+## The reference's output node
+
+The first CI run with the logic stopped the measured run of the planted dead amplifier
+(`tests/faults/t1_drain_on_xs.patch`) at 0.1 ps with "timestep too small, trouble with node ib_src", so the
+fault that `runs_tt` had caught was no longer caught. The same run without the logic, or with the seed's
+source falling over 100 ps instead of 10 ps, ran. With a 100 ps fall the design's own search run at 1.05 mA
+stopped the same way at 2 ps, and its measured run at 22.7 us.
+
+Cause: ib_src, the output of the bench's reference mirror, is a PMOS drain with nothing else on it but the
+0 V sense source into IBIAS, so a fast step anywhere leaves the Newton iteration there with almost no
+capacitance to lean on, and the logic's breakpoints made that worse.
+
+Fix: `osc` gives the host's bias line 100 fF (`Cib`). With it and the fixture's 10 ps fall, the dead amplifier
+with the logic, the design's search run at 1.05 mA and a 26 us measured run with the logic all ran at tt.
