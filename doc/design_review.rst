@@ -84,8 +84,8 @@ carries this file.
      - The model deck's amplitude at CLKOK against the running one, and the logic bench's runt pulses.
      - in CI: ``EDGES`` = 8192, set on the model, whose bench finds the model's own running amplitude (drift
        0.1% per 100 us or less) and holds XG's amplitude over the last microsecond before CLKOK to half of it
-       (project row ``clkok_amplitude``, 61.1% at ss_hot, the least, in the model bench's ``signoff sim`` run of
-       ad18e55); CLKOK 1.20 to 1.35 ms after EN; runt pulses in ``logic_bench``. Digital events damp the
+       (project row ``clkok_amplitude``, 61.1% at ss_hot, the least, in the ``.ci/run`` of bab553b); CLKOK 1.20
+       to 1.35 ms after EN; runt pulses in ``logic_bench``. Digital events damp the
        model's crystal a little after the first edge, so the amplitude at CLKOK reads low
        (``notes/model-startup-event-damping.md``)
    * - R8
@@ -97,7 +97,7 @@ carries this file.
        CLKOK rises inside the window (19.04 us), and project rows hold CLK to no edge while CLKOK is low
        (``clk_early``, 0), to lose at most the one CLKRAW edge before the latch opens (``clk_lost``, 0) and to
        pass no high phase shorter than 45% of the period (``clk_short``, 49.62 to 50.05%), at every corner
-       (``signoff sim`` of the osc bench, extracted, on fb0d477). The model deck does not check CLK.
+       (the ``.ci/run`` of bab553b, extracted). The model deck does not check CLK.
    * - N1
      - While XG is still quiet after EN rises, the buffer's first stages rest at their trip points at full gain,
        and their amplified noise could toggle CLKRAW. The counter would then raise CLKOK with no oscillation, and no

@@ -26,21 +26,21 @@ low. When EN rises again the clamp lets go over about 0.2 us, and for about a mi
 XG's bias up while the crystal may still ring, so EN may rise at any moment of the ring-down. The edge counter,
 clock-ok and the glitch-free clock gate (`marxo_ctl`) are built and routed. A Verilog-A model of the sustaining
 amplifier (`model/marxo_amp.va`), fitted at each corner from the extracted macro, runs the start-up from 1 nA of
-motional current with `marxo_ctl` through ngspice's d_cosim. Its count, `EDGES` = 4096, is not yet set on the model:
-CLKOK rises with XG at 35 to 40% of its running amplitude, short of the half that the plan asks.
-`signoff/pending` lists everything still open.
+motional current with `marxo_ctl` through ngspice's d_cosim. Its count, `EDGES` = 8192, is set on the model so
+that CLKOK rises with XG at half its running amplitude or more (61 to 64% over the corners). `osc` carries the
+logic too, so the transistor run sees CLK and CLKOK. `signoff/pending` lists what is still open.
 
 ![marxo_ana as drawn](doc/marxo_ana_layout.png)
 
 ## Results
 
-Every figure below is from the `.ci/run` of commit b14c657 on a clean clone (run G) unless the row names another
-run; the analog figures are the same as in the run of 16f7592 (run F, 1422 s on 8 cores), whose circuits, benches
-and netlists are unchanged. `signoff/marxo.toml` simulates the drawn macro's extracted netlist in every bench that
+Every figure below is from the `.ci/run` of commit bab553b on a clean clone with an empty HOME (run H, 1745 s on
+8 cores) unless the row names another run. `signoff/marxo.toml` simulates the drawn macro's extracted netlist in every bench that
 holds it: Magic's extraction (capacitance only) with each transistor's parallel fingers merged into one finger
 times the kit's multiplier m by `layout/merge_fingers.py`, which simulates exactly as Magic's own netlist (`rn`
 the same to 1e-9) in half the time ([notes/extracted-osc-time.md](notes/extracted-osc-time.md)). The buffer's own
-benches run the buffer's schematic with its estimated wire loads. `signoff/marxo_ana.toml` judges the drawn macro
+benches run the buffer's schematic with the wire loads of the drawn macro's extraction beside it
+([notes/buffer-toggle-extracted.md](notes/buffer-toggle-extracted.md)). `signoff/marxo_ana.toml` judges the drawn macro
 on Magic's netlist as it is. "tt" is 1.2 V and 27 C; the worst is taken over tt, ss_cold (1.08 V, -40 C), ss_hot
 (1.08 V, 85 C) and ff_hot (1.32 V, 85 C). The rows of the `model` bench come from the model, fitted in the same
 run from the extracted macro.
@@ -48,8 +48,10 @@ run from the extracted macro.
 `signoff run signoff/marxo_ana.toml` ends SIGNOFF PASS: zero DRC errors in the kit's deck, an LVS match, and `rn`
 at the four corners (193.3, 212.8, 169.1 and 180.9 ohm at tt, ss_cold, ss_hot and ff_hot), with the project's own
 LU.b (6.2 um at most) and wide-metal spacing (no error) rows and the planted missing substrate ties caught by both.
-`signoff run signoff/marxo.toml` ends SIGNOFF OPEN: every row is met, and the one open item is the listed miss of
-the one-finger T1 under `runs_tt`; the items still to build are in `signoff/pending`.
+`signoff run signoff/marxo.toml` ends SIGNOFF OPEN: all 45 rows are met, four of the six planted faults are
+caught, and the two open items are the listed misses of the one-finger T1 under `runs_tt` and of the one-unit
+tail under `clkok_time`. `signoff/pending` holds those two and a `tool:` row on signoff's netlist label, and no
+row or part that is not built.
 
 | row | limit | tt | worst over the corners | bench, netlist |
 |---|---|---|---|---|
@@ -59,8 +61,11 @@ the one-finger T1 under `runs_tt`; the items still to build are in `signoff/pend
 | duty | 45 to 55 % | 49.66 % | 50.13 %, ss_cold | `osc`, extracted |
 | idd_run, VDD plus IBIAS | <= 600 uA, tt | 164.9 uA | | `osc`, extracted |
 | runs_tt and runs, good cycles | >= 99 % | 100 % | 100 % at every corner | `osc`, extracted |
-| osc_drift (project) | within 2 %/100 us | 0.54 %/100 us | 0.59 %/100 us, ss_cold | `osc`, extracted |
-| osc_current (project), window against the running current | within 5 % | -2.3 % | -2.5 %, ss_cold | `osc`, extracted |
+| osc_drift (project) | within 2 %/100 us | 0.39 %/100 us | 0.44 %/100 us, ss_cold | `osc`, extracted |
+| osc_current (project), window against the running current | within 5 % | -1.7 % | -1.9 %, ss_cold | `osc`, extracted |
+| clk_early (project), CLK edges while CLKOK is low | <= 0 | 0 | 0 at every corner | `osc`, extracted, logic with a count of 256 |
+| clk_lost (project), CLKRAW edges not passed after CLKOK | 0 to 1 | 0 | 0 at every corner | `osc`, extracted, logic with a count of 256 |
+| clk_short (project), shortest CLK high phase over the period | >= 45 % | 49.62 % | 49.62 %, tt | `osc`, extracted, logic with a count of 256 |
 | highest XG above VDD (project) | <= 0.3 V | 0.05 V | 0.07 V, ss_hot | `osc`, extracted |
 | lowest XG (project) | >= -0.3 V | 0.23 V | 0.16 V, ss_cold | `osc`, extracted |
 | oxide (project), on XG, XS, buffer input | <= 1.5 V | 1.25 V | 1.36 V, ff_hot | `osc`, extracted |
@@ -72,20 +77,34 @@ the one-finger T1 under `runs_tt`; the items still to build are in `signoff/pend
 | reen_xg_top (project), highest XG above VDD after EN rises | <= 0.3 V | 0.143 V | 0.206 V, ss_hot | `reen`, extracted |
 | reen_bufin_bottom and reen_bufin_top (project) | -0.3 V to VDD + 0.3 V | -0.110, 0.084 V | -0.151 V ss_cold, 0.105 V ss_hot | `reen`, extracted |
 | reen_t1_vdg and reen_t1_vgs (project), T1's oxide | <= 1.5 V | 1.26, 0.82 V | 1.35 V, 0.92 V, ff_hot | `reen`, extracted |
-| buf_start, buf_stable, buf_toggle, buf_noise_margin, buf_duty, buf_idd | as in the datasheet | | met at every corner | buffer benches, schematic |
+| buf_start, buf_stable, buf_toggle, buf_noise_margin, buf_duty, buf_idd | as in the datasheet | | met at every corner | buffer benches, schematic with the extraction's wire loads |
 | model_rn, the model's R_n against the transistors' | <= 10 % | 0.17 % | 0.29 %, ss_hot | `model`, model and extracted |
 | model_growth (project), envelope growth against (R_n - R1)/(2 L1) | within 10 % | 0.02 % | 0.03 %, ss_hot | `model`, model |
-| clkok_time, EN to CLKOK from 1 nA | <= 3 ms | 0.918 ms | 1.049 ms, ss_hot | `model`, model with the RTL |
-| clkok_time_fast (stretch) | <= 1.5 ms | 0.918 ms | 1.049 ms, ss_hot | `model`, model with the RTL |
-| logic_bench, failed checks of the Icarus testbench | <= 0 | 0 | no corners | `logic`, RTL, run G |
-| logic_reset, unknown CLK or CLKOK from the first EN low on | <= 0 | 0 | no corners | `logic`, RTL, run G |
-| slack_slow, worst of setup and hold, 5% derate | >= 0 ns | | 0.377 ns, hold, slow Liberty | `flow`, routed, run G |
-| slack_fast, worst of setup and hold, 5% derate | >= 0 ns | | 0.130 ns, hold, fast Liberty | `flow`, routed, run G |
-| routed, routing DRC and antenna violations | <= 0 | 0 | no corners | `flow`, routed, run G |
+| clkok_time, EN to CLKOK from 1 nA | <= 3 ms | 1.221 ms | 1.351 ms, ss_hot | `model`, model with the RTL |
+| clkok_time_fast (stretch) | <= 1.5 ms | 1.221 ms | 1.351 ms, ss_hot | `model`, model with the RTL |
+| clkok_amplitude (project), XG at CLKOK over its running amplitude | >= 50 % | 62.2 % | 61.1 %, ss_hot | `model`, model with the RTL |
+| logic_bench, failed checks of the Icarus testbench | <= 0 | 0 | no corners | `logic`, RTL |
+| logic_reset, unknown CLK or CLKOK from the first EN low on | <= 0 | 0 | no corners | `logic`, RTL |
+| slack_slow, worst of setup and hold, 5% derate | >= 0 ns | | 0.389 ns, hold, slow Liberty | `flow`, routed |
+| slack_fast, worst of setup and hold, 5% derate | >= 0 ns | | 0.134 ns, hold, fast Liberty | `flow`, routed |
+| routed, routing DRC and antenna violations | <= 0 | 0 | no corners | `flow`, routed |
 
-The three planted T1 faults and the planted AND gate (caught by `logic_bench`) run in the same CI: T1 typed as one finger reads 83.3 ohm at tt and 68.1 ohm at
-ss_hot and fails `rn`, but still runs the crystal (100% good cycles at tt), so its `runs_tt` entry stays a listed
-miss; T1's drain on XS, a dead amplifier, fails `runs_tt` with 0%.
+The planted faults run in the same CI, each a patch applied to a copy (`tests/faults/`):
+
+| fault | caught by | figure in run H |
+|---|---|---|
+| T1 typed as one finger | `rn` | 68.1 ohm at ss_hot, 83.3 ohm at tt |
+| the same, against `runs_tt` | listed miss | still runs the crystal with 100% good cycles at tt |
+| the same, against `clkok_time` | `clkok_time` | 3.45 ms at ss_hot, 3.35 ms at ss_cold (2.49 to 2.51 ms at tt and ff_hot) |
+| T1's drain on XS, a dead amplifier | `runs_tt` | 0% good cycles at tt |
+| the tail with one output unit instead of six | listed miss | R_n falls to about R1, the model bench stops without a figure |
+| the clock gate as a plain AND | `logic_bench` | 24 failed checks |
+
+The one-finger T1 still starts the crystal, but slowly, so the slip that `clkok_time` must catch is that one. With
+one tail unit the crystal grows at 171 per second at tt or not at all, 61 ms to the first edges, and the model
+bench stops before the start-up run rather than run past its 6 ms; signoff counts a stopped run as no catch, so
+that case stays a listed miss in `signoff/pending`. Run H took 1745 s on 8 cores, 832 s of it the rows and 826 s the faults, the longest of
+which is the one-finger T1's model start-up at ss_hot (about 14 minutes with its build).
 
 `osc` finds the running motional current itself from two bounding runs before its measured run (`im_run_ma`):
 0.671 mA at tt, 0.616 mA at ss_cold, 0.636 mA at ss_hot and 0.699 mA at ff_hot. The measured window lies 2.2 to
@@ -100,12 +119,14 @@ again: the start-up moves to the model.
 ends of supply and temperature, sf and fs, and passives against transistors), on the extracted macro and the
 buffer's schematic, and then `osc` at the crossing of least negative resistance and the one whose buffer duty is
 furthest from 50%. It writes [runs/crossings.txt](runs/crossings.txt), failures included. In its last run, on
-commit 16f7592, every bench ran through and every row held at every crossing. The least negative resistance
-was 168.5 ohm (ss devices with bcs passives, 1.08 V, 85 C) and the lowest buffer duty 48.3% (fs, 1.08 V, -40 C).
-Two re-enable figures came closest to their limits, 35 mV short each: T1's drain-to-gate voltage, 1.465 V of
-1.5 V (ff devices with wcs passives, 1.32 V, -40 C), and XG's top after EN rises, 0.265 V above VDD (ff, 1.08 V,
-85 C). `osc` at the two chosen crossings ran with 100% good cycles, its window 2.4 to 2.5% from the running
-current and XG's top at most 0.064 V above VDD.
+commit c697da1 (the buffer's benches with the drawn macro's wire loads, `osc` with the logic), every bench ran
+through and every row held at every crossing. The least negative resistance was 168.5 ohm (ss devices with bcs
+passives, 1.08 V, 85 C), the lowest buffer duty 48.0% (fs, 1.08 V, -40 C) and the smallest buffer toggle
+amplitude 27.1 mV (ss, 1.32 V, 85 C). Two re-enable figures came closest to their limits, 35 mV short each: T1's
+drain-to-gate voltage, 1.465 V of 1.5 V (ff devices with wcs passives, 1.32 V, -40 C), and XG's top after EN
+rises, 0.265 V above VDD (ff, 1.08 V, 85 C). `osc` at the two chosen crossings ran with 100% good cycles, its
+window 1.8 to 1.9% from the running current, XG's top at most 0.064 V above VDD, no CLK edge before CLKOK and
+its shortest CLK high phase 48.4% of the period.
 
 ## Clock-ok and the output gate
 
@@ -114,8 +135,9 @@ domain by two flip-flops, which then release a counter of CLKRAW's rising edges.
 CLKOK rises, so it rises on the (`EDGES` + 2)th rising edge of CLKRAW after EN, and it stays high until EN falls.
 CLK is CLKRAW through the kit's latch clock gate `sg13g2_lgcp_1`, enabled by CLKOK, so the first pulse on CLK is
 a whole one. EN low clears every flip-flop at once, and CLKOK also gates the latch's output, so CLK falls with EN
-even in a high phase. `EDGES` is 4096 until the amplifier model sets it so that XG has reached half its running
-amplitude by CLKOK at every corner. The counter has 12 bits for 4096, and the block holds 15 flip-flops.
+even in a high phase. `EDGES` is 8192, set on the amplifier model so that XG has reached half its running
+amplitude by CLKOK at every corner (61.1% at ss_hot, the least). The counter has 13 bits, and the block holds 16
+flip-flops.
 
 | port | direction | function |
 |---|---|---|
@@ -146,14 +168,15 @@ DRC and antenna violations left:
 flow/run.sh build/flow
 ```
 
-The logic's rows in the Results table come from run G, and the same figures from `signoff sim
-signoff/marxo.toml logic flow --corner tt --samples 0 --out build/ctl` on commit 669d4f2; they have no process
-corner, and the flow times the slow and fast Liberty itself. Both testbench runs, with 16 and with 4096 edges, passed every check with no unknown output. The worst
-setup slack is EN's release against its bound of a quarter period, 17.59 ns at the slow corner and 17.97 ns at
-the fast one, and the worst of each corner is a hold slack between counter bits. The routed block has 85
-standard cells, 1479 um2 of them, in a core of 4899 um2 (die 11542 um2, most of it the margin for the stock
-power ring), and the flow with its timing takes about a minute. The planted AND in place of the latch
-(`tests/faults/logic_and_gate.patch`) fails `logic_bench` in CI (24 failed checks in run G), as it did when first applied to a copy by hand: it failed 24 checks, two for each of the
+The logic's rows in the Results table come from run H, and the same figures from `signoff sim
+signoff/marxo.toml logic flow --corner tt --samples 0` on commit ad18e55; they have no process corner, and the
+flow times the slow and fast Liberty itself. Both testbench runs, with 16 and with 8192 edges, passed every
+check with no unknown output. The worst setup slack is EN's release against its bound of a quarter period,
+17.74 ns at the slow corner and 18.03 ns at the fast one, and the worst of each corner is the hold slack of
+count[10] on its own feedback. The routed block has 80 standard cells, 1510 um2 of them, in a core of 5240 um2 (die 11757 um2,
+most of it the margin for the stock power ring), and the flow with its timing takes about a minute. The planted
+AND in place of the latch
+(`tests/faults/logic_and_gate.patch`) fails `logic_bench` in CI (24 failed checks in run H), as it did when first applied to a copy by hand: it failed 24 checks, two for each of the
 six times that CLKOK rose: CLK rose on the very CLKRAW edge that raised CLKOK. The clean RTL passes. CLKOK's second gate at the output AND is not timed by OpenSTA, and needs no check, because CLKOK rises
 only while the latch holds its output low and falls only with EN.
 
@@ -208,12 +231,12 @@ pending list.
 | path | contents |
 |---|---|
 | `cells/` | hand-written SPICE, one block a file |
-| `benches/` | ngspice decks, one a bench, and the bench parts in `fixture.inc` |
-| `measure/` | Python posts of the benches and their shared waveform measurements |
-| `model/size_core.py` | critical-transconductance sizing of T1 from an operating-point run |
+| `benches/` | ngspice decks, one a bench, the bench parts in `fixture.inc`, the buffer's wire loads in `buf_wires.inc`, and the model bench's decks in `benches/model/` |
+| `measure/` | Python posts of the benches, their shared waveform measurements, and the datasheet's start-up plot (`make startup-png`) |
+| `model/` | the Verilog-A model of the sustaining amplifier, its fit and the `model` bench, and `size_core.py`, the critical-transconductance sizing of T1 from an operating-point run |
 | `rtl/` | `marxo_ctl`, SystemVerilog |
 | `tb/` | the Icarus testbench of `marxo_ctl` and the script that runs it for the `logic` bench |
-| `flow/` | the OpenROAD flow's configuration, constraints and run script for `marxo_ctl`, and its sign-off timing |
+| `flow/` | the OpenROAD flow's configuration, constraints and run script for `marxo_ctl`, its sign-off timing, and the routed picture (`make ctl-png`) |
 | `layout/` | the klayout.db script that draws `marxo_ana`, its picture, the merge of the extracted netlist's parallel fingers, and the project's own LU.b and wide-metal spacing measurement |
 | `tests/` | tests of the measurements and the sizing script, planted faults in `tests/faults/` |
 | `signoff/` | the sign-off configurations (`marxo.toml`, and `marxo_ana.toml` for the drawn macro), the locked limits and the pending list |

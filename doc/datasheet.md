@@ -10,7 +10,7 @@ squaring buffer turns XG into the rail-to-rail clock CLKRAW.
 The analog macro `marxo_ana` is drawn (98.5 by 84.7 um), and its rows are signed off on its extracted netlist.
 The edge counter, clock-ok and the glitch-free clock gate (`marxo_ctl`, pins CLK and CLKOK) are built and
 routed. A Verilog-A model of the sustaining amplifier, fitted at each corner from the extracted macro, runs the
-start-up with the logic through d_cosim; the count N = 4096 is not yet set on it. Each figure below names the run
+start-up with the logic through d_cosim, and the count N = 8192 is set on it. Each figure below names the run
 that made it and whether it comes from the schematic (transistors with junction areas, and estimated wire loads
 where the row says so), the extracted layout or the model, simulated in ngspice 45 with the kit's models. `signoff/pending` lists what is still open.
 
@@ -24,7 +24,7 @@ where the row says so), the extracted layout or the model, simulated in ngspice 
 | EN | input | high runs the oscillator, low powers every block down |
 | CLKRAW | output | squared crystal clock, held low while EN is low |
 | CLK | output | CLKRAW through a latch clock gate, from the first whole pulse after CLKOK rises; low while CLKOK is low |
-| CLKOK | output | clock-ok: high from the (N + 2)th rising edge of CLKRAW after EN rises until EN falls, N = 4096 until the model sets it |
+| CLKOK | output | clock-ok: high from the (N + 2)th rising edge of CLKRAW after EN rises until EN falls, N = 8192 |
 | VDD, VSS | supply | 1.2 V core supply and ground, one ground for substrate and circuits |
 
 ## Operating conditions
@@ -40,16 +40,18 @@ where the row says so), the extracted layout or the model, simulated in ngspice 
 
 ## Electrical characteristics
 
-From the `.ci/run` of commit 16f7592 (bench in brackets). The macro is simulated as extracted from its layout
-(Magic, capacitance only, parallel fingers merged by the kit's multiplier), the buffer's own benches on its
-schematic with estimated wire loads. "Range" spans tt, ss_cold (1.08 V, -40 C), ss_hot (1.08 V, 85 C) and
-ff_hot (1.32 V, 85 C). The start-up row comes from the model with the RTL, in the `.ci/run` of commit b14c657.
-Nothing here is measured on silicon.
+From the `.ci/run` of commit bab553b on a clean clone (run H; bench in brackets). The macro is simulated as
+extracted from its layout (Magic, capacitance only, parallel fingers merged by the kit's multiplier), the
+buffer's own benches on its schematic with the wire loads of that extraction. "Range" spans tt, ss_cold
+(1.08 V, -40 C), ss_hot (1.08 V, 85 C) and ff_hot (1.32 V, 85 C). The start-up rows come from the model with
+the RTL, fitted in the same run. Nothing here is measured on silicon.
 
 | parameter | tt | range over the corners | limit |
 |---|---|---|---|
 | frequency (osc) | 13.55629 MHz | 13.55626 to 13.55631 MHz | 13.553 to 13.567 MHz |
-| duty cycle of CLKRAW into the clock load (osc) | 49.66 % | 49.66 to 50.13 % | 45 to 55 % |
+| duty cycle of CLKRAW into the clock load (osc) | 49.66 % | 49.66 to 50.12 % | 45 to 55 % |
+| shortest CLK high phase after CLKOK, over the period (osc, logic with a count of 256) | 49.62 % | 49.62 to 50.05 % | >= 45 % (project) |
+| CLK edges while CLKOK is low; CLKRAW edges lost after CLKOK (osc) | 0; 0 | 0; 0 | 0; at most 1 (project) |
 | negative resistance at the crystal, small signal (rn) | 193 ohm | 169 to 213 ohm | >= 140 ohm |
 | negative resistance, 30 mismatch samples at ss_cold and ss_hot (rn) | | 166 to 216 ohm | >= 140 ohm |
 | running current, VDD plus IBIAS (osc) | 165 uA | 147 to 188 uA | <= 600 uA at tt |
@@ -59,25 +61,26 @@ Nothing here is measured on silicon.
 | highest XG above VDD (osc) | 0.05 V | 0.04 to 0.07 V | <= 0.3 V |
 | largest voltage across an oxide on XG, XS or the buffer input (osc) | 1.25 V | 1.13 to 1.36 V | <= 1.5 V |
 | motional current, running, found by the bench (osc) | 0.671 mA | 0.616 to 0.699 mA | |
-| drift of the motional current's envelope (osc) | 0.54 %/100 us | 0.50 to 0.59 %/100 us | within 2 %/100 us |
+| drift of the motional current's envelope (osc) | 0.39 %/100 us | 0.34 to 0.44 %/100 us | within 2 %/100 us |
 | lowest XG while ringing down in power-down (pd) | -0.030 V | -0.041 to -0.030 V | >= -0.3 V |
 | lowest XG with EN high again 8 us after it fell (reen) | -0.059 V | -0.080 to -0.028 V | >= -0.3 V |
 | highest XG above VDD after EN rises again (reen) | 0.14 V | 0.07 to 0.21 V | <= 0.3 V |
-| buffer bias settling after EN (bufstart, schematic) | 0.24 us | 0.15 to 0.27 us | <= 20 us |
-| buffer bias loop phase margin (bufloop, schematic) | 80 deg | 69 to 84 deg | >= 60 deg |
-| smallest XG swing that toggles CLKRAW (bufsense, schematic) | 13.6 mV | 12.1 to 20.3 mV | >= 5 mV |
-| buffer supply current with XG quiet (bufstart, schematic) | 34.7 uA | 4.7 to 92.6 uA | <= 120 uA |
-| start-up time, EN to clock-ok from 1 nA, N = 4096 (model with the RTL) | 0.92 ms | 0.90 to 1.05 ms | <= 3 ms |
+| buffer bias settling after EN (bufstart, schematic with wire loads) | 0.27 us | 0.18 to 0.31 us | <= 20 us |
+| buffer bias loop phase margin (bufloop, schematic with wire loads) | 87 deg | 83 to 89 deg | >= 60 deg |
+| smallest XG swing that toggles CLKRAW (bufsense, schematic with wire loads) | 28.0 mV | 28.0 to 35.9 mV | >= 5 mV |
+| buffer noise margin, hysteresis over its rms input noise (bufsense, schematic with wire loads) | 135 | 110 to 151 | >= 7 |
+| buffer supply current with XG quiet (bufstart, schematic with wire loads) | 34.7 uA | 4.7 to 92.6 uA | <= 120 uA |
+| start-up time, EN to clock-ok from 1 nA, N = 8192 (model with the RTL) | 1.22 ms | 1.20 to 1.35 ms | <= 3 ms (stretch 1.5 ms) |
+| XG's amplitude at CLKOK over its running amplitude (model with the RTL) | 62.2 % | 61.1 to 63.6 % | >= 50 % (project) |
 
 ## Crystal requirements
 
 The macro is designed for the crystal in the operating conditions (C0 6 pF with 10 pF and 60 pF of load). With
 these loads the smallest negative resistance at the crystal is 169.1 ohm at ss_hot, and 166.1 ohm in the worst of
-30 mismatch samples there (`rn`, extracted, the `.ci/run` of commit 16f7592). A crystal with a motional
+30 mismatch samples there (`rn`, extracted, run H). A crystal with a motional
 resistance up to 42 ohm therefore still sees four times its R1 at every corner, and up to 41 ohm under mismatch;
 R1 up to 166 ohm would still start, without that margin. A larger C0 or larger load capacitors lower the
-negative resistance: the figures hold for these values only. Over the corners, from the `.ci/run` of commit
-b14c657, whose rn figures equal those of 16f7592:
+negative resistance: the figures hold for these values only. Over the corners, from run H:
 
 | negative resistance at the crystal (rn, extracted) | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
@@ -111,30 +114,44 @@ times R1, and the width of T1 and the tail current that follow. T1 is forty 10 u
 The buffer couples XG through a 123 fF MIM capacitor into one inverter held at its trip point by an rhigh feedback
 resistor. A Schmitt trigger follows, then an output inverter that drives CLKRAW. The hysteresis is sized against
 the gain stage's own noise, so that CLKRAW stays still while XG carries only microvolts after EN rises, and it
-starts toggling on a 13.56 MHz swing of about 14 mV at XG.
+starts toggling on a 13.56 MHz swing of 27 to 34 mV at XG over the corners (extracted). In the drawn macro the
+input and the gain stage's output run side by side on neighbouring Metal3 tracks, and their 8.5 fF, multiplied by
+the stage's gain of about 27, halves the gain from XG. The buffer's schematic alone toggles at about 14 mV, so its
+benches carry the extraction's wire loads (`notes/buffer-toggle-extracted.md`). A grounded track between the two
+would bring the threshold to about 17 mV; no row asks for it.
 
 ## Clock-ok and the output clock
 
 EN is synchronised into the CLKRAW domain by two flip-flops, which then release a counter of CLKRAW's rising
 edges. CLKOK rises on the (N + 2)th rising edge after EN, two edges for the synchroniser and N counted, and CLK
-follows CLKRAW from the next whole pulse on. The count N is meant to let XG reach half its running amplitude by
-CLKOK at every corner, and it is to be set on the amplifier model. With N = 4096 the model's start-up reaches
-CLKOK 0.90 to 1.05 ms after EN, with XG at 35 to 40% of its running amplitude (see the model's section), so N is
-still too small for that aim.
+follows CLKRAW from the next whole pulse on. N = 8192 was set on the amplifier model so that XG has reached half
+its running amplitude by CLKOK at every corner: the model's start-up reaches CLKOK 1.20 to 1.35 ms after EN,
+with XG at 61 to 64% of its running amplitude (see the model's section). 4096 edges gave 37 to 43%, and 6144
+about 49 to 53% in a run carried on past CLKOK.
 
-| EN | state | CLKOK | CLK | analog macro |
+| EN | state | CLKOK | CLK | supply current, VDD plus IBIAS |
 |---|---|---|---|---|
-| low | power-down | low | low | powered down, CLKRAW held low |
-| high | start-up, fewer than N + 2 edges of CLKRAW since EN rose | low | low | crystal growing, CLKRAW from runt pulses to full swing |
-| high | running | high | CLKRAW, whole pulses only | running |
-| falls | any | low at once | low at once, which may cut a high phase short | powering down |
+| low | power-down, CLKRAW held low | low | low | 0.002 uA at tt, 0.111 uA at ff_hot (settled) |
+| high | start-up, fewer than N + 2 edges of CLKRAW since EN rose | low | low | about the running current |
+| high | running | high | CLKRAW, whole pulses only | 165 uA at tt, 147 to 188 uA over the corners |
+| falls | any | low at once | low at once, which may cut a high phase short | falls to the power-down current |
+
+The currents are those of the analog macro (`pd` and `osc`, extracted). The logic adds its own: OpenROAD's power
+report of the routed block gives 19.1 uW at the slow corner with the flow's default switching activity, about
+16 uA at 1.2 V, an estimate that no simulation here checks.
 
 Runt pulses of CLKRAW count as edges. A low pulse on EN of any width clears the count, and it starts again when
-EN rises. The logic's rows were met on `signoff sim` of commit 669d4f2: the Icarus testbench (RTL, counts of 16
-and 4096) failed no check and saw no unknown output from the first EN low on, and the routed block (OpenROAD,
-85 standard cells, 1479 um2 of cells) left no routing or antenna violation, with a worst slack of 0.377 ns at
-the slow Liberty and 0.130 ns at the fast one under a 5% derate. The picture is the routed block from the
-same run, inside the stock flow's margin for its power ring.
+EN rises. The Icarus testbench (RTL, counts of 16 and 8192) fails no check and sees no unknown output from the
+first EN low on. The routed block (OpenROAD, 80 standard cells and 1510 um2 of them, 16 flip-flops, in a core
+of 5240 um2) has no routing or antenna violation, with a worst slack of 0.389 ns at the slow Liberty and
+0.134 ns at the fast one under a 5% derate, both hold slacks of a counter bit on its own feedback (run H,
+and the same in `signoff sim` of the `logic` and `flow` benches on commit ad18e55). The picture is the routed
+block from that flow run, inside the stock flow's margin for its power ring (`make ctl-png`).
+
+On the transistors, `osc` carries the logic through d_cosim in its measured run, compiled with a count of 256 so
+that CLKOK rises inside the window, 19.04 us into the run. There CLK has no edge while CLKOK is low, loses no
+CLKRAW edge once the latch has opened, and its shortest high phase is 49.6 to 50.1% of the period over the
+corners, so the gate cuts no pulse (rows `clk_early`, `clk_lost` and `clk_short`).
 
 ![marxo_ctl as routed](marxo_ctl_routed.png)
 
@@ -237,7 +254,8 @@ transistors' current rises more slowly with the gate than that n implies (the tt
 gives a slope factor of 1.27), so the fit places T1 nearer moderate inversion, its forward current 0.09 to
 0.18 of I_S, to match g_m at the operating point. Its current stays within 5.8 to 9.0% of the transistors' for currents within a factor
 of ten of the operating one, and departs further beyond that. The large-signal figures of the model, its running
-amplitude in particular, are therefore estimates until they are checked against the transistors.
+amplitude in particular, are therefore checked against the transistors: the running motional current on the
+model lies within 1.6% of the one `osc` finds on the extracted macro (start-up table below).
 
 ### Start-up from EN
 
@@ -252,17 +270,34 @@ rail-to-rail transition. `rtl/marxo_ctl.sv` runs in Icarus through d_cosim and c
 |---|---|---|---|---|---|
 | toggle amplitude of the macro's buffer at XG, extracted (mV) | 27.1 | 34.2 | 27.5 | 33.1 | |
 | tenth CLKRAW edge after EN (ms) | 0.617 | 0.655 | 0.747 | 0.600 | |
-| EN to CLKOK (clkok_time, ms) | 0.918 | 0.956 | 1.049 | 0.902 | <= 3, stretch <= 1.5 |
-| XG's amplitude at CLKOK (mV) | 194 | 195 | 173 | 208 | |
-| motional current at CLKOK (uA) | 256 | 256 | 227 | 275 | |
+| EN to CLKOK (clkok_time, ms) | 1.221 | 1.258 | 1.351 | 1.204 | <= 3, stretch <= 1.5 |
+| XG's amplitude at CLKOK (mV) | 313 | 290 | 288 | 334 | |
+| motional current at CLKOK (uA) | 418 | 386 | 385 | 447 | |
+| running motional current on the model (mA) | 0.679 | 0.614 | 0.636 | 0.710 | |
+| running motional current on the transistors (osc, extracted, mA) | 0.671 | 0.616 | 0.636 | 0.699 | |
+| XG's running amplitude on the model (mV) | 503 | 456 | 471 | 526 | |
+| XG's amplitude at CLKOK over the running one (clkok_amplitude, %) | 62.2 | 63.6 | 61.1 | 63.5 | >= 50 |
 
-The growth to the buffer's toggle amplitude takes 0.6 to 0.75 ms and the count of `marxo_ctl` 0.3 ms more.
-XG's amplitude at CLKOK is 35 to 40% of the 0.48 to 0.52 V that the transistors run at, not the half that the
-count is meant to reach.
+![start-up on the model](startup_model.png)
 
-All figures in this section come from one run of `signoff sim signoff/marxo.toml model --corner
-tt,ss_cold,ss_hot,ff_hot --samples 0 --out build/model` on commit 730915c with `rtl/marxo_ctl.sv` of the logic's
-commit 669d4f2, transistors extracted, model fitted in the same run.
+The bias rises within a few microseconds of EN, and that step itself rings the crystal up to about 30 nA, so the
+growth starts from there. The crystal then grows as e^(t/tau) with tau = 2 L1/(R_n - R1), and reaches the
+buffer's toggle amplitude 0.6 to 0.75 ms after EN. The count of 8192 edges takes 0.60 ms more, while the tail
+current bends the growth towards the running amplitude. The slowest corner is ss_hot, where R_n is least.
+
+The running amplitude on the model is found as `osc` finds it on the transistors: runs of 40 us from a seeded
+motional current at 0.35 and 1.05 mA, then the zero of the envelope's growth on a straight line in 1/A, until
+the envelope drifts by 0.1% per 100 us or less (0.03% or less here). It agrees with the transistors' running
+current within 1.6% at every corner. XG's amplitude is half its peak-to-peak, over the last microsecond before
+CLKOK and over the last 2 us of the running run. From the first CLKRAW edge on, every edge of CLKRAW is an event
+of the digital part, and the integration loses a little of the crystal's energy at each, so the amplitude at
+CLKOK reads about 11% low at tt (`notes/model-startup-event-damping.md`). The row errs on the safe side, and
+t_clkok is not affected.
+
+The parameter tables above come from one run of `signoff sim signoff/marxo.toml model --corner
+tt,ss_cold,ss_hot,ff_hot --samples 0 --out build/model` on commit 730915c; the fit has not changed since. The
+start-up table comes from the `.ci/run` of commit bab553b (run H), and the plot from `make startup-png`
+on commit ad18e55, whose figures equal run H's. Transistors extracted, model fitted in the same run.
 
 ## Layout
 
@@ -309,6 +344,6 @@ counterpart in the published design.
   (a hand estimate from the plan's crystal, not a run).
 - Stop using CLK and CLKRAW before taking EN low, because power-down may shorten the last high phase.
 - The buffer's bias settles within 0.3 us of EN rising (row buf_start). From 1 nA of motional current CLKOK
-  rises 0.90 to 1.05 ms after EN on the model with the logic (N = 4096), with the tenth CLKRAW edge at 0.60 to
+  rises 1.20 to 1.35 ms after EN on the model with the logic (N = 8192), with the tenth CLKRAW edge at 0.60 to
   0.75 ms. On the transistors the 20th CLKRAW edge came 516 us after EN at tt (a 700 us run of the start-up
   deck, schematic, `notes/startup-timestep.md`).
