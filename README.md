@@ -119,7 +119,9 @@ again: the start-up moves to the model.
 ends of supply and temperature, sf and fs, and passives against transistors), on the extracted macro and the
 buffer's schematic, and then `osc` at the crossing of least negative resistance and the one whose buffer duty is
 furthest from 50%. It writes [runs/crossings.txt](runs/crossings.txt), failures included. In its last run, on
-commit c697da1 (the buffer's benches with the drawn macro's wire loads, `osc` with the logic), every bench ran
+commit c697da1 (the buffer's benches with the drawn macro's wire loads, `osc` with the logic, before `osc`
+gave the host's bias line 100 fF, which moved its figures at tt by under 0.01 points: drift 0.387 %/100 us
+and window -1.69 % with it, 0.387 and -1.70 without), every bench ran
 through and every row held at every crossing. The least negative resistance was 168.5 ohm (ss devices with bcs
 passives, 1.08 V, 85 C), the lowest buffer duty 48.0% (fs, 1.08 V, -40 C) and the smallest buffer toggle
 amplitude 27.1 mV (ss, 1.32 V, 85 C). Two re-enable figures came closest to their limits, 35 mV short each: T1's
