@@ -11,7 +11,7 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
-from waveform import MeasureError, read_wrdata  # noqa: E402
+from waveform import MeasureError, cycle_extremes, read_wrdata  # noqa: E402
 
 SPAN = 5e-6     # envelope window, many carrier periods at the waveform's 100 ns spacing
 
@@ -22,14 +22,11 @@ def envelope(time, values, span=SPAN):
     if len(edges) < 3:
         raise MeasureError("the waveform spans fewer than two envelope windows")
     index = np.searchsorted(time, edges)
-    centres, amplitudes = [], []
-    for start, stop in zip(index[:-1], index[1:]):
-        if stop - start < 5:
-            raise MeasureError("an envelope window holds fewer than five samples")
-        chunk = values[start:stop]
-        centres.append(0.5 * (time[start] + time[stop - 1]))
-        amplitudes.append(0.5 * (chunk.max() - chunk.min()))
-    return np.array(centres), np.array(amplitudes)
+    if np.any(np.diff(index) < 5):
+        raise MeasureError("an envelope window holds fewer than five samples")
+    low, high = cycle_extremes(time, values, edges)
+    centres = 0.5 * (time[index[:-1]] + time[index[1:] - 1])
+    return centres, 0.5 * (high - low)
 
 
 def printed(log_text, name):

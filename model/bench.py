@@ -188,6 +188,15 @@ def read_table(path, columns, min_rows=10):
     return data
 
 
+def read_runs(path, vectors, min_rows=10):
+    """Table of wrdata with `vectors` vectors, each behind a time column of its own; the time columns must
+    all be the same."""
+    data = read_table(path, 2 * vectors, min_rows)
+    if any(not np.array_equal(data[:, column], data[:, 0]) for column in range(2, 2 * vectors, 2)):
+        raise BenchError(f"{path.name}: the time columns differ")
+    return data
+
+
 # FIT
 def fit_parameters(folder, pins, sweep, vdd, ut):
     """Every parameter of marxo_amp from the pin run and the sweeps."""
@@ -252,9 +261,7 @@ def fit_parameters(folder, pins, sweep, vdd, ut):
 def buffer_toggle(folder, xg0, vdd):
     """Smallest 13.56 MHz amplitude at XG that toggles CLKRAW, on the macro's own buffer."""
     run_deck(folder, "toggle_transistors", prepare(DECKS / "toggle_transistors.sp", {"xg0": xg0}), [])
-    data = read_table(folder / "toggle.txt", 4, min_rows=1000)
-    if not np.array_equal(data[:, 2], data[:, 0]):
-        raise BenchError("toggle.txt: the time columns differ")
+    data = read_runs(folder / "toggle.txt", 2, min_rows=1000)
     try:
         return toggle_amplitude(data[:, 0], data[:, 1], data[:, 3], vdd)
     except MeasureError as error:
@@ -282,10 +289,8 @@ def fit_enable_times(folder, params, xg0, xs0):
     time constant that gives the model XG's rise of the transistors: the time to 1 - 1/e of its way."""
     run_deck(folder, "enable_transistors",
              prepare(DECKS / "enable_transistors.sp", {"xg0": xg0, "xs0": xs0, "pumptest": PUMP_TEST_V}), [])
-    data = read_table(folder / "enable_transistors.txt", 10, min_rows=1000)
+    data = read_runs(folder / "enable_transistors.txt", 5, min_rows=1000)
     time = data[:, 0]
-    if any(not np.array_equal(data[:, column], time) for column in range(2, 10, 2)):
-        raise BenchError("enable_transistors.txt: the time columns differ")
     times = {"tautail": fit.settle_time(time, data[:, 1], ENABLE_STEP)}
     times["tauclamp"], times["kclamp"] = fit.fit_clamp_release(time, -data[:, 5], ENABLE_STEP)
     times["ipump"], times["vpump"], times["tpump"] = fit.fit_pump(
@@ -326,16 +331,14 @@ def running_point(folder, card, crystal, seed):
     """The model's envelope, its growth and XG's amplitude over the window, from a seeded motional current."""
     run_deck(folder, "running_model",
              prepare(DECKS / "running_model.sp", {"seed": seed}, model_card=card, transistors=False), [])
-    data = read_table(folder / "running.txt", 8, min_rows=1000)
+    data = read_runs(folder / "running.txt", 4, min_rows=1000)
     time = data[:, 0]
-    if any(not np.array_equal(data[:, column], time) for column in range(2, 8, 2)):
-        raise BenchError("running.txt: the time columns differ")
     inductance, capacitance = crystal["l1_h"], crystal["c1_f"]
     arm_voltage = data[:, 3] - data[:, 5]
     rate, _, _ = fit.growth_rate(time, data[:, 1], arm_voltage, arm_voltage[0], inductance, capacitance,
                                  *RUNNING_WINDOW)
     window = (time >= RUNNING_WINDOW[0]) & (time <= RUNNING_WINDOW[1])
-    energy = inductance * data[window, 1] ** 2 + capacitance * (arm_voltage[window] - arm_voltage[0]) ** 2
+    energy = fit.arm_energy(data[window, 1], arm_voltage[window], arm_voltage[0], inductance, capacitance)
     envelope = math.sqrt(float(np.mean(energy)) / inductance)
     last = time >= RUNNING_WINDOW[1] - RUNNING_TAIL
     xg_amplitude = float(np.max(data[last, 7]) - np.min(data[last, 7])) / 2
@@ -414,9 +417,7 @@ def run_bench(folder):
                      ["xg_model_v", "xs_model_v", "rn_model_ohm"])
     crystal = run_deck(folder, "growth_model", prepare(DECKS / "growth_model.sp", model_card=card, transistors=False),
                        ["l1_h", "c1_f", "r1_ohm"])
-    growth = read_table(folder / "growth.txt", 8, min_rows=1000)
-    if any(not np.array_equal(growth[:, column], growth[:, 0]) for column in range(2, 8, 2)):
-        raise BenchError("growth.txt: the time columns differ")
+    growth = read_runs(folder / "growth.txt", 4, min_rows=1000)
     try:
         # C1 holds XG's bias at rest, from the operating point at t = 0
         arm_voltage = growth[:, 3] - growth[:, 5]

@@ -367,8 +367,7 @@ def growth_rate(time, current, voltage, rest, inductance, capacitance, start, st
     time = monotonic_rising(time, "time")
     if not time[0] <= start < stop <= time[-1]:
         raise FitError(f"the window {start:.4g} to {stop:.4g} s lies outside the run")
-    swing = np.asarray(voltage, dtype=float) - rest
-    energy = inductance * np.asarray(current, dtype=float) ** 2 + capacitance * swing ** 2
+    energy = arm_energy(current, voltage, rest, inductance, capacitance)
     if np.any(energy[(time >= start) & (time <= stop)] <= 0):
         raise FitError("the arm holds no energy in the window")
 
@@ -380,6 +379,12 @@ def growth_rate(time, current, voltage, rest, inductance, capacitance, start, st
 
     middle = 0.5 * (start + stop)
     return rate(start, stop), rate(start, middle), rate(middle, stop)
+
+
+def arm_energy(current, voltage, rest, inductance, capacitance):
+    """Energy stored in the motional arm, L i^2 + C v^2, with v the capacitor's voltage from its rest level."""
+    swing = np.asarray(voltage, dtype=float) - rest
+    return inductance * np.asarray(current, dtype=float) ** 2 + capacitance * swing ** 2
 
 
 def expected_growth(rn, r1, l1):
@@ -422,6 +427,6 @@ def small_signal_ratio(time, response, drive, start, stop):
     response = np.asarray(response, dtype=float)[keep]
     drive = np.asarray(drive, dtype=float)[keep]
     drive_rms = float(np.std(drive))
-    if drive_rms <= 1e-9 * float(np.max(np.abs(drive))) or drive_rms == 0:
+    if drive_rms <= 1e-9 * float(np.max(np.abs(drive))):
         raise FitError("the drive does not move in the window")
     return float(np.std(response)) / drive_rms

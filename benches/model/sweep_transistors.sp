@@ -29,7 +29,6 @@ Vxs xs 0 {xs0}
 .csparam xs_step={xs0 + step}
 .csparam vdd_step={vdd + 0.02}
 .csparam xg_rest={xg0}
-.csparam vdd_rest={vdd}
 .csparam xs_rest={xs0}
 
 .control
