@@ -37,6 +37,7 @@ CLAMP_TEST_V = 0.05    # XG above VSS where the clamp's resistance is read, V
 PUMP_TEST_V = 0.1      # XG above VSS where the pump's fall is read, V
 ENABLE_STEP = 3e-6     # EN's rise in the enable decks, s
 BIAS_SEARCH = (1e-9, 1e-4)  # bounds of the divider's time constant, s
+BIAS_TOLERANCE = 1e-4      # the divider's time constant is searched to this share of itself
 
 # GROWTH WINDOW
 # The kick at t = 0 starts the arm with the bias at rest; the window begins once the load network's own
@@ -311,7 +312,7 @@ def fit_enable_times(folder, params, xg0, xs0):
     if not rise(low) <= target <= rise(high):
         raise BenchError(f"no divider time constant from {low:.3g} to {high:.3g} s gives XG's rise of "
                          f"{target * 1e6:.4g} us")
-    for _ in range(30):
+    while high / low > 1 + BIAS_TOLERANCE:
         middle = math.sqrt(low * high)
         if rise(middle) < target:
             low = middle

@@ -17,10 +17,10 @@ Namp xg xs en vdd 0 amp
 Xload xg xs bench_loads
 Xarm xg bench_motional im0=1u
 
-* Trap keeps the crystal's energy; a step of 0.1 ns shifts only its frequency, by -(w h)^2/12 = -6 ppm.
+* The start-up deck's integration, trap at T/50, so that this run checks its growth.
 .save v(xg) i(v.xarm.vm) v(xarm.m1) v(xarm.m2)
 .options method=trap vntol=1n abstol=1e-15
-.tran 0.1n 60u 0 0.1n
+.tran 0.1n 60u 0 1.474n
 
 .control
 pre_osdi ../../build/marxo_amp.osdi

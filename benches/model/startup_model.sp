@@ -49,15 +49,23 @@ Aen_logic [en_d por_d] en_logic either
 .model either d_or
 Actl [clkraw en_logic] [clkok_d clk_d] ctl
 .model ctl d_cosim simulation="ivlng" sim_args=["marxo_ctl.vvp"]
-Aout [clk_d clkok_d clkraw] [clk clkok clkraw_a] logic
+Aout [clk_d clkok_d tenth] [clk clkok tenth_a] logic
 .model logic dac_bridge out_low=0 out_high={vdd}
 
-* A 1 nA start needs tight absolute tolerances, and gear would damp it away: trap at T/100.
+* TENTH EDGE OF CLKRAW
+* CLKRAW stays digital: a bridge's ramps put breakpoints on the analog side, and the first-order step that trap
+* takes after each one drains the crystal (notes/model-startup-event-damping.md). A divider marks the tenth
+* rising edge with one fall instead.
+Atenth clkraw tenth tenth_edge
+.model tenth_edge d_fdiv div_factor=65536 high_cycles=9
+
+* A 1 nA start needs tight absolute tolerances, and gear would damp it away. Trap keeps the crystal's energy,
+* so a step of T/50 only lowers every frequency of the run by (w h)^2/12 = 0.13%; the growth deck uses the same.
 .options method=trap vntol=1n abstol=1e-15
-.save v(xg) v(clkok) v(clkraw_a) i(v.xarm.vm)
+.save v(xg) v(clkok) v(tenth_a) i(v.xarm.vm)
 * The 100 ns print step only sets the spacing of the waveform written for the datasheet, which runs on
 * to tstop with zeros after the stop.
-.tran 100n {tstop} 0 0.737n
+.tran 100n {tstop} 0 1.474n
 .csparam clkok_high={0.9*vdd}
 .csparam clkok_level={0.75*vdd}
 .csparam half_vdd={vdd/2}
@@ -69,7 +77,7 @@ pre_osdi ../../build/marxo_amp.osdi
 stop when v(clkok) > $&clkok_high
 run
 meas tran t_clkok when v(clkok)=$&clkok_level rise=1
-meas tran t_edge10 when v(clkraw_a)=$&half_vdd rise=10
+meas tran t_edge10 when v(tenth_a)=$&half_vdd fall=1
 let t_before = t_clkok - 1u
 meas tran im_clkok max i(v.xarm.vm) from=$&t_before to=$&t_clkok
 meas tran xg_hi max v(xg) from=$&t_before to=$&t_clkok

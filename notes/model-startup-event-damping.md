@@ -1,4 +1,4 @@
-# Digital events slow the model's growth after the first edge
+# Digital events slowed the model's growth after the first edge
 
 When the count was raised from 4096 to 8192, the start-up deck of the model bench was first run on past CLKOK
 with the count of 4096, so that XG's amplitude could be read at every candidate count in one run. At tt that run
@@ -7,13 +7,19 @@ read 295 mV on XG at 1.2205 ms, the time at which the run with a count of 8192 r
 read 353 mV at the same moment, and 211 mV at 0.918 ms, where the bench with its toggling CLKRAW reads 194 mV.
 Changing the print step from 0.5 ns to 100 ns changed nothing (312.91 mV both ways).
 
-Cause: every edge of CLKRAW, and of CLK once CLKOK is high, is an event of the digital part of the deck, and
-ngspice puts a breakpoint on it. The trapezoidal rule restarts with a first-order step after every breakpoint,
-and that step loses a little of the crystal's energy. Two to four such steps a period act as a few ohms more of R1,
-so from the first edge on the crystal grows more slowly than the amplifier makes it.
+Cause: the deck brought CLKRAW back to the analog side through a `dac_bridge`, only to measure its tenth rising
+edge. The bridge puts a breakpoint at the start and the end of every output ramp, and the trapezoidal rule
+restarts with a first-order step after every breakpoint, which loses a little of the crystal's energy. Four such
+steps a period act as a few ohms more of R1, so from the first edge on the crystal grew more slowly than the
+amplifier made it. The bridges into the logic and the logic itself cost nothing: with CLKRAW kept digital, the
+same deck at tt (T/100) read 353.1 mV at CLKOK, as the run that never toggles, and CLKOK at 1.22058 ms
+(1.22057 ms with the bridge).
 
-Fix: none in the deck. The growth up to the first edges has no events, and the count that follows is fixed, so
-t_clkok_ms is not affected. XG's amplitude at CLKOK is read low, by about 11% at tt, so `clkok_amplitude`
-(62.2% at tt, 61.1% at ss_hot, the least, in the runs of the final model bench) errs on the safe side. The model's
-running amplitude comes from a deck without the logic and is not affected. `osc` shows the same effect of the
-logic's events on its measured growth (`notes/osc-logic-one-icarus-run.md`).
+Fix: CLKRAW stays digital, and a `d_fdiv` whose output falls on the tenth rising edge marks that edge with one
+transition. With the breakpoints gone the step could also be raised from T/100 to T/50: at tt XG read 352.6 mV
+at CLKOK and CLKOK came at 1.2232 ms, and the run took 45 s on one core against 72 s. With the bridge, T/50 read
+256.8 mV, so the two changes go together. Steps of T/33 and T/25 ran in 42 and 43 s, as the truncation-error
+control then sets the step. The growth deck, the known answer for this integration, runs at the same step: its
+growth at tt went from 11.478 to 11.433 per ms, -0.37% from (R_n - R1)/(2 L1) against +0.02% at 0.1 ns. These
+runs were made by hand on copies of the bench's decks at tt; `clkok_amplitude` in the bench rose from 62.2% to
+70.1% at tt.
