@@ -55,7 +55,7 @@ startup-png: build
 		build/model/spec/model/ss_hot ss_hot
 
 test:
-	$(PYTHON) -m pytest -q tests
+	$(PYTHON) -m pytest -q -n auto tests
 
 run: build
 	signoff sim signoff/marxo.toml osc rn --corner $(CORNER) --samples 0 --out build/run

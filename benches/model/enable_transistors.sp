@@ -50,10 +50,11 @@ Xclk_bias clk_bias vdd bench_load
 * As in benches/rn.sp: a start near the bias keeps the operating point from falling back to a transient one.
 .nodeset v(xg)={0.6*vdd} v(xs)={0.25*vdd} v(clk_bias)=0 v(clk_tail)=0 v(clk_low)=0 v(clk_up)=0
 
-* No resonator here, so gear serves.
+* No resonator here, so gear serves. Its error control resolves the edges after EN rises, and 20 ns caps
+* the step over the slow settling.
 .options method=gear
 .save i(vxs) i(vxg_low) i(vxg_up) v(xg) v(xs)
-.tran 1n 43u 0 5n
+.tran 1n 43u 0 20n
 
 .control
 run

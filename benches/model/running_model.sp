@@ -19,7 +19,7 @@ Namp xg xs en vdd 0 amp
 Xload xg xs bench_loads
 Xarm xg bench_motional im0={seed}
 
-* Trap, as the start-up deck integrates, at T/100.
+* Trap at T/100, which keeps the crystal's energy.
 .save v(xg) i(v.xarm.vm) v(xarm.m1) v(xarm.m2)
 .options method=trap
 .tran 0.5n 40u 0 0.737n

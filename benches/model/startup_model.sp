@@ -72,6 +72,10 @@ Atenth clkraw tenth tenth_edge
 
 .control
 pre_osdi ../../build/marxo_amp.osdi
+* XSPICE lowers trtol from 7 to 1 in a netlist with A devices, and at T/50 the truncation error then rejects
+* steps. Icarus cannot step back, so a step rejected after an event of the logic makes the shim report a time
+* reversal, which fails the bench. With trtol at 7 the run rejects under ten steps at tt.
+set xtrtol = 7
 * The run ends at CLKOK, which a slow amplifier may reach past the 3 ms limit, so tstop is twice that.
 * A CLKOK that never rises leaves the measures below failed, and the bench fails.
 stop when v(clkok) > $&clkok_high

@@ -15,14 +15,14 @@ Ven en_src 0 {vdd}
 Ren en_src en 1k
 
 * MACRO, LOADS AND A GROWING SINE AT XG
-* As in benches/bufsense.sp, through R1 of the crystal at resonance, but growing 10 mV/us from 1 us to 100 mV,
+* As in benches/bufsense.sp, through R1 of the crystal at resonance, but growing 10 mV/us from 0.2 us to 100 mV,
 * four times as fast, so that the run on the extracted macro stays short: the swing grows 0.74 mV a period, and
 * the toggle amplitude reads at most that much high. The gate bias's own source sits behind Rg, so the drive
 * sets XG's level.
 Xanalog xg xs ib_src en clkraw vdd 0 marxo_ana
 Xload xg xs bench_loads
 Xclk clkraw vdd bench_load
-Vramp ramp 0 pwl(0 0 1u 0 11u 0.1)
+Vramp ramp 0 pwl(0 0 0.2u 0 10.2u 0.1)
 Bdrive xg_src 0 v = {xg0} + v(ramp)*sin(2*pi*13.56e6*time)
 Rsd xg_src xg 35
 
@@ -32,7 +32,7 @@ Rsd xg_src xg 35
 * Gear and a 0.1 ns step, as benches/bufsense.sp toggles its buffer.
 .options method=gear
 .save v(xg) v(clkraw)
-.tran 0.1n 11u 0 0.1n
+.tran 0.1n 10.2u 0 0.1n
 .csparam rail_high={0.9*vdd}
 .csparam rail_low={0.1*vdd}
 .csparam half_vdd={vdd/2}
