@@ -84,10 +84,10 @@ carries this file.
      - The model deck's amplitude at CLKOK against the running one, and the logic bench's runt pulses.
      - in CI: ``EDGES`` = 8192, set on the model, whose bench finds the model's own running amplitude (drift
        0.1% per 100 us or less) and holds XG's amplitude over the last microsecond before CLKOK to half of it
-       (project row ``clkok_amplitude``, 61.1% at ss_hot, the least, in the ``.ci/run`` of bab553b); CLKOK 1.20
-       to 1.35 ms after EN; runt pulses in ``logic_bench``. Digital events damp the
-       model's crystal a little after the first edge, so the amplitude at CLKOK reads low
-       (``notes/model-startup-event-damping.md``)
+       (project row ``clkok_amplitude``, 69.0% at ss_hot, the least, in the ``.ci/run`` of the tree of 29042a6);
+       CLKOK 1.21 to 1.35 ms after EN; runt pulses in ``logic_bench``. CLKRAW stays digital in the model's deck,
+       because bridging it back to the analog side damped the crystal at every edge and read the amplitude
+       about 11% low (``notes/model-startup-event-damping.md``)
    * - R8
      - No transistor run ever sees CLK, so a dead or mis-wired output path passes every transistor row.
      - medium

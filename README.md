@@ -27,15 +27,16 @@ XG's bias up while the crystal may still ring, so EN may rise at any moment of t
 clock-ok and the glitch-free clock gate (`marxo_ctl`) are built and routed. A Verilog-A model of the sustaining
 amplifier (`model/marxo_amp.va`), fitted at each corner from the extracted macro, runs the start-up from 1 nA of
 motional current with `marxo_ctl` through ngspice's d_cosim. Its count, `EDGES` = 8192, is set on the model so
-that CLKOK rises with XG at half its running amplitude or more (61 to 64% over the corners). `osc` carries the
+that CLKOK rises with XG at half its running amplitude or more (69 to 72% over the corners). `osc` carries the
 logic too, so the transistor run sees CLK and CLKOK. `signoff/pending` lists what is still open.
 
 ![marxo_ana as drawn](doc/marxo_ana_layout.png)
 
 ## Results
 
-Every figure below is from the `.ci/run` of commit bab553b on a clean clone with an empty HOME (run H, 1745 s on
-8 cores) unless the row names another run. `signoff/marxo.toml` simulates the drawn macro's extracted netlist in every bench that
+Every figure below is from the `.ci/run` of the tree of commit 29042a6 on a clean clone with an empty HOME (run I,
+1358 s on 8 cores) unless the row names another run. Outside the `model` bench every figure equals that of run H
+(the `.ci/run` of commit bab553b), `bufsense`'s to seven digits. `signoff/marxo.toml` simulates the drawn macro's extracted netlist in every bench that
 holds it: Magic's extraction (capacitance only) with each transistor's parallel fingers merged into one finger
 times the kit's multiplier m by `layout/merge_fingers.py`, which simulates exactly as Magic's own netlist (`rn`
 the same to 1e-9) in half the time ([notes/extracted-osc-time.md](notes/extracted-osc-time.md)). The buffer's own
@@ -79,10 +80,10 @@ row or part that is not built.
 | reen_t1_vdg and reen_t1_vgs (project), T1's oxide | <= 1.5 V | 1.26, 0.82 V | 1.35 V, 0.92 V, ff_hot | `reen`, extracted |
 | buf_start, buf_stable, buf_toggle, buf_noise_margin, buf_duty, buf_idd | as in the datasheet | | met at every corner | buffer benches, schematic with the extraction's wire loads |
 | model_rn, the model's R_n against the transistors' | <= 10 % | 0.17 % | 0.29 %, ss_hot | `model`, model and extracted |
-| model_growth (project), envelope growth against (R_n - R1)/(2 L1) | within 10 % | 0.02 % | 0.03 %, ss_hot | `model`, model |
-| clkok_time, EN to CLKOK from 1 nA | <= 3 ms | 1.221 ms | 1.351 ms, ss_hot | `model`, model with the RTL |
-| clkok_time_fast (stretch) | <= 1.5 ms | 1.221 ms | 1.351 ms, ss_hot | `model`, model with the RTL |
-| clkok_amplitude (project), XG at CLKOK over its running amplitude | >= 50 % | 62.2 % | 61.1 %, ss_hot | `model`, model with the RTL |
+| model_growth (project), envelope growth against (R_n - R1)/(2 L1) | within 10 % | -0.37 % | -0.38 %, ss_cold | `model`, model |
+| clkok_time, EN to CLKOK from 1 nA | <= 3 ms | 1.224 ms | 1.353 ms, ss_hot | `model`, model with the RTL |
+| clkok_time_fast (stretch) | <= 1.5 ms | 1.224 ms | 1.353 ms, ss_hot | `model`, model with the RTL |
+| clkok_amplitude (project), XG at CLKOK over its running amplitude | >= 50 % | 70.1 % | 69.0 %, ss_hot | `model`, model with the RTL |
 | logic_bench, failed checks of the Icarus testbench | <= 0 | 0 | no corners | `logic`, RTL |
 | logic_reset, unknown CLK or CLKOK from the first EN low on | <= 0 | 0 | no corners | `logic`, RTL |
 | slack_slow, worst of setup and hold, 5% derate | >= 0 ns | | 0.389 ns, hold, slow Liberty | `flow`, routed |
@@ -91,11 +92,11 @@ row or part that is not built.
 
 The planted faults run in the same CI, each a patch applied to a copy (`tests/faults/`):
 
-| fault | caught by | figure in run H |
+| fault | caught by | figure in run I |
 |---|---|---|
 | T1 typed as one finger | `rn` | 68.1 ohm at ss_hot, 83.3 ohm at tt |
 | the same, against `runs_tt` | listed miss | still runs the crystal with 100% good cycles at tt |
-| the same, against `clkok_time` | `clkok_time` | 3.45 ms at ss_hot, 3.35 ms at ss_cold (2.49 to 2.51 ms at tt and ff_hot) |
+| the same, against `clkok_time` | `clkok_time` | 3.46 ms at ss_hot, 3.37 ms at ss_cold (2.49 to 2.51 ms at tt and ff_hot) |
 | T1's drain on XS, a dead amplifier | `runs_tt` | 0% good cycles at tt |
 | the tail with one output unit instead of six | listed miss | R_n falls to about R1, the model bench stops without a figure |
 | the clock gate as a plain AND | `logic_bench` | 24 failed checks |
@@ -103,8 +104,15 @@ The planted faults run in the same CI, each a patch applied to a copy (`tests/fa
 The one-finger T1 still starts the crystal, but slowly, so the slip that `clkok_time` must catch is that one. With
 one tail unit the crystal grows at 171 per second at tt or not at all, 61 ms to the first edges, and the model
 bench stops before the start-up run rather than run past its 6 ms; signoff counts a stopped run as no catch, so
-that case stays a listed miss in `signoff/pending`. Run H took 1745 s on 8 cores, 832 s of it the rows and 826 s the faults, the longest of
-which is the one-finger T1's model start-up at ss_hot (about 14 minutes with its build).
+that case stays a listed miss in `signoff/pending`.
+
+Run I took 1358 s on 8 cores: 27 s of tests, 827 s of rows and 472 s of faults, the longest of which is the
+one-finger T1's `model` bench at the four corners in turn (471 s). Run H had spent 832 s on the rows and 826 s
+on the faults. On the machine of run I, the `.ci/run` of commit 29a86cc, which already ran the model's start-up
+at T/50 with CLKRAW kept digital ([notes/model-startup-event-damping.md](notes/model-startup-event-damping.md)),
+took 2136 s (rows 1218 s, faults 764 s). Run I adds shorter enable and toggle runs in the model bench, a `bufsense`
+that stops at the toggle and runs it without its quiet buffer, the rows of the longest benches first, and the
+tests on every core.
 
 `osc` finds the running motional current itself from two bounding runs before its measured run (`im_run_ma`):
 0.671 mA at tt, 0.616 mA at ss_cold, 0.636 mA at ss_hot and 0.699 mA at ff_hot. The measured window lies 2.2 to
@@ -138,7 +146,7 @@ CLKOK rises, so it rises on the (`EDGES` + 2)th rising edge of CLKRAW after EN, 
 CLK is CLKRAW through the kit's latch clock gate `sg13g2_lgcp_1`, enabled by CLKOK, so the first pulse on CLK is
 a whole one. EN low clears every flip-flop at once, and CLKOK also gates the latch's output, so CLK falls with EN
 even in a high phase. `EDGES` is 8192, set on the amplifier model so that XG has reached half its running
-amplitude by CLKOK at every corner (61.1% at ss_hot, the least). The counter has 13 bits, and the block holds 16
+amplitude by CLKOK at every corner (69.0% at ss_hot, the least). The counter has 13 bits, and the block holds 16
 flip-flops.
 
 | port | direction | function |
@@ -170,7 +178,7 @@ DRC and antenna violations left:
 flow/run.sh build/flow
 ```
 
-The logic's rows in the Results table come from run H, and the same figures from `signoff sim
+The logic's rows in the Results table come from run I (equal to run H's), and the same figures from `signoff sim
 signoff/marxo.toml logic flow --corner tt --samples 0` on commit ad18e55; they have no process corner, and the
 flow times the slow and fast Liberty itself. Both testbench runs, with 16 and with 8192 edges, passed every
 check with no unknown output. The worst setup slack is EN's release against its bound of a quarter period,
@@ -178,13 +186,13 @@ check with no unknown output. The worst setup slack is EN's release against its 
 count[10] on its own feedback. The routed block has 80 standard cells, 1510 um2 of them, in a core of 5240 um2 (die 11757 um2,
 most of it the margin for the stock power ring), and the flow with its timing takes about a minute. The planted
 AND in place of the latch
-(`tests/faults/logic_and_gate.patch`) fails `logic_bench` in CI (24 failed checks in run H), as it did when first applied to a copy by hand: it failed 24 checks, two for each of the
+(`tests/faults/logic_and_gate.patch`) fails `logic_bench` in CI (24 failed checks in run I), as it did when first applied to a copy by hand: it failed 24 checks, two for each of the
 six times that CLKOK rose: CLK rose on the very CLKRAW edge that raised CLKOK. The clean RTL passes. CLKOK's second gate at the output AND is not timed by OpenSTA, and needs no check, because CLKOK rises
 only while the latch holds its output low and falls only with EN.
 
 ## Use
 
-The Python packages first (numpy, matplotlib, pytest, klayout), then the commands:
+The Python packages first (numpy, matplotlib, pytest with pytest-xdist, klayout), then the commands:
 
 ```
 pip install -r requirements.txt

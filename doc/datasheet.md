@@ -40,7 +40,8 @@ where the row says so), the extracted layout or the model, simulated in ngspice 
 
 ## Electrical characteristics
 
-From the `.ci/run` of commit bab553b on a clean clone (run H; bench in brackets). The macro is simulated as
+From the `.ci/run` of the tree of commit 29042a6 on a clean clone (run I; bench in brackets), whose figures
+outside the `model` bench equal those of run H (commit bab553b). The macro is simulated as
 extracted from its layout (Magic, capacitance only, parallel fingers merged by the kit's multiplier), the
 buffer's own benches on its schematic with the wire loads of that extraction. "Range" spans tt, ss_cold
 (1.08 V, -40 C), ss_hot (1.08 V, 85 C) and ff_hot (1.32 V, 85 C). The start-up rows come from the model with
@@ -70,8 +71,8 @@ the RTL, fitted in the same run. Nothing here is measured on silicon.
 | smallest XG swing that toggles CLKRAW (bufsense, schematic with wire loads) | 28.0 mV | 28.0 to 35.9 mV | >= 5 mV |
 | buffer noise margin, hysteresis over its rms input noise (bufsense, schematic with wire loads) | 135 | 110 to 151 | >= 7 |
 | buffer supply current with XG quiet (bufstart, schematic with wire loads) | 34.7 uA | 4.7 to 92.6 uA | <= 120 uA |
-| start-up time, EN to clock-ok from 1 nA, N = 8192 (model with the RTL) | 1.22 ms | 1.20 to 1.35 ms | <= 3 ms (stretch 1.5 ms) |
-| XG's amplitude at CLKOK over its running amplitude (model with the RTL) | 62.2 % | 61.1 to 63.6 % | >= 50 % (project) |
+| start-up time, EN to clock-ok from 1 nA, N = 8192 (model with the RTL) | 1.22 ms | 1.21 to 1.35 ms | <= 3 ms (stretch 1.5 ms) |
+| XG's amplitude at CLKOK over its running amplitude (model with the RTL) | 70.1 % | 69.0 to 72.0 % | >= 50 % (project) |
 
 ## Crystal requirements
 
@@ -114,7 +115,7 @@ times R1, and the width of T1 and the tail current that follow. T1 is forty 10 u
 The buffer couples XG through a 123 fF MIM capacitor into one inverter held at its trip point by an rhigh feedback
 resistor. A Schmitt trigger follows, then an output inverter that drives CLKRAW. The hysteresis is sized against
 the gain stage's own noise, so that CLKRAW stays still while XG carries only microvolts after EN rises, and it
-starts toggling on a 13.56 MHz swing of 27 to 34 mV at XG over the corners (extracted). In the drawn macro the
+starts toggling on a 13.56 MHz swing of 27 to 35 mV at XG over the corners (extracted). In the drawn macro the
 input and the gain stage's output run side by side on neighbouring Metal3 tracks, and their 8.5 fF, multiplied by
 the stage's gain of about 27, halves the gain from XG. The buffer's schematic alone toggles at about 14 mV, so its
 benches carry the extraction's wire loads (`notes/buffer-toggle-extracted.md`). A grounded track between the two
@@ -125,9 +126,10 @@ would bring the threshold to about 17 mV; no row asks for it.
 EN is synchronised into the CLKRAW domain by two flip-flops, which then release a counter of CLKRAW's rising
 edges. CLKOK rises on the (N + 2)th rising edge after EN, two edges for the synchroniser and N counted, and CLK
 follows CLKRAW from the next whole pulse on. N = 8192 was set on the amplifier model so that XG has reached half
-its running amplitude by CLKOK at every corner: the model's start-up reaches CLKOK 1.20 to 1.35 ms after EN,
-with XG at 61 to 64% of its running amplitude (see the model's section). 4096 edges gave 37 to 43%, and 6144
-about 49 to 53% in a run carried on past CLKOK.
+its running amplitude by CLKOK at every corner: the model's start-up reaches CLKOK 1.21 to 1.35 ms after EN,
+with XG at 69 to 72% of its running amplitude (see the model's section). On the earlier start-up deck, which lost
+some of the crystal's energy at every CLKRAW edge and so read 61 to 64% with 8192 edges, 4096 edges gave 37 to
+43%, and 6144 about 49 to 53% in a run carried on past CLKOK.
 
 | EN | state | CLKOK | CLK | supply current, VDD plus IBIAS |
 |---|---|---|---|---|
@@ -224,9 +226,9 @@ Parameters fitted at each corner (run below):
 | I_T (uA), g_T (uS), V_sat (V) | 121.8, 40.0, 0.082 | 106.3, 55.7, 0.064 | 117.2, 37.8, 0.097 | 132.4, 30.3, 0.101 |
 | k, R_g (kohm) | 0.599, 431 | 0.559, 637 | 0.592, 495 | 0.626, 283 |
 | EN threshold (V), R_clamp (ohm) | 0.629, 32.4 | 0.567, 38.5 | 0.569, 45.5 | 0.700, 32.7 |
-| tau_tail, tau_clamp, tau_bias (ns) | 44, 261, 499 | 56, 234, 409 | 53, 219, 512 | 34, 279, 518 |
-| k_clamp | 0.46 | 0.36 | 0.39 | 0.58 |
-| I_pump (uA), V_pump (mV), t_pump (us) | 299, 43.9, 0.73 | 158, 29.8, 0.92 | 221, 43.4, 1.28 | 526, 60.3, 0.52 |
+| tau_tail, tau_clamp, tau_bias (ns) | 44, 258, 500 | 55, 233, 424 | 53, 219, 522 | 34, 280, 516 |
+| k_clamp | 0.46 | 0.36 | 0.38 | 0.58 |
+| I_pump (uA), V_pump (mV), t_pump (us) | 299, 44.0, 0.73 | 158, 30.0, 0.92 | 221, 43.5, 1.28 | 526, 60.4, 0.52 |
 
 R_g here is the resistance that XG sees at DC, so at ff_hot it also holds the clamp's leakage.
 
@@ -237,17 +239,18 @@ R_g here is the resistance that XG sees at DC, so at ff_hot it also holds the cl
 | R_n of the transistors, extracted (ohm) | 193.0 | 212.8 | 169.1 | 180.9 | |
 | R_n of the model (ohm) | 193.4 | 212.4 | 168.6 | 181.1 | |
 | model against transistors (model_rn, %) | 0.17 | 0.16 | 0.29 | 0.14 | <= 10 |
-| envelope growth on the model (1/ms) | 11.478 | 12.860 | 9.685 | 10.592 | |
+| envelope growth on the model (1/ms) | 11.433 | 12.810 | 9.647 | 10.551 | |
 | (R_n - R1)/(2 L1) from the model's R_n (1/ms) | 11.476 | 12.859 | 9.681 | 10.589 | |
-| growth against it (model_growth, %) | 0.02 | 0.01 | 0.03 | 0.03 | -10 to 10 |
+| growth against it (model_growth, %) | -0.37 | -0.38 | -0.36 | -0.36 | -10 to 10 |
 | change of the growth from the first half of the window to the second (%) | -0.005 | -0.009 | -0.003 | -0.003 | |
 | T1's g_m at the operating point, .ac of the transistors and model (mS) | 3.497, 3.534 | 3.958, 3.959 | 3.001, 2.994 | 3.240, 3.274 | |
-| largest difference of XG after EN rises, model against transistors (mV) | 43 | 25 | 39 | 60 | |
+| largest difference of XG after EN rises, model against transistors (mV) | 42 | 25 | 39 | 60 | |
 
 The growth is read from the motional arm's stored energy (L1 i^2 + C1 v^2, with C1's voltage taken from its rest
-level) over 10 to 60 us of a 60 us trap run at a 0.1 ns step, started from 1 uA of motional current, under a
+level) over 10 to 60 us of a 60 us trap run at the start-up's step of T/50, started from 1 uA of motional current, under a
 millivolt on XG, so the amplifier stays linear. The model starts there from its operating point, so nothing
-settles in the window, as the two halves show.
+settles in the window, as the two halves show. At T/50 the growth reads 0.36 to 0.38% below (R_n - R1)/(2 L1),
+where a 0.1 ns step read 0.01 to 0.03% above it.
 
 The model keeps n = 1 + g_mb/g_m, 1.10 at every corner, which sets G_s and so R_n. In weak inversion the
 transistors' current rises more slowly with the gate than that n implies (the tt gate sweep of the same run
@@ -259,24 +262,24 @@ model lies within 1.6% of the one `osc` finds on the extracted macro (start-up t
 
 ### Start-up from EN
 
-The same bench starts the model from EN with 1 nA in the crystal's motional arm (trap at T/100, vntol 1 nV,
-abstol 1e-15). The buffer is represented by its toggle amplitude: a copy of XG, high-passed at 0.16 MHz, sets a
+The same bench starts the model from EN with 1 nA in the crystal's motional arm (trap at T/50 with trtol 7,
+vntol 1 nV, abstol 1e-15). The buffer is represented by its toggle amplitude: a copy of XG, high-passed at 0.16 MHz, sets a
 latch above that amplitude and clears it below its negative, so CLKRAW toggles once XG's swing exceeds it, and
 EN low holds CLKRAW low. The amplitude is measured in the same run on the extracted macro's own buffer, with a
-13.56 MHz sine at XG growing 5 mV/us through 35 ohm, as the peak swing in the period that ends at CLKRAW's second
+13.56 MHz sine at XG growing 10 mV/us through 35 ohm, as the peak swing in the period that ends at CLKRAW's second
 rail-to-rail transition. `rtl/marxo_ctl.sv` runs in Icarus through d_cosim and counts CLKRAW from EN.
 
 | figure (model, start-up deck) | tt | ss_cold | ss_hot | ff_hot | limit |
 |---|---|---|---|---|---|
-| toggle amplitude of the macro's buffer at XG, extracted (mV) | 27.1 | 34.2 | 27.5 | 33.1 | |
-| tenth CLKRAW edge after EN (ms) | 0.617 | 0.655 | 0.747 | 0.600 | |
-| EN to CLKOK (clkok_time, ms) | 1.221 | 1.258 | 1.351 | 1.204 | <= 3, stretch <= 1.5 |
-| XG's amplitude at CLKOK (mV) | 313 | 290 | 288 | 334 | |
-| motional current at CLKOK (uA) | 418 | 386 | 385 | 447 | |
+| toggle amplitude of the macro's buffer at XG, extracted (mV) | 27.4 | 34.8 | 27.3 | 33.3 | |
+| tenth CLKRAW edge after EN (ms) | 0.619 | 0.658 | 0.749 | 0.602 | |
+| EN to CLKOK (clkok_time, ms) | 1.224 | 1.262 | 1.353 | 1.207 | <= 3, stretch <= 1.5 |
+| XG's amplitude at CLKOK (mV) | 353 | 329 | 325 | 375 | |
+| motional current at CLKOK (uA) | 473 | 439 | 436 | 503 | |
 | running motional current on the model (mA) | 0.679 | 0.614 | 0.636 | 0.710 | |
 | running motional current on the transistors (osc, extracted, mA) | 0.671 | 0.616 | 0.636 | 0.699 | |
 | XG's running amplitude on the model (mV) | 503 | 456 | 471 | 526 | |
-| XG's amplitude at CLKOK over the running one (clkok_amplitude, %) | 62.2 | 63.6 | 61.1 | 63.5 | >= 50 |
+| XG's amplitude at CLKOK over the running one (clkok_amplitude, %) | 70.1 | 72.0 | 69.0 | 71.3 | >= 50 |
 
 ![start-up on the model](startup_model.png)
 
@@ -289,15 +292,17 @@ The running amplitude on the model is found as `osc` finds it on the transistors
 motional current at 0.35 and 1.05 mA, then the zero of the envelope's growth on a straight line in 1/A, until
 the envelope drifts by 0.1% per 100 us or less (0.03% or less here). It agrees with the transistors' running
 current within 1.6% at every corner. XG's amplitude is half its peak-to-peak, over the last microsecond before
-CLKOK and over the last 2 us of the running run. From the first CLKRAW edge on, every edge of CLKRAW is an event
-of the digital part, and the integration loses a little of the crystal's energy at each, so the amplitude at
-CLKOK reads about 11% low at tt (`notes/model-startup-event-damping.md`). The row errs on the safe side, and
-t_clkok is not affected.
+CLKOK and over the last 2 us of the running run. CLKRAW stays in the digital part of the deck, and a divider
+marks its tenth rising edge: a bridge of CLKRAW back to the analog side put breakpoints on every edge, and the
+integration lost a little of the crystal's energy at each, so the amplitude at CLKOK read about 11% low at tt
+(`notes/model-startup-event-damping.md`). The deck keeps XSPICE's truncation tolerance at 7 so that it rejects
+almost no step, because the logic in Icarus cannot step back (`notes/model-startup-time-reversal.md`).
 
 The parameter tables above come from one run of `signoff sim signoff/marxo.toml model --corner
-tt,ss_cold,ss_hot,ff_hot --samples 0 --out build/model` on commit 730915c; the fit has not changed since. The
-start-up table comes from the `.ci/run` of commit bab553b (run H), and the plot from `make startup-png`
-on commit ad18e55, whose figures equal run H's. Transistors extracted, model fitted in the same run.
+tt,ss_cold,ss_hot,ff_hot --samples 0 --out build/model` on commit 730915c, with the enable's times and the
+agreement table from run I, whose fit equals that run's but for the enable. The start-up table comes from run I,
+and the plot from `make startup-png` on the tree of commit 29042a6, whose figures equal run I's. Transistors
+extracted, model fitted in the same run.
 
 ## Layout
 
@@ -344,6 +349,6 @@ counterpart in the published design.
   (a hand estimate from the plan's crystal, not a run).
 - Stop using CLK and CLKRAW before taking EN low, because power-down may shorten the last high phase.
 - The buffer's bias settles within 0.3 us of EN rising (row buf_start). From 1 nA of motional current CLKOK
-  rises 1.20 to 1.35 ms after EN on the model with the logic (N = 8192), with the tenth CLKRAW edge at 0.60 to
+  rises 1.21 to 1.35 ms after EN on the model with the logic (N = 8192), with the tenth CLKRAW edge at 0.60 to
   0.75 ms. On the transistors the 20th CLKRAW edge came 516 us after EN at tt (a 700 us run of the start-up
   deck, schematic, `notes/startup-timestep.md`).
