@@ -54,9 +54,12 @@ carries this file.
        trap's error is -24 ppm: after ``osc`` stopped once at ff_hot at 0.18 ns they ran at 0.1 ns, and went
        back when the whole-circuit benches moved to the extracted macro (``notes/osc-ff-hot-timestep.md``,
        ``notes/extracted-osc-time.md``). The start-up run uses T/400 with tight vntol and abstol (T/100
-       stopped it at the first clock edges).
+       stopped it at the first clock edges). The model's start-up runs at T/50, where only the frequency moves
+       (0.13%), once no bridge of the logic puts breakpoints on the crystal
+       (``notes/model-startup-event-damping.md``).
      - ``xtal`` rings the crystal and its loads alone with ``osc``'s options and prints its error against
-       f_s (1 + C1/(2 (C_0 + C_L))) (project row ``xtal_freq``, 30 ppm).
+       f_s (1 + C1/(2 (C_0 + C_L))) (project row ``xtal_freq``, 30 ppm). The model's growth deck runs at the
+       start-up's step (project row ``model_growth``, -0.36 to -0.38% in run I).
      - in CI
    * - R5
      - Sizing without the body effect and the conductance at XS: g_mb and g_ds take R_n from 220 to 192 ohm at
