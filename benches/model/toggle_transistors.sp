@@ -38,17 +38,21 @@ Rsd xg_src xg 35
 .csparam half_vdd={vdd/2}
 
 .control
-* The run stops at CLKRAW's second rail-to-rail transition, counted from the rail where it rests.
-op
-let rest = v(clkraw)
-if rest > half_vdd
+* The run stops at CLKRAW's second rail-to-rail transition, counted from the rail where it rests. The
+* Schmitt trigger may rest in either state, so the rest is read from the run's own first point, as in
+* benches/bufsense.sp, and not from an operating point of its own.
+stop when time > 1n
+run
+delete all
+let rest = v(clkraw)[0]
+if rest > $&half_vdd
   stop when v(clkraw) < $&rail_low
-  run
+  resume
   delete all
   stop when v(clkraw) > $&rail_high
 else
   stop when v(clkraw) > $&rail_high
-  run
+  resume
   delete all
   stop when v(clkraw) < $&rail_low
 end
