@@ -1,5 +1,5 @@
 * MARXO analog macro
-.subckt marxo_ana XG XS IBIAS EN CLKRAW VDD VSS
+.subckt marxo_ana XG XS IBIAS EN CLKRAW ENL VDDL CLK CLKOK VDD VSS
 
 * ENABLE INVERTERS
 XMpe1 enb EN VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ minimum with margin
@@ -12,4 +12,5 @@ Xcore XG XS VDD VSS marxo_core
 Xtail XS IBIAS eni enb VSS marxo_tail
 Xbias XG eni enb VDD VSS marxo_bias
 Xbuf XG CLKRAW eni enb VDD VSS marxo_buf
+Xpwr enb VDDL ENL CLK CLKOK VDD VSS marxo_pwr
 .ends marxo_ana
