@@ -17,7 +17,7 @@ Ven en_src 0 {vdd}
 Ren en_src en 1k
 
 * MACRO, CRYSTAL AND LOADS
-Xanalog xg xs ibias en clkraw vdd 0 marxo_ana
+Xanalog xg xs ibias en clkraw enl vddl clk clkok vdd 0 marxo_ana
 Xload xg xs bench_loads
 Xarm xg bench_motional im0={im_seed}
 Xclk clkraw vdd bench_load
@@ -32,12 +32,13 @@ Xclk clkraw vdd bench_load
 * build/marxo_ctl_osc.vvp (make build) is marxo_ctl with EDGES = 256 in place of the product's count, so
 * that CLKOK rises at about 19 us, inside the measured window, after some 120 CLKRAW edges that CLK must
 * not pass; with the product's count CLKOK would rise hundreds of microseconds after the run ends.
-* The logic clears only on EN falling, and EN is high from the start, so a low pulse on the logic's EN at
-* 10 ns gives it the clear that the power-down before a run would have. An unknown output sits at VDD/2.
+* The logic's EN is the macro's clear ENL, high from the operating point on, so a low pulse on it at 10 ns
+* gives the logic the clear that the power-down before a run would have. An unknown output sits at VDD/2.
+* The logic's supply current is not in this run: VDDL carries only the macro's own decoupling.
 .param with_logic=0
 .if (with_logic == 1)
 Vclear clear 0 pwl(0 0 10n 0 11n {vdd} 20n {vdd} 21n 0)
-Aen [en clear] [en_d clear_d] threshold
+Aen [enl clear] [en_d clear_d] threshold
 Araw [clkraw] [clkraw_d] threshold
 .model threshold adc_bridge in_low={vdd/2} in_high={vdd/2}
 Aen_logic [en_d ~clear_d] en_logic both

@@ -16,7 +16,7 @@ Ren en_src en 1k
 * MACRO, LOADS AND THE MOTIONAL ARM
 * The arm's series source Vm is the noise input, so inoise is the whole circuit's noise referred to the
 * place of R1, and F = inoise^2/(4kT R1). The arm's seed serves only the search for the running current.
-Xanalog xg xs ibias en clkraw vdd 0 marxo_ana
+Xanalog xg xs ibias en clkraw enl vddl clk clkok vdd 0 marxo_ana
 Xload xg xs bench_loads
 Xarm xg bench_motional im0={im_seed}
 Xclk clkraw vdd bench_load

@@ -17,7 +17,7 @@ Ven en_src 0 pwl(0 {vdd} 3u {vdd} 3.001u 0 {t_rise} 0 {t_rise + 1n} {vdd})
 Ren en_src en 1k
 
 * MACRO, CRYSTAL AND LOADS
-Xanalog xg xs ibias en clkraw vdd 0 marxo_ana
+Xanalog xg xs ibias en clkraw enl vddl clk clkok vdd 0 marxo_ana
 Xload xg xs bench_loads
 Xarm xg bench_motional im0={im_run}
 Xclk clkraw vdd bench_load
