@@ -69,7 +69,8 @@ signoff: build
 startup: build
 	-signoff sim signoff/marxo.toml startup --corner $(subst $(space),$(comma),$(CORNERS)) -j 4 --out build/startup
 	mkdir -p runs
-	$(PYTHON) measure/startup_table.py build/startup/spec/startup $(CORNERS) > runs/startup.txt
+	echo "# make startup on commit $$(git rev-parse --short HEAD)" > runs/startup.txt
+	$(PYTHON) measure/startup_table.py build/startup/spec/startup $(CORNERS) >> runs/startup.txt
 	cat runs/startup.txt
 
 # Block benches once at each crossing of the specification's ranges, then osc at the crossing of least
