@@ -24,8 +24,12 @@ DECKS = ROOT / "benches" / "model"
 OSDI = ROOT / "build" / "marxo_amp.osdi"
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
 STDCELLS = KIT / "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
-LOGIC = [DECKS / "marxo_ctl_cosim.sv", ROOT / "rtl" / "marxo_ctl.sv",
+RTL = ROOT / "rtl" / "marxo_ctl.sv"
+LOGIC = [DECKS / "marxo_ctl_replay.sv", RTL,
          KIT / "libs.ref/sg13g2_stdcell/verilog/sg13g2_udp.v", KIT / "libs.ref/sg13g2_stdcell/verilog/sg13g2_stdcell.v"]
+EDGES_PARAMETER = re.compile(r"parameter\s+int\s+EDGES\s*=\s*(\d+)")
+VCD_UNITS = {"fs": 1e-15, "ps": 1e-12, "ns": 1e-9, "us": 1e-6, "ms": 1e-3, "s": 1.0}
+LOGIC_AGREEMENT = 10e-9  # the deck's count against the logic's CLKOK: the digital models' delays, s
 F_CARRIER = 13.56e6
 BOLTZMANN = 1.380649e-23
 CHARGE = 1.602176634e-19
@@ -35,9 +39,18 @@ SOURCE_STEP = 0.03     # XS step between the two gate sweeps, V
 DRAIN_STEP = 0.02      # VDD step of sweep_transistors.sp, V
 CLAMP_TEST_V = 0.05    # XG above VSS where the clamp's resistance is read, V
 PUMP_TEST_V = 0.1      # XG above VSS where the pump's fall is read, V
-ENABLE_STEP = 3e-6     # EN's rise in the enable decks, s
+ENABLE_STEP = 3e-6     # EN's rise in enable_transistors.sp, s
 BIAS_SEARCH = (1e-9, 1e-4)  # bounds of the divider's time constant, s
 BIAS_TOLERANCE = 1e-4      # the divider's time constant is searched to this share of itself
+
+# KICK
+# EN rises at KICK_STEP from power-down in the kick decks, enable_model.sp and the start-up. The EN step rings the
+# crystal up before it grows: its motional current KICK_AT after EN (and KICK_EARLY, for the record) is read as
+# sqrt 2 times its RMS over KICK_PERIODS periods centred there, on the transistors and on the model alike.
+KICK_STEP = 100e-9
+KICK_AT = 20e-6
+KICK_EARLY = 5e-6
+KICK_PERIODS = 27
 
 # GROWTH WINDOW
 # The kick at t = 0 starts the arm with the bias at rest; the window begins once the load network's own
@@ -47,7 +60,13 @@ GROWTH_STOP = 60e-6
 
 # START-UP
 START_CURRENT = 1e-9    # motional current at EN's rise, A
-STARTUP_END = 6e-3      # end of the start-up run unless CLKOK ends it first, twice clkok_time's limit, s
+# The run ends at CLKOK, or once past clkok_time's limit of 3 ms. A run that ends without CLKOK prints its end as
+# t_clkok_ms, a bound below EN to CLKOK that fails the row, and says so. So does a model whose growth from the
+# kick, at its small-signal rate, the fastest it has, would take REACH_MARGIN times the run or longer to reach
+# the buffer's toggle amplitude: that run is not made.
+STARTUP_END = 3.05e-3
+REACH_MARGIN = 2.0
+STARTUP_FIGURES = ["t_clkok_ms", "t_edge10_ms", "im_clkok_ua", "xg_clkok_mv"]
 
 # RUNNING AMPLITUDE
 # Seeds on either side of the running motional current (0.26 and 0.78 V on XG), then the zero of the growth
@@ -248,13 +267,14 @@ def fit_parameters(folder, pins, sweep, vdd, ut):
 
     params = {"ispec": ispec, "v0": v0, "n": n, "lambda": lam, "cgs": cgs, "cgd": cgd, "rgd": rgd, "csb": csb,
               "itail": itail, "gtail": gtail, "vs0": xs0, "vsat": vsat, "kdiv": kdiv, "rg": rg,
-              "ven": ven, "venwidth": venwidth, "rclamp": rclamp}
+              "ven": ven, "venwidth": venwidth}
     checks = {
         "t1_id_ua": i_op * 1e6,
         "t1_gm_ac_ms": -y[1, 0].real * 1e3,
         "t1_gm_model_ms": float(fit.ekv_gm(xg0, xs0, ispec, v0, n, ut)) * (1 + lam * (vdd - xs0)) * 1e3,
         "fit_residual_mv": residual * 1e3,
         "t1_decade_err_pct": spread,
+        "rclamp_ohm": rclamp,
     }
     return params, checks
 
@@ -270,48 +290,141 @@ def buffer_toggle(folder, xg0, vdd):
 
 
 def compile_logic(folder):
-    """marxo_ctl for d_cosim, compiled into the run folder."""
+    """marxo_ctl with its replay testbench, compiled into the run folder."""
     for source in LOGIC:
         if not source.is_file():
             raise BenchError(f"missing {source}")
-    command = ["iverilog", "-g2012", "-s", "marxo_ctl_cosim", "-o", str(folder / "marxo_ctl.vvp")]
+    command = ["iverilog", "-g2012", "-s", "marxo_ctl_replay", "-o", str(folder / "marxo_ctl.vvp")]
     done = subprocess.run(command + [str(source) for source in LOGIC], capture_output=True, text=True)
     (folder / "marxo_ctl.compile.log").write_text(done.stdout + done.stderr, encoding="utf-8")
     if done.returncode != 0:
         raise BenchError(f"iverilog exit status {done.returncode} (see {folder / 'marxo_ctl.compile.log'})")
 
 
+def logic_edges(path=RTL):
+    """The count of marxo_ctl, its parameter EDGES as the RTL sets it."""
+    found = EDGES_PARAMETER.findall(path.read_text(encoding="utf-8"))
+    if len(found) != 1:
+        raise BenchError(f"{path.name}: {len(found)} defaults of EDGES, not one")
+    return int(found[0])
+
+
+def read_vcd(text, names):
+    """The levels of one-bit signals from eprvcd's file, as a list of (time in s, levels in the order of names)
+    after each time stamp, from the initial one on. An unknown level, a missing signal or a garbled line fails."""
+    header, marker, body = text.partition("$enddefinitions $end")
+    if not marker:
+        raise BenchError("VCD: no end of definitions")
+    scale = re.search(r"\$timescale\s+(\d+)\s*(fs|ps|ns|us|ms|s)\s+\$end", header)
+    if not scale:
+        raise BenchError("VCD: no time scale")
+    unit = int(scale.group(1)) * VCD_UNITS[scale.group(2)]
+    codes = {}
+    for code, name in re.findall(r"\$var\s+wire\s+1\s+(\S+)\s+(\S+)\s+\$end", header):
+        codes[code] = name
+    missing = [name for name in names if name not in codes.values()]
+    if missing:
+        raise BenchError(f"VCD: no signal {', '.join(missing)}")
+    index = {code: names.index(name) for code, name in codes.items() if name in names}
+    levels = [None] * len(names)
+    events = []
+    time = 0.0
+    for word in body.split():
+        if word in ("$dumpvars", "$end"):
+            continue
+        if word.startswith("#"):
+            if not word[1:].isdigit():
+                raise BenchError(f"VCD: garbled time {word!r}")
+            stamp = int(word[1:]) * unit
+            if stamp < time:
+                raise BenchError("VCD: time runs backwards")
+            if stamp > time:
+                events.append((time, tuple(levels)))
+                time = stamp
+            continue
+        level, code = word[0], word[1:]
+        if level not in "01" or code not in codes:
+            raise BenchError(f"VCD: garbled or unknown value {word!r}")
+        if code in index:
+            levels[index[code]] = int(level)
+    events.append((time, tuple(levels)))
+    if any(level is None for level in events[0][1]):
+        raise BenchError("VCD: a signal has no initial level")
+    return events
+
+
+def run_logic(folder, events):
+    """marxo_ctl replayed on the start-up's EN and CLKRAW: CLKOK's first rise (s), or None when it stays low.
+    The events after the initial levels, which must be low, are written for the testbench."""
+    if events[0][1] != (0, 0):
+        raise BenchError(f"the start-up's EN and CLKRAW start at {events[0][1]}, not low")
+    lines = [f"{time * 1e9:.3f} {en} {clkraw}\n" for time, (en, clkraw) in events[1:]]
+    (folder / "start_events.txt").write_text("".join(lines), encoding="utf-8")
+    done = subprocess.run(["vvp", "-n", "marxo_ctl.vvp"], cwd=folder, capture_output=True, text=True)
+    output = done.stdout + done.stderr
+    (folder / "marxo_ctl.log").write_text(output, encoding="utf-8")
+    if done.returncode != 0 or "FATAL" in output:
+        raise BenchError(f"vvp exit status {done.returncode} (see {folder / 'marxo_ctl.log'})")
+    found = read_printed(output, ["replay_events", "clkok_end"], "marxo_ctl")
+    if found["replay_events"] != len(lines):
+        raise BenchError(f"marxo_ctl replayed {found['replay_events']:.0f} of {len(lines)} events")
+    rises = re.findall(r"^t_clkok_ns = (\S+)$", output, re.MULTILINE)
+    if found["clkok_end"] not in (0, 1) or len(rises) > 1 or (len(rises) == 1) != (found["clkok_end"] == 1):
+        raise BenchError(f"marxo_ctl: CLKOK rose {len(rises)} times and ends at {found['clkok_end']:.4g}")
+    return float(rises[0]) * 1e-9 if rises else None
+
+
 def model_card(params):
     return ".model amp marxo_amp " + " ".join(f"{name}={value:.9g}" for name, value in params.items())
 
 
-def fit_enable_times(folder, params, xg0, xs0):
-    """The tail's, the clamp's and the pump's times after EN rises from the transistor run, then the divider's
-    time constant that gives the model XG's rise of the transistors: the time to 1 - 1/e of its way."""
+def fit_enable_times(folder, params, xg0, xs0, kick, vdd, ut):
+    """The tail's, the pump's and the clamp's times after EN rises from the pinned transistor run, then the
+    divider's time constant that gives the model XG's rise from power-down of the transistors' kick run: the time
+    to 1 - 1/e of its way to XG's running bias."""
     run_deck(folder, "enable_transistors",
              prepare(DECKS / "enable_transistors.sp", {"xg0": xg0, "xs0": xs0, "pumptest": PUMP_TEST_V}), [])
-    data = read_runs(folder / "enable_transistors.txt", 5, min_rows=1000)
+    data = read_runs(folder / "enable_transistors.txt", 3, min_rows=300)
     time = data[:, 0]
     times = {"tautail": fit.settle_time(time, data[:, 1], ENABLE_STEP)}
-    times["tauclamp"], times["kclamp"] = fit.fit_clamp_release(time, -data[:, 5], ENABLE_STEP)
-    times["ipump"], times["vpump"], times["tpump"] = fit.fit_pump(
-        time, data[:, 3], data[:, 5], PUMP_TEST_V, ENABLE_STEP)
-    target = fit.settle_time(time, data[:, 7], ENABLE_STEP)
-    xg = data[:, 7]
-    start = float(np.interp(ENABLE_STEP, time, xg))
-    level = start + (1 - math.exp(-1)) * (xg[-1] - start)
+    times["ipump"], times["vppump"], times["tpump"] = fit.fit_pump(
+        time, data[:, 3], data[:, 5], PUMP_TEST_V, ENABLE_STEP, ut)
+    # The pin at PUMP_TEST_V takes the clamp's current less the pump's, which is on from EN's rise until its
+    # window closes: its highest, with the clamp let go, is the pump's.
+    held = data[:, 5]
+    pump_on = float(np.max(held[time > ENABLE_STEP]))
+    clamp = np.where(time > ENABLE_STEP, pump_on, 0.0) - held
+    times["tauclamp"], times["vtclamp"], times["iclamp"], clamp_error = fit.fit_clamp_release(
+        time, clamp, ENABLE_STEP, PUMP_TEST_V, vdd, ut, params["n"])
+    checks = {
+        "clamp_release_err_pct": 100 * clamp_error,
+        # the fitted clamp at full gate against the power-down sweep's chord
+        "rclamp_model_ohm": CLAMP_TEST_V / float(fit.clamp_current(CLAMP_TEST_V, vdd, times["iclamp"],
+                                                                   times["vtclamp"], params["n"], ut)),
+    }
+
+    kick_time, kick_xg = kick[:, 0], kick[:, 3]
+    start = float(np.interp(KICK_STEP, kick_time, kick_xg))
+    level = start + (1 - math.exp(-1)) * (xg0 - start)
+    target = fit.reach_time(kick_time, kick_xg, KICK_STEP, level)
+    if not math.isfinite(target):
+        raise BenchError(f"XG never rises to {level:.4g} V in the transistors' kick run")
 
     def rise(taubias):
         trial = {**params, **times, "taubias": taubias}
         run_deck(folder, "enable_model",
                  prepare(DECKS / "enable_model.sp", model_card=model_card(trial), transistors=False), [])
         model = read_table(folder / "enable_model.txt", 4, min_rows=100)
-        return fit.reach_time(model[:, 0], model[:, 1], ENABLE_STEP, level)
+        return fit.reach_time(model[:, 0], model[:, 1], KICK_STEP, level)
 
+    # The model's other parts (the clamp, the pump, the tail through C_gs and Ca) may already raise XG as slowly
+    # as the transistors do with the divider at once: the divider then follows EN at the search's shortest.
     low, high = BIAS_SEARCH
-    if not rise(low) <= target <= rise(high):
-        raise BenchError(f"no divider time constant from {low:.3g} to {high:.3g} s gives XG's rise of "
-                         f"{target * 1e6:.4g} us")
+    fastest = rise(low)
+    if not target <= rise(high):
+        raise BenchError(f"no divider time constant up to {high:.3g} s gives XG's rise of {target * 1e6:.4g} us")
+    if fastest >= target:
+        high = low
     while high / low > 1 + BIAS_TOLERANCE:
         middle = math.sqrt(low * high)
         if rise(middle) < target:
@@ -321,11 +434,48 @@ def fit_enable_times(folder, params, xg0, xs0):
     times["taubias"] = math.sqrt(low * high)
 
     # the model's XG against the transistors' from EN's rise on, at the fitted time constants
-    rise(times["taubias"])
+    checks["xg_rise_us"] = target * 1e6
+    checks["xg_rise_model_us"] = rise(times["taubias"]) * 1e6
     model = read_table(folder / "enable_model.txt", 4, min_rows=100)
-    after = time >= ENABLE_STEP
-    follow = float(np.max(np.abs(np.interp(time[after], model[:, 0], model[:, 1]) - xg[after])))
-    return times, target, follow
+    after = kick_time >= KICK_STEP
+    follow = float(np.max(np.abs(np.interp(kick_time[after], model[:, 0], model[:, 1]) - kick_xg[after])))
+    checks["xg_enable_err_mv"] = follow * 1e3
+    return times, checks
+
+
+def kick_current(data, after):
+    """The crystal's motional current `after` EN's rise, from a kick run's table."""
+    return fit.envelope_at(data[:, 0], data[:, 1], KICK_STEP + after, F_CARRIER, KICK_PERIODS)
+
+
+def toggle_reach(rate, toggle, xg_per_ampere, kick):
+    """Time from the start-up's beginning until XG's swing reaches the buffer's toggle amplitude, growing from
+    the model's kick at KICK_AT after EN at its small-signal rate (1/s), the fastest that it has; infinite for
+    an envelope that does not grow."""
+    if not rate > 0:
+        return math.inf
+    if not (toggle > 0 and xg_per_ampere > 0 and kick > 0):
+        raise BenchError("the toggle, XG's swing per ampere and the kick must be positive")
+    return KICK_STEP + KICK_AT + max(0.0, math.log(toggle / (xg_per_ampere * kick))) / rate
+
+
+def read_startup(output, run_end):
+    """The start-up's figures from its log, and whether EN to CLKOK is a bound. When CLKOK rose, its time and
+    the rest; when it did not, the run must have reached its end, which is then a bound below EN to CLKOK. Any
+    other record fails."""
+    head = read_printed(output, ["t_run_ms", "clkok_rose"], "startup_model")
+    if head["clkok_rose"] == 1:
+        figures = read_printed(output, STARTUP_FIGURES, "startup_model")
+        if not 0 < figures["t_clkok_ms"] <= head["t_run_ms"]:
+            raise BenchError(f"startup_model: CLKOK at {figures['t_clkok_ms']:.4g} ms lies outside the run's "
+                             f"{head['t_run_ms']:.4g} ms")
+        return figures, False
+    if head["clkok_rose"] != 0:
+        raise BenchError(f"startup_model: clkok_rose is {head['clkok_rose']:.4g}, neither 0 nor 1")
+    if head["t_run_ms"] < run_end * 1e3 * (1 - 1e-6):
+        raise BenchError(f"startup_model: the run stopped at {head['t_run_ms']:.4g} ms without CLKOK, short of "
+                         f"its end at {run_end * 1e3:.4g} ms")
+    return {"t_clkok_ms": head["t_run_ms"]}, True
 
 
 def running_point(folder, card, crystal, seed):
@@ -378,11 +528,13 @@ def running_amplitude(folder, card, crystal):
 
 # BENCH
 def run_bench(folder):
+    """Every figure of the bench, and the lines that say how to read them."""
     vdd = float(environment("SIGNOFF_VDD"))
     temp = float(environment("SIGNOFF_TEMP"))
     ut = BOLTZMANN * (temp + 273.15) / CHARGE
     if not OSDI.is_file():
         raise BenchError(f"missing {OSDI}: run make build")
+    notes = []
 
     # TRANSISTORS
     rn_tr = run_deck(folder, "rn_transistors", prepare(DECKS / "rn_transistors.sp"),
@@ -397,6 +549,10 @@ def run_bench(folder):
     run_deck(folder, "sweep_powerdown",
              prepare(DECKS / "sweep_powerdown.sp", {"xg0": pins["xg_free_v"], "xs0": pins["xs_free_v"]}), [],
              fallback=True)
+    # The kick starts from EN low, as the power-down sweeps do, so a transient operating point passes there too
+    # (ss_cold needs it).
+    run_deck(folder, "kick_transistors", prepare(DECKS / "kick_transistors.sp"), [], fallback=True)
+    kick_tr = read_runs(folder / "kick_transistors.txt", 3, min_rows=1000)
 
     # FIT
     try:
@@ -404,12 +560,12 @@ def run_bench(folder):
     except fit.FitError as error:
         raise BenchError(f"fit: {error}") from None
     try:
-        times, xg_rise, xg_follow = fit_enable_times(folder, params, pins["xg_free_v"], pins["xs_free_v"])
+        times, enable_checks = fit_enable_times(
+            folder, params, pins["xg_free_v"], pins["xs_free_v"], kick_tr, vdd, ut)
     except fit.FitError as error:
         raise BenchError(f"enable fit: {error}") from None
     params.update(times)
-    checks["xg_rise_us"] = xg_rise * 1e6
-    checks["xg_enable_err_mv"] = xg_follow * 1e3
+    checks.update(enable_checks)
     card = model_card(params)
     (folder / "marxo_amp.model").write_text(card + "\n", encoding="utf-8")
 
@@ -419,6 +575,8 @@ def run_bench(folder):
     crystal = run_deck(folder, "growth_model", prepare(DECKS / "growth_model.sp", model_card=card, transistors=False),
                        ["l1_h", "c1_f", "r1_ohm"])
     growth = read_runs(folder / "growth.txt", 4, min_rows=1000)
+    run_deck(folder, "kick_model", prepare(DECKS / "kick_model.sp", model_card=card, transistors=False), [])
+    kick_va = read_runs(folder / "kick_model.txt", 3, min_rows=1000)
     try:
         # C1 holds XG's bias at rest, from the operating point at t = 0
         arm_voltage = growth[:, 3] - growth[:, 5]
@@ -428,6 +586,9 @@ def run_bench(folder):
         xg_per_ampere = fit.small_signal_ratio(growth[:, 0], growth[:, 7], growth[:, 1], GROWTH_STOP - 2e-6,
                                                GROWTH_STOP)
         expected = fit.expected_growth(rn_va["rn_model_ohm"], crystal["r1_ohm"], crystal["l1_h"])
+        kick = {name: kick_current(data, after) for name, data, after in (
+            ("tr", kick_tr, KICK_AT), ("va", kick_va, KICK_AT), ("tr_early", kick_tr, KICK_EARLY),
+            ("va_early", kick_va, KICK_EARLY))}
         figures = {
             "rn_transistors_ohm": rn_tr["rn_transistors_ohm"],
             "rn_model_ohm": rn_va["rn_model_ohm"],
@@ -440,49 +601,81 @@ def run_bench(folder):
             "growth_err_pct": fit.error_pct(rate, expected),
             "xs_model_err_mv": (rn_va["xs_model_v"] - rn_tr["xs_op_v"]) * 1e3,
             "xg_model_err_mv": (rn_va["xg_model_v"] - rn_tr["xg_op_v"]) * 1e3,
+            "kick_err_pct": fit.error_pct(kick["va"], kick["tr"]),
+            "im_kick_transistors_na": kick["tr"] * 1e9,
+            "im_kick_model_na": kick["va"] * 1e9,
+            "im_kick5_transistors_na": kick["tr_early"] * 1e9,
+            "im_kick5_model_na": kick["va_early"] * 1e9,
         }
     except fit.FitError as error:
-        raise BenchError(f"growth: {error}") from None
+        raise BenchError(f"growth and kick: {error}") from None
+
     # START-UP
     toggle = buffer_toggle(folder, pins["xg_free_v"], vdd)
-    # A model that grows too slowly to toggle the buffer within the run fails here, without the run.
-    reach = math.log(toggle / (xg_per_ampere * START_CURRENT)) / rate if rate > 0 else math.inf
-    if reach > STARTUP_END:
-        raise BenchError(f"the model's growth of {rate:.4g} per second takes {reach * 1e3:.3g} ms from "
-                         f"{START_CURRENT:.3g} A to the buffer's toggle amplitude, beyond the start-up run's "
-                         f"{STARTUP_END * 1e3:.3g} ms")
-    compile_logic(folder)
-    startup = run_deck(folder, "startup_model",
-                       prepare(DECKS / "startup_model.sp",
-                               {"toggle": toggle, "im_start": START_CURRENT, "tstop": STARTUP_END},
-                               model_card=card, transistors=False),
-                       ["t_clkok_ms", "t_edge10_ms", "im_clkok_ua", "xg_clkok_mv"])
-    running = running_amplitude(folder, card, crystal)
-
-    figures.update(startup)
-    figures["im_run_ma"] = running["envelope"] * 1e3
-    figures["xg_run_mv"] = running["xg"] * 1e3
-    figures["run_drift_pct_100us"] = running["growth"] * 1e-4 * 100
-    figures["xg_clkok_pct"] = 100 * startup["xg_clkok_mv"] / figures["xg_run_mv"]
     figures["toggle_mv"] = toggle * 1e3
+    # A model that grows too slowly to toggle the buffer within the run gets its bound without the run.
+    reach = toggle_reach(rate, toggle, xg_per_ampere, kick["va"])
+    if reach > REACH_MARGIN * STARTUP_END:
+        if math.isfinite(reach):
+            growth_note = (f"the model's growth of {rate:.4g} per second takes {reach * 1e3:.3g} ms from its kick of "
+                           f"{kick['va'] * 1e9:.3g} nA to the buffer's toggle amplitude")
+        else:
+            growth_note = f"the model's envelope grows at {rate:.4g} per second and never reaches the buffer's toggle"
+        notes.append(f"{growth_note}, beyond {REACH_MARGIN:g} times the start-up run's {STARTUP_END * 1e3:.3g} ms, "
+                     "so the run is not made")
+        startup, bound = {"t_clkok_ms": STARTUP_END * 1e3}, True
+    else:
+        edges = logic_edges()
+        compile_logic(folder)
+        text = prepare(DECKS / "startup_model.sp",
+                       {"toggle": toggle, "im_start": START_CURRENT, "tstop": STARTUP_END, "edges": edges},
+                       model_card=card, transistors=False)
+        run_deck(folder, "startup_model", text, [])
+        output = (folder / "startup_model.log").read_text(encoding="utf-8", errors="replace")
+        startup, bound = read_startup(output, STARTUP_END)
+        if not (folder / "startup.vcd").is_file():
+            raise BenchError("the start-up wrote no startup.vcd")
+        rise = run_logic(folder, read_vcd((folder / "startup.vcd").read_text(encoding="utf-8"), ["en_d", "clkraw"]))
+        if bound and rise is not None:
+            raise BenchError(f"marxo_ctl raised CLKOK at {rise * 1e3:.6g} ms, where the deck's count did not")
+        if not bound:
+            if rise is None:
+                raise BenchError(f"marxo_ctl did not raise CLKOK, where the deck's count did at "
+                                 f"{startup['t_clkok_ms']:.6g} ms")
+            figures["clkok_count_diff_ns"] = (startup["t_clkok_ms"] * 1e-3 - rise) * 1e9
+            if abs(figures["clkok_count_diff_ns"]) > LOGIC_AGREEMENT * 1e9:
+                raise BenchError(f"marxo_ctl raised CLKOK at {rise * 1e3:.6g} ms, the deck's count at "
+                                 f"{startup['t_clkok_ms']:.6g} ms")
+            startup["t_clkok_ms"] = rise * 1e3
+    figures.update(startup)
+    figures["t_clkok_bound"] = 1.0 if bound else 0.0
+    if bound:
+        notes.append(f"CLKOK never rose within the start-up run's {STARTUP_END * 1e3:.3g} ms: t_clkok_ms is "
+                     f"that bound, and EN to CLKOK is longer; clkok_amplitude has no figure")
+    else:
+        running = running_amplitude(folder, card, crystal)
+        figures["im_run_ma"] = running["envelope"] * 1e3
+        figures["xg_run_mv"] = running["xg"] * 1e3
+        figures["run_drift_pct_100us"] = running["growth"] * 1e-4 * 100
+        figures["xg_clkok_pct"] = 100 * startup["xg_clkok_mv"] / figures["xg_run_mv"]
     figures.update(checks)
     figures.update({
         "ispec_ua": params["ispec"] * 1e6, "v0_v": params["v0"], "n": params["n"], "lambda_per_v": params["lambda"],
         "cgs_ff": params["cgs"] * 1e15, "cgd_ff": params["cgd"] * 1e15, "rgd_kohm": params["rgd"] * 1e-3, "csb_ff": params["csb"] * 1e15,
         "itail_ua": params["itail"] * 1e6, "gtail_us": params["gtail"] * 1e6, "vsat_v": params["vsat"],
         "kdiv": params["kdiv"], "rg_kohm": params["rg"] * 1e-3,
-        "ven_v": params["ven"], "venwidth_mv": params["venwidth"] * 1e3, "rclamp_ohm": params["rclamp"],
-        "tautail_ns": params["tautail"] * 1e9, "tauclamp_ns": params["tauclamp"] * 1e9, "kclamp": params["kclamp"],
-        "taubias_ns": params["taubias"] * 1e9, "ipump_ua": params["ipump"] * 1e6,
-        "vpump_mv": params["vpump"] * 1e3, "tpump_us": params["tpump"] * 1e6,
+        "ven_v": params["ven"], "venwidth_mv": params["venwidth"] * 1e3,
+        "tautail_ns": params["tautail"] * 1e9, "tauclamp_ns": params["tauclamp"] * 1e9,
+        "vtclamp_v": params["vtclamp"], "iclamp_ua": params["iclamp"] * 1e6, "taubias_ns": params["taubias"] * 1e9,
+        "ipump_ua": params["ipump"] * 1e6, "vppump_mv": params["vppump"] * 1e3, "tpump_us": params["tpump"] * 1e6,
     })
-    return figures
+    return figures, notes
 
 
 def main():
     try:
         folder = Path(environment("SIGNOFF_DIR")).resolve()
-        figures = run_bench(folder)
+        figures, notes = run_bench(folder)
     except BenchError as error:
         print(f"model bench: {error}", file=sys.stderr)
         return 1
@@ -490,6 +683,8 @@ def main():
         if not math.isfinite(value):
             print(f"model bench: {name} is not finite", file=sys.stderr)
             return 1
+    for note in notes:
+        print(f"model bench: {note}")
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0

@@ -285,36 +285,138 @@ def reach_time(time, values, start, level):
     return float(np.interp(level, values[k:k + 2], time[k:k + 2])) - start
 
 
-def fit_clamp_release(time, current, start):
-    """The clamp's gate fall time constant and threshold share from its current after EN rises, with XG held
-    above VSS: the conductance falls as (exp(-t/tau) - k)/(1 - k), a linear-region NMOS whose gate decays
-    through its RC. Read where the current has fallen to one half and to one tenth of its way."""
-    half = settle_time(time, current, start, 0.5)
-    tenth = settle_time(time, current, start, 0.9)
+def clamp_current(v, gate, ispec, vt, n, ut):
+    """The power-down clamp, an NMOS from XG (its drain) to VSS (its source and bulk), with its gate at `gate`:
+    I_S (F(x) - F(x - v/U_T)) with x = (gate - V_T)/(n U_T), so that it conducts as a resistor at full gate,
+    saturates as its gate nears threshold and fades exponentially below it; less its current with the gate at
+    VSS, its leak once released, which the gate bias's fit already holds. The same as in model/marxo_amp.va."""
+    v = np.asarray(v, dtype=float)
 
-    def tau_for(k):
-        return -half / math.log(0.5 + 0.5 * k)
+    def drain(gate_level):
+        x = (gate_level - vt) / (n * ut)
+        return ekv_f(x) - ekv_f(x - v / ut)
+    return ispec * (drain(np.asarray(gate, dtype=float)) - drain(0.0))
 
-    def mismatch(k):
-        return math.exp(-tenth / tau_for(k)) - (0.1 + 0.9 * k)
 
-    low, high = 0.0, 0.95
-    if mismatch(low) * mismatch(high) > 0:
-        raise FitError("the clamp's release has no threshold between 0 and 0.95 of its gate's swing")
-    for _ in range(60):
-        middle = 0.5 * (low + high)
-        if mismatch(low) * mismatch(middle) <= 0:
-            high = middle
+def release_share(after, tau, vt, n, ut, vdd, level):
+    """The clamp's current at XG = level, `after` EN's rise, over its current at full gate: its gate falls from
+    VDD as exp(-t/tau) through its RC."""
+    gate = vdd * np.exp(-np.asarray(after, dtype=float) / tau)
+    return clamp_current(level, gate, 1.0, vt, n, ut) / clamp_current(level, vdd, 1.0, vt, n, ut)
+
+
+RELEASE_SPAN = (0.002, 0.8)   # shares of the clamp's current over which its release is fitted
+
+
+def nelder_mead(cost, start, steps, tolerance=1e-10, iterations=2000):
+    """Minimum of cost near start by the simplex of Nelder and Mead."""
+    points = [np.asarray(start, dtype=float)]
+    for index, step in enumerate(steps):
+        point = points[0].copy()
+        point[index] += step
+        points.append(point)
+    values = [cost(point) for point in points]
+    for _ in range(iterations):
+        order = np.argsort(values)
+        points = [points[i] for i in order]
+        values = [values[i] for i in order]
+        if abs(values[-1] - values[0]) <= tolerance * (abs(values[0]) + tolerance):
+            break
+        centre = np.mean(points[:-1], axis=0)
+        reflected = centre + (centre - points[-1])
+        value = cost(reflected)
+        if value < values[0]:
+            expanded = centre + 2 * (centre - points[-1])
+            expanded_value = cost(expanded)
+            points[-1], values[-1] = (expanded, expanded_value) if expanded_value < value else (reflected, value)
+        elif value < values[-2]:
+            points[-1], values[-1] = reflected, value
         else:
-            low = middle
-    k = 0.5 * (low + high)
-    return tau_for(k), k
+            contracted = centre + 0.5 * (points[-1] - centre)
+            contracted_value = cost(contracted)
+            if contracted_value < values[-1]:
+                points[-1], values[-1] = contracted, contracted_value
+            else:
+                points = [points[0] + 0.5 * (point - points[0]) for point in points]
+                values = [values[0]] + [cost(point) for point in points[1:]]
+    best = int(np.argmin(values))
+    return points[best], values[best]
 
 
-def fit_pump(time, low, high, level, start):
+def fit_clamp_release(time, current, start, level, vdd, ut, n):
+    """The clamp's gate time constant tau and threshold V_T, for a slope factor n (T1's: the same device), and
+    its specific current, from its current after EN rises with XG held at `level` (the pump's current taken off
+    by the caller): the least squares of ln(share) against release_share, over shares from 0.8 down to 0.002 and
+    before the record's lowest point, past which the pump's closing window shows. Its tail below threshold
+    shapes XG's rise as the clamp lets go, and with it the crystal's kick from EN. Returns tau, V_T, I_S and the
+    RMS error of ln(share)."""
+    time = monotonic_rising(time, "time")
+    current = np.asarray(current, dtype=float)
+    if not time[0] < start < time[-1]:
+        raise FitError(f"{start:.4g} s lies outside the run")
+    full = float(np.interp(start, time, current))
+    if full <= 0:
+        raise FitError("the clamp sinks no current when EN rises")
+    after = time > start
+    lowest = time[after][int(np.argmin(current[after]))]
+    share = current / full
+    keep = after & (time < lowest) & (share > RELEASE_SPAN[0]) & (share < RELEASE_SPAN[1])
+    if np.count_nonzero(keep) < 10 or float(np.min(share[after])) > 2 * RELEASE_SPAN[0]:
+        raise FitError(f"the clamp's current does not fall to {2 * RELEASE_SPAN[0]:.3g} of its level")
+    t, measured = time[keep] - start, np.log(share[keep])
+    below = np.nonzero(after & (share <= 0.5))[0]
+    k = int(below[0])
+    half = float(np.interp(0.5, [share[k], share[k - 1]], [time[k], time[k - 1]])) - start
+
+    def cost(x):
+        tau, vt = math.exp(x[0]), x[1]
+        if not 0 < vt < vdd:
+            return math.inf
+        model = release_share(t, tau, vt, n, ut, vdd, level)
+        if np.any(model <= 0):
+            return math.inf
+        return float(np.sqrt(np.mean((np.log(model) - measured) ** 2)))
+
+    def tau_at(vt):
+        """tau that puts the half of the release where the record has it, for a threshold vt: the gate
+        level that halves the current, by bisection, reached at the half's time."""
+        low, high = 0.0, vdd
+        for _ in range(60):
+            gate = 0.5 * (low + high)
+            if float(clamp_current(level, gate, 1.0, vt, n, ut) / clamp_current(level, vdd, 1.0, vt, n, ut)) < 0.5:
+                low = gate
+            else:
+                high = gate
+        return half / math.log(vdd / (0.5 * (low + high)))
+
+    # thresholds on a grid, each with the tau that meets the half, then the simplex from the best of them
+    grid = []
+    for vt in np.linspace(0.02, 0.98, 97) * vdd:
+        x = (math.log(tau_at(vt)), vt)
+        grid.append((cost(x), x))
+    best_cost, best = min(grid)
+    if not math.isfinite(best_cost):
+        raise FitError("no clamp release fits the record")
+    point, error = nelder_mead(cost, best, (0.02, 0.005))
+    if error > 0.15:
+        raise FitError(f"the clamp's release misses its record by {error:.3g} in ln(share)")
+    tau, vt = math.exp(point[0]), float(point[1])
+    ispec = full / float(clamp_current(level, vdd, 1.0, vt, n, ut))
+    return tau, vt, ispec, error
+
+
+def pump_share(v, vp, ut):
+    """The pump's current at XG = v over its current at VSS. The pump is an NMOS from VDD with XG for its source
+    and its gate held: F((V_P - v)/U_T) / F(V_P/U_T) with its pinch-off V_P above VSS, so that its current falls
+    as (V_P - v)^2 in strong inversion and by e for each U_T in weak. The same as in model/marxo_amp.va."""
+    return ekv_f((vp - np.asarray(v, dtype=float)) / ut) / ekv_f(vp / ut)
+
+
+def fit_pump(time, low, high, level, start, ut):
     """Re-enable pump from the current that XG sources into a pin held at VSS (`low`) and at `level` above
     (`high`), both less their last value, the grid resistor's: its current at VSS, the time from `start` until it
-    halves, and the rise of XG that cuts it by e, read late in the window, where the clamp has let go."""
+    halves, and its pinch-off V_P (pump_share at U_T), from the two currents read late in the window, where the
+    clamp has let go."""
     time = monotonic_rising(time, "time")
     low = np.asarray(low, dtype=float) - low[-1]
     high = np.asarray(high, dtype=float) - high[-1]
@@ -331,8 +433,19 @@ def fit_pump(time, low, high, level, start):
     tpump = float(np.interp(0.5 * ipump, [low[k], low[k - 1]], [time[k], time[k - 1]])) - start
     if not 0 < high[last] < low[last]:
         raise FitError("the pump's current does not fall as XG rises")
-    vpump = level / math.log(low[last] / high[last])
-    return ipump, vpump, tpump
+    ratio = high[last] / low[last]
+    # the share at `level` rises with V_P, from exp(-level/U_T) in weak inversion towards 1 in strong
+    bottom, top = -1.0, 2.0
+    if not float(pump_share(level, bottom, ut)) < ratio < float(pump_share(level, top, ut)):
+        raise FitError(f"the pump's current at {level} V, {ratio:.4g} of its current at VSS, falls faster than "
+                       "a transistor's in weak inversion or not at all")
+    for _ in range(100):
+        middle = 0.5 * (bottom + top)
+        if float(pump_share(level, middle, ut)) < ratio:
+            bottom = middle
+        else:
+            top = middle
+    return ipump, 0.5 * (bottom + top), tpump
 
 
 # CAPACITANCES
@@ -430,3 +543,20 @@ def small_signal_ratio(time, response, drive, start, stop):
     if drive_rms <= 1e-9 * float(np.max(np.abs(drive))):
         raise FitError("the drive does not move in the window")
     return float(np.std(response)) / drive_rms
+
+
+def envelope_at(time, current, centre, frequency, periods):
+    """Amplitude of a sinusoid about `centre`: sqrt 2 times its RMS about its mean over `periods` whole periods at
+    `frequency` centred there, resampled evenly. The crystal's motional current at a time after EN."""
+    time = monotonic_rising(time, "time")
+    if periods < 1 or frequency <= 0:
+        raise FitError("the window needs a period or more at a positive frequency")
+    half = 0.5 * periods / frequency
+    if not time[0] <= centre - half < centre + half <= time[-1]:
+        raise FitError(f"the window about {centre:.4g} s lies outside the run")
+    points = 200 * int(periods)
+    even = np.linspace(centre - half, centre + half, points, endpoint=False)
+    values = np.interp(even, time, np.asarray(current, dtype=float))
+    if not np.all(np.isfinite(values)):
+        raise FitError("the current is not finite in the window")
+    return float(math.sqrt(2) * np.std(values))

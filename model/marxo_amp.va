@@ -35,14 +35,14 @@ module marxo_amp(xg, xs, en, vdd, vss);
     parameter real tautail = 50e-9 from (0:inf);    // mirror gate's time constant
     parameter real taubias = 1e-6 from (0:inf);     // divider's time constant
     parameter real tauclamp = 0.2e-6 from (0:inf);  // fall of the clamp's gate after EN rises
-    parameter real kclamp = 0.3 from [0:1);         // clamp's threshold, as a share of its gate's swing
-    parameter real rclamp = 50 from (0:inf);        // clamp resistance in power-down
+    parameter real iclamp = 1e-3 from (0:inf);      // clamp's specific current; an NMOS from XG to VSS, T1's n
+    parameter real vtclamp = 0.4 from (0:inf);      // clamp's threshold
     parameter real ipump = 0.0 from [0:inf);        // re-enable pump's current into XG at VSS
-    parameter real vpump = 0.05 from (0:inf);       // XG's rise that cuts the pump's current by e
+    parameter real vppump = 0.15;                   // pinch-off of the pump, an NMOS follower with XG its source
     parameter real tpump = 1e-6 from (0:inf);       // pump's time on after EN rises
     parameter real roff = 1e9 from (0:inf);         // leak of the clamp and the tail when off
 
-    real ut, vp, xf, xr, forward, reverse, ids, headroom, itailv, enable, pump, clamp;
+    real ut, vp, xf, xr, forward, reverse, ids, headroom, itailv, enable, pump, clamp, xc, follower;
 
     // softplus ln(1 + exp(u)), without overflow
     analog function real softplus;
@@ -95,12 +95,20 @@ module marxo_amp(xg, xs, en, vdd, vss);
 
         // GATE BIAS AND CLAMP
         I(xg, vss) <+ (V(xg, vss) - V(bias_on) * kdiv * V(vdd, vss)) / rg;
-        // the clamp conducts as its gate, 1 - clamp_off of its swing, stands above its threshold
-        clamp = 0.02 * softplus((1 - V(clamp_off) - kclamp) / (1 - kclamp) / 0.02);
-        I(xg, vss) <+ V(xg, vss) * (clamp / rclamp + 1 / roff);
+        // The clamp, an NMOS from XG to VSS with its gate at 1 - clamp_off of VDD: a resistor at full gate,
+        // saturating as the gate nears threshold and fading exponentially below it, less its leak with the gate
+        // at VSS, which kdiv and rg already hold (as clamp_current in model/fit.py)
+        xc = ((1 - V(clamp_off)) * V(vdd, vss) - vtclamp) / (n * ut);
+        clamp = pow(softplus(xc / 2), 2) - pow(softplus((xc - V(xg, vss) / ut) / 2), 2);
+        xc = -vtclamp / (n * ut);
+        clamp = iclamp * (clamp - pow(softplus(xc / 2), 2) + pow(softplus((xc - V(xg, vss) / ut) / 2), 2));
+        I(xg, vss) <+ clamp + V(xg, vss) / roff;
 
         // RE-ENABLE PUMP
+        // ipump at XG = VSS, falling as XG rises as an NMOS's current falls with its source: as the square of
+        // V_P - v in strong inversion and by e for each U_T in weak (as pump_share in model/fit.py)
         pump = enable * 0.5 * (1 - tanh((V(window) - 0.5) / 0.05));
-        I(vdd, xg) <+ ipump * pump * limexp(-V(xg, vss) / vpump);
+        follower = pow(softplus((vppump - V(xg, vss)) / ut / 2), 2) / pow(softplus(vppump / ut / 2), 2);
+        I(vdd, xg) <+ ipump * pump * follower;
     end
 endmodule

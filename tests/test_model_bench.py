@@ -1,4 +1,6 @@
+import math
 import os
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -174,3 +176,134 @@ def test_unfinished_transient_operating_point_fails_even_with_fallback():
 def test_fallback_lets_no_other_failure_pass():
     with pytest.raises(bench.BenchError, match="singular"):
         bench.check_log(FALLBACK_LOG + "Error: singular matrix\n", fallback=True)
+
+
+# START-UP
+def clkok_time_limit():
+    """clkok_time's bound from the locked limits file, in ms."""
+    text = (ROOT / "signoff" / "marxo.limits.toml").read_text(encoding="utf-8")
+    block = text[text.index('name = "clkok_time"'):]
+    return float(re.search(r"^max\s*=\s*(\S+)", block, re.MULTILINE).group(1))
+
+
+def test_read_startup_with_clkok():
+    output = (CASES / "model_startup_clkok.txt").read_text(encoding="utf-8")
+    figures, bound = bench.read_startup(output, bench.STARTUP_END)
+    assert not bound
+    assert figures == {"t_clkok_ms": 1.294998, "t_edge10_ms": 0.69053, "im_clkok_ua": 473.09, "xg_clkok_mv": 352.865}
+
+
+def test_read_startup_without_clkok_is_a_bound_that_fails_clkok_time():
+    output = (CASES / "model_startup_never.txt").read_text(encoding="utf-8")
+    figures, bound = bench.read_startup(output, 3.05e-3)
+    assert bound
+    assert figures == {"t_clkok_ms": 3.05}
+    assert figures["t_clkok_ms"] > clkok_time_limit()
+
+
+def test_startup_run_ends_past_the_limit():
+    assert bench.STARTUP_END * 1e3 > clkok_time_limit()
+
+
+@pytest.mark.parametrize("case", ["model_startup_short.txt", "model_startup_garbled.txt"])
+def test_read_startup_short_or_garbled_fails(case):
+    output = (CASES / case).read_text(encoding="utf-8")
+    with pytest.raises(bench.BenchError):
+        bench.read_startup(output, 3.05e-3)
+
+
+@pytest.mark.parametrize("old, new", [
+    ("clkok_rose = 0.0000000000e+00", "clkok_rose = 1.0000000000e+00"),   # CLKOK rose, but no figure
+    ("clkok_rose = 0.0000000000e+00", "clkok_rose = 5.0000000000e-01"),
+    ("clkok_rose = 0.0000000000e+00\n", ""),
+])
+def test_read_startup_inconsistent_fails(old, new):
+    output = (CASES / "model_startup_never.txt").read_text(encoding="utf-8").replace(old, new)
+    with pytest.raises(bench.BenchError):
+        bench.read_startup(output, 3.05e-3)
+
+
+def test_bound_is_printed_with_its_line(monkeypatch, tmp_path, capsys):
+    notes = ["CLKOK never rose within the start-up run's 3.05 ms: t_clkok_ms is that bound"]
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setattr(bench, "run_bench", lambda folder: ({"t_clkok_ms": 3.05, "t_clkok_bound": 1.0}, notes))
+    assert bench.main() == 0
+    out = capsys.readouterr().out
+    assert "model bench: CLKOK never rose" in out
+    assert "t_clkok_ms = 3.05" in out
+    assert "t_clkok_bound = 1" in out
+
+
+def test_toggle_reach_known():
+    # from 15 nA at 20.1 us, growing e per 100 us, to e^3 times that
+    reach = bench.toggle_reach(1e4, 15e-9 * math.exp(3) * 1.3e3, 1.3e3, 15e-9)
+    assert reach == pytest.approx(20.1e-6 + 300e-6, rel=1e-9)
+    assert bench.toggle_reach(0.0, 0.027, 1.3e3, 15e-9) == math.inf
+    assert bench.toggle_reach(-50.0, 0.027, 1.3e3, 15e-9) == math.inf
+
+
+# LOGIC REPLAY
+def test_read_vcd_known():
+    text = (CASES / "model_startup.vcd").read_text(encoding="utf-8")
+    events = bench.read_vcd(text, ["en_d", "clkraw"])
+    times = [time for time, _ in events]
+    assert times == pytest.approx([0.0, 101.515e-9, 277.442e-9, 687.979827e-6, 688.015203e-6], rel=1e-12)
+    assert [levels for _, levels in events] == [(0, 0), (1, 0), (1, 1), (1, 0), (1, 1)]
+    # the order of the names, not of the file, sets the order of the levels
+    assert bench.read_vcd(text, ["clkraw", "en_d"])[1][1] == (0, 1)
+
+
+@pytest.mark.parametrize("old, new", [
+    ("#68801520x", "#688015203"),        # the garbled case file, then variants of the good one
+    ("1!\n#277442", "x!\n#277442"),
+    ("$var wire 1 \" clkraw $end\n", ""),
+    ("#687979827", "#1000"),
+    ("$timescale 1 ps $end\n", ""),
+])
+def test_read_vcd_garbled_fails(old, new):
+    if old == "#68801520x":
+        text = (CASES / "model_startup_garbled.vcd").read_text(encoding="utf-8")
+    else:
+        text = (CASES / "model_startup.vcd").read_text(encoding="utf-8").replace(old, new)
+    with pytest.raises(bench.BenchError):
+        bench.read_vcd(text, ["en_d", "clkraw"])
+
+
+def clkraw_events(edges, period=73.75e-9, en_at=101.5e-9, first=277.4e-9):
+    """EN rising, then CLKRAW's rising edges every period from `first`, as the start-up's events."""
+    events = [(0.0, (0, 0)), (en_at, (1, 0))]
+    for index in range(edges):
+        rise = first + index * period
+        events += [(rise, (1, 1)), (rise + period / 2, (1, 0))]
+    return events
+
+
+@pytest.fixture(scope="module")
+def logic(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("logic")
+    bench.compile_logic(folder)
+    return folder
+
+
+def test_logic_replay_known(logic):
+    count = bench.logic_edges()
+    events = clkraw_events(count + 5)
+    # CLKOK rises on the (EDGES + 2)th rising edge of CLKRAW after EN
+    assert bench.run_logic(logic, events) == pytest.approx(277.4e-9 + (count + 1) * 73.75e-9, abs=2e-12)
+    assert bench.run_logic(logic, clkraw_events(count)) is None
+
+
+def test_logic_replay_of_bad_events_fails(logic):
+    events = clkraw_events(20)
+    with pytest.raises(bench.BenchError):
+        bench.run_logic(logic, [(0.0, (1, 0))] + events[1:])
+    with pytest.raises(bench.BenchError):
+        bench.run_logic(logic, events[:5] + [(1e-9, (1, 1))] + events[5:])
+
+
+def test_logic_edges_from_the_rtl(tmp_path):
+    assert bench.logic_edges() == 8192
+    rtl = tmp_path / "rtl.sv"
+    rtl.write_text("module m #(parameter int EDGES = 16, parameter int EDGES = 32) ();\nendmodule\n")
+    with pytest.raises(bench.BenchError):
+        bench.logic_edges(rtl)

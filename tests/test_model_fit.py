@@ -261,51 +261,102 @@ def test_settle_time_flat_fails():
         fit.settle_time(time, time, 20e-6)
 
 
-def pump_record(ipump=300e-6, vpump=0.045, tpump=0.7e-6, level=0.1, start=1e-6):
+def pump_record(ipump=300e-6, vp=0.09, tpump=0.7e-6, level=0.1, start=1e-6):
     time = np.arange(0.0, 5e-6, 1e-9)
     window = np.where((time > start) & (time < start + tpump), 1.0, 0.0)
     low = ipump * window - 1.7e-6
-    high = ipump * math.exp(-level / vpump) * window - 1.4e-6
+    high = ipump * float(fit.pump_share(level, vp, UT)) * window - 1.4e-6
     return time, low, high
 
 
-def test_fit_pump_known():
-    time, low, high = pump_record()
-    ipump, vpump, tpump = fit.fit_pump(time, low, high, 0.1, 1e-6)
+@pytest.mark.parametrize("vp", [0.09, -0.05, 0.4])
+def test_fit_pump_known(vp):
+    time, low, high = pump_record(vp=vp)
+    ipump, fitted, tpump = fit.fit_pump(time, low, high, 0.1, 1e-6, UT)
     assert ipump == pytest.approx(300e-6, rel=1e-6)
-    assert vpump == pytest.approx(0.045, rel=1e-6)
+    assert fitted == pytest.approx(vp, abs=1e-6)
     assert tpump == pytest.approx(0.7e-6, abs=2e-9)
+
+
+def test_pump_share_limits():
+    # strong inversion: the square of V_P - v; weak: e for each U_T
+    assert fit.pump_share(0.1, 1.0, UT) == pytest.approx(0.81, rel=0.01)
+    assert fit.pump_share(0.3, -0.1, UT) / fit.pump_share(0.3 + UT, -0.1, UT) == pytest.approx(math.e, rel=1e-3)
+    assert fit.pump_share(0.0, 0.2, UT) == pytest.approx(1.0)
+
+
+def test_fit_pump_faster_than_weak_inversion_fails():
+    time, low, high = pump_record()
+    high = np.where(high > 0, 300e-6 * math.exp(-0.1 / (0.8 * UT)), 0.0) * (low > 0) - 1.4e-6
+    with pytest.raises(fit.FitError):
+        fit.fit_pump(time, low, high, 0.1, 1e-6, UT)
 
 
 def test_fit_pump_swapped_pins_fail():
     time, low, high = pump_record()
     with pytest.raises(fit.FitError):
-        fit.fit_pump(time, high, low, 0.1, 1e-6)
+        fit.fit_pump(time, high, low, 0.1, 1e-6, UT)
 
 
 def test_fit_pump_open_window_fails():
     time, low, high = pump_record(tpump=10e-6)
     with pytest.raises(fit.FitError):
-        fit.fit_pump(time, low, high, 0.1, 1e-6)
+        fit.fit_pump(time, low, high, 0.1, 1e-6, UT)
 
 
-@pytest.mark.parametrize("tau, k", [(0.2e-6, 1 / 3), (0.1e-6, 0.5)])
-def test_fit_clamp_release_known(tau, k):
+def release_record(tau, vt, n, ispec=2e-3, vdd=1.2, level=0.1, start=1e-6):
+    """The clamp's current at XG = level after EN rises at `start`, as fit_clamp_release reads it."""
     time = np.arange(0.0, 3e-6, 0.5e-9)
-    after = np.clip(time - 1e-6, 0, None)
-    share = np.clip((np.exp(-after / tau) - k) / (1 - k), 0, None)
-    current = 2.9e-3 * share - 1.4e-6
-    fitted_tau, fitted_k = fit.fit_clamp_release(time, current, 1e-6)
-    assert fitted_tau == pytest.approx(tau, rel=0.01)
-    assert fitted_k == pytest.approx(k, abs=0.01)
+    after = np.clip(time - start, 0, None)
+    gate = vdd * np.exp(-after / tau)
+    return time, fit.clamp_current(level, gate, ispec, vt, n, UT)
 
 
-def test_fit_clamp_release_exponential_has_no_threshold():
+@pytest.mark.parametrize("tau, vt, n", [(0.25e-6, 0.45, 1.2), (0.6e-6, 0.8, 1.1), (0.4e-6, 0.6, 1.3)])
+def test_fit_clamp_release_known(tau, vt, n):
+    time, current = release_record(tau, vt, n)
+    fitted_tau, fitted_vt, ispec, error = fit.fit_clamp_release(time, current, 1e-6, 0.1, 1.2, UT, n)
+    assert fitted_tau == pytest.approx(tau, rel=1e-3)
+    assert fitted_vt == pytest.approx(vt, abs=1e-3)
+    assert ispec == pytest.approx(2e-3, rel=1e-3)
+    assert error < 1e-3
+
+
+def test_fit_clamp_release_that_never_lets_go_fails():
+    time, current = release_record(0.25e-6, 0.45, 1.2)
+    with pytest.raises(fit.FitError):
+        fit.fit_clamp_release(time, np.maximum(current, 0.05 * current[0]), 1e-6, 0.1, 1.2, UT, 1.2)
+
+
+def test_fit_clamp_release_of_another_shape_fails():
+    # a current that falls in steps is no transistor's release
     time = np.arange(0.0, 3e-6, 0.5e-9)
-    current = 2.9e-3 * np.exp(-np.clip(time - 1e-6, 0, None) / 0.1e-6)
-    tau, k = fit.fit_clamp_release(time, current, 1e-6)
-    assert k == pytest.approx(0.0, abs=0.01)
-    assert tau == pytest.approx(0.1e-6, rel=0.01)
+    current = 2e-3 * np.where(time < 1.2e-6, 1.0, np.where(time < 1.4e-6, 0.1, 1e-5))
+    with pytest.raises(fit.FitError):
+        fit.fit_clamp_release(time, current, 1e-6, 0.1, 1.2, UT, 1.2)
+
+
+def test_clamp_current_ends():
+    # a resistor at full gate, nothing once released, e for each n U_T of the gate below threshold
+    small = fit.clamp_current(np.array([1e-4, 2e-4]), 1.2, 2e-3, 0.4, 1.2, UT)
+    assert small[1] / small[0] == pytest.approx(2.0, rel=1e-3)
+    assert fit.clamp_current(0.1, 0.0, 2e-3, 0.4, 1.2, UT) == 0.0
+    tail = fit.clamp_current(0.1, np.array([0.25, 0.25 + 1.2 * UT]), 2e-3, 0.6, 1.2, UT)
+    assert tail[1] / tail[0] == pytest.approx(math.e, rel=0.01)
+    assert fit.clamp_current(-0.1, 1.2, 2e-3, 0.4, 1.2, UT) < 0
+
+
+# KICK
+def test_envelope_at_known():
+    time = np.arange(0.0, 25e-6, 1.4e-9)
+    current = 17e-9 * np.exp(1e4 * (time - 20e-6)) * np.sin(W * time + 0.3) + 1e-12
+    assert fit.envelope_at(time, current, 20e-6, 13.56e6, 27) == pytest.approx(17e-9, rel=0.002)
+
+
+def test_envelope_at_outside_the_run_fails():
+    time = np.arange(0.0, 21e-6, 1.4e-9)
+    with pytest.raises(fit.FitError):
+        fit.envelope_at(time, np.sin(W * time), 20.5e-6, 13.56e6, 27)
 
 
 def test_reach_time_known():

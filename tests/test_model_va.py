@@ -17,7 +17,7 @@ UT = 1.380649e-23 * 300.15 / 1.602176634e-19
 VDD = 1.2
 PARAMS = {"ispec": 2e-3, "v0": 0.35, "n": 1.25, "lambda": 0.05, "cgs": 0.3e-12, "cgd": 0.5e-12, "rgd": 2e3,
           "csb": 1.1e-12, "itail": 120e-6, "gtail": 40e-6, "vs0": 0.3, "vsat": 0.1, "kdiv": 0.6, "rg": 370e3,
-          "rclamp": 50.0, "roff": 1e9}
+          "iclamp": 1e-3, "vtclamp": 0.4, "roff": 1e9}
 
 DECK = """marxo_amp known answer
 .model amp marxo_amp {card}

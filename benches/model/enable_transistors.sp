@@ -1,4 +1,4 @@
-MARXO model bench: the macro's tail and gate bias after EN rises again, through the pins
+MARXO model bench: the macro's tail, pump and clamp after EN rises again, through the pins
 .include ../fixture.inc
 .include ../../cells/marxo_ana.sp
 
@@ -11,8 +11,7 @@ Vbench vbench 0 {vdd}
 
 * ENABLE FALLS AT 0.1 US AND RISES AT 3 US
 * The run starts from the running operating point: the one in power-down does not converge at ss_cold.
-* 2.9 us of power-down set the clamp, ground the divider and the mirror gate and rearm the pump's window;
-* only XS, which drains through leakage alone, still holds its running level when EN rises.
+* 2.9 us of power-down set the clamp, ground the mirror gate and rearm the pump's window.
 Ven en_src 0 pwl(0 {vdd} 0.1u {vdd} 0.101u 0 3u 0 3.001u {vdd})
 
 * TAIL: XG AND XS HELD AT THE OPERATING POINT
@@ -39,25 +38,19 @@ Xclk_up clk_up vdd bench_load
 Vxg_up xg_up 0 {pumptest}
 Vxs_up xs_up 0 0
 
-* GATE BIAS: THE MACRO WITH ITS LOADS, NO CRYSTAL ARM
-Xref_bias ib_bias vbench bench_reference
-Ren_bias en_src en_bias 1k
-Xbias xg xs ib_bias en_bias clk_bias vdd 0 marxo_ana
-Xload xg xs bench_loads
-Xclk_bias clk_bias vdd bench_load
-
 * CONVERGENCE
-* As in benches/rn.sp: a start near the bias keeps the operating point from falling back to a transient one.
-.nodeset v(xg)={0.6*vdd} v(xs)={0.25*vdd} v(clk_bias)=0 v(clk_tail)=0 v(clk_low)=0 v(clk_up)=0
+.nodeset v(clk_tail)=0 v(clk_low)=0 v(clk_up)=0
 
 * No resonator here, so gear serves. Its error control resolves the edges after EN rises, and 20 ns caps
-* the step over the slow settling.
+* the step. The pump's window closes within 1.5 us of EN's rise at every corner, and the run ends 5 us after
+* it, where the pins' currents have settled. XG's rise from power-down, which sets the divider's time constant,
+* comes from kick_transistors.sp, the start-up's own state.
 .options method=gear
-.save i(vxs) i(vxg_low) i(vxg_up) v(xg) v(xs)
-.tran 1n 43u 0 20n
+.save i(vxs) i(vxg_low) i(vxg_up)
+.tran 1n 8u 0 20n
 
 .control
 run
-wrdata enable_transistors.txt i(vxs) i(vxg_low) i(vxg_up) v(xg) v(xs)
+wrdata enable_transistors.txt i(vxs) i(vxg_low) i(vxg_up)
 .endc
 .end

@@ -4,11 +4,11 @@ MARXO model bench: start-up from EN with 1 nA in the crystal, on the Verilog-A a
 * Fitted at the corner by model/bench.py, which replaces this line
 .model amp marxo_amp
 
-* Toggle amplitude of the macro's buffer at XG, measured at the corner by model/bench.py
-.param toggle=0.014
+* Toggle amplitude of the macro's buffer at XG, measured at the corner by model/bench.py, and the logic's count
+.param toggle=0.014 edges=8192
 
-* Motional current at EN's rise and the run's end, set by model/bench.py
-.param im_start=1n tstop=6m
+* Motional current at EN's rise and the run's end, just past clkok_time's limit, set by model/bench.py
+.param im_start=1n tstop=3.05m
 
 * SUPPLIES
 Vdd vdd 0 {vdd}
@@ -40,16 +40,18 @@ Aenb en_d en_n inverter
 Abuffer above below en_d NULL en_n clkraw NULL latch
 .model latch d_srlatch ic=0
 
-* MARXO_CTL THROUGH ICARUS
-* Icarus sees no edge on an input that starts low, so a pulse on the logic's EN before EN rises gives it the
-* reset that the power-down before the run would have. d_cosim lists a vector's bits from the highest.
-Vpor por 0 pwl(0 0 10n 0 11n {vdd} 20n {vdd} 21n 0)
-Apor [por] [por_d] enable
-Aen_logic [en_d por_d] en_logic either
-.model either d_or
-Actl [clkraw en_logic] [clkok_d clk_d] ctl
-.model ctl d_cosim simulation="ivlng" sim_args=["marxo_ctl.vvp"]
-Aout [clk_d clkok_d tenth] [clk clkok tenth_a] logic
+* CLKOK
+* The logic drives nothing of the analog side, so marxo_ctl runs afterwards in Icarus on this run's EN and CLKRAW,
+* which eprvcd writes out, rather than beside it through d_cosim, which steps Icarus at every analog step and
+* took two thirds of the run. Here a divider of CLKRAW stands in for the count, at the logic's own (edges + 2)th
+* rising edge after EN, only to end the run and place the window on XG; model/bench.py takes CLKOK's time from
+* the logic and fails when the two differ.
+Aok clkraw ok_mark ok_edge
+.model ok_edge d_fdiv div_factor=65536 high_cycles={edges + 1}
+Aok_n ok_mark ok_n inverter
+Aok_ff en_d ok_n NULL NULL clkok_d NULL ok_ff
+.model ok_ff d_dff ic=0
+Aout [clkok_d tenth] [clkok tenth_a] logic
 .model logic dac_bridge out_low=0 out_high={vdd}
 
 * TENTH EDGE OF CLKRAW
@@ -73,24 +75,31 @@ Atenth clkraw tenth tenth_edge
 .control
 pre_osdi ../../build/marxo_amp.osdi
 * XSPICE lowers trtol from 7 to 1 in a netlist with A devices, and at T/50 the truncation error then rejects
-* steps. Icarus cannot step back, so a step rejected after an event of the logic makes the shim report a time
-* reversal, which fails the bench. With trtol at 7 the run rejects under ten steps at tt.
+* steps. With trtol at 7 the run rejects under ten steps at tt, as when Icarus ran beside it and could not step
+* back (notes/model-startup-time-reversal.md).
 set xtrtol = 7
-* The run ends at CLKOK, which a slow amplifier may reach past the 3 ms limit, so tstop is twice that.
-* A CLKOK that never rises leaves the measures below failed, and the bench fails.
+* The run ends at CLKOK, or at tstop, just past the 3 ms limit. It prints how far it ran and whether CLKOK rose;
+* model/bench.py takes a run that ends at tstop without CLKOK as a bound on EN to CLKOK, and fails any other.
 stop when v(clkok) > $&clkok_high
 run
-meas tran t_clkok when v(clkok)=$&clkok_level rise=1
-meas tran t_edge10 when v(tenth_a)=$&half_vdd fall=1
-let t_before = t_clkok - 1u
-meas tran im_clkok max i(v.xarm.vm) from=$&t_before to=$&t_clkok
-meas tran xg_hi max v(xg) from=$&t_before to=$&t_clkok
-meas tran xg_lo min v(xg) from=$&t_before to=$&t_clkok
-let t_clkok_ms = t_clkok*1e3
-let t_edge10_ms = t_edge10*1e3
-let im_clkok_ua = im_clkok*1e6
-let xg_clkok_mv = (xg_hi - xg_lo)/2*1e3
-print t_clkok_ms t_edge10_ms im_clkok_ua xg_clkok_mv
+let t_run_ms = time[length(time) - 1]*1e3
+meas tran clkok_peak max v(clkok)
+let clkok_rose = clkok_peak gt $&clkok_level
+print t_run_ms clkok_rose
+if clkok_rose
+  meas tran t_clkok when v(clkok)=$&clkok_level rise=1
+  meas tran t_edge10 when v(tenth_a)=$&half_vdd fall=1
+  let t_before = t_clkok - 1u
+  meas tran im_clkok max i(v.xarm.vm) from=$&t_before to=$&t_clkok
+  meas tran xg_hi max v(xg) from=$&t_before to=$&t_clkok
+  meas tran xg_lo min v(xg) from=$&t_before to=$&t_clkok
+  let t_clkok_ms = t_clkok*1e3
+  let t_edge10_ms = t_edge10*1e3
+  let im_clkok_ua = im_clkok*1e6
+  let xg_clkok_mv = (xg_hi - xg_lo)/2*1e3
+  print t_clkok_ms t_edge10_ms im_clkok_ua xg_clkok_mv
+end
+eprvcd en_d clkraw > startup.vcd
 linearize i(v.xarm.vm) v(clkok)
 wrdata startup.txt i(v.xarm.vm) v(clkok)
 .endc
