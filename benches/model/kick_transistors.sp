@@ -14,7 +14,7 @@ Ven en_src 0 pwl(0 0 100n 0 101n {vdd})
 Ren en_src en 1k
 
 * MACRO, CRYSTAL AND LOADS
-Xanalog xg xs ib_src en clkraw vdd 0 marxo_ana
+Xanalog xg xs ib_src en clkraw enl vddl clk clkok vdd 0 marxo_ana
 Xload xg xs bench_loads
 Xarm xg bench_motional im0=1n
 Xclk clkraw vdd bench_load
