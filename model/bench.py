@@ -60,12 +60,9 @@ GROWTH_STOP = 60e-6
 
 # START-UP
 START_CURRENT = 1e-9    # motional current at EN's rise, A
-# The run ends at CLKOK, or once past clkok_time's limit of 3 ms. A run that ends without CLKOK prints its end as
-# t_clkok_ms, a bound below EN to CLKOK that fails the row, and says so. So does a model whose growth from the
-# kick, at its small-signal rate, the fastest it has, would take REACH_MARGIN times the run or longer to reach
-# the buffer's toggle amplitude: that run is not made.
+# The run ends at CLKOK, or at STARTUP_END, just past clkok_time's limit of 3 ms. A run that ends there without
+# CLKOK prints its end as t_clkok_ms, a bound below EN to CLKOK that fails the row, and says so.
 STARTUP_END = 3.05e-3
-REACH_MARGIN = 2.0
 STARTUP_FIGURES = ["t_clkok_ms", "t_edge10_ms", "im_clkok_ua", "xg_clkok_mv"]
 
 # RUNNING AMPLITUDE
@@ -448,17 +445,6 @@ def kick_current(data, after):
     return fit.envelope_at(data[:, 0], data[:, 1], KICK_STEP + after, F_CARRIER, KICK_PERIODS)
 
 
-def toggle_reach(rate, toggle, xg_per_ampere, kick):
-    """Time from the start-up's beginning until XG's swing reaches the buffer's toggle amplitude, growing from
-    the model's kick at KICK_AT after EN at its small-signal rate (1/s), the fastest that it has; infinite for
-    an envelope that does not grow."""
-    if not rate > 0:
-        return math.inf
-    if not (toggle > 0 and xg_per_ampere > 0 and kick > 0):
-        raise BenchError("the toggle, XG's swing per ampere and the kick must be positive")
-    return KICK_STEP + KICK_AT + max(0.0, math.log(toggle / (xg_per_ampere * kick))) / rate
-
-
 def read_startup(output, run_end):
     """The start-up's figures from its log, and whether EN to CLKOK is a bound. When CLKOK rose, its time and
     the rest; when it did not, the run must have reached its end, which is then a bound below EN to CLKOK. Any
@@ -583,8 +569,6 @@ def run_bench(folder):
         rate, rate_early, rate_late = fit.growth_rate(
             growth[:, 0], growth[:, 1], arm_voltage, arm_voltage[0], crystal["l1_h"], crystal["c1_f"],
             GROWTH_START, GROWTH_STOP)
-        xg_per_ampere = fit.small_signal_ratio(growth[:, 0], growth[:, 7], growth[:, 1], GROWTH_STOP - 2e-6,
-                                               GROWTH_STOP)
         expected = fit.expected_growth(rn_va["rn_model_ohm"], crystal["r1_ohm"], crystal["l1_h"])
         kick = {name: kick_current(data, after) for name, data, after in (
             ("tr", kick_tr, KICK_AT), ("va", kick_va, KICK_AT), ("tr_early", kick_tr, KICK_EARLY),
@@ -613,40 +597,28 @@ def run_bench(folder):
     # START-UP
     toggle = buffer_toggle(folder, pins["xg_free_v"], vdd)
     figures["toggle_mv"] = toggle * 1e3
-    # A model that grows too slowly to toggle the buffer within the run gets its bound without the run.
-    reach = toggle_reach(rate, toggle, xg_per_ampere, kick["va"])
-    if reach > REACH_MARGIN * STARTUP_END:
-        if math.isfinite(reach):
-            growth_note = (f"the model's growth of {rate:.4g} per second takes {reach * 1e3:.3g} ms from its kick of "
-                           f"{kick['va'] * 1e9:.3g} nA to the buffer's toggle amplitude")
-        else:
-            growth_note = f"the model's envelope grows at {rate:.4g} per second and never reaches the buffer's toggle"
-        notes.append(f"{growth_note}, beyond {REACH_MARGIN:g} times the start-up run's {STARTUP_END * 1e3:.3g} ms, "
-                     "so the run is not made")
-        startup, bound = {"t_clkok_ms": STARTUP_END * 1e3}, True
-    else:
-        edges = logic_edges()
-        compile_logic(folder)
-        text = prepare(DECKS / "startup_model.sp",
-                       {"toggle": toggle, "im_start": START_CURRENT, "tstop": STARTUP_END, "edges": edges},
-                       model_card=card, transistors=False)
-        run_deck(folder, "startup_model", text, [])
-        output = (folder / "startup_model.log").read_text(encoding="utf-8", errors="replace")
-        startup, bound = read_startup(output, STARTUP_END)
-        if not (folder / "startup.vcd").is_file():
-            raise BenchError("the start-up wrote no startup.vcd")
-        rise = run_logic(folder, read_vcd((folder / "startup.vcd").read_text(encoding="utf-8"), ["en_d", "clkraw"]))
-        if bound and rise is not None:
-            raise BenchError(f"marxo_ctl raised CLKOK at {rise * 1e3:.6g} ms, where the deck's count did not")
-        if not bound:
-            if rise is None:
-                raise BenchError(f"marxo_ctl did not raise CLKOK, where the deck's count did at "
-                                 f"{startup['t_clkok_ms']:.6g} ms")
-            figures["clkok_count_diff_ns"] = (startup["t_clkok_ms"] * 1e-3 - rise) * 1e9
-            if abs(figures["clkok_count_diff_ns"]) > LOGIC_AGREEMENT * 1e9:
-                raise BenchError(f"marxo_ctl raised CLKOK at {rise * 1e3:.6g} ms, the deck's count at "
-                                 f"{startup['t_clkok_ms']:.6g} ms")
-            startup["t_clkok_ms"] = rise * 1e3
+    edges = logic_edges()
+    compile_logic(folder)
+    text = prepare(DECKS / "startup_model.sp",
+                   {"toggle": toggle, "im_start": START_CURRENT, "tstop": STARTUP_END, "edges": edges},
+                   model_card=card, transistors=False)
+    run_deck(folder, "startup_model", text, [])
+    output = (folder / "startup_model.log").read_text(encoding="utf-8", errors="replace")
+    startup, bound = read_startup(output, STARTUP_END)
+    if not (folder / "startup.vcd").is_file():
+        raise BenchError("the start-up wrote no startup.vcd")
+    rise = run_logic(folder, read_vcd((folder / "startup.vcd").read_text(encoding="utf-8"), ["en_d", "clkraw"]))
+    if bound and rise is not None:
+        raise BenchError(f"marxo_ctl raised CLKOK at {rise * 1e3:.6g} ms, where the deck's count did not")
+    if not bound:
+        if rise is None:
+            raise BenchError(f"marxo_ctl did not raise CLKOK, where the deck's count did at "
+                             f"{startup['t_clkok_ms']:.6g} ms")
+        figures["clkok_count_diff_ns"] = (startup["t_clkok_ms"] * 1e-3 - rise) * 1e9
+        if abs(figures["clkok_count_diff_ns"]) > LOGIC_AGREEMENT * 1e9:
+            raise BenchError(f"marxo_ctl raised CLKOK at {rise * 1e3:.6g} ms, the deck's count at "
+                             f"{startup['t_clkok_ms']:.6g} ms")
+        startup["t_clkok_ms"] = rise * 1e3
     figures.update(startup)
     figures["t_clkok_bound"] = 1.0 if bound else 0.0
     if bound:

@@ -530,21 +530,6 @@ def zero_in_inverse(points):
     return inverse_below + (inverse_above - inverse_below) * share
 
 
-def small_signal_ratio(time, response, drive, start, stop):
-    """RMS of response over RMS of drive over [start, stop], each about its own mean: the ratio of two
-    sinusoids' amplitudes."""
-    time = monotonic_rising(time, "time")
-    keep = (time >= start) & (time <= stop)
-    if np.count_nonzero(keep) < 10:
-        raise FitError("fewer than ten samples in the window")
-    response = np.asarray(response, dtype=float)[keep]
-    drive = np.asarray(drive, dtype=float)[keep]
-    drive_rms = float(np.std(drive))
-    if drive_rms <= 1e-9 * float(np.max(np.abs(drive))):
-        raise FitError("the drive does not move in the window")
-    return float(np.std(response)) / drive_rms
-
-
 def envelope_at(time, current, centre, frequency, periods):
     """Amplitude of a sinusoid about `centre`: sqrt 2 times its RMS about its mean over `periods` whole periods at
     `frequency` centred there, resampled evenly. The crystal's motional current at a time after EN."""

@@ -1,4 +1,3 @@
-import math
 import os
 import re
 import subprocess
@@ -232,14 +231,6 @@ def test_bound_is_printed_with_its_line(monkeypatch, tmp_path, capsys):
     assert "model bench: CLKOK never rose" in out
     assert "t_clkok_ms = 3.05" in out
     assert "t_clkok_bound = 1" in out
-
-
-def test_toggle_reach_known():
-    # from 15 nA at 20.1 us, growing e per 100 us, to e^3 times that
-    reach = bench.toggle_reach(1e4, 15e-9 * math.exp(3) * 1.3e3, 1.3e3, 15e-9)
-    assert reach == pytest.approx(20.1e-6 + 300e-6, rel=1e-9)
-    assert bench.toggle_reach(0.0, 0.027, 1.3e3, 15e-9) == math.inf
-    assert bench.toggle_reach(-50.0, 0.027, 1.3e3, 15e-9) == math.inf
 
 
 # LOGIC REPLAY

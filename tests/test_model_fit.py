@@ -398,24 +398,3 @@ def test_zero_in_inverse_refuses_a_swapped_sign():
     points = [{"envelope": 0.35e-3, "growth": -100.0}, {"envelope": 1.05e-3, "growth": 100.0}]
     with pytest.raises(fit.FitError):
         fit.zero_in_inverse(points)
-
-
-# SMALL-SIGNAL RATIO
-def test_small_signal_ratio_known():
-    time = np.linspace(0, 2e-6, 4001)
-    drive = 1e-6 * np.sin(W * time)
-    response = 0.7 + 750.0 * 1e-6 * np.sin(W * time + 1.0)
-    assert fit.small_signal_ratio(time, response, drive, 0.5e-6, 2e-6) == pytest.approx(750.0, rel=2e-3)
-    assert fit.small_signal_ratio(time, drive, response, 0.5e-6, 2e-6) == pytest.approx(1 / 750.0, rel=2e-3)
-
-
-def test_small_signal_ratio_still_drive_fails():
-    time = np.linspace(0, 2e-6, 401)
-    with pytest.raises(fit.FitError):
-        fit.small_signal_ratio(time, np.sin(W * time), np.full_like(time, 1e-6), 0, 2e-6)
-
-
-def test_small_signal_ratio_empty_window_fails():
-    time = np.linspace(0, 2e-6, 401)
-    with pytest.raises(fit.FitError):
-        fit.small_signal_ratio(time, np.sin(W * time), np.cos(W * time), 3e-6, 4e-6)
