@@ -64,6 +64,7 @@ START_CURRENT = 1e-9    # motional current at EN's rise, A
 # CLKOK prints its end as t_clkok_ms, a bound below EN to CLKOK that fails the row, and says so.
 STARTUP_END = 3.05e-3
 STARTUP_FIGURES = ["t_clkok_ms", "t_edge10_ms", "im_clkok_ua", "xg_clkok_mv"]
+MEAS_ROUNDING = 1e-6   # share of a figure that meas's seven printed digits may add
 
 # RUNNING AMPLITUDE
 # Seeds on either side of the running motional current (0.26 and 0.78 V on XG), then the zero of the growth
@@ -452,7 +453,8 @@ def read_startup(output, run_end):
     head = read_printed(output, ["t_run_ms", "clkok_rose"], "startup_model")
     if head["clkok_rose"] == 1:
         figures = read_printed(output, STARTUP_FIGURES, "startup_model")
-        if not 0 < figures["t_clkok_ms"] <= head["t_run_ms"]:
+        # meas prints CLKOK's time to seven digits, which may round it past the run's end where CLKOK ends it
+        if not 0 < figures["t_clkok_ms"] <= head["t_run_ms"] * (1 + MEAS_ROUNDING):
             raise BenchError(f"startup_model: CLKOK at {figures['t_clkok_ms']:.4g} ms lies outside the run's "
                              f"{head['t_run_ms']:.4g} ms")
         return figures, False

@@ -192,6 +192,17 @@ def test_read_startup_with_clkok():
     assert figures == {"t_clkok_ms": 1.294998, "t_edge10_ms": 0.69053, "im_clkok_ua": 473.09, "xg_clkok_mv": 352.865}
 
 
+def test_read_startup_with_clkok_rounded_past_the_run_end():
+    # meas prints 2.706839 ms for a CLKOK that stopped the run at 2.7068388 ms
+    output = (CASES / "model_startup_clkok_rounded.txt").read_text(encoding="utf-8")
+    figures, bound = bench.read_startup(output, bench.STARTUP_END)
+    assert not bound
+    assert figures["t_clkok_ms"] == 2.706839
+    late = output.replace("t_clkok_ms = 2.7068390000e+00", "t_clkok_ms = 2.7068500000e+00")
+    with pytest.raises(bench.BenchError):
+        bench.read_startup(late, bench.STARTUP_END)
+
+
 def test_read_startup_without_clkok_is_a_bound_that_fails_clkok_time():
     output = (CASES / "model_startup_never.txt").read_text(encoding="utf-8")
     figures, bound = bench.read_startup(output, 3.05e-3)
