@@ -26,9 +26,9 @@ low. When EN rises again the clamp lets go over about 0.2 us, and for about a mi
 XG's bias up while the crystal may still ring, so EN may rise at any moment of the ring-down. The edge counter,
 clock-ok and the glitch-free clock gate (`marxo_ctl`) are built and routed. A Verilog-A model of the sustaining
 amplifier (`model/marxo_amp.va`), fitted at each corner from the extracted macro, runs the start-up from 1 nA of
-motional current with `marxo_ctl` through ngspice's d_cosim. Its count, `EDGES` = 8192, is set on the model so
-that CLKOK rises with XG at half its running amplitude or more (69 to 72% over the corners). `osc` carries the
-logic too, so the transistor run sees CLK and CLKOK. `signoff/pending` lists what is still open.
+motional current, and `marxo_ctl` then counts the run's CLKRAW in Icarus. Its count, `EDGES` = 8192, is set on
+the model so that CLKOK rises with XG at half its running amplitude or more (69 to 72% over the corners in run I,
+64 to 69% on the schematic in run S). `osc` carries the logic too, so the transistor run sees CLK and CLKOK. `signoff/pending` lists what is still open.
 
 ![marxo_ana as drawn](doc/marxo_ana_layout.png)
 
@@ -44,15 +44,17 @@ benches run the buffer's schematic with the wire loads of the drawn macro's extr
 ([notes/buffer-toggle-extracted.md](notes/buffer-toggle-extracted.md)). `signoff/marxo_ana.toml` judges the drawn macro
 on Magic's netlist as it is. "tt" is 1.2 V and 27 C; the worst is taken over tt, ss_cold (1.08 V, -40 C), ss_hot
 (1.08 V, 85 C) and ff_hot (1.32 V, 85 C). The rows of the `model` bench come from the model, fitted in the same
-run from the extracted macro.
+run from the extracted macro. Run S is `signoff sim signoff/marxo.toml model --corner tt,ss_cold,ss_hot,ff_hot
+--samples 0 --schematic -j 2` on commit 0648728, on the schematic because the drawn macro does not hold
+marxo_pwr yet.
 
 `signoff run signoff/marxo_ana.toml` ends SIGNOFF PASS: zero DRC errors in the kit's deck, an LVS match, and `rn`
 at the four corners (193.3, 212.8, 169.1 and 180.9 ohm at tt, ss_cold, ss_hot and ff_hot), with the project's own
 LU.b (6.2 um at most) and wide-metal spacing (no error) rows and the planted missing substrate ties caught by both.
 `signoff run signoff/marxo.toml` ends SIGNOFF OPEN: all 45 rows are met, four of the six planted faults are
 caught, and the two open items are the listed misses of the one-finger T1 under `runs_tt` and of the one-unit
-tail under `clkok_time`. `signoff/pending` holds those two and a `tool:` row on signoff's netlist label, and no
-row or part that is not built.
+tail under `clkok_time`. `signoff/pending` then held those two and a `tool:` row on signoff's netlist label, and
+no row or part that is not built; the one-unit tail has left it since (run F, below).
 
 | row | limit | tt | worst over the corners | bench, netlist |
 |---|---|---|---|---|
@@ -84,6 +86,7 @@ row or part that is not built.
 | clkok_time, EN to CLKOK from 1 nA | <= 3 ms | 1.224 ms | 1.353 ms, ss_hot | `model`, model with the RTL |
 | clkok_time_fast (stretch) | <= 1.5 ms | 1.224 ms | 1.353 ms, ss_hot | `model`, model with the RTL |
 | clkok_amplitude (project), XG at CLKOK over its running amplitude | >= 50 % | 70.1 % | 69.0 %, ss_hot | `model`, model with the RTL |
+| model_kick (project), the model's motional current 20 us after EN from 1 nA against the transistors' | within 25 % | -8.7 % | -16.2 %, ss_cold | `model`, model and schematic, run S |
 | logic_bench, failed checks of the Icarus testbench | <= 0 | 0 | no corners | `logic`, RTL |
 | logic_reset, unknown CLK or CLKOK from the first EN low on | <= 0 | 0 | no corners | `logic`, RTL |
 | slack_slow, worst of setup and hold, 5% derate | >= 0 ns | | 0.389 ns, hold, slow Liberty | `flow`, routed |
@@ -98,13 +101,21 @@ The planted faults run in the same CI, each a patch applied to a copy (`tests/fa
 | the same, against `runs_tt` | listed miss | still runs the crystal with 100% good cycles at tt |
 | the same, against `clkok_time` | `clkok_time` | 3.46 ms at ss_hot, 3.37 ms at ss_cold (2.49 to 2.51 ms at tt and ff_hot) |
 | T1's drain on XS, a dead amplifier | `runs_tt` | 0% good cycles at tt |
-| the tail with one output unit instead of six | listed miss | R_n falls to about R1, the model bench stops without a figure |
+| the tail with one output unit instead of six | listed miss; `clkok_time` since run F | R_n falls to about R1, the model bench stopped without a figure; in run F it prints 3.05 ms, a bound, at every corner |
 | the clock gate as a plain AND | `logic_bench` | 24 failed checks |
 
-The one-finger T1 still starts the crystal, but slowly, so the slip that `clkok_time` must catch is that one. With
-one tail unit the crystal grows at 171 per second at tt or not at all, 61 ms to the first edges, and the model
-bench stops before the start-up run rather than run past its 6 ms; signoff counts a stopped run as no catch, so
-that case stays a listed miss in `signoff/pending`.
+The one-finger T1 still starts the crystal, but slowly, so the slip that `clkok_time` must catch is that one. In
+run I the model bench stopped before the start-up run of the one-unit tail, which signoff counts as no catch. The
+bench now runs the start-up to CLKOK or to 3.05 ms, just past the limit, and a run that reaches 3.05 ms without
+CLKOK, with the replayed logic's CLKOK low as well, prints 3.05 ms as `t_clkok_ms`, a bound, with the line
+"model bench: CLKOK never rose within the start-up run's 3.05 ms: t_clkok_ms is that bound, and EN to CLKOK is
+longer; clkok_amplitude has no figure". Run F applied each patch to a copy of the tree of commit 57d2684 and ran
+`signoff sim signoff/marxo.toml model --corner tt,ss_cold,ss_hot,ff_hot --samples 0 --schematic -j 1` there (the
+drawn macro does not hold marxo_pwr yet, so `make build` stops at the extraction and the copies built only the
+model). With one tail unit R_n is 36.5, 42.8, 30.5 and 32.9 ohm at tt, ss_cold, ss_hot and ff_hot against R1 =
+35 ohm, the model's crystal grows at 138 and 585 per second at tt and ss_cold and decays at the hot corners, and
+the bench prints 3.05 ms at all four, so `clkok_time` fails and `signoff/pending` no longer lists the case. The
+one-finger T1 prints 2.568 ms at tt, 3.05 ms at ss_cold and ss_hot, and 2.707 ms at ff_hot.
 
 Run I took 1358 s on 8 cores: 27 s of tests, 827 s of rows and 472 s of faults, the longest of which is the
 one-finger T1's `model` bench at the four corners in turn (471 s). Run H had spent 832 s on the rows and 826 s
@@ -113,6 +124,14 @@ at T/50 with CLKRAW kept digital ([notes/model-startup-event-damping.md](notes/m
 took 2136 s (rows 1218 s, faults 764 s). Run I adds shorter enable and toggle runs in the model bench, a `bufsense`
 that stops at the toggle and runs it without its quiet buffer, the rows of the longest benches first, and the
 tests on every core.
+
+The model bench now replays the start-up's EN and CLKRAW into marxo_ctl after the run instead of running Icarus
+beside it ([notes/model-startup-logic-replay.md](notes/model-startup-logic-replay.md)). In run S it took 40 to 53 s
+a corner, two corners at a time. The one-finger T1's chain, the build and then the model bench at the four corners
+in turn on one core, took 228 s on the schematic in run F, where only the model was built (54 to 58 s a corner, the
+start-up run with its replay 14 to 19 s), and 232 s with the build on the extraction of the macro before marxo_pwr
+(run E: the patch on a copy of commit 8ca262c with the bench of commit 57d2684; 54 to 60 s a corner, CLKOK at 2.732
+ms at tt and 2.883 ms at ff_hot, 3.05 ms printed as the bound at ss_cold and ss_hot). Each ran beside other runs.
 
 `osc` finds the running motional current itself from two bounding runs before its measured run (`im_run_ma`):
 0.671 mA at tt, 0.616 mA at ss_cold, 0.636 mA at ss_hot and 0.699 mA at ff_hot. The measured window lies 2.2 to

@@ -10,7 +10,7 @@ squaring buffer turns XG into the rail-to-rail clock CLKRAW.
 The analog macro `marxo_ana` is drawn (98.5 by 84.7 um), and its rows are signed off on its extracted netlist.
 The edge counter, clock-ok and the glitch-free clock gate (`marxo_ctl`, pins CLK and CLKOK) are built and
 routed. A Verilog-A model of the sustaining amplifier, fitted at each corner from the extracted macro, runs the
-start-up with the logic through d_cosim, and the count N = 8192 is set on it. Each figure below names the run
+start-up, the logic counts its CLKRAW in Icarus, and the count N = 8192 is set on it. Each figure below names the run
 that made it and whether it comes from the schematic (transistors with junction areas, and estimated wire loads
 where the row says so), the extracted layout or the model, simulated in ngspice 45 with the kit's models. `signoff/pending` lists what is still open.
 
@@ -189,11 +189,15 @@ The model is written as its equations, every voltage referred to VSS:
 - The tail sinks (I_T + g_T (v_XS - V_S0)) tanh(v_XS |v_XS| / V_sat^2) from XS.
 - The divider gives k VDD behind R_g, which includes the divider's own resistance.
 - EN passes a tanh threshold into four first-order states that rise with their own time constants: the tail
-  (tau_tail), the divider (tau_bias), the clamp's gate (tau_clamp, the clamp conducting as
-  (e^(-t/tau_clamp) - k_clamp)/(1 - k_clamp) of its power-down conductance 1/R_clamp) and the re-enable pump's
-  window, which closes t_pump after EN rises. While it is open the pump sources I_pump e^(-v_XG/V_pump) into XG.
-  In power-down every state falls with tau_tail. No event, timer or transition is used, because OpenVAF
-  compiles them wrongly.
+  (tau_tail), the divider (tau_bias), the clamp's gate (tau_clamp) and the re-enable pump's window, which closes
+  t_pump after EN rises. In power-down every state falls with tau_tail. No event, timer or transition is used,
+  because OpenVAF compiles them wrongly.
+- The clamp is an EKV NMOS from XG to VSS with T1's n, I_C (F(x_c) - F(x_c - v_XG/U_T)) with
+  x_c = (v_gate - V_TC)/(n U_T), its gate falling from VDD as e^(-t/tau_clamp) after EN rises, less its leak
+  with the gate at VSS, which k and R_g already hold.
+- While the window is open the pump, an NMOS follower with XG for its source, sources
+  I_pump F((V_P - v_XG)/U_T)/F(V_P/U_T) into XG: I_pump at VSS, falling as the square of V_P - v_XG in strong
+  inversion and by e for each U_T in weak.
 
 ### Fit
 
@@ -205,9 +209,14 @@ only through its pins, with no figure typed in and nothing kept between runs:
 - DC sweeps with XG and XS held at their operating point: the gate swept at XS and at XS + 30 mV gives n from
   the gate's shift at equal current, then I_S and V_0 within a factor of four of T1's current; the tail alone
   (T1 off) gives I_T, g_T and V_sat; VDD + 20 mV gives lambda; XG's current gives k and R_g; EN swept gives the
-  threshold; XG swept in power-down gives R_clamp;
-- an EN step after 2.9 us of power-down, with the pins held (tail, clamp, pump) and with the loads free. The
-  divider's tau_bias is then searched on the model until its XG reaches 63% of its way when the transistors' does.
+  threshold; XG swept in power-down gives the clamp's resistance at full gate, a check on the clamp's fit;
+- an EN step after 2.9 us of power-down with the pins held: the tail's settling gives tau_tail, XG held at VSS
+  and at 0.1 V gives I_pump, V_P and t_pump, and the clamp's release at 0.1 V gives tau_clamp, V_TC and I_C, the
+  least squares of the log of its current from 0.8 down to 0.002 of it;
+- the crystal's kick run: EN rising from power-down with 1 nA in the crystal and the loads free, as the start-up
+  begins. The divider's tau_bias is searched on the model until its XG reaches 63% of its way to its running
+  bias when the transistors' does; where the model's other parts already raise XG as slowly, tau_bias stays at
+  the search's shortest, 1 ns.
 
 The fitting and measuring code is `model/fit.py` and `model/bench.py`, with tests in `tests/test_model_fit.py`
 and `tests/test_model_bench.py`. `tests/test_model_va.py` holds the compiled model to its own equations, the
@@ -225,10 +234,20 @@ Parameters fitted at each corner (run below):
 | R_gd (kohm) | 1.85 | 3.15 | 2.88 | 1.56 |
 | I_T (uA), g_T (uS), V_sat (V) | 121.8, 40.0, 0.082 | 106.3, 55.7, 0.064 | 117.2, 37.8, 0.097 | 132.4, 30.3, 0.101 |
 | k, R_g (kohm) | 0.599, 431 | 0.559, 637 | 0.592, 495 | 0.626, 283 |
-| EN threshold (V), R_clamp (ohm) | 0.629, 32.4 | 0.567, 38.5 | 0.569, 45.5 | 0.700, 32.7 |
-| tau_tail, tau_clamp, tau_bias (ns) | 44, 258, 500 | 55, 233, 424 | 53, 219, 522 | 34, 280, 516 |
-| k_clamp | 0.46 | 0.36 | 0.38 | 0.58 |
-| I_pump (uA), V_pump (mV), t_pump (us) | 299, 44.0, 0.73 | 158, 30.0, 0.92 | 221, 43.5, 1.28 | 526, 60.4, 0.52 |
+| EN threshold (V), clamp at full gate, power-down sweep (ohm) | 0.629, 32.4 | 0.567, 38.5 | 0.569, 45.5 | 0.700, 32.7 |
+
+The enable's parameters took their present form after run I, with the clamp and the pump as EKV devices and
+tau_bias fitted to the kick run (`notes/model-enable-kick.md`). The drawn macro does not hold marxo_pwr yet, so
+these come from the model bench on the schematic of commit 0648728 (run S: `signoff sim signoff/marxo.toml model
+--corner tt,ss_cold,ss_hot,ff_hot --samples 0 --schematic -j 2`):
+
+| parameter (run S, schematic) | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| tau_tail, tau_clamp, tau_bias (ns) | 43.9, 567, 1 | 55.4, 162, 1 | 53.3, 190, 1 | 34.6, 365, 130 |
+| I_C (uA), V_TC (V) of the clamp | 131, 0.819 | 24.8, 0.185 | 58.7, 0.303 | 140, 0.823 |
+| clamp at full gate on the model, against the power-down sweep (ohm) | 31.6, 32.4 | 41.2, 38.5 | 47.7, 45.5 | 31.8, 32.7 |
+| RMS error of the clamp's release, log of its current (%) | 2.7 | 5.0 | 3.6 | 2.4 |
+| I_pump (uA), V_P (mV), t_pump (us) | 291, 90.6, 0.65 | 154, 60.3, 0.84 | 214, 50.8, 1.17 | 511, 128, 0.46 |
 
 R_g here is the resistance that XG sees at DC, so at ff_hot it also holds the clamp's leakage.
 
@@ -244,7 +263,16 @@ R_g here is the resistance that XG sees at DC, so at ff_hot it also holds the cl
 | growth against it (model_growth, %) | -0.37 | -0.38 | -0.36 | -0.36 | -10 to 10 |
 | change of the growth from the first half of the window to the second (%) | -0.005 | -0.009 | -0.003 | -0.003 | |
 | T1's g_m at the operating point, .ac of the transistors and model (mS) | 3.497, 3.534 | 3.958, 3.959 | 3.001, 2.994 | 3.240, 3.274 | |
-| largest difference of XG after EN rises, model against transistors (mV) | 42 | 25 | 39 | 60 | |
+| XG's rise from power-down to 63% of its way after EN, transistors and model (us; run S, schematic) | 3.54, 3.70 | 7.89, 8.01 | 3.79, 4.06 | 1.92, 1.92 | |
+| largest difference of XG after EN rises, model against transistors (mV; run S, schematic) | 16 | 8.5 | 14 | 12 | |
+| crystal's motional current 20 us after EN from 1 nA, transistors and model (nA; run S, schematic) | 17.5, 16.0 | 10.3, 8.7 | 16.8, 16.6 | 31.4, 29.7 | |
+| model against transistors (model_kick, %; run S, schematic) | -8.7 | -16.2 | -1.5 | -5.4 | -25 to 25 |
+
+The EN step rings the crystal up before it grows, and the start-up grows from that kick, so the bench reads
+the crystal's motional current 20 us after EN (sqrt 2 times its RMS over 27 periods) on a kick run of the
+transistors and one of the model, both from power-down with 1 nA in the crystal, trap at T/50 as the start-up.
+Before the clamp and the pump took their EKV forms, the model's kick was 1.4 to 3.2 times the transistors' on the
+extracted macro and the start-up reached CLKOK about 70 us early (`notes/model-enable-kick.md`).
 
 The growth is read from the motional arm's stored energy (L1 i^2 + C1 v^2, with C1's voltage taken from its rest
 level) over 10 to 60 us of a 60 us trap run at the start-up's step of T/50, started from 1 uA of motional current, under a
@@ -267,7 +295,14 @@ vntol 1 nV, abstol 1e-15). The buffer is represented by its toggle amplitude: a 
 latch above that amplitude and clears it below its negative, so CLKRAW toggles once XG's swing exceeds it, and
 EN low holds CLKRAW low. The amplitude is measured in the same run on the extracted macro's own buffer, with a
 13.56 MHz sine at XG growing 10 mV/us through 35 ohm, as the peak swing in the period that ends at CLKRAW's second
-rail-to-rail transition. `rtl/marxo_ctl.sv` runs in Icarus through d_cosim and counts CLKRAW from EN.
+rail-to-rail transition. The deck writes EN and CLKRAW as ngspice sees them, and `rtl/marxo_ctl.sv` then counts
+CLKRAW from EN in Icarus on those events replayed (`benches/model/marxo_ctl_replay.sv`); CLKOK's rise there is
+the figure. A divider of CLKRAW in the deck, at the same edge, only ends the run and places the window on XG, and
+the bench fails when the two differ by more than 10 ns (4.4 to 5.0 ns in run S) or when one rises and the other
+does not (`notes/model-startup-logic-replay.md`). The run ends at CLKOK or at 3.05 ms, just past clkok_time's
+limit. A run that reaches 3.05 ms without CLKOK, with the logic's CLKOK low as well, prints 3.05 ms as
+t_clkok_ms, a bound below EN to CLKOK that fails the row, with a line saying that CLKOK never rose within the
+run, and no clkok_amplitude.
 
 | figure (model, start-up deck) | tt | ss_cold | ss_hot | ff_hot | limit |
 |---|---|---|---|---|---|
@@ -280,6 +315,11 @@ rail-to-rail transition. `rtl/marxo_ctl.sv` runs in Icarus through d_cosim and c
 | running motional current on the transistors (osc, extracted, mA) | 0.671 | 0.616 | 0.636 | 0.699 | |
 | XG's running amplitude on the model (mV) | 503 | 456 | 471 | 526 | |
 | XG's amplitude at CLKOK over the running one (clkok_amplitude, %) | 70.1 | 72.0 | 69.0 | 71.3 | >= 50 |
+
+The table is run I's, before the model's kick fit. In run S, on the schematic with the present model, the
+buffer toggles at 13.6, 14.7, 12.5 and 20.3 mV (the schematic has none of the extraction's wire loads), CLKOK rises
+1.227, 1.210, 1.326 and 1.259 ms after EN at tt, ss_cold, ss_hot and ff_hot, with XG at 66.7, 67.9, 63.6 and
+68.8% of its running amplitude.
 
 ![start-up on the model](startup_model.png)
 

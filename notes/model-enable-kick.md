@@ -47,3 +47,10 @@ ss_hot and ff_hot (-5.1, -12.6, -5.5 and -13.0%). What is left comes in the firs
 against the clamp, and the model's XS rests elsewhere in power-down (0.27 V against 0.19 V at ff_hot), where only
 leakage sets it. The start-up reaches CLKOK at 1.293, 1.298, 1.425 and 1.330 ms; `model_rn`, `model_growth` and
 XG's running amplitude are unchanged to 0.05%.
+
+The figures above are from the extracted macro before it held marxo_pwr, on the bench of commit 8ca262c (the same
+at tt in a rerun of that commit's extraction: -5.2%, 17.65 against 16.73 nA, CLKOK at 1.293 ms). With marxo_pwr
+in the schematic and not yet in the drawn macro, the bench ran on the schematic (`signoff sim signoff/marxo.toml
+model --corner tt,ss_cold,ss_hot,ff_hot --samples 0 --schematic -j 2`, commit 0648728): the model carries 16.0,
+8.7, 16.6 and 29.7 nA against 17.5, 10.3, 16.8 and 31.4 nA at tt, ss_cold, ss_hot and ff_hot (-8.7, -16.2, -1.5
+and -5.4%), and the start-up reaches CLKOK at 1.227, 1.210, 1.326 and 1.259 ms.

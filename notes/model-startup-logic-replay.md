@@ -17,3 +17,10 @@ logic's CLKOK and the divider's differ by more than 10 ns, or when one rises and
 logic's CLKOK came 4.4 ns before the divider's (its digital models' and bridge's delays), at 1.293062 ms against
 1.29306 ms with d_cosim, and the start-up took 16 s against 32 s in the same bench. The deck keeps trtol at 7, so
 its steps are those of the co-simulated run.
+
+The bench once skipped the start-up of a model too slow to toggle the buffer within the run, on an estimate from
+its small-signal growth, and printed the run's end as a bound without the run. With the replay a start-up to its
+end at 3.05 ms takes 14 to 19 s, so the bench now always runs it, and a bound comes only from a run that reached
+its end without CLKOK. On copies with the planted faults (run F in the README, schematic, one core) the one-unit
+tail's start-up ran to 3.05 ms at all four corners and the one-finger T1's at ss_cold and ss_hot, each with the
+replayed logic's CLKOK low as well; the model bench took 52 to 58 s a corner.
