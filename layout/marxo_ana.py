@@ -190,7 +190,8 @@ def check_shorts():
 
 
 # FLOOR PLAN (um)
-X_RIGHT, Y_TOP = 98.5, 84.5
+Y_TOP = 84.5
+X_PWR = 100.5  # left edge of the logic supply's band, right of the analog blocks; X_RIGHT follows from it
 X_VSS, X_VDD, X_IN = 25.25, 32.75, 78.75  # Metal4 verticals
 X_ROWS, X_M4 = 34.0, 1.0
 Y_RAIL_VSS, Y_NMOS = 0.55, 2.0
@@ -247,9 +248,10 @@ PMOS_ROW = [
 M4_OWN_WELL = ("M4", 0.5, 2, 1, "node1", "VSS", "VSS")  # its well is tied to its source
 
 # tracks from the bottom; nets on one line share a track
-TRACK_ORDER = [["EN", "ibmid", "vdda", "nx", "pumpgate"], ["IBIAS", "vddd", "pumptop"], ["gate", "CLKRAW"],
-               ["node1", "o2"], ["px", "feed"], ["enb"], ["XG"], ["IN"], ["o1"], ["VSS"], ["eni"], ["clampgate"],
-               ["window"], ["drain", "top"], ["XS"]]
+TRACK_ORDER = [["EN", "ibmid", "vdda", "nx", "pumpgate", "CLKOK"], ["IBIAS", "vddd", "pumptop", "CLK"],
+               ["gate", "CLKRAW"], ["node1", "o2", "ENL"], ["px", "feed", "clr"], ["enb"], ["XG", "VDDL"],
+               ["IN", "nxl"], ["o1"], ["VSS"], ["eni", "pxl"], ["clampgate", "VDD"], ["window"], ["drain", "top"],
+               ["XS", "slow"]]
 TRACK_Y = {net: round(8.3 + 0.6 * k, 3) for k, nets in enumerate(TRACK_ORDER) for net in nets}
 Y_PMOS = round(max(TRACK_Y.values()) + 6.2, 3)  # top of the PMOS actives
 Y_RAIL_VDD = round(Y_PMOS + 1.3, 3)
@@ -302,6 +304,199 @@ def logic_band():
     box("nwell", m4.x - 0.31, m4.y - 0.8, m4.x2 + 0.31, Y_RAIL_VDD + 0.74)
     box("m1", m4.x + 0.1, Y_RAIL_VDD - 0.4, m4.x2 - 0.1, Y_RAIL_VDD + 0.4)
     drop("node1", m4.sx(0), round(m4.y + m4.wf / 2, 3), 1, "p")
+    return x
+
+
+# LOGIC SUPPLY AND CLEAR
+# A band right of the analog blocks. Its small devices continue the logic band's rows and tracks, the header
+# ends the PMOS row, a decoupling capacitor fills the corner beside the rows and the other capacitors stand
+# above. Rows as above: name, w, l, ng, source, gate, drain.
+PWR_NMOS = [
+    ("Mdis", 2, 0.13, 1, "VSS", "enb", "slow"),
+    ("Mn1", 0.5, 0.13, 1, "VSS", "slow", "nxl"),
+    ("Mn2", 0.5, 0.13, 1, "nxl", "slow", "clr"),
+    ("Mn3", 0.5, 0.13, 1, "nxl", "clr", "VDD"),
+    ("Mnl", 1, 0.13, 1, "VSS", "clr", "ENL"),
+    ("Mclk", 0.5, 0.13, 1, "VSS", "clr", "CLK"),
+    ("Mok", 0.5, 0.13, 1, "VSS", "clr", "CLKOK"),
+    ("Moff", 1, 0.13, 1, "VSS", "enb", "VDDL"),
+]
+PWR_PMOS = [  # the first one's source is VDD: it also takes VDD down to Mn3's track
+    ("Mp1", 1, 0.13, 1, "VDD", "slow", "pxl"),
+    ("Mp2", 1, 0.13, 1, "pxl", "slow", "clr"),
+    ("Mp3", 1, 0.13, 1, "pxl", "clr", "VSS"),
+    ("Mpl", 2, 0.13, 1, "VDD", "clr", "ENL"),
+]
+HEADER = (40, 0.3, 8)  # Mh: w, l, ng
+DECAP = (14, 14, 1)  # Cd1 to Cd4
+CSLOW = (18, 18, 1)  # Cs
+STACK = (0.15, 10, 4)  # Ms1 to Ms4: w, l, devices in series
+X_VSS_PWR = round(X_PWR - 1.0, 3)  # the band's VSS strap on Metal2, 1 um wide
+
+
+def mos_width(l, ng):
+    return round(ng * (l + 0.38) + 0.3, 3)
+
+
+def row_end(specs, x):
+    for _, w, l, ng, *_ in specs:
+        x = round(x + mos_width(l, ng) + 1.05, 3)
+    return x
+
+
+W_DECAP, W_CSLOW = mos_width(DECAP[1], DECAP[2]), mos_width(CSLOW[1], CSLOW[2])
+X_HEADER = row_end(PWR_PMOS, X_PWR)
+X_D1 = round(max(row_end(PWR_NMOS, X_PWR), X_HEADER + mos_width(HEADER[1], HEADER[2]) + 1.05) + 0.5, 3)
+X_STACK = round(X_PWR + W_CSLOW + 0.72, 3)
+W_STACK = round(STACK[1] + 0.74 if STACK[0] < 0.3 else STACK[1] + 0.68, 3)
+X_RIGHT = round(max(X_D1 + W_DECAP, X_STACK + W_STACK + 0.31, X_PWR + 2 * W_DECAP + 0.62) + 0.55, 1)
+
+
+def frange(a, b, step):
+    """a, a + step, ... up to b."""
+    return [round(a + k * step, 3) for k in range(int((b - a) / step + 1e-6) + 1)]
+
+
+def plate_bar(m, side):
+    """Poly bar along the whole gate of a one-finger MOS capacitor, beyond its active, contacted every 0.5 um,
+    with Metal1 over it."""
+    s = 1 if side == "top" else -1
+    edge = m.y2 if side == "top" else m.y
+    g1, g2 = round(m.gx(0) - m.l / 2, 3), round(m.gx(0) + m.l / 2, 3)
+    box("poly", g1, edge + s * 0.16, g2, edge + s * 0.46)
+    for xc in frange(g1 + 0.3, g2 - 0.3, 0.5):
+        box("cont", xc - 0.08, edge + s * 0.23, xc + 0.08, edge + s * 0.39)
+    box("m1", g1 + 0.06, edge + s * 0.18, g2 - 0.06, edge + s * 0.44)
+    return round(edge + s * 0.31, 3)
+
+
+def decap(x, y, y_tie, net, side="top"):
+    """A MOS capacitor: source and drain strips to the tie at y_tie, the gate's bar on the other side,
+    a Metal2 strap 1.5 um wide over the bar."""
+    m = Mos("nmos", *(CSLOW if net == "slow" else DECAP), x, y)
+    m.extend([0, 1], y_tie)
+    bar_y = plate_bar(m, side)
+    if net == "VDDL":
+        for xv in frange(m.gx(0) - m.l / 2 + 0.4, m.gx(0) + m.l / 2 - 0.4, 0.6):
+            via(xv, bar_y, 1, 2, net, pad1=(0.4, 0.26))
+    return m, bar_y
+
+
+def stack(x, y):
+    """STACK's PMOS one above another, their ends joined in a zigzag, their gates one poly plate with a
+    contact bar on top. Returns the free ends (VDD, slow) and the gate contact, each as (x, y)."""
+    w, l, n = STACK
+    if n % 2:
+        raise RuntimeError("the stack's zigzag needs an even count to end on the left, next to Cs")
+    cells, ys = [], []
+    for i in range(n):
+        ys.append(round(y + i * ((0.3 if w < 0.3 else w) + 0.24), 3))
+        cells.append(pcell("pmos", x, ys[-1], w=um(w), l=um(l), ng="1"))
+    act, poly, met = (cells[0].dbbox_per_layer(L[k]) for k in ("activ", "poly", "m1"))
+    left, right = round(x + 0.15, 3), round(x + act.right - 0.15, 3)
+    box("poly", x + poly.left, ys[0] + poly.bottom, x + poly.right, ys[-1] + poly.top)
+    for i in range(n - 1):
+        xs = right if i % 2 == 0 else left
+        box("m1", xs - 0.08, ys[i] + met.bottom, xs + 0.08, ys[i + 1] + met.top)
+    top_edge = ys[-1] + act.top
+    xc = round(x + (poly.left + poly.right) / 2, 3)
+    box("poly", xc - 1.0, ys[-1] + poly.top - 0.05, xc + 1.0, top_edge + 0.46)
+    for xk in (xc - 0.5, xc, xc + 0.5):
+        box("cont", xk - 0.08, top_edge + 0.23, xk + 0.08, top_edge + 0.39)
+    box("m1", xc - 0.75, top_edge + 0.18, xc + 0.75, top_edge + 0.44)
+    mid = round((met.bottom + met.top) / 2, 3)
+    return (left, ys[0] + mid), (left, round(ys[-1] + mid, 3)), (xc, round(top_edge + 0.31, 3)), met
+
+
+def pwr_band(x_rail):
+    # ROWS
+    x = X_PWR
+    for spec in PWR_NMOS:
+        x = round(row_device(spec, x, "nmos", "VSS", Y_RAIL_VSS).tap_x + 0.65, 3)
+    x, y_low, row = X_PWR, Y_PMOS, {}
+    for spec in PWR_PMOS:
+        row[spec[0]] = m = row_device(spec, x, "pmos", "VDD", Y_RAIL_VDD)
+        x, y_low = round(m.tap_x + 0.65, 3), min(y_low, m.y)
+    first = row[PWR_PMOS[0][0]]
+    drop("VDD", first.sx(0), round(first.y + first.wf / 2, 3), 1, "p")
+
+    # HEADER, drains up on a Metal2 plate to the VDDL plate on Metal3, which runs to the port
+    w, l, ng = HEADER
+    h = Mos("pmos", w, l, ng, X_HEADER, round(Y_PMOS - w / ng, 3))
+    y_low = min(y_low, h.y)
+    h.extend(h.strips(0), Y_RAIL_VDD)
+    bar_y = h.gate_bar("bottom")
+    drop("enb", h.tap_x, bar_y, 1, "p", pad1=(0.4, 0.26))
+    y_plate, y_plate_top = round(bar_y + 0.6, 3), round(Y_RAIL_VDD + 1.1, 3)
+    drains = h.strips(1)
+    x1, x2 = round(h.sx(drains[0]) - 0.3, 3), round(h.sx(drains[-1]) + 0.3, 3)
+    for i in drains:
+        for yv in frange(h.y + 0.3, h.y2 - 0.3, 0.5):
+            via(h.sx(i), yv, 1, 2, "VDDL", pad1=(0.21, 0.3))
+    box("m2", x1, h.y, x2, y_plate_top, "VDDL")
+    box("m3", x1, y_plate, X_RIGHT, y_plate_top, "VDDL")
+    for xv in frange(x1 + 0.3, x2 - 0.3, 0.6):
+        for yv in frange(y_plate + 0.3, y_plate_top - 0.3, 0.6):
+            via(xv, yv, 2, 3, "VDDL")
+    drop("VDDL", round((x1 + x2) / 2, 3), round(y_plate + 0.3, 3), 3, "p")  # to Moff
+    label("m3", X_RIGHT - 0.15, round((y_plate + y_plate_top) / 2, 3), "VDDL")
+
+    # STACK beside Cs, in the PMOS row's well
+    (xv, yv), (xs, ys), (xg, yg), met = stack(X_STACK, round(Y_RAIL_VDD + 1.0, 3))
+    box("m1", xv - 0.08, Y_RAIL_VDD, xv + 0.08, yv)
+    drop("enb", xg, yg, 1, "p", pad1=(0.4, 0.26))
+    x_well = max(h.x2 + 0.24, X_STACK + W_STACK + 0.31)
+    box("nwell", X_PWR - 0.5, y_low - 0.8, x_well, Y_RAIL_VDD + 0.74)
+    box("nwell", X_STACK - 0.31, Y_RAIL_VDD, X_STACK + W_STACK + 0.31, ys + 0.46)
+    pcell("ntap1", X_PWR, Y_RAIL_VDD - 0.5, w=um(round(x_well - 0.24 - X_PWR, 3)), l="1u")
+    box("m1", x_rail - 0.1, Y_RAIL_VDD - 0.4, x_well - 0.1, Y_RAIL_VDD + 0.4)
+    box("m1", X_PWR + 0.05, Y_RAIL_VDD - 0.47, x_well - 0.3, Y_RAIL_VDD + 0.47)  # over the ntap's own Metal1
+
+    # SLOW NODE: Cs's gate, the stack's end, Mdis and the Schmitt trigger's input sit together at the
+    # band's left. Its track is the farthest from CLKRAW, CLK and CLKOK, which its climbs cross at right
+    # angles only; the VDDL plate and trunk stay right of it.
+    cs, cs_bar = decap(X_PWR, round(Y_RAIL_VDD + 2.7, 3), round(Y_RAIL_VDD + 2.7 + CSLOW[0] + 0.7, 3),
+                       "slow", side="bottom")
+    x_join = round(xs - 0.37, 3)
+    box("m1", cs.gx(0) + cs.l / 2 - 0.5, cs_bar - 0.29, x_join + 0.08, cs_bar - 0.03)
+    box("m1", x_join - 0.08, cs_bar - 0.29, x_join + 0.08, ys + met.top - met.bottom - 0.13)
+    box("m1", x_join - 0.08, ys - 0.13, xs + 0.08, ys + 0.13)
+    mp2 = row[PWR_PMOS[1][0]]
+    via(mp2.tap_x, cs_bar, 1, 4, "slow", pad1=(0.4, 0.26))
+    wire("m4", mp2.tap_x, cs_bar, mp2.tap_x, mp2.bar[2], "slow")
+
+    # DECOUPLING: Cd1 beside the rows on the VSS rail, the others above Cs on two ties
+    y_tie1 = round(cs.y2 + 0.7, 3)
+    d1, d1_bar = decap(X_D1, round(Y_RAIL_VSS + 0.85, 3), Y_RAIL_VSS, "VDDL")
+    box("m2", d1.x + 0.3, d1_bar - 0.4, d1.x2 - 0.3, y_plate + 0.7, "VDDL")
+    for xv in frange(d1.x + 0.6, d1.x2 - 0.6, 0.6):
+        via(xv, round(y_plate + 0.35, 3), 2, 3, "VDDL")
+    y_row2 = round(y_tie1 + 0.7, 3)
+    d2, bar2 = decap(X_PWR, y_row2, y_tie1, "VDDL")
+    d3, _ = decap(round(X_PWR + W_DECAP + 0.62, 3), y_row2, y_tie1, "VDDL")
+    y_tie2 = round(bar2 + 0.85, 3)
+    d4, bar4 = decap(d3.x, round(y_tie2 + 0.7, 3), y_tie2, "VDDL")
+    x_trunk = round(X_RIGHT - 3.2, 3)
+    for x_from, y_bar in ((d2.x, bar2), (d4.x, bar4)):
+        box("m2", x_from + 0.3, y_bar - 0.75, X_RIGHT - 0.2, y_bar + 0.75, "VDDL")
+        for xv in frange(x_trunk + 0.3, X_RIGHT - 0.5, 0.6):
+            for yv in (y_bar - 0.3, y_bar + 0.3):
+                via(xv, yv, 2, 3, "VDDL")
+    box("m3", x_trunk, y_plate, X_RIGHT - 0.2, bar4 + 0.75, "VDDL")
+
+    # TIES: below Cd2 to Cd4 and left of Cs, on the band's VSS strap
+    for y_tie in (y_tie1, y_tie2):
+        ptap(X_VSS_PWR - 0.4, y_tie - 0.25, X_RIGHT - 0.5, y_tie + 0.25)
+        via(X_VSS_PWR, y_tie, 1, 2, "VSS")
+    ptap(X_PWR - 0.9, cs.y - 0.4, X_PWR - 0.4, y_tie1 - 0.25)
+    box("m1", X_PWR - 0.8, cs.y, X_PWR - 0.5, y_tie1)
+    for yv in frange(cs.y, cs.y2, 3.0):
+        via(X_PWR - 0.65, yv, 1, 2, "VSS")
+    box("m2", X_VSS_PWR - 0.5, Y_RAIL_VSS - 0.3, X_VSS_PWR + 0.5, y_tie2 + 0.3, "VSS")
+    for xv in (X_VSS_PWR - 0.25, X_VSS_PWR + 0.25):
+        via(xv, Y_RAIL_VSS, 1, 2, "VSS")
+    via(X_VSS_PWR, TRACK_Y["VSS"], 2, 3, "VSS")
+    tracks["VSS"].append(X_VSS_PWR)
 
 
 # TAIL MIRROR
@@ -425,7 +620,7 @@ def passives():
 
 # TOP
 def main():
-    logic_band()
+    pwr_band(logic_band())
     y_xs, y_gate = tail()
     passives()
     wire("m4", X_GATE, Y_C4_TAB, X_GATE, y_gate, "gate")
@@ -463,10 +658,12 @@ def main():
     label("m4", X_VDD, Y_TOP - 0.3, "VDD")
 
     # tracks, with the logic band's ports at the edges
-    draw_tracks({"EN": [0.15], "IBIAS": [0.15], "CLKRAW": [X_RIGHT - 0.15]})
+    right = ["CLKRAW", "ENL", "CLK", "CLKOK"]
+    draw_tracks({"EN": [0.15], "IBIAS": [0.15], **{net: [X_RIGHT - 0.15] for net in right}})
     label("m3", 0.15, TRACK_Y["EN"], "EN")
     label("m3", 0.15, TRACK_Y["IBIAS"], "IBIAS")
-    label("m3", X_RIGHT - 0.15, TRACK_Y["CLKRAW"], "CLKRAW")
+    for net in right:
+        label("m3", X_RIGHT - 0.15, TRACK_Y[net], net)
 
     check_shorts()
     os.makedirs(os.path.dirname(OUT) or ".", exist_ok=True)
