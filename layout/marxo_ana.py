@@ -488,7 +488,10 @@ def pwr_band(x_rail):
     for y_tie in (y_tie1, y_tie2):
         ptap(X_VSS_PWR - 0.4, y_tie - 0.25, X_RIGHT - 0.5, y_tie + 0.25)
         via(X_VSS_PWR, y_tie, 1, 2, "VSS")
-    ptap(X_PWR - 0.9, cs.y - 0.4, X_PWR - 0.4, y_tie1 - 0.25)
+    y_tie0 = round(Y_RAIL_VDD + 1.1, 3)  # below Cs's bar, clear of the well
+    ptap(X_PWR - 0.9, y_tie0, X_PWR - 0.4, y_tie1 - 0.25)
+    ptap(X_PWR - 0.4, y_tie0, X_STACK - 0.8, y_tie0 + 0.5)
+    box("m1", X_PWR - 0.8, y_tie0 + 0.1, X_PWR + 0.5, y_tie0 + 0.4)
     box("m1", X_PWR - 0.8, cs.y, X_PWR - 0.5, y_tie1)
     for yv in frange(cs.y, cs.y2, 3.0):
         via(X_PWR - 0.65, yv, 1, 2, "VSS")
