@@ -358,11 +358,11 @@ def frange(a, b, step):
 
 
 def plate_bar(m, side):
-    """Poly bar along the whole gate of a one-finger MOS capacitor, beyond its active, contacted every 0.5 um,
-    with Metal1 over it."""
+    """Poly bar along the whole gate of a MOS capacitor, beyond its active, contacted every 0.5 um, with
+    Metal1 over it."""
     s = 1 if side == "top" else -1
     edge = m.y2 if side == "top" else m.y
-    g1, g2 = round(m.gx(0) - m.l / 2, 3), round(m.gx(0) + m.l / 2, 3)
+    g1, g2 = round(m.gx(0) - m.l / 2, 3), round(m.gx(m.ng - 1) + m.l / 2, 3)
     box("poly", g1, edge + s * 0.16, g2, edge + s * 0.46)
     for xc in frange(g1 + 0.3, g2 - 0.3, 0.5):
         box("cont", xc - 0.08, edge + s * 0.23, xc + 0.08, edge + s * 0.39)
@@ -372,12 +372,12 @@ def plate_bar(m, side):
 
 def decap(x, y, y_tie, net, side="top"):
     """A MOS capacitor: source and drain strips to the tie at y_tie, the gate's bar on the other side,
-    a Metal2 strap 1.5 um wide over the bar."""
+    on VDDL with Via1 along it for a Metal2 strap."""
     m = Mos("nmos", *(CSLOW if net == "slow" else DECAP), x, y)
-    m.extend([0, 1], y_tie)
+    m.extend(range(m.ng + 1), y_tie)
     bar_y = plate_bar(m, side)
     if net == "VDDL":
-        for xv in frange(m.gx(0) - m.l / 2 + 0.4, m.gx(0) + m.l / 2 - 0.4, 0.6):
+        for xv in frange(m.gx(0) - m.l / 2 + 0.4, m.gx(m.ng - 1) + m.l / 2 - 0.4, 0.6):
             via(xv, bar_y, 1, 2, net, pad1=(0.4, 0.26))
     return m, bar_y
 

@@ -1,0 +1,15 @@
+# The logic supply's band: three DRC failures of the first cut
+
+The first GDS with `marxo_pwr` drawn in `marxo_ana` failed the kit's deck in three places. LVS matched at once.
+
+| rule | where | cause | fix |
+|---|---|---|---|
+| pSD.j, pSD 0.30 um from an NMOS gate | the ties under and over the MOS capacitors | the tie's active was 0.3 um from the capacitor's, and ptap1 draws its pSD 0.03 um beyond its active | tie active 0.45 um from a capacitor's active |
+| M1.b, 0.18 um notch | the band's VDD rail over ntap1 | ntap1 insets its Metal1 by 0.085 to 0.235 um at each end, by its width, and ends 0.005 um from the first PMOS strip | a Metal1 box over the ntap's whole Metal1 |
+| Cnt.b, contacts 0.18 um apart | two ptap1 that overlapped at a corner | each PCell places its own contacts, so overlapping pieces put contacts 0.1 um apart | the pieces abut, with a Metal1 box across the joint |
+
+Also met, before any run: a PMOS under 0.3 um wide (the charging stack, 0.15 um) comes from the PCell as a
+dogbone, 0.3 um contact pads about a channel centred in them, its gate ending 0.105 um beyond the pads. The
+script's gate bar, placed 0.16 um beyond an active taken as w tall, would lie 0.01 um from the pads above and miss
+the gate by 0.055 um below. The stack's gates are joined by one poly plate across its rows instead, contacted on
+a bar above it.
