@@ -7,7 +7,7 @@ sustains the oscillation with its drain at VDD and its source at XS, where an NM
 PMOS divider biases T1's gate near 0.6 VDD through an rhigh grid resistor, and an AC-coupled, self-biased
 squaring buffer turns XG into the rail-to-rail clock CLKRAW.
 
-The analog macro `marxo_ana` is drawn (98.5 by 84.7 um), and its rows are signed off on its extracted netlist.
+The analog macro `marxo_ana` is drawn (131.5 by 84.7 um), and its rows are signed off on its extracted netlist.
 The edge counter, clock-ok and the glitch-free clock gate (`marxo_ctl`, pins CLK and CLKOK) are built and
 routed. A Verilog-A model of the sustaining amplifier, fitted at each corner from the extracted macro, runs the
 start-up with the logic through d_cosim, and the count N = 8192 is set on it. Each figure below names the run
@@ -306,12 +306,18 @@ extracted, model fitted in the same run.
 
 ## Layout
 
-`marxo_ana` is drawn whole by `layout/marxo_ana.py` with the kit's PCells, 98.5 by 84.7 um. T1's forty fingers
+`marxo_ana` is drawn whole by `layout/marxo_ana.py` with the kit's PCells, 131.5 by 84.7 um. T1's forty fingers
 sit in one row inside a substrate-tie ring of their own, the tail's reference and six output units in one row
 about the reference with a dummy at each end, and the small devices in an NMOS and a PMOS row around a band of
-Metal3 tracks. The capacitors are MIM and the resistors folded rhigh. Every row that holds the macro is signed off
-on its extracted netlist (capacitance only). The kit's DRC deck and LVS are clean, and the project's own script
-measures LU.b (6.2 um at most from any N+ area to a substrate tie) and the space beside wide metal (no error).
+Metal3 tracks. The capacitors are MIM and the resistors folded rhigh. The logic's supply and clear (`marxo_pwr`)
+take a band 31 um wide on the right, the edge where the logic sits and where CLKRAW, ENL, CLK, CLKOK and VDDL
+leave: its small devices continue the two rows and the tracks, the header ends the PMOS row, and VDDL runs from
+the header's drains on a Metal2 and Metal3 plate 7 um wide to its pin and on a Metal3 trunk 3 um wide to the four
+MOS decoupling capacitors. The slow node sits at the band's left, away from the clock lines. Every row that holds
+the macro is signed off on its extracted netlist (capacitance only). The kit's DRC deck and LVS are clean, and the
+project's own script measures LU.b and the space beside wide metal: 14.6 um at most from any N+ area to a
+substrate tie and no error in `signoff run signoff/marxo_ana.toml` on the tree of commit f66a55d (6.2 um before
+the band).
 
 ![marxo_ana as drawn](marxo_ana_layout.png)
 
