@@ -160,21 +160,23 @@ def resistor(spec, x, y):
 tracks = {}
 
 
-def drop(net, x, y, lo, side, pad1=(0.21, 0.3)):
+def drop(net, x, y, lo, side, pad1=(0.21, 0.3), band=None):
     """From a terminal on metal lo at (x, y) to its net's track, from the NMOS ("n") or PMOS ("p") side."""
+    track_y, found = band or (TRACK_Y, tracks)
     layer, m = ("m2", 2) if side == "n" else ("m4", 4)
     if lo < m:
         via(x, y, lo, m, net, pad1)
-    y_t = TRACK_Y[net]
+    y_t = track_y[net]
     wire(layer, x, y, x, y_t, net)
     via(x, y_t, min(m, 3), max(m, 3), net)
-    tracks.setdefault(net, []).append(x)
+    found.setdefault(net, []).append(x)
 
 
-def draw_tracks(ends):
-    for net, xs in tracks.items():
+def draw_tracks(ends, band=None):
+    track_y, found = band or (TRACK_Y, tracks)
+    for net, xs in found.items():
         xs = xs + ends.get(net, [])
-        wire("m3", min(xs), TRACK_Y[net], max(xs), TRACK_Y[net], net)
+        wire("m3", min(xs), track_y[net], max(xs), track_y[net], net)
 
 
 def check_shorts():
@@ -191,7 +193,6 @@ def check_shorts():
 
 # FLOOR PLAN (um)
 Y_TOP = 84.5
-X_PWR = 100.5  # left edge of the logic supply's band, right of the analog blocks; X_RIGHT follows from it
 X_VSS, X_VDD, X_IN = 25.25, 32.75, 78.75  # Metal4 verticals
 X_ROWS, X_M4 = 34.0, 1.0
 Y_RAIL_VSS, Y_NMOS = 0.55, 2.0
@@ -248,19 +249,18 @@ PMOS_ROW = [
 M4_OWN_WELL = ("M4", 0.5, 2, 1, "node1", "VSS", "VSS")  # its well is tied to its source
 
 # tracks from the bottom; nets on one line share a track
-TRACK_ORDER = [["EN", "ibmid", "vdda", "nx", "pumpgate", "CLKOK"], ["IBIAS", "vddd", "pumptop", "CLK"],
-               ["gate", "CLKRAW"], ["node1", "o2", "ENL"], ["px", "feed", "clr"], ["enb"], ["XG", "VDDL"],
-               ["IN", "nxl"], ["o1"], ["VSS"], ["eni", "pxl"], ["clampgate", "VDD"], ["window"], ["drain", "top"],
-               ["XS", "slow"]]
+TRACK_ORDER = [["EN", "ibmid", "vdda", "nx", "pumpgate"], ["IBIAS", "vddd", "pumptop"], ["gate", "CLKRAW"],
+               ["node1", "o2"], ["px", "feed"], ["enb"], ["XG"], ["IN"], ["o1"], ["VSS"], ["eni"], ["clampgate"],
+               ["window"], ["drain", "top"], ["XS"]]
 TRACK_Y = {net: round(8.3 + 0.6 * k, 3) for k, nets in enumerate(TRACK_ORDER) for net in nets}
 Y_PMOS = round(max(TRACK_Y.values()) + 6.2, 3)  # top of the PMOS actives
 Y_RAIL_VDD = round(Y_PMOS + 1.3, 3)
 
 
-def row_device(spec, x, kind, rail, rail_y):
+def row_device(spec, x, kind, rail, rail_y, band=None, y_rows=(Y_NMOS, Y_PMOS)):
     """Rail strips run on to the rail, a strip on the gate's net to the gate bar, the rest to the tracks."""
     name, w, l, ng, source, gate, drain = spec
-    y = Y_NMOS if kind == "nmos" else round(Y_PMOS - w / ng, 3)
+    y = y_rows[0] if kind == "nmos" else round(y_rows[1] - w / ng, 3)
     m = Mos(kind, w, l, ng, x, y)
     side = "n" if kind == "nmos" else "p"
     bar_y = m.gate_bar("top" if kind == "nmos" else "bottom")
@@ -276,11 +276,12 @@ def row_device(spec, x, kind, rail, rail_y):
             m.extend(strips, bar_y)
         elif len(strips) > 1:
             m.strap(strips, y_strap, net)
-            drop(net, m.sx(strips[-1]), y_strap, 2, side)
+            drop(net, m.sx(strips[-1]), y_strap, 2, side, band=band)
         else:
             # a narrow strip alone is under Metal1's minimum area, so its pad is wider
-            drop(net, m.sx(strips[0]), y_strap, 1, side, pad1=(0.32, 0.3) if m.wf < 0.5 else (0.21, 0.3))
-    drop(gate, m.tap_x, bar_y, 1, side, pad1=(0.4, 0.26))
+            drop(net, m.sx(strips[0]), y_strap, 1, side, pad1=(0.32, 0.3) if m.wf < 0.5 else (0.21, 0.3),
+                 band=band)
+    drop(gate, m.tap_x, bar_y, 1, side, pad1=(0.4, 0.26), band=band)
     return m
 
 
@@ -304,13 +305,13 @@ def logic_band():
     box("nwell", m4.x - 0.31, m4.y - 0.8, m4.x2 + 0.31, Y_RAIL_VDD + 0.74)
     box("m1", m4.x + 0.1, Y_RAIL_VDD - 0.4, m4.x2 - 0.1, Y_RAIL_VDD + 0.4)
     drop("node1", m4.sx(0), round(m4.y + m4.wf / 2, 3), 1, "p")
-    return x
 
 
 # LOGIC SUPPLY AND CLEAR
-# A band right of the analog blocks. Its small devices continue the logic band's rows and tracks, the header
-# ends the PMOS row, a decoupling capacitor fills the corner beside the rows and the other capacitors stand
-# above. Rows as above: name, w, l, ng, source, gate, drain.
+# A band below the analog blocks, drawn below y = 0 and moved up with the rest at the end. From the left: the
+# four decoupling capacitors and Cs in one row with substrate ties between them, then two rows of small devices
+# about their own tracks, as in the logic band, the header ending the PMOS row and the charging stack above
+# it. The pins face right, beside CLKRAW's. Rows as above: name, w, l, ng, source, gate, drain.
 PWR_NMOS = [
     ("Mdis", 2, 0.13, 1, "VSS", "enb", "slow"),
     ("Mn1", 0.5, 0.13, 1, "VSS", "slow", "nxl"),
@@ -331,7 +332,18 @@ HEADER = (40, 0.3, 8)  # Mh: w, l, ng
 DECAP = (14, 14, 1)  # Cd1 to Cd4
 CSLOW = (18, 18, 1)  # Cs
 STACK = (0.15, 10, 4)  # Ms1 to Ms4: w, l, devices in series
-X_VSS_PWR = round(X_PWR - 1.0, 3)  # the band's VSS strap on Metal2, 1 um wide
+
+# the clock pins' tracks lowest, the slow node's highest
+PWR_TRACK_ORDER = [["CLKOK"], ["CLK"], ["ENL"], ["VDDL"], ["clr"], ["nxl"], ["VSS"], ["enb"], ["VDD"], ["pxl"],
+                   ["slow"]]
+Y_PWR = -round(8.3 + 0.6 * (len(PWR_TRACK_ORDER) - 1) + 6.2 + 1.3 + 3.7, 3)  # the band's lower edge
+PWR_TRACK_Y = {net: round(Y_PWR + 8.3 + 0.6 * k, 3) for k, nets in enumerate(PWR_TRACK_ORDER) for net in nets}
+PWR_ROWS = (round(Y_PWR + 2.0, 3), round(max(PWR_TRACK_Y.values()) + 6.2, 3))  # NMOS bottom, PMOS top
+PWR_RAIL_VSS, PWR_RAIL_VDD = round(Y_PWR + 0.55, 3), round(PWR_ROWS[1] + 1.3, 3)
+Y_CAP_TOP = round(PWR_RAIL_VDD - 1.8, 3)  # upper edge of the capacitors' actives, their gate bars above it
+Y_VDDL = (round(PWR_RAIL_VDD + 0.55, 3), round(PWR_RAIL_VDD + 2.75, 3))  # the VDDL strap on Metal3
+pwr_tracks = {}
+PWR_BAND = (PWR_TRACK_Y, pwr_tracks)
 
 
 def mos_width(l, ng):
@@ -345,11 +357,15 @@ def row_end(specs, x):
 
 
 W_DECAP, W_CSLOW = mos_width(DECAP[1], DECAP[2]), mos_width(CSLOW[1], CSLOW[2])
-X_HEADER = row_end(PWR_PMOS, X_PWR)
-X_D1 = round(max(row_end(PWR_NMOS, X_PWR), X_HEADER + mos_width(HEADER[1], HEADER[2]) + 1.05) + 0.5, 3)
-X_STACK = round(X_PWR + W_CSLOW + 0.72, 3)
 W_STACK = round(STACK[1] + 0.74 if STACK[0] < 0.3 else STACK[1] + 0.68, 3)
-X_RIGHT = round(max(X_D1 + W_DECAP, X_STACK + W_STACK + 0.31, X_PWR + 2 * W_DECAP + 0.62) + 0.55, 1)
+X_CAPS = [round(1.45 + k * (W_DECAP + 1.4), 3) for k in range(5)]  # Cd1 to Cd4, Cs; ties in the gaps
+X_CS2 = round(X_CAPS[4] + W_CSLOW, 3)
+X_LINK = round(X_CS2 + 1.3, 3)  # Metal1 from Cs's gate bar up to the stack's end
+X_STACK = round(X_LINK + 0.61, 3)
+X_PN, X_PP = round(X_CS2 + 1.4, 3), round(X_LINK + 0.8, 3)  # first NMOS and PMOS of the band
+X_HEADER = row_end(PWR_PMOS, X_PP)
+X_VSS_PIN = round(max(row_end(PWR_NMOS, X_PN), X_HEADER + mos_width(HEADER[1], HEADER[2]) + 0.4) + 1.2, 3)
+X_RIGHT = round(X_VSS_PIN + 1.1, 1)
 
 
 def frange(a, b, step):
@@ -382,9 +398,9 @@ def decap(x, y, y_tie, net, side="top"):
     return m, bar_y
 
 
-def stack(x, y):
+def stack(x, y, xc):
     """STACK's PMOS one above another, their ends joined in a zigzag, their gates one poly plate with a
-    contact bar on top. Returns the free ends (VDD, slow) and the gate contact, each as (x, y)."""
+    contact bar on top at xc. Returns the free ends (VDD, slow) and the gate contact, each as (x, y)."""
     w, l, n = STACK
     if n % 2:
         raise RuntimeError("the stack's zigzag needs an even count to end on the left, next to Cs")
@@ -393,13 +409,14 @@ def stack(x, y):
         ys.append(round(y + i * ((0.3 if w < 0.3 else w) + 0.24), 3))
         cells.append(pcell("pmos", x, ys[-1], w=um(w), l=um(l), ng="1"))
     act, poly, met = (cells[0].dbbox_per_layer(L[k]) for k in ("activ", "poly", "m1"))
+    if not x + poly.left + 1.0 <= xc <= x + poly.right - 1.0:
+        raise RuntimeError(f"the stack's gate contact at {xc} lies off its poly")
     left, right = round(x + 0.15, 3), round(x + act.right - 0.15, 3)
     box("poly", x + poly.left, ys[0] + poly.bottom, x + poly.right, ys[-1] + poly.top)
     for i in range(n - 1):
         xs = right if i % 2 == 0 else left
         box("m1", xs - 0.08, ys[i] + met.bottom, xs + 0.08, ys[i + 1] + met.top)
     top_edge = ys[-1] + act.top
-    xc = round(x + (poly.left + poly.right) / 2, 3)
     box("poly", xc - 1.0, ys[-1] + poly.top - 0.05, xc + 1.0, top_edge + 0.46)
     for xk in (xc - 0.5, xc, xc + 0.5):
         box("cont", xk - 0.08, top_edge + 0.23, xk + 0.08, top_edge + 0.39)
@@ -408,98 +425,111 @@ def stack(x, y):
     return (left, ys[0] + mid), (left, round(ys[-1] + mid, 3)), (xc, round(top_edge + 0.31, 3)), met
 
 
-def pwr_band(x_rail):
+def pwr_band():
     # ROWS
-    x = X_PWR
+    x = X_PN
     for spec in PWR_NMOS:
-        x = round(row_device(spec, x, "nmos", "VSS", Y_RAIL_VSS).tap_x + 0.65, 3)
-    x, y_low, row = X_PWR, Y_PMOS, {}
+        x = round(row_device(spec, x, "nmos", "VSS", PWR_RAIL_VSS, PWR_BAND, PWR_ROWS).tap_x + 0.65, 3)
+    x, y_low, row = X_PP, PWR_ROWS[1], {}
     for spec in PWR_PMOS:
-        row[spec[0]] = m = row_device(spec, x, "pmos", "VDD", Y_RAIL_VDD)
+        row[spec[0]] = m = row_device(spec, x, "pmos", "VDD", PWR_RAIL_VDD, PWR_BAND, PWR_ROWS)
         x, y_low = round(m.tap_x + 0.65, 3), min(y_low, m.y)
     first = row[PWR_PMOS[0][0]]
-    drop("VDD", first.sx(0), round(first.y + first.wf / 2, 3), 1, "p")
+    drop("VDD", first.sx(0), round(first.y + first.wf / 2, 3), 1, "p", band=PWR_BAND)
 
-    # HEADER, drains up on a Metal2 plate to the VDDL plate on Metal3, which runs to the port
+    # HEADER, drains up on a Metal2 plate to the VDDL plate on Metal3, which runs to the pin
     w, l, ng = HEADER
-    h = Mos("pmos", w, l, ng, X_HEADER, round(Y_PMOS - w / ng, 3))
+    h = Mos("pmos", w, l, ng, X_HEADER, round(PWR_ROWS[1] - w / ng, 3))
     y_low = min(y_low, h.y)
-    h.extend(h.strips(0), Y_RAIL_VDD)
+    h.extend(h.strips(0), PWR_RAIL_VDD)
     bar_y = h.gate_bar("bottom")
-    drop("enb", h.tap_x, bar_y, 1, "p", pad1=(0.4, 0.26))
-    y_plate, y_plate_top = round(bar_y + 0.6, 3), round(Y_RAIL_VDD + 1.1, 3)
+    drop("enb", h.tap_x, bar_y, 1, "p", pad1=(0.4, 0.26), band=PWR_BAND)
+    y_plate = round(bar_y + 0.6, 3)
     drains = h.strips(1)
     x1, x2 = round(h.sx(drains[0]) - 0.3, 3), round(h.sx(drains[-1]) + 0.3, 3)
     for i in drains:
         for yv in frange(h.y + 0.3, h.y2 - 0.3, 0.5):
             via(h.sx(i), yv, 1, 2, "VDDL", pad1=(0.21, 0.3))
-    box("m2", x1, h.y, x2, y_plate_top, "VDDL")
-    box("m3", x1, y_plate, X_RIGHT, y_plate_top, "VDDL")
+    box("m2", x1, h.y, x2, Y_VDDL[1], "VDDL")
+    box("m3", x1, y_plate, X_RIGHT, Y_VDDL[1], "VDDL")
     for xv in frange(x1 + 0.3, x2 - 0.3, 0.6):
-        for yv in frange(y_plate + 0.3, y_plate_top - 0.3, 0.6):
+        for yv in frange(y_plate + 0.3, Y_VDDL[1] - 0.3, 0.6):
             via(xv, yv, 2, 3, "VDDL")
-    drop("VDDL", round((x1 + x2) / 2, 3), round(y_plate + 0.3, 3), 3, "p")  # to Moff
-    label("m3", X_RIGHT - 0.15, round((y_plate + y_plate_top) / 2, 3), "VDDL")
+    drop("VDDL", round((x1 + x2) / 2, 3), round(y_plate + 0.3, 3), 3, "p", band=PWR_BAND)  # to Moff
+    label("m3", X_RIGHT - 0.15, round((y_plate + Y_VDDL[1]) / 2, 3), "VDDL")
 
-    # STACK beside Cs, in the PMOS row's well
-    (xv, yv), (xs, ys), (xg, yg), met = stack(X_STACK, round(Y_RAIL_VDD + 1.0, 3))
-    box("m1", xv - 0.08, Y_RAIL_VDD, xv + 0.08, yv)
-    drop("enb", xg, yg, 1, "p", pad1=(0.4, 0.26))
-    x_well = max(h.x2 + 0.24, X_STACK + W_STACK + 0.31)
-    box("nwell", X_PWR - 0.5, y_low - 0.8, x_well, Y_RAIL_VDD + 0.74)
-    box("nwell", X_STACK - 0.31, Y_RAIL_VDD, X_STACK + W_STACK + 0.31, ys + 0.46)
-    pcell("ntap1", X_PWR, Y_RAIL_VDD - 0.5, w=um(round(x_well - 0.24 - X_PWR, 3)), l="1u")
-    box("m1", x_rail - 0.1, Y_RAIL_VDD - 0.4, x_well - 0.1, Y_RAIL_VDD + 0.4)
-    box("m1", X_PWR + 0.05, Y_RAIL_VDD - 0.47, x_well - 0.3, Y_RAIL_VDD + 0.47)  # over the ntap's own Metal1
+    # STACK above the PMOS row, in its well; its gate takes enb from the logic band's track on a Metal4
+    # line that passes the PMOS row between Mp3 and Mpl
+    mp3, mpl = row[PWR_PMOS[2][0]], row[PWR_PMOS[3][0]]
+    x_enb = round((mp3.tap_x + mpl.sx(1)) / 2, 3)
+    (xv, yv), (xs, ys), (xg, yg), met = stack(X_STACK, round(PWR_RAIL_VDD + 1.1, 3), x_enb)
+    box("m1", xv - 0.08, PWR_RAIL_VDD, xv + 0.08, yv)
+    drop("enb", xg, yg, 1, "p", pad1=(0.4, 0.26), band=PWR_BAND)
+    wire("m4", xg, yg, xg, TRACK_Y["enb"], "enb")
+    via(xg, TRACK_Y["enb"], 3, 4, "enb")
+    tracks["enb"].append(xg)
+    x_well = max(h.x2 + 0.31, X_STACK + W_STACK + 0.31)
+    box("nwell", X_PP - 0.5, y_low - 0.8, x_well, ys + 0.46)  # one rectangle: steps make notches in NBL
+    pcell("ntap1", X_PP, PWR_RAIL_VDD - 0.5, w=um(round(x_well - 0.24 - X_PP, 3)), l="1u")
+    box("m1", xv - 0.08, PWR_RAIL_VDD - 0.47, x_well - 0.3, PWR_RAIL_VDD + 0.47)  # over the ntap's own Metal1
 
-    # SLOW NODE: Cs's gate, the stack's end, Mdis and the Schmitt trigger's input sit together at the
-    # band's left. Its track is the farthest from CLKRAW, CLK and CLKOK, which its climbs cross at right
-    # angles only; the VDDL plate and trunk stay right of it.
-    cs, cs_bar = decap(X_PWR, round(Y_RAIL_VDD + 2.7, 3), round(Y_RAIL_VDD + 2.7 + CSLOW[0] + 0.7, 3),
-                       "slow", side="bottom")
-    x_join = round(xs - 0.37, 3)
-    box("m1", cs.gx(0) + cs.l / 2 - 0.5, cs_bar - 0.29, x_join + 0.08, cs_bar - 0.03)
-    box("m1", x_join - 0.08, cs_bar - 0.29, x_join + 0.08, ys + met.top - met.bottom - 0.13)
-    box("m1", x_join - 0.08, ys - 0.13, xs + 0.08, ys + 0.13)
-    mp2 = row[PWR_PMOS[1][0]]
-    via(mp2.tap_x, cs_bar, 1, 4, "slow", pad1=(0.4, 0.26))
-    wire("m4", mp2.tap_x, cs_bar, mp2.tap_x, mp2.bar[2], "slow")
+    # VDD from the macro's VDD trunk, on Metal5 along the rail
+    x_vdd = round(X_PP + 1.2, 3)
+    via(x_vdd, PWR_RAIL_VDD, 1, 5, "VDD")
+    via(X_VDD, PWR_RAIL_VDD, 4, 5, "VDD")
+    box("m5", X_VDD - 0.75, PWR_RAIL_VDD - 0.75, x_vdd + 0.31, PWR_RAIL_VDD + 0.75)
 
-    # DECOUPLING: Cd1 beside the rows on the VSS rail, the others above Cs on two ties
-    y_tie1 = round(cs.y2 + 0.7, 3)
-    d1, d1_bar = decap(X_D1, round(Y_RAIL_VSS + 0.85, 3), Y_RAIL_VSS, "VDDL")
-    box("m2", d1.x + 0.3, d1_bar - 0.4, d1.x2 - 0.3, y_plate + 0.7, "VDDL")
-    for xv in frange(d1.x + 0.6, d1.x2 - 0.6, 0.6):
-        via(xv, round(y_plate + 0.35, 3), 2, 3, "VDDL")
-    y_row2 = round(y_tie1 + 0.7, 3)
-    d2, bar2 = decap(X_PWR, y_row2, y_tie1, "VDDL")
-    d3, _ = decap(round(X_PWR + W_DECAP + 0.62, 3), y_row2, y_tie1, "VDDL")
-    y_tie2 = round(bar2 + 0.85, 3)
-    d4, bar4 = decap(d3.x, round(y_tie2 + 0.7, 3), y_tie2, "VDDL")
-    x_trunk = round(X_RIGHT - 3.2, 3)
-    for x_from, y_bar in ((d2.x, bar2), (d4.x, bar4)):
-        box("m2", x_from + 0.3, y_bar - 0.75, X_RIGHT - 0.2, y_bar + 0.75, "VDDL")
-        for xv in frange(x_trunk + 0.3, X_RIGHT - 0.5, 0.6):
-            for yv in (y_bar - 0.3, y_bar + 0.3):
+    # CAPACITORS: source and drain strips down to the band's VSS rail, gate bars on top
+    caps = [decap(xc, round(Y_CAP_TOP - DECAP[0], 3), PWR_RAIL_VSS, "VDDL") for xc in X_CAPS[:4]]
+    cs, cs_bar = decap(X_CAPS[4], round(Y_CAP_TOP - CSLOW[0], 3), PWR_RAIL_VSS, "slow")
+
+    # SLOW NODE: Cs's gate, the stack's end, Mdis and the Schmitt trigger's inputs sit together at the rows'
+    # left end. Its track is the highest, and the clock pins' tracks, the lowest, start right of its devices.
+    box("m1", cs.gx(0) + cs.l / 2 - 0.5, cs_bar + 0.03, X_LINK + 0.08, cs_bar + 0.29)
+    box("m1", X_LINK - 0.08, cs_bar + 0.03, X_LINK + 0.08, ys + 0.13)
+    box("m1", X_LINK - 0.08, ys - 0.13, xs + 0.08, ys + 0.13)
+    drop("slow", round(cs.gx(0) + cs.l / 2 - 1.0, 3), cs_bar, 1, "p", pad1=(0.4, 0.26), band=PWR_BAND)
+
+    # VDDL: each decoupling capacitor's bar up on Metal2 to a Metal3 strap over the rail, to the header's plate
+    for m, bar in caps:
+        box("m2", m.x + 0.3, bar - 0.4, m.x2 - 0.3, Y_VDDL[1], "VDDL")
+        for xv in frange(m.x + 0.6, m.x2 - 0.6, 0.6):
+            for yv in frange(Y_VDDL[0] + 0.3, Y_VDDL[1] - 0.3, 0.6):
                 via(xv, yv, 2, 3, "VDDL")
-    box("m3", x_trunk, y_plate, X_RIGHT - 0.2, bar4 + 0.75, "VDDL")
+    box("m3", X_CAPS[0] + 0.3, Y_VDDL[0], x1 + 0.3, Y_VDDL[1], "VDDL")
 
-    # TIES: below Cd2 to Cd4 and left of Cs, on the band's VSS strap
-    for y_tie in (y_tie1, y_tie2):
-        ptap(X_VSS_PWR - 0.4, y_tie - 0.25, X_RIGHT - 0.5, y_tie + 0.25)
-        via(X_VSS_PWR, y_tie, 1, 2, "VSS")
-    y_tie0 = round(Y_RAIL_VDD + 1.1, 3)  # below Cs's bar, clear of the well
-    ptap(X_PWR - 0.9, y_tie0, X_PWR - 0.4, y_tie1 - 0.25)
-    ptap(X_PWR - 0.4, y_tie0, X_STACK - 0.8, y_tie0 + 0.5)
-    box("m1", X_PWR - 0.8, y_tie0 + 0.1, X_PWR + 0.5, y_tie0 + 0.4)
-    box("m1", X_PWR - 0.8, cs.y, X_PWR - 0.5, y_tie1)
-    for yv in frange(cs.y, cs.y2, 3.0):
-        via(X_PWR - 0.65, yv, 1, 2, "VSS")
-    box("m2", X_VSS_PWR - 0.5, Y_RAIL_VSS - 0.3, X_VSS_PWR + 0.5, y_tie2 + 0.3, "VSS")
-    for xv in (X_VSS_PWR - 0.25, X_VSS_PWR + 0.25):
-        via(xv, Y_RAIL_VSS, 1, 2, "VSS")
-    via(X_VSS_PWR, TRACK_Y["VSS"], 2, 3, "VSS")
-    tracks["VSS"].append(X_VSS_PWR)
+    # TIES: the band's VSS rail, with a Metal2 strap over it, and ties between the capacitors up to the logic
+    # band's rail (the one right of Cs stops below the slow node's Metal1)
+    ptap(0.5, PWR_RAIL_VSS - 0.25, X_RIGHT - 0.5, PWR_RAIL_VSS + 0.25)
+    box("m1", 0.6, PWR_RAIL_VSS - 0.35, X_RIGHT - 0.6, PWR_RAIL_VSS + 0.35)
+    box("m2", 0.6, PWR_RAIL_VSS - 0.45, X_VSS_PIN + 0.75, PWR_RAIL_VSS + 0.65, "VSS")
+    for xv in frange(1.0, X_VSS_PIN - 1.0, 1.0):
+        via(xv, PWR_RAIL_VSS, 1, 2, "VSS")
+    for k, xc in enumerate(X_CAPS + [round(X_CS2 + 1.4, 3)]):
+        y_end = round(Y_CAP_TOP - 0.5, 3) if k == 5 else Y_RAIL_VSS - 0.25
+        ptap(xc - 0.95, PWR_RAIL_VSS + 0.25, xc - 0.45, y_end)
+        box("m1", xc - 0.85, PWR_RAIL_VSS, xc - 0.55, min(y_end, Y_RAIL_VSS))
+
+    # VSS's second pin, beside VDDL's: a Metal3 plate over the logic band's VSS rail, joined to the band's
+    # rail by a Metal4 strap down the right edge
+    x_plate = round(X_STACK + W_STACK + 0.6, 3)
+    y_vss = (round(Y_VDDL[1] + 0.65, 3), round(Y_RAIL_VSS + 1.15, 3))
+    box("m3", x_plate, y_vss[0], X_RIGHT, y_vss[1], "VSS")
+    for xv in frange(x_plate + 0.3, X_RIGHT - 0.9, 0.6):
+        via(xv, Y_RAIL_VSS, 1, 3, "VSS")
+    box("m4", X_VSS_PIN - 0.75, PWR_RAIL_VSS - 0.3, X_VSS_PIN + 0.75, y_vss[1], "VSS")
+    for yv in (PWR_RAIL_VSS, round(y_vss[0] + 0.4, 3), round(y_vss[1] - 0.4, 3)):
+        for xv in (X_VSS_PIN - 0.35, X_VSS_PIN + 0.35):
+            via(xv, yv, 2 if yv == PWR_RAIL_VSS else 3, 4, "VSS")
+    via(X_VSS_PIN, PWR_TRACK_Y["VSS"], 3, 4, "VSS")
+    pwr_tracks["VSS"].append(X_VSS_PIN)
+    label("m3", X_RIGHT - 0.15, round((y_vss[0] + y_vss[1]) / 2, 3), "VSS")
+
+    # tracks, the pins at the right edge
+    pins = ["ENL", "CLK", "CLKOK"]
+    draw_tracks({net: [X_RIGHT - 0.15] for net in pins}, PWR_BAND)
+    for net in pins:
+        label("m3", X_RIGHT - 0.15, PWR_TRACK_Y[net], net)
 
 
 # TAIL MIRROR
@@ -623,7 +653,8 @@ def passives():
 
 # TOP
 def main():
-    pwr_band(logic_band())
+    logic_band()
+    pwr_band()
     y_xs, y_gate = tail()
     passives()
     wire("m4", X_GATE, Y_C4_TAB, X_GATE, y_gate, "gate")
@@ -655,20 +686,19 @@ def main():
     via(X_VSS, Y_RAIL_VSS, 1, 4, "VSS")
     via(X_VSS, TRACK_Y["VSS"], 3, 4, "VSS")
     tracks["VSS"].append(X_VSS)
-    wire("m4", X_VDD, Y_RAIL_VDD, X_VDD, Y_TOP - 0.75, "VDD", w=1.5)
+    wire("m4", X_VDD, PWR_RAIL_VDD, X_VDD, Y_TOP - 0.75, "VDD", w=1.5)
     via(X_VDD, Y_RAIL_VDD, 1, 4, "VDD")
     label("m4", X_VSS, Y_TOP - 0.3, "VSS")
     label("m4", X_VDD, Y_TOP - 0.3, "VDD")
 
     # tracks, with the logic band's ports at the edges
-    right = ["CLKRAW", "ENL", "CLK", "CLKOK"]
-    draw_tracks({"EN": [0.15], "IBIAS": [0.15], **{net: [X_RIGHT - 0.15] for net in right}})
+    draw_tracks({"EN": [0.15], "IBIAS": [0.15], "CLKRAW": [X_RIGHT - 0.15]})
     label("m3", 0.15, TRACK_Y["EN"], "EN")
     label("m3", 0.15, TRACK_Y["IBIAS"], "IBIAS")
-    for net in right:
-        label("m3", X_RIGHT - 0.15, TRACK_Y[net], net)
+    label("m3", X_RIGHT - 0.15, TRACK_Y["CLKRAW"], "CLKRAW")
 
     check_shorts()
+    top.transform(pya.DTrans(pya.DVector(0, -Y_PWR)))  # the band's lower edge to y = 0
     os.makedirs(os.path.dirname(OUT) or ".", exist_ok=True)
     ly.write(OUT)
     bb = top.dbbox()
