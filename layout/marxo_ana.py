@@ -490,19 +490,22 @@ def pwr_band():
     box("m1", X_LINK - 0.08, ys - 0.13, xs + 0.08, ys + 0.13)
     drop("slow", round(cs.gx(0) + cs.l / 2 - 1.0, 3), cs_bar, 1, "p", pad1=(0.4, 0.26), band=PWR_BAND)
 
-    # VDDL: each decoupling capacitor's bar up on Metal2 to a Metal3 strap over the rail, to the header's plate
+    # VDDL: each decoupling capacitor's bar up on Metal2 to a Metal3 strap, to the header's plate; the strap
+    # is wider over the capacitors than over the rows
+    y_caps = round(PWR_RAIL_VDD - 0.9, 3)
     for m, bar in caps:
         box("m2", m.x + 0.3, bar - 0.4, m.x2 - 0.3, Y_VDDL[1], "VDDL")
         for xv in frange(m.x + 0.6, m.x2 - 0.6, 0.6):
-            for yv in frange(Y_VDDL[0] + 0.3, Y_VDDL[1] - 0.3, 0.6):
+            for yv in frange(y_caps + 0.3, Y_VDDL[1] - 0.3, 0.6):
                 via(xv, yv, 2, 3, "VDDL")
+    box("m3", X_CAPS[0] + 0.3, y_caps, X_LINK - 0.5, Y_VDDL[1], "VDDL")
     box("m3", X_CAPS[0] + 0.3, Y_VDDL[0], x1 + 0.3, Y_VDDL[1], "VDDL")
 
     # TIES: the band's VSS rail, with a Metal2 strap over it, and ties between the capacitors up to the logic
     # band's rail (the one right of Cs stops below the slow node's Metal1)
     ptap(0.5, PWR_RAIL_VSS - 0.25, X_RIGHT - 0.5, PWR_RAIL_VSS + 0.25)
     box("m1", 0.6, PWR_RAIL_VSS - 0.35, X_RIGHT - 0.6, PWR_RAIL_VSS + 0.35)
-    box("m2", 0.6, PWR_RAIL_VSS - 0.45, X_VSS_PIN + 0.75, PWR_RAIL_VSS + 0.65, "VSS")
+    box("m2", 0.6, PWR_RAIL_VSS - 0.45, X_VSS_PIN + 0.75, PWR_RAIL_VSS + 1.15, "VSS")
     for xv in frange(1.0, X_VSS_PIN - 1.0, 1.0):
         via(xv, PWR_RAIL_VSS, 1, 2, "VSS")
     for k, xc in enumerate(X_CAPS + [round(X_CS2 + 1.4, 3)]):
@@ -513,7 +516,7 @@ def pwr_band():
     # VSS's second pin, beside VDDL's: a Metal3 plate over the logic band's VSS rail, joined to the band's
     # rail by a Metal4 strap down the right edge
     x_plate = round(X_STACK + W_STACK + 0.6, 3)
-    y_vss = (round(Y_VDDL[1] + 0.65, 3), round(Y_RAIL_VSS + 1.15, 3))
+    y_vss = (round(Y_VDDL[1] + 0.65, 3), round(Y_RAIL_VSS + 5.0, 3))  # up beside the logic band's NMOS row
     box("m3", x_plate, y_vss[0], X_RIGHT, y_vss[1], "VSS")
     for xv in frange(x_plate + 0.3, X_RIGHT - 0.9, 0.6):
         via(xv, Y_RAIL_VSS, 1, 3, "VSS")
