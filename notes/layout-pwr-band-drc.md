@@ -13,3 +13,13 @@ dogbone, 0.3 um contact pads about a channel centred in them, its gate ending 0.
 script's gate bar, placed 0.16 um beyond an active taken as w tall, would lie 0.01 um from the pads above and miss
 the gate by 0.055 um below. The stack's gates are joined by one poly plate across its rows instead, contacted on
 a bar above it.
+
+## The band moved below the analog blocks: two more
+
+The band right of the analog blocks made the macro 131.5 um wide, over the 120 x 120 um budget. Drawn again as a
+band below them, the first GDS failed the kit's deck in two places; LVS matched at once.
+
+| rule | where | cause | fix |
+|---|---|---|---|
+| NBL.b, nBuLay notch under 1.5 um | the band's PMOS well, at the header and above the ntap | the deck generates a buried layer from NWell (sized in by 1.5 um, out by 0.5 um) and adds the ntap's own nBuLay: the stack's well, a second NWell box narrower than the row's, and the header's PCell well, 0.07 um beyond the drawn one, left steps 1.25 um apart | one NWell rectangle over the rows and the stack, reaching past the header's PCell well |
+| M1.b, Metal1 notch of 0.01 um | the stack's VDD end at the band's VDD rail | the rail's Metal1 started 0.01 um right of the stack's Metal1 line down to it | the rail's Metal1 starts under that line |
