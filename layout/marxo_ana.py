@@ -474,10 +474,12 @@ def pwr_band():
     box("m1", xv - 0.08, PWR_RAIL_VDD - 0.47, x_well - 0.3, PWR_RAIL_VDD + 0.47)  # over the ntap's own Metal1
 
     # VDD from the macro's VDD trunk, on Metal5 along the rail
-    x_vdd = round(X_PP + 1.2, 3)
-    via(x_vdd, PWR_RAIL_VDD, 1, 5, "VDD")
-    via(X_VDD, PWR_RAIL_VDD, 4, 5, "VDD")
-    box("m5", X_VDD - 0.75, PWR_RAIL_VDD - 0.75, x_vdd + 0.31, PWR_RAIL_VDD + 0.75)
+    x_vdd = frange(round(X_PP + 1.2, 3), round(X_PP + 3.0, 3), 0.6)
+    for xv in x_vdd:
+        via(xv, PWR_RAIL_VDD, 1, 5, "VDD")
+    for xv in (X_VDD - 0.5, X_VDD, X_VDD + 0.5):
+        via(xv, PWR_RAIL_VDD, 4, 5, "VDD")
+    box("m5", X_VDD - 0.75, PWR_RAIL_VDD - 0.75, x_vdd[-1] + 0.31, PWR_RAIL_VDD + 0.75)
 
     # CAPACITORS: source and drain strips down to the band's VSS rail, gate bars on top
     caps = [decap(xc, round(Y_CAP_TOP - DECAP[0], 3), PWR_RAIL_VSS, "VDDL") for xc in X_CAPS[:4]]
