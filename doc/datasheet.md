@@ -8,7 +8,7 @@ PMOS divider biases T1's gate near 0.6 VDD through an rhigh grid resistor, and a
 squaring buffer turns XG into the rail-to-rail clock CLKRAW.
 
 The analog macro `marxo_ana` is drawn (103.0 by 109.9 um in `signoff run signoff/marxo_ana.toml` on the tree of
-commit 7259fba), and its rows are signed off on its extracted netlist.
+commit 8101c6c), and its rows are signed off on its extracted netlist.
 The edge counter, clock-ok and the glitch-free clock gate (`marxo_ctl`, pins CLK and CLKOK) are built and
 routed. A Verilog-A model of the sustaining amplifier, fitted at each corner from the extracted macro, runs the
 start-up with the logic through d_cosim, and the count N = 8192 is set on it. Each figure below names the run
@@ -325,7 +325,7 @@ end, the discharge NMOS and the Schmitt trigger's inputs) sits at the left end o
 the clock pins' tracks are the lowest and start right of its devices.
 
 Every row that holds the macro is signed off on its extracted netlist (capacitance only). In
-`signoff run signoff/marxo_ana.toml` on the tree of commit 7259fba the kit's DRC deck is clean, LVS matches
+`signoff run signoff/marxo_ana.toml` on the tree of commit 8101c6c the kit's DRC deck is clean, LVS matches
 (73 devices and 11 ports: VSS's two pins are one port), and the project's own script measures 9.79 um at most from
 any N+ area to a substrate tie (LU.b) and no error in the space beside wide metal. R_n of the extracted macro at
 tt is 193.0 ohm (`signoff sim signoff/marxo.toml rn --corner tt --samples 0`, the same tree).
