@@ -9,7 +9,8 @@ space := $(empty) $(empty)
 
 .PHONY: build test run signoff startup crossings layout-png ctl-png startup-png clean
 
-build: build/gds/marxo_ana.gds build/extracted/marxo_ana_merged.spice build/marxo_amp.osdi build/marxo_ctl_osc.vvp
+build: build/gds/marxo_ana.gds build/extracted/marxo_ana_merged.spice build/marxo_amp.osdi build/marxo_ctl_osc.vvp \
+	build/marxo_ctl.spice
 
 # The kit's PCell library writes its preprocessed modules under TMPDIR, which builds running side by side
 # (signoff's fault copies) must not share.
@@ -40,6 +41,17 @@ build/marxo_ctl_osc.vvp: $(CTL_SOURCES) Makefile
 	iverilog -g2012 -s marxo_ctl_cosim -P marxo_ctl_cosim.EDGES=$(OSC_EDGES) -o $@ $(CTL_SOURCES) \
 		$(STDCELL_VERILOG)/sg13g2_udp.v $(STDCELL_VERILOG)/sg13g2_stdcell.v > build/marxo_ctl_osc.log 2>&1 \
 		|| { cat build/marxo_ctl_osc.log; exit 1; }
+
+# The routed logic as transistors: the stock flow on marxo_ctl, then its netlist typed out over the kit's cells
+# with the RTL's port order
+FLOW_RESULTS := build/flow/work/results/ihp-sg13g2/marxo_ctl/base
+STDCELL_SPICE := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+
+$(FLOW_RESULTS)/6_final.v: rtl/marxo_ctl.sv flow/config.mk flow/marxo_ctl.sdc flow/run.sh $(wildcard flow/*.tcl)
+	flow/run.sh build/flow
+
+build/marxo_ctl.spice: $(FLOW_RESULTS)/6_final.v flow/logic_spice.py
+	$(PYTHON) flow/logic_spice.py $< $(STDCELL_SPICE) $@ EN,CLKRAW,CLK,CLKOK
 
 layout-png: build/gds/marxo_ana.gds
 	PDK_ROOT=$(PDK_ROOT) $(KLAYOUT) -zz -r layout/plot_layout.py

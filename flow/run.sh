@@ -49,3 +49,17 @@ if ! openroad -exit -no_init "$root/flow/checks.tcl" > "$out/checks.log" 2>&1; t
     exit 1
 fi
 grep -E "^(routing DRC|violations = )" "$out/checks.log" || { echo "no violation count"; exit 1; }
+
+# GATE-LEVEL TESTBENCH
+# The routed netlist with the kit's Verilog cells, at the RTL's count and in the power-up case
+if ! SIGNOFF_DIR=$out/gates python3 "$root/tb/logic_bench.py" --netlist "$MARXO_RESULTS/6_final.v" \
+        > "$out/gates.log" 2>&1; then
+    tail -n 20 "$out/gates.log"
+    echo "gate-level testbench failed: $out/gates.log"
+    exit 1
+fi
+grep -E "^netlist_" "$out/gates.log"
+if ! grep -qx "netlist_failures = 0" "$out/gates.log" || ! grep -qx "netlist_unknown_outputs = 0" "$out/gates.log"; then
+    echo "the routed netlist fails the testbench: $out/gates.log"
+    exit 1
+fi

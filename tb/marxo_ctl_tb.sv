@@ -13,7 +13,10 @@ module marxo_ctl_tb;
   wire CLK;
   wire CLKOK;
 
-`ifdef SHORT_COUNT
+  // EN is the block's own EN pin: the IP's EN, or the macro's ENL in the power-up case.
+`ifdef NETLIST_EDGES
+  marxo_ctl dut (.EN(EN), .CLKRAW(CLKRAW), .CLK(CLK), .CLKOK(CLKOK));
+`elsif SHORT_COUNT
   marxo_ctl #(.EDGES(`SHORT_COUNT)) dut (.EN(EN), .CLKRAW(CLKRAW), .CLK(CLK), .CLKOK(CLKOK));
 `else
   marxo_ctl dut (.EN(EN), .CLKRAW(CLKRAW), .CLK(CLK), .CLKOK(CLKOK));
@@ -162,8 +165,78 @@ module marxo_ctl_tb;
   endtask
 
   // SEQUENCES
+`ifdef POWERUP
+  // POWER-UP WITH THE IP'S EN HIGH FROM TIME 0
+  // Every flip-flop starts unknown. The macro's ENL holds the block cleared from time 0 until the clear's
+  // delay after VDD, falls at once with the IP's EN and rises the same delay after it. CLKRAW runs from
+  // half the delay on, although the crystal is still at rest then in the circuit. Any unknown output, and
+  // any CLK edge before the (EDGES + 2)th CLKRAW edge after the IP's EN rose, is a failure.
+  localparam realtime CLEAR = `POWERUP;
+  int ip_edges = 0;  // CLKRAW rising edges since the IP's EN rose
+
+  always @(posedge CLKRAW) ip_edges++;
+
+  always @(CLK or CLKOK) begin
+    #(SETTLE);
+    if (unknown(CLK) || unknown(CLKOK))
+      fail("powerup", $sformatf("CLK %b, CLKOK %b", CLK, CLKOK));
+    else if (CLK !== 1'b0 && ip_edges < edges + SYNC)
+      fail("powerup", $sformatf("CLK high after %0d CLKRAW edges since the IP's EN rose", ip_edges));
+  end
+
   initial begin
+`ifdef NETLIST_EDGES
+    edges = `NETLIST_EDGES;
+`else
     edges = dut.EDGES;
+`endif
+    CLKRAW = 1'b0;
+    EN = 1'bx;
+    #0 EN = 1'b0;
+    reset_seen = 1;
+    #(SETTLE);
+    if (unknown(CLK) || unknown(CLKOK)) fail("powerup", "unknown output after the clear");
+    fork
+      #(CLEAR) EN = 1'b1;
+      begin
+        quiet(CLEAR / 2);
+        runts(12);
+        running(20);
+        quiet(CLEAR);
+      end
+    join
+    runts(12);
+    growing(40);
+    running(edges);
+    expect_clkok();
+    running(8);
+
+    // EN low and high again: cleared at once, released after the clear's delay
+    EN = 1'b0;
+    ip_edges = 0;
+    quiet(500);
+    fork
+      #(CLEAR) EN = 1'b1;
+      running(edges + SYNC + 20 + int'(CLEAR / PERIOD));
+    join
+    expect_clkok();
+    EN = 1'b0;
+    quiet(300);
+
+    if (ok_rises != ok_rises_expected)
+      fail("count", $sformatf("CLKOK rose %0d times, expected %0d", ok_rises, ok_rises_expected));
+    $display("edges = %0d", edges);
+    $display("failures = %0d", failures);
+    $display("unknown_outputs = %0d", unknown_outputs);
+    $finish;
+  end
+`else
+  initial begin
+`ifdef NETLIST_EDGES
+    edges = `NETLIST_EDGES;
+`else
+    edges = dut.EDGES;
+`endif
     CLKRAW = 1'b0;
     EN = 1'bx;
 
@@ -258,5 +331,6 @@ module marxo_ctl_tb;
     $display("unknown_outputs = %0d", unknown_outputs);
     $finish;
   end
+`endif
 
 endmodule

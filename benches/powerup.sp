@@ -1,0 +1,35 @@
+MARXO power-up with EN tied high: CLK, CLKOK and the logic's clear on VDD ramps of 10 us and 1 us, then EN low and high
+.include fixture.inc
+.include ../cells/marxo.sp
+.include ../build/marxo_ctl.spice
+
+* SUPPLIES
+* VDD and the host's bench supply ramp from 0 together.
+.param tramp=10u
+Vdd vdd 0 pwl(0 0 {tramp} {vdd})
+Vbench vbench 0 pwl(0 0 {tramp} {vdd})
+Xref ibias vbench bench_reference
+
+* ENABLE ON VDD THROUGH 1 KOHM, LOW FROM 70 TO 75 US
+Ven en_src 0 pwl(0 0 {tramp} {vdd} 70u {vdd} 70.001u 0 75u 0 75.001u {vdd})
+Ren en_src en 1k
+
+* IP, CRYSTAL AT REST, HOST'S CLOCK LOAD
+Xip xg xs ibias en clk clkok vdd 0 marxo
+Xload xg xs bench_loads
+Xarm xg bench_motional im0=0
+Xclk clk vdd bench_load
+
+.save v(vdd) v(clk) v(clkok) v(xip.vddl) v(xip.enl)
+.control
+* Backward Euler at up to 50 ns: the logic is idle, CLKRAW quiet. Trap rang after the clear generator's
+* Schmitt trigger switched and kept its step near 4 ns; gear of second order stopped there.
+option method=gear maxord=1
+foreach ramp 10u 1u
+  alterparam tramp=$ramp
+  reset
+  tran 1n 120u 0 50n
+  wrdata powerup_$ramp.txt v(vdd) v(en) v(xip.vddl) v(xip.enl) v(clk) v(clkok)
+end
+.endc
+.end
