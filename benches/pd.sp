@@ -4,7 +4,8 @@ MARXO power-down from running: XG during the ring-down, the settled current, and
 .include ../build/marxo_ctl.spice
 
 * Two circuits: the macro with its loads for the transients, and marxo_ctl alone for an operating point with
-* its pins held where the macro left them (logic=1). The 80 cells make the 4 ms settling run too slow.
+* its pins held where the macro left them (logic=1). The logic's 924 transistors against the macro's 65 would
+* set the pace of the 4 ms settling run.
 .param logic=0
 .if (logic == 0)
 
@@ -30,6 +31,7 @@ Xclk clkraw vdd_load bench_load
 * 1 mA, above the running motional current at every corner (at most 0.74 mA in the runs of osc,
 * notes/running-amplitude.md), so the ring-down starts from at least the running swing.
 .param im_run=1m
+.save v(xg) i(vsense_vdd) i(vsense_load) i(vsense_ib) v(vddl) v(enl) v(clkraw) v(clk) v(clkok)
 
 .else
 
@@ -41,10 +43,10 @@ Vclkraw clkraw 0 {clkraw_pd}
 Vclk clk 0 {clk_pd}
 Vclkok clkok 0 {clkok_pd}
 Xlogic enl clkraw clk clkok vddl 0 marxo_ctl
+.save i(vvddl)
 
 .endif
 
-.save v(xg) i(vsense_vdd) i(vsense_load) i(vsense_ib) v(vddl) v(enl) v(clkraw) v(clk) v(clkok) i(vvddl)
 .options method=trap
 .control
 * RING-DOWN FROM THE RUNNING CURRENT

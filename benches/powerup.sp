@@ -9,6 +9,8 @@ MARXO power-up with EN tied high: CLK, CLKOK and the logic's clear on VDD ramps 
 Vdd vdd 0 pwl(0 0 {tramp} {vdd})
 Vbench vbench 0 pwl(0 0 {tramp} {vdd})
 Xref ibias vbench bench_reference
+* The host's bias line, as in osc
+Cib ibias 0 100f
 
 * ENABLE ON VDD THROUGH 1 KOHM, LOW FROM 70 TO 75 US
 Ven en_src 0 pwl(0 0 {tramp} {vdd} 70u {vdd} 70.001u 0 75u 0 75.001u {vdd})
@@ -20,16 +22,16 @@ Xload xg xs bench_loads
 Xarm xg bench_motional im0=0
 Xclk clk vdd bench_load
 
-.save v(vdd) v(clk) v(clkok) v(xip.vddl) v(xip.enl)
+.save v(vdd) v(en) v(clk) v(clkok) v(xip.vddl) v(xip.enl)
 .control
-* Backward Euler at up to 50 ns: the logic is idle, CLKRAW quiet. Trap rang after the clear generator's
-* Schmitt trigger switched and kept its step near 4 ns; gear of second order stopped there.
-option method=gear maxord=1
+* Gear at up to 50 ns: the logic is idle and CLKRAW quiet. Under trap both ramps stopped with 'timestep too
+* small' where a Schmitt trigger switches. The option follows reset, which restores the deck's options.
 foreach ramp 10u 1u
   alterparam tramp=$ramp
   reset
+  option method=gear
   tran 1n 120u 0 50n
-  wrdata powerup_$ramp.txt v(vdd) v(en) v(xip.vddl) v(xip.enl) v(clk) v(clkok)
+  wrdata powerup_{$ramp}.txt v(vdd) v(en) v(xip.vddl) v(xip.enl) v(clk) v(clkok)
 end
 .endc
 .end

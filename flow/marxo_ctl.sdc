@@ -7,7 +7,10 @@ set_clock_uncertainty -hold 0.05 [get_clocks clkraw]
 set_clock_transition 0.3 [get_clocks clkraw]
 
 # PORTS
-set_driving_cell -lib_cell sg13g2_buf_4 -pin X [get_ports {EN CLKRAW}]
+# The macro drives CLKRAW from the buffer's last inverter (2.5/1 um) and EN from the clear's inverter
+# (2/1 um), each over about 100 um of wire: inv_1 (1.12/0.74 um) is the weaker stand-in.
+set_driving_cell -lib_cell sg13g2_inv_1 -pin Y [get_ports {EN CLKRAW}]
+set_load 0.02 [get_ports {EN CLKRAW}]
 set_load 0.01 [get_ports {CLK CLKOK}]
 set_output_delay -clock clkraw -max [expr {0.2 * $clk_period}] [get_ports CLKOK]
 set_output_delay -clock clkraw -min 0.0 [get_ports CLKOK]

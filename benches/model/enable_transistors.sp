@@ -19,7 +19,7 @@ Ven en_src 0 pwl(0 {vdd} 0.1u {vdd} 0.101u 0 3u 0 3.001u {vdd})
 * The source at XS takes T1's current less the tail's, so its change is the tail turning on.
 Xref_tail ib_tail vbench bench_reference
 Ren_tail en_src en_tail 1k
-Xtail xg_tail xs_tail ib_tail en_tail clk_tail vdd 0 marxo_ana
+Xtail xg_tail xs_tail ib_tail en_tail clk_tail enl_tail vddl_tail clkout_tail clkok_tail vdd 0 marxo_ana
 Xclk_tail clk_tail vdd bench_load
 Vxg xg_tail 0 {xg0}
 Vxs xs_tail 0 {xs0}
@@ -28,13 +28,13 @@ Vxs xs_tail 0 {xs0}
 * The source at XG takes the re-enable pump's current, and at 0.1 V the clamp's as it lets go.
 Xref_low ib_low vbench bench_reference
 Ren_low en_src en_low 1k
-Xlow xg_low xs_low ib_low en_low clk_low vdd 0 marxo_ana
+Xlow xg_low xs_low ib_low en_low clk_low enl_low vddl_low clkout_low clkok_low vdd 0 marxo_ana
 Xclk_low clk_low vdd bench_load
 Vxg_low xg_low 0 0
 Vxs_low xs_low 0 0
 Xref_up ib_up vbench bench_reference
 Ren_up en_src en_up 1k
-Xup xg_up xs_up ib_up en_up clk_up vdd 0 marxo_ana
+Xup xg_up xs_up ib_up en_up clk_up enl_up vddl_up clkout_up clkok_up vdd 0 marxo_ana
 Xclk_up clk_up vdd bench_load
 Vxg_up xg_up 0 {pumptest}
 Vxs_up xs_up 0 0
@@ -42,7 +42,7 @@ Vxs_up xs_up 0 0
 * GATE BIAS: THE MACRO WITH ITS LOADS, NO CRYSTAL ARM
 Xref_bias ib_bias vbench bench_reference
 Ren_bias en_src en_bias 1k
-Xbias xg xs ib_bias en_bias clk_bias vdd 0 marxo_ana
+Xbias xg xs ib_bias en_bias clk_bias enl vddl clk clkok vdd 0 marxo_ana
 Xload xg xs bench_loads
 Xclk_bias clk_bias vdd bench_load
 

@@ -15,7 +15,7 @@ Ren en_src en 1k
 
 * MACRO AND LOAD
 * No crystal and no load capacitors: 1 A into one pin at a time gives the macro's own impedance matrix.
-Xanalog xg xs ibias en clkraw vdd 0 marxo_ana
+Xanalog xg xs ibias en clkraw enl vddl clk clkok vdd 0 marxo_ana
 Xclk clkraw vdd bench_load
 Ixg 0 xg dc 0 ac 1
 Ixs 0 xs dc 0 ac 0

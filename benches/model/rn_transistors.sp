@@ -14,7 +14,7 @@ Ven en_src 0 {vdd}
 Ren en_src en 1k
 
 * MACRO, CRYSTAL SHUNT AND LOADS
-Xanalog xg xs ibias en clkraw vdd 0 marxo_ana
+Xanalog xg xs ibias en clkraw enl vddl clk clkok vdd 0 marxo_ana
 Xload xg xs bench_loads
 Xclk clkraw vdd bench_load
 

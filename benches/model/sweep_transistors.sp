@@ -18,7 +18,7 @@ Ren en_src en 1k
 
 * MACRO WITH XG AND XS HELD
 * The source at XS supplies the tail's current less T1's, the source at XG the current of the grid resistor.
-Xanalog xg xs ibias en clkraw vdd 0 marxo_ana
+Xanalog xg xs ibias en clkraw enl vddl clk clkok vdd 0 marxo_ana
 Xclk clkraw vdd bench_load
 Vxg xg 0 {xg0}
 Vxs xs 0 {xs0}

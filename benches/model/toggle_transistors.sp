@@ -19,7 +19,7 @@ Ren en_src en 1k
 * four times as fast, so that the run on the extracted macro stays short: the swing grows 0.74 mV a period, and
 * the toggle amplitude reads at most that much high. The gate bias's own source sits behind Rg, so the drive
 * sets XG's level.
-Xanalog xg xs ib_src en clkraw vdd 0 marxo_ana
+Xanalog xg xs ib_src en clkraw enl vddl clk clkok vdd 0 marxo_ana
 Xload xg xs bench_loads
 Xclk clkraw vdd bench_load
 Vramp ramp 0 pwl(0 0 0.2u 0 10.2u 0.1)
