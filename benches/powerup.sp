@@ -12,8 +12,9 @@ Xref ibias vbench bench_reference
 * The host's bias line, as in osc
 Cib ibias 0 100f
 
-* ENABLE ON VDD THROUGH 1 KOHM, LOW FROM 70 TO 75 US
-Ven en_src 0 pwl(0 0 {tramp} {vdd} 70u {vdd} 70.001u 0 75u 0 75.001u {vdd})
+* ENABLE ON VDD THROUGH 1 KOHM, LOW FROM 45 TO 50 US
+* ENL rises 17 to 27 us after VDD or EN, so both rises fall inside the run.
+Ven en_src 0 pwl(0 0 {tramp} {vdd} 45u {vdd} 45.001u 0 50u 0 50.001u {vdd})
 Ren en_src en 1k
 
 * IP, CRYSTAL AT REST, HOST'S CLOCK LOAD
@@ -24,13 +25,15 @@ Xclk clk vdd bench_load
 
 .save v(vdd) v(en) v(clk) v(clkok) v(xip.vddl) v(xip.enl)
 .control
-* Gear at up to 50 ns: the logic is idle and CLKRAW quiet. Under trap both ramps stopped with 'timestep too
-* small' where a Schmitt trigger switches. The option follows reset, which restores the deck's options.
+* Backward Euler at up to 50 ns, which also damps the crystal's small ring after EN's edges. With the default
+* abstol and vntol every method tried (trap, gear, backward Euler, steps down to 5 ns) stopped with 'timestep
+* too small' where the clear's Schmitt trigger switches; the figures here are volts and microseconds. The
+* option follows reset, which restores the deck's options.
 foreach ramp 10u 1u
   alterparam tramp=$ramp
   reset
-  option method=gear
-  tran 1n 120u 0 50n
+  option method=gear maxord=1 abstol=1e-10 vntol=1e-5
+  tran 1n 85u 0 50n
   wrdata powerup_{$ramp}.txt v(vdd) v(en) v(xip.vddl) v(xip.enl) v(clk) v(clkok)
 end
 .endc

@@ -9,7 +9,7 @@ from waveform import MeasureError, crossings, main, read_wrdata, report, run_dir
 # one table a ramp: VDD, EN, VDDL, ENL, CLK, CLKOK
 RAMPS = ("10u", "1u")
 VECTORS = 6
-STOP = 120e-6
+STOP = 85e-6
 
 
 def first_after(times, start, stop=np.inf):

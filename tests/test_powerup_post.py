@@ -4,13 +4,13 @@ import pytest
 from post_helpers import run_post, write
 
 VDD = 1.2
-EN_LOW = 70e-6
-EN_HIGH = 75e-6
+EN_LOW = 45e-6
+EN_HIGH = 50e-6
 
 
 def run_record(ramp, enl_up=25e-6, clear_delay=20e-6, clk_peak=0.0, clkok_peak=0.0, vddl_top=1.0,
-               enl_falls=True, stop=120e-6):
-    """VDD ramping from 0, EN on VDD and low from 70 to 75 us, VDDL on VDD while EN is high (up to
+               enl_falls=True, stop=85e-6):
+    """VDD ramping from 0, EN on VDD and low from 45 to 50 us, VDDL on VDD while EN is high (up to
     vddl_top of it), ENL high from enl_up and again clear_delay after EN's second rise, CLK and CLKOK
     with one bump each."""
     time = np.linspace(0, stop, int(round(stop / 10e-9)) + 1)
@@ -115,7 +115,7 @@ def test_enl_not_falling_with_en_fails(tmp_path):
 
 
 def test_short_run_fails(tmp_path):
-    done, figures = post(tmp_path, ten={"stop": 100e-6})
+    done, figures = post(tmp_path, ten={"stop": 80e-6})
     assert_fails(done, figures, "stops at")
 
 

@@ -74,6 +74,9 @@ row or part that is not built.
 | ipd, power-down, settled | <= 0.5 uA, ff_hot | | 0.111 uA, ff_hot | `pd`, extracted |
 | ipd_analog (project), the macro alone | <= 0.25 uA, ff_hot | | 0.072 uA, ff_hot | `pd`, extracted |
 | pd_xg (project), lowest XG in power-down | >= -0.3 V | -0.030 V | -0.041 V, ss_hot | `pd`, extracted |
+| ipd_logic (project), marxo_ctl on VDDL in power-down | <= 0.2 uA, ff_hot | | 2.1e-5 uA, ff_hot, schematic run below | `pd`, schematic, logic as transistors |
+| powerup_clk, powerup_clkok (project), highest CLK and CLKOK over VDD ramps | <= 10 % of VDD | see below | see below | `powerup`, schematic, logic as transistors |
+| powerup_clear (project), VDDL at 90% to ENL's rise | >= 0 us | see below | see below | `powerup`, schematic, logic as transistors |
 | reen_xg (project), lowest XG on re-enable | >= -0.3 V | -0.059 V | -0.080 V, ss_cold | `reen`, extracted |
 | reen_xg_top (project), highest XG above VDD after EN rises | <= 0.3 V | 0.143 V | 0.206 V, ss_hot | `reen`, extracted |
 | reen_bufin_bottom and reen_bufin_top (project) | -0.3 V to VDD + 0.3 V | -0.110, 0.084 V | -0.151 V ss_cold, 0.105 V ss_hot | `reen`, extracted |
@@ -189,6 +192,84 @@ AND in place of the latch
 (`tests/faults/logic_and_gate.patch`) fails `logic_bench` in CI (24 failed checks in run I), as it did when first applied to a copy by hand: it failed 24 checks, two for each of the
 six times that CLKOK rose: CLK rose on the very CLKRAW edge that raised CLKOK. The clean RTL passes. CLKOK's second gate at the output AND is not timed by OpenSTA, and needs no check, because CLKOK rises
 only while the latch holds its output low and falls only with EN.
+
+## Logic supply and power-up
+
+`marxo_pwr`, inside `marxo_ana`, feeds `marxo_ctl` from a switched supply VDDL through a PMOS header that is off
+in power-down, where an NMOS holds VDDL at VSS. It also gives the logic its clear ENL. ENL falls within
+nanoseconds of EN, and it rises 17 to 27 us after EN rises, or after VDD rises with EN high, once a stack of
+long PMOS devices has charged 4 pF past a Schmitt trigger. While ENL is low two NMOS devices hold CLK and CLKOK
+low. `cells/marxo.sp` is the IP: the macro with the routed logic on VDDL, its EN pin on ENL.
+
+| macro port | direction | function |
+|---|---|---|
+| ENL | output | the logic's clear, low in power-down and for 17 to 27 us after EN or VDD rises |
+| VDDL | output | the logic's supply, VDD through the header while EN is high, VSS in power-down |
+| CLK, CLKOK | input | the logic's outputs, held low by the macro while ENL is low |
+
+The benches simulate the logic as transistors: `make build` types the flow's routed netlist out as SPICE over
+the kit's standard cells (`flow/logic_spice.py`, `build/marxo_ctl.spice`, 80 cells and 924 transistors). `pd`
+runs the macro as before and then an operating point of the logic's transistors on VDDL with its pins at the
+levels that the settling run ends with. It prints the macro's share (`ipd_ana_ua`, VDD and IBIAS less the
+standard-cell load), the logic's (`ipd_logic_ua`) and their sum with the load (`ipd_ua`); the drift row still
+compares the two late windows of the settling run. `powerup` ramps VDD and the host's supply from 0 in 10 us and
+in 1 us with EN high, the crystal at rest, then takes EN low at 45 us and high again at 50 us. It prints, for
+each ramp and as the worst, the highest CLK and CLKOK in % of VDD and the time from VDDL's reaching 90% of VDD
+to ENL's rise, after the ramp and after EN rises again (`measure/powerup_post.py`).
+
+The drawn macro does not hold `marxo_pwr` yet, so its extraction lacks the ports ENL, VDDL, CLK and CLKOK, and
+every figure in this section is from `signoff sim signoff/marxo.toml ... --schematic --samples 0`, the macro's
+schematic with junction areas and no wire loads. `pd` (on commit b0f1dc3, ff_hot and tt, about 3 minutes a
+corner on one core):
+
+| figure | tt | ff_hot | row |
+|---|---|---|---|
+| ipd_ua, macro, logic and standard-cell load | 0.00312 uA | 0.144 uA | ipd, <= 0.5 uA at ff_hot |
+| ipd_ana_ua, the macro alone | 0.00243 uA | 0.104 uA | ipd_analog, <= 0.25 uA at ff_hot |
+| ipd_logic_ua, marxo_ctl on VDDL | 4.9e-9 uA | 2.1e-5 uA | ipd_logic, <= 0.2 uA at ff_hot |
+| ipd_drift_pct, later window against the earlier | 0.007 % | 0.000 % | ipd_settled, within 5 % at ff_hot |
+| VDDL at the end of the settling run | 0.2 uV | 11.7 uV | |
+| xg_min_v | -0.030 V | -0.031 V | pd_xg, >= -0.3 V |
+
+In power-down the header leaves VDDL at microvolts, so the logic draws picoamperes where it would draw 0.757 uA
+on VDD. The macro's share rose from the 0.072 uA of run I to 0.104 uA with `marxo_pwr` (schematic against
+extracted, so part of the step is the netlist).
+
+`powerup` is not yet ready for sign-off: no corner has run through both ramps within the 20 minutes that a run
+may take. Its transient stopped with 'timestep too small' where the clear's Schmitt trigger switches, under
+every integration method tried, until Newton's absolute tolerances were loosened
+([notes/powerup-options-after-reset.md](notes/powerup-options-after-reset.md)). The deck now runs backward Euler
+with abstol 1e-10 and vntol 1e-5, which passed the first release at tt, and has not yet been run through. The
+figures so far come from an earlier setting (gear with a truncation tolerance of 1) whose 10 us ramp ran
+through to 85 us at tt and ff_hot in about 9 minutes, and whose 1 us ramp stopped at the clear's release
+(18.15 us at tt) or by the 20 minute limit (ff_hot, and ss_cold's 10 us ramp):
+
+| figure, 10 us ramp | tt | ff_hot | row |
+|---|---|---|---|
+| highest CLK, % of VDD | 8.9 % | 1.2 % | powerup_clk, <= 10 % |
+| highest CLKOK, % of VDD | 1.5 % | 0.6 % | powerup_clkok, <= 10 % |
+| VDDL at 90% to ENL's rise, after the ramp | 15.9 us | 22.0 us | powerup_clear, >= 0 us |
+| the same after EN rises again | 17.4 us | 24.0 us | powerup_clear |
+| ENL's rise after EN | 17.4 us | 24.0 us | |
+
+On the 1 us ramp at tt CLK reached 12.1 % of VDD (0.145 V, with VDD at 0.34 V) before that run stopped, and
+CLKOK 2.7 %. Below the NMOS threshold nothing holds CLK, and the host's clock load couples it up with VDD
+([notes/powerup-clk-below-threshold.md](notes/powerup-clk-below-threshold.md)); the fix belongs to `marxo_pwr`
+and stands open, with the three rows, in `signoff/pending`.
+
+The logic's testbench adds a power-up case (`POWERUP` in `tb/marxo_ctl_tb.sv`): EN is high from time 0 and every
+flip-flop starts unknown, the block's EN pin carries ENL, low from time 0 for the clear's delay and again at
+once when EN falls, and CLKRAW runs through runts and the running clock during the clear. Any unknown output,
+and any CLK edge before the (`EDGES` + 2)th CLKRAW edge since the IP's EN rose, is a failure. `tb/logic_bench.py`
+runs it at clear delays of 10 and 60 us, on either side of the 17 to 31 us that `powerup` shows, with counts of
+16 and 8192, and every run passes (`signoff sim signoff/marxo.toml logic`: failures 0, unknown outputs 0). The
+same case with the block's EN on the IP's EN and no clear fails with 203 failed checks and 401 unknown outputs
+at a count of 16, the case that `tests/test_logic_bench.py` runs. `flow/run.sh` runs the routed netlist through the testbench too.
+
+`flow/marxo_ctl.sdc` drives EN and CLKRAW from `sg13g2_inv_1` with 20 fF of wire, weaker than the macro's
+drivers (the buffer's last inverter, 2.5/1 um, and the clear's, 2/1 um). The flow still closes: worst slack
+0.388 ns at the slow Liberty and 0.133 ns at the fast one, both hold, with setup slack 17.78 and 18.05 ns
+(`make build/marxo_ctl.spice`, which runs `flow/run.sh build/flow`).
 
 ## Use
 

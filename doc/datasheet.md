@@ -27,6 +27,9 @@ where the row says so), the extracted layout or the model, simulated in ngspice 
 | CLKOK | output | clock-ok: high from the (N + 2)th rising edge of CLKRAW after EN rises until EN falls, N = 8192 |
 | VDD, VSS | supply | 1.2 V core supply and ground, one ground for substrate and circuits |
 
+Inside the IP the macro `marxo_ana` also has ENL and VDDL (the logic's clear and switched supply) and takes the
+logic's CLK and CLKOK, which it holds low while ENL is low (`cells/marxo.sp`).
+
 ## Operating conditions
 
 | parameter | value |
@@ -171,6 +174,28 @@ microsecond a pump from VDD, an NMOS whose gate sits one threshold above VSS, so
 reaches VSS, so XG's bias is back within two or three crystal cycles instead of the 6 us that Rg alone would
 take. The pump's window rearms at once when EN falls, so a short low pulse on EN needs no minimum length
 (`notes/re-enable-during-ring-down.md`; the pulse cases are in `doc/design_review.rst`).
+
+## Logic supply and clear
+
+`marxo_ctl` runs from VDDL, which `marxo_pwr` switches from VDD through a PMOS header while EN is high and holds
+at VSS in power-down, so the logic's 0.757 uA of leakage at ff_hot (16 flip-flops and the clock tree, on VDD)
+is not drawn. Its clear ENL falls within nanoseconds of EN and rises 17 to 27 us after EN, or after VDD with EN
+high, so the logic starts from a cleared state on a supply that has already risen. While ENL is low the macro
+holds CLK and CLKOK low.
+
+| figure (pd, schematic, `signoff sim --schematic` on commit b0f1dc3) | tt | ff_hot | limit |
+|---|---|---|---|
+| power-down current, macro, logic and standard-cell load | 0.003 uA | 0.144 uA | <= 0.5 uA at ff_hot |
+| the macro alone | 0.002 uA | 0.104 uA | <= 0.25 uA at ff_hot (project) |
+| the logic on VDDL | 5e-9 uA | 2e-5 uA | <= 0.2 uA at ff_hot (project) |
+
+On VDD ramps with EN high, CLK and CLKOK stay low once VDD passes about 0.35 V, and the clear lets the logic go
+15.9 us (tt) and 22.0 us (ff_hot) after VDDL has reached 90% of VDD on a 10 us ramp, and 17.4 and 24.0 us after
+EN rises again (`powerup`, schematic, a run with gear at a truncation tolerance of 1 whose 1 us ramp did not run
+through). Below about 0.35 V nothing holds CLK: with the host's clock load on it, CLK followed VDD at 0.43 of its
+level and peaked at 8.9 % of VDD on the 10 us ramp and 12.1 % (0.145 V, with VDD at 0.34 V) on the 1 us ramp at
+tt. A host should not take CLK as a clock until its own supply is valid. The bench has not yet run through at
+every corner, so these rows stand open.
 
 ## Sustaining-amplifier model
 

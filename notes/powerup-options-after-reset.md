@@ -3,23 +3,37 @@
 The first `powerup` runs (`signoff sim signoff/marxo.toml powerup --corner tt --schematic`) stopped with
 "timestep too small, trouble with node xref.dref" in both ramps: at 24.95 us of the 10 us ramp, where the
 clear's slow node crosses the Schmitt trigger's rising threshold and ENL rises, and at 0.387 us of the 1 us
-ramp, where the buffer's Schmitt trigger settles while VDD passes 0.46 V. The named node, the bench
-reference's diode, moves slowly at both points; the nodes that move fastest there are the Schmitt triggers'.
+ramp, where the buffer's Schmitt trigger settles while VDD passes 0.46 V. The reference's diode node moves
+slowly at both points; the nodes that move fastest there are the Schmitt triggers' and the logic's clear input.
+Moving the reference after the IP in the deck made ngspice name `ibias` instead, so the named node says only
+where the convergence test gave up.
 
-Attempts on copies of the deck, most of them the 1 us ramp to 2 us:
+## Options lost at reset
+
+The deck set `option method=gear` before the loop's `alterparam` and `reset`. `reset` loads the circuit again
+with the deck's own options, so every run went under trap, and every option tried after that (gmin, rshunt,
+itl4, a 20 ns step) left the failure time unchanged to six digits. The option now follows `reset`.
+
+## Convergence at the clear's release
+
+With the option applied, attempts on copies of the deck, the 10 us ramp unless stated:
 
 | attempt | result |
 |---|---|
-| 100 fF on the host's bias line, as in `osc` | the 10 us ramp stops at 24.95 us again |
-| the reference's current source starting after the ramp | stops at 0.407 us |
-| gmin 1e-10, rshunt 1e12, itl4 100, maximum step 20 ns | stops at the same time, to six digits |
-| maximum step 10 ns | runs through |
-| gear set after `reset` | runs through |
+| gear, 50 ns | through the first release, stops at the second (92.43 us of a 120 us run) |
+| gear, 20 ns | stops at the second release |
+| gear, truncation tolerance 1 | through both releases of the 10 us ramp (343 s to 95 us); the 1 us ramp stops at its first release, 18.15 us |
+| gear, truncation tolerance 3 | stops where VDDL rises after EN, 75.25 us |
+| backward Euler at 50, 10 and 5 ns, with KLU, or with pivrel 0.1, gmin 1e-10 or rshunt 1e12 | stops at the first release |
+| backward Euler, abstol 1e-10 and vntol 1e-5 | through the first release |
+| the logic's outputs on nodes of their own, or the logic on VDD | through the first release, backward Euler |
 
-Cause: the deck set `option method=gear` before the loop's `alterparam` and `reset`. `reset` loads the
-circuit again with the deck's own options, so every run went under trap, and the options tried after that
-never reached the simulator either, which is why the failure time did not move. Under trap the step
-collapses on the Schmitt triggers' regenerative switch.
+At the last accepted point the clear's Schmitt trigger had switched halfway in one 0.45 ns step, and no
+smaller step from there converged. Under gear at the default tolerance the crystal's ring after EN's edges,
+about 1 mV at XG, held the step near 2.5 ns and the 10 us ramp alone took about 3 minutes; at a truncation
+tolerance of 1 the whole run took about 9 minutes a ramp.
 
-Fix: the option follows `reset` in the loop. Gear of second order at up to 50 ns runs both ramps through.
-`pd` already set its option after its `reset`.
+Cause: Newton's absolute tolerances (1 pA, 1 uV) could not be met through the switch, with the logic's
+924 transistors on the clear and on VDDL. Fix: backward Euler at up to 50 ns with abstol 1e-10 and vntol
+1e-5. The bench's figures are volts and microseconds, which those tolerances do not touch, and backward Euler
+damps the crystal's ring, which no figure of this bench reads.
