@@ -25,14 +25,14 @@ Xclk clk vdd bench_load
 
 .save v(vdd) v(en) v(clk) v(clkok) v(xip.vddl) v(xip.enl)
 .control
-* Backward Euler at up to 50 ns, which also damps the crystal's small ring after EN's edges. With the default
-* abstol and vntol every method tried (trap, gear, backward Euler, steps down to 5 ns) stopped with 'timestep
-* too small' where the clear's Schmitt trigger switches; the figures here are volts and microseconds. The
-* option follows reset, which restores the deck's options.
+* Gear at up to 50 ns with a truncation tolerance of 1. At the default of 7 the step grew to 3 ns just before
+* the clear's Schmitt trigger switched, and the run stopped there with 'timestep too small'; trap and backward
+* Euler stopped there too. The 1 us ramp still stops at the release at tt (notes/powerup-options-after-reset.md).
+* The option follows reset, which restores the deck's options.
 foreach ramp 10u 1u
   alterparam tramp=$ramp
   reset
-  option method=gear maxord=1 abstol=1e-10 vntol=1e-5
+  option method=gear trtol=1
   tran 1n 85u 0 50n
   wrdata powerup_{$ramp}.txt v(vdd) v(en) v(xip.vddl) v(xip.enl) v(clk) v(clkok)
 end

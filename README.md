@@ -235,14 +235,12 @@ In power-down the header leaves VDDL at microvolts, so the logic draws picoamper
 on VDD. The macro's share rose from the 0.072 uA of run I to 0.104 uA with `marxo_pwr` (schematic against
 extracted, so part of the step is the netlist).
 
-`powerup` is not yet ready for sign-off: no corner has run through both ramps within the 20 minutes that a run
-may take. Its transient stopped with 'timestep too small' where the clear's Schmitt trigger switches, under
-every integration method tried, until Newton's absolute tolerances were loosened
-([notes/powerup-options-after-reset.md](notes/powerup-options-after-reset.md)). The deck now runs backward Euler
-with abstol 1e-10 and vntol 1e-5, which passed the first release at tt, and has not yet been run through. The
-figures so far come from an earlier setting (gear with a truncation tolerance of 1) whose 10 us ramp ran
-through to 85 us at tt and ff_hot in about 9 minutes, and whose 1 us ramp stopped at the clear's release
-(18.15 us at tt) or by the 20 minute limit (ff_hot, and ss_cold's 10 us ramp):
+`powerup` is not yet ready for sign-off: no corner has run through both ramps. Its transient stops with
+'timestep too small' where the clear's Schmitt trigger switches under every integration method and tolerance
+tried ([notes/powerup-options-after-reset.md](notes/powerup-options-after-reset.md)). The deck keeps gear at a
+truncation tolerance of 1, whose 10 us ramp ran through to 85 us at tt and ff_hot in about 9 minutes each,
+while its 1 us ramp stopped at the clear's release (18.15 us at tt) and the 20 minute limit ended ff_hot's 1 us
+ramp and ss_cold's 10 us ramp. The figures so far, from those runs:
 
 | figure, 10 us ramp | tt | ff_hot | row |
 |---|---|---|---|

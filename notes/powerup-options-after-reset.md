@@ -25,15 +25,21 @@ With the option applied, attempts on copies of the deck, the 10 us ramp unless s
 | gear, truncation tolerance 1 | through both releases of the 10 us ramp (343 s to 95 us); the 1 us ramp stops at its first release, 18.15 us |
 | gear, truncation tolerance 3 | stops where VDDL rises after EN, 75.25 us |
 | backward Euler at 50, 10 and 5 ns, with KLU, or with pivrel 0.1, gmin 1e-10 or rshunt 1e12 | stops at the first release |
-| backward Euler, abstol 1e-10 and vntol 1e-5 | through the first release |
-| the logic's outputs on nodes of their own, or the logic on VDD | through the first release, backward Euler |
+| backward Euler, abstol 1e-10 and vntol 1e-5 | through the first release of the 10 us ramp, stops at the second (67.4 us of an 85 us run); the 1 us ramp stops at its first, 18.14 us; ss_cold's 10 us ramp stops at its first, 24.86 us |
+| backward Euler, abstol 1e-10 alone | stops at the first release |
+| the logic left out, its outputs on nodes of their own, or the logic on VDD | through the first release, backward Euler, one run each |
 
 At the last accepted point the clear's Schmitt trigger had switched halfway in one 0.45 ns step, and no
 smaller step from there converged. Under gear at the default tolerance the crystal's ring after EN's edges,
-about 1 mV at XG, held the step near 2.5 ns and the 10 us ramp alone took about 3 minutes; at a truncation
-tolerance of 1 the whole run took about 9 minutes a ramp.
+about 1 mV at XG, held the step near 2.5 ns, and at a truncation tolerance of 1 near 1.2 ns, so the 10 us ramp
+alone took about 9 minutes.
 
-Cause: Newton's absolute tolerances (1 pA, 1 uV) could not be met through the switch, with the logic's
-924 transistors on the clear and on VDDL. Fix: backward Euler at up to 50 ns with abstol 1e-10 and vntol
-1e-5. The bench's figures are volts and microseconds, which those tolerances do not touch, and backward Euler
-damps the crystal's ring, which no figure of this bench reads.
+Cause: not found. It moves with the step sequence rather than with any one setting, and the runs that pass
+the release show the same switch, so it points at Newton's iteration through the switch rather than at the
+circuit. The runs without the logic, or with its outputs or supply moved, passed once each, which may be
+chance.
+
+Open: the deck keeps gear at a truncation tolerance of 1, the only setting that ran the 10 us ramp through
+(tt and ff_hot, 85 us each, about 9 minutes a ramp). Its 1 us ramp stops at the release at tt, ss_cold's 10 us
+ramp had not finished within 20 minutes, and a whole corner would take about 18 minutes where the bench may
+take 6, so the three `powerup` rows stand in `signoff/pending`.
