@@ -20,15 +20,17 @@ XCd3 VSS VDDL VSS VSS sg13_lv_nmos w=14u l=14u ng=1 as=4.76p ad=4.76p ps=28.68u 
 XCd4 VSS VDDL VSS VSS sg13_lv_nmos w=14u l=14u ng=1 as=4.76p ad=4.76p ps=28.68u pd=28.68u $ the droop to 37 mV at ff_hot
 
 * CLEAR
-* The stack charges 4 pF for 17 to 27 us after EN rises, and only once VDD exceeds the PMOS threshold, so on a
-* supply ramp with EN high the clear holds past a 10 us ramp's end as well.
-XMs1 s1 ENB VDD VDD sg13_lv_pmos w=0.15u l=10u ng=1 as=0.05p ad=0.05p ps=0.97u pd=0.97u $ charging stack, 1 of 4
-XMs2 s2 ENB s1 VDD sg13_lv_pmos w=0.15u l=10u ng=1 as=0.05p ad=0.05p ps=0.97u pd=0.97u $ charging stack, 2 of 4
-XMs3 s3 ENB s2 VDD sg13_lv_pmos w=0.15u l=10u ng=1 as=0.05p ad=0.05p ps=0.97u pd=0.97u $ charging stack, 3 of 4
-XMs4 slow ENB s3 VDD sg13_lv_pmos w=0.15u l=10u ng=1 as=0.05p ad=0.05p ps=0.97u pd=0.97u $ charging stack, 4 of 4
+* The stack charges 4 pF for 13 to 21 us after EN rises, and only once VDD exceeds the PMOS threshold, so on a
+* supply ramp with EN high the clear holds past a 10 us ramp's end as well. Cs's gate leakage works against it:
+* at ff_hot 40 um of stack left slow at 0.872 V, 27 mV above the trigger's rising threshold; 30 um leave more.
+XMs1 s1 ENB VDD VDD sg13_lv_pmos w=0.15u l=7.5u ng=1 as=0.05p ad=0.05p ps=0.97u pd=0.97u $ charging stack, 1 of 4
+XMs2 s2 ENB s1 VDD sg13_lv_pmos w=0.15u l=7.5u ng=1 as=0.05p ad=0.05p ps=0.97u pd=0.97u $ charging stack, 2 of 4
+XMs3 s3 ENB s2 VDD sg13_lv_pmos w=0.15u l=7.5u ng=1 as=0.05p ad=0.05p ps=0.97u pd=0.97u $ charging stack, 3 of 4
+XMs4 slow ENB s3 VDD sg13_lv_pmos w=0.15u l=7.5u ng=1 as=0.05p ad=0.05p ps=0.97u pd=0.97u $ charging stack, 4 of 4
 XMdis slow ENB VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ empties slow in 4 to 8 ns
 XCs VSS slow VSS VSS sg13_lv_nmos w=18u l=18u ng=1 as=6.12p ad=6.12p ps=36.68u pd=36.68u $ 4.1 pF
 Xst slow clr VDD VSS marxo_pwr_schmitt
+XMkeep slow clr VDD VDD sg13_lv_pmos w=0.15u l=1u ng=1 as=0.05p ad=0.05p ps=0.97u pd=0.97u $ once released, slow at 1.26 V at ff_hot, off the threshold, where the trigger drew 10 uA
 
 * ENL = NOR(ENB, clr): low whenever EN is low, however short the pulse; slow only sets the release.
 * EN low for 6 ns or more empties slow below the falling threshold at every corner (ss_cold and ss_hot

@@ -161,6 +161,40 @@ carries this file.
        the running current that its own growth gives) and ``oxide`` (1.5 V at most) beside the node-extreme
        rows, at every corner; ``pn`` takes its signal power from the same search.
      - in CI
+   * - N6
+     - ``pd`` held only ``marxo_ana`` and the clock load. The routed ``marxo_ctl`` (80 cells) as transistors, EN
+       and CLKRAW low, at ff, 1.32 V and 85 C, leaks 0.757 uA (the sixteen ``dfrbpq_1`` 318 nA, the eight
+       clock-tree ``buf_4`` 168 nA); with the macro's 0.111 uA the IP drew about 0.87 uA against 0.5 uA.
+     - high
+     - ``marxo_pwr`` in the macro feeds the logic from a switched supply VDDL: a PMOS header off in power-down
+       (40 um by 0.3 um, 16.7 to 18 nA off at ff_hot, 67 to 154 ohm on), an NMOS holding VDDL at VSS, and
+       10 pF of MOS decoupling for the logic's 2.5 mA edge peaks.
+     - ``pd`` holds the macro, the logic typed out as transistors from the routed netlist at build time
+       (``flow/logic_spice.py``) on VDDL as wired, and the load; it prints the macro's and the logic's shares and
+       their sum (``ipd``), the logic's share held by project row ``ipd_logic``.
+     - STATUS_N6
+   * - N7
+     - The logic's only clear was EN low: with EN high while VDD rises its flip-flops start in any state, and in
+       Icarus with EDGES = 16 CLKOK and the count stayed unknown after 43 CLKRAW edges.
+     - high
+     - ``marxo_pwr`` gives the logic a clear ENL that rises 17 to 27 us after EN or VDD rises, once VDDL is up,
+       and two NMOS hold CLK and CLKOK low while it is low. Repairs after the review below: ENL is
+       NOR(ENB, clr), rhigh resistors hold CLK and CLKOK at zero supply, and a drop of VDD restarts the clear.
+     - ``logic_bench``'s power-up case (EN high from time 0, every flip-flop unknown: any unknown output or CLK
+       edge before the (EDGES + 2)th CLKRAW edge fails; with the clear left out it fails). ``powerup`` ramps VDD
+       from 0 in 10 us and in 1 us with EN high, then steps EN low and high, on the macro and the logic as
+       transistors: project rows ``powerup_clk``, ``powerup_clkok`` and ``powerup_clear``.
+     - STATUS_N7
+   * - N8
+     - The model's enable kicked the crystal about twice as hard as the transistors: 32.3 against 17.3 nA of
+       motional current 5 us after EN at tt, at the same growth rate, so its start-up came about 60 us early.
+     - medium
+     - The model's clamp is an EKV NMOS released through its RC and its pump the EKV current of a source
+       follower, both fitted to transistor runs; the divider's time constant is fitted to XG's rise in the
+       transistors' own kick run (``notes/model-enable-kick.md``).
+     - Project row ``model_kick``: the model's motional current 20 us after EN from 1 nA within 25% of the
+       extracted transistors' at every corner (``model``).
+     - STATUS_N8
 
 Review of the re-enable circuit
 -------------------------------
@@ -212,3 +246,65 @@ crystal at 0.70 mA, the lowest running current that ``osc`` finds.
 The review did not run ``osc`` on the new cells, the sf and fs crossings at 1.32 V and 85 C, or ``reen`` at
 1 mA; ``make crossings`` and CI run those. After the review the window's charger was widened from 0.15 um to
 0.3 um to be drawn (``notes/re-enable-during-ring-down.md``), which halves the window.
+
+Review of the logic's supply and clear
+--------------------------------------
+
+The switched supply and the clear (N6, N7) change the architecture, so they had a review of their own, by a
+reader with no part in them, who got the requirements and the changed plan. It was held on the first cut of
+``marxo_pwr`` in the schematic, while that cut was being drawn and its benches written, not before. Every case
+ran by hand in ngspice on the schematic, several with 1 pF on VDDL and 60 fF on ENL in place of the logic (the
+decks said so), others with the routed logic as transistors.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 10 30 15
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Status
+   * - P1
+     - VDD lost for a short time with EN high (to 0 V in 1 us, off 10 us, back in 1 us, EN on VDD through
+       1 kohm): the slow node still held 0.51 to 0.56 V when VDD returned, above the Schmitt trigger's falling
+       threshold (0.439 V at 1.2 V), so the clear never rose and ENL stayed high while VDDL had fallen to
+       microvolts; at tt 20 us off failed too, 40 us cleared.
+     - high
+     - FIX_P1
+     - STATUS_P1
+   * - P2
+     - Slow supply ramps: the delay is an RC from VDD, so on a ramp slower than about 20 us the slow node follows
+       VDD and the clear ends far below the supply: on a 1 ms ramp ENL rose at VDD = 0.575 V (tt), 0.650 V
+       (ss_cold) and 0.594 V (ff_hot); on a 100 us ramp at 1.066 V (tt).
+     - medium
+     - FIX_P2
+     - STATUS_P2
+   * - P3
+     - ``pd`` could not run: it still placed the macro with its old seven nodes, and the drawn macro did not hold
+       ``marxo_pwr`` yet.
+     - high
+     - ``pd`` and every bench that holds the macro use its new ports; the drawn macro holds ``marxo_pwr``
+       (``notes/layout-pwr-band-drc.md``).
+     - STATUS_P3
+   * - P4
+     - EN low for 1 to 5 ns at ss_cold (1 kohm, 1 ns edges) left the slow node at 0.46 to 0.96 V, the clear quiet
+       and ENL high: CLKOK stayed high and the count went on across a power-down of the analog blocks; from 7 ns
+       on it cleared, and at ff_hot from 1 ns.
+     - low
+     - FIX_P4
+     - STATUS_P4
+
+Found sound in the same review, by runs on the schematic: the power-down current with the routed logic as
+transistors, EN and CLKRAW low, 41.2 nA at ff_hot for the enable inverters, ``marxo_pwr``, the logic and
+the bench's CLKRAW inverter together, VDDL at 11.7 uV; the header
+alone 16.7 nA off at ff_hot; EN-low pulses of 1 to 50 ns either clear the logic or leave VDDL at 0.979 V or more
+(ss_cold); on 10 us ramps ENL rises 15.9 to 22.1 us after VDD reaches 90%; one 0.7 pC edge of 2.5 mA takes VDDL
+to 1.271 V at ff_hot and 1.027 V at ss_cold with the capacitors as single devices, 1.243 and 1.004 V with their
+channel resistance split into 1 um segments (no row fails, but at ss_cold VDDL dips about 76 mV below the
+1.08 V of the slow Liberty); CLK held at 3.3 mV or less on a 1 ms ramp up to VDD = 0.575 V. By reading alone:
+the clock gate needs no clear of its own, and ENL's release reaches the count only through the two-flop
+synchroniser, so the count starts from zero. The review did not run ``osc``, ``reen``, ``model``, the logic's
+benches or the flow, mismatch, or ss_hot in its pulse and ramp cases; two long runs of the routed logic through a
+loss of VDD ended at their time limit without a figure. With the logic as transistors ngspice stopped at ENL's
+rise under gear and under trap at a 5 ns step, and ran through under trap at 2 ns or with 1 pF on ENL.

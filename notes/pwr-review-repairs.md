@@ -147,3 +147,18 @@ and the trigger draws about 10 uA (operating point, EN high); this was so before
 `signoff sim signoff/marxo.toml pd --corner ff_hot --samples 0 --schematic` stopped in ngspice before any
 figure: `benches/pd.sp` instantiates marxo_ana with 7 nodes, and marxo_ana now has 11 ports ("Too few parameters
 for subcircuit type marxo_ana"). The drawn macro does not hold the new devices; the layout follows.
+
+## The trigger held at its threshold at ff_hot
+
+In the running state at ff_hot the slow node settled only 27 mV above the Schmitt trigger's rising threshold
+(0.872 V at 1.32 V; operating point of the cell with EN high, schematic), where the trigger drew about 10 uA and
+any further leakage would have kept the clear on for good. Cause: Cs is an NMOS gate of 324 um2, whose gate
+leakage at ff_hot competes with the nanoamperes of the charging stack. Fix: the stack is 30 um long in all in
+place of 40 um (four devices of 7.5 um, an even count for the drawn zigzag), which leaves slow at 0.911 V before
+the release, and a weak PMOS (0.15 um by 1 um) from VDD, gated by `clr`, takes slow to the rail once the clear
+is released: 1.257 V at ff_hot, 1.079 V at ss_cold, with the cell drawing 3.9 uA at ff_hot (operating points,
+hand decks on the schematic). ENL's release after EN rises from power-down moved to 12.97 us (tt), 12.83 us
+(ss_cold), 20.59 us (ss_hot) and 15.80 us (ff_hot), from 17.41, 17.01, 27.53 and 24.28 us. Hand runs of the same
+decks on the changed cell: EN-low pulses at ss_cold and ss_hot still clear through ENL from 1 ns and empty slow
+below the falling threshold from 6 ns; the loss of VDD for 10 us clears at all four corners, ENL released 15.5,
+12.6, 20.3 and 12.7 us after VDD returns (tt, ss_cold, ss_hot, ff_hot).
