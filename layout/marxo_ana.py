@@ -95,10 +95,13 @@ class Mos:
     def __init__(self, kind, w, l, ng, x, y):
         self.l, self.ng, self.x, self.y = l, ng, x, y
         pcell(kind, x, y, w=um(w), l=um(l), ng=str(ng))
-        self.pitch = l + 0.38
         self.wf = round(w / ng, 3)
+        # a finger under 0.3 um comes as a dogbone: 0.3 um contact pads about the channel, gates 0.06 um further
+        self.narrow = self.wf < 0.3
+        self.pitch = l + (0.44 if self.narrow else 0.38)
+        self.h = max(self.wf, 0.3)
         self.x2 = round(x + ng * self.pitch + 0.30, 3)
-        self.y2 = round(y + self.wf, 3)
+        self.y2 = round(y + self.h, 3)
         self.tap_x = round(self.x2 + 0.4, 3)
         self.bar = None
 
@@ -106,7 +109,7 @@ class Mos:
         return round(self.x + 0.15 + i * self.pitch, 3)
 
     def gx(self, j):
-        return round(self.x + 0.34 + j * self.pitch + self.l / 2, 3)
+        return round(self.x + (0.37 if self.narrow else 0.34) + j * self.pitch + self.l / 2, 3)
 
     def strips(self, parity):
         return [i for i in range(self.ng + 1) if i % 2 == parity]
@@ -118,6 +121,9 @@ class Mos:
         edge = self.y2 if side == "top" else self.y
         xs = [self.gx(j) for j in range(self.ng)] + ([self.tap_x] if tap else [])
         box("poly", min(xs) - 0.15, edge + s * 0.16, max(xs) + 0.15, edge + s * 0.46)
+        if self.narrow:  # the dogbone's gates end 0.105 um beyond the pads, short of the bar
+            for j in range(self.ng):
+                box("poly", self.gx(j) - self.l / 2, edge, self.gx(j) + self.l / 2, edge + s * 0.2)
         for xc in xs:
             box("cont", xc - 0.08, edge + s * 0.23, xc + 0.08, edge + s * 0.39)
         box("m1", min(xs) - 0.13, edge + s * 0.18, max(xs) + 0.13, edge + s * 0.44)
@@ -128,6 +134,8 @@ class Mos:
         """Strips carried on in Metal1 to y_to: a rail, or the gate bar."""
         for i in strips:
             y_from = self.y2 if y_to > self.y2 else self.y
+            if self.narrow:  # the dogbone's strips stop 0.02 um inside its pads
+                y_from += -0.05 if y_to > self.y2 else 0.05
             box("m1", self.sx(i) - 0.08, y_from, self.sx(i) + 0.08, y_to)
             if self.bar and y_to == self.bar[2]:
                 box("m1", min(self.sx(i) - 0.08, self.bar[0]), y_to - 0.13,
@@ -247,6 +255,7 @@ PMOS_ROW = [
     ("Mwcharge", 0.3, 20, 1, "VDD", "enb", "window"),
 ]
 M4_OWN_WELL = ("M4", 0.5, 2, 1, "node1", "VSS", "VSS")  # its well is tied to its source
+SERIES = {"Mbn"}  # rows of fingers in series, not in parallel
 
 # tracks from the bottom; nets on one line share a track
 TRACK_ORDER = [["EN", "ibmid", "vdda", "nx", "pumpgate"], ["IBIAS", "vddd", "pumptop"], ["gate", "CLKRAW"],
@@ -260,16 +269,18 @@ Y_RAIL_VDD = round(Y_PMOS + 1.3, 3)
 def row_device(spec, x, kind, rail, rail_y, band=None, y_rows=(Y_NMOS, Y_PMOS)):
     """Rail strips run on to the rail, a strip on the gate's net to the gate bar, the rest to the tracks."""
     name, w, l, ng, source, gate, drain = spec
-    y = y_rows[0] if kind == "nmos" else round(y_rows[1] - w / ng, 3)
+    y = y_rows[0] if kind == "nmos" else round(y_rows[1] - max(w / ng, 0.3), 3)
     m = Mos(kind, w, l, ng, x, y)
     side = "n" if kind == "nmos" else "p"
     bar_y = m.gate_bar("top" if kind == "nmos" else "bottom")
-    y_mid = round(m.y + m.wf / 2, 3)
+    y_mid = round(m.y + m.h / 2, 3)
     # with both ends on tracks, the source's strap sits below the drain's, and its drop climbs beside it
     routed_ends = [net for net in (source, drain) if net not in (rail, gate)]
-    shift = round(m.wf / 4, 3) if len(routed_ends) == 2 and ng > 1 else 0
+    series = name in SERIES
+    shift = round(m.wf / 4, 3) if len(routed_ends) == 2 and ng > 1 and not series else 0
     for net, parity, y_strap in ((source, 0, y_mid - shift), (drain, 1, y_mid + shift)):
-        strips = m.strips(parity)
+        # fingers in series: only the end strips are terminals, the inner ones join the fingers alone
+        strips = ([0] if parity == 0 else [ng]) if series else m.strips(parity)
         if net == rail:
             m.extend(strips, rail_y)
         elif net == gate:
@@ -281,6 +292,10 @@ def row_device(spec, x, kind, rail, rail_y, band=None, y_rows=(Y_NMOS, Y_PMOS)):
             # a narrow strip alone is under Metal1's minimum area, so its pad is wider
             drop(net, m.sx(strips[0]), y_strap, 1, side, pad1=(0.32, 0.3) if m.wf < 0.5 else (0.21, 0.3),
                  band=band)
+    if series:  # the inner strips' own Metal1 is under the minimum area (M1.d)
+        for i in range(1, ng):
+            box("m1", m.sx(i) - 0.1, m.y - 0.2 if side == "n" else m.y + 0.02,
+                m.sx(i) + 0.1, m.y + 0.28 if side == "n" else m.y2 + 0.2)
     drop(gate, m.tap_x, bar_y, 1, side, pad1=(0.4, 0.26), band=band)
     return m
 
@@ -310,49 +325,67 @@ def logic_band():
 # LOGIC SUPPLY AND CLEAR
 # A band below the analog blocks, drawn below y = 0 and moved up with the rest at the end. From the left: the
 # four decoupling capacitors and Cs in one row with substrate ties between them, then two rows of small devices
-# about their own tracks, as in the logic band, the header ending the PMOS row and the charging stack above
-# it. The pins face right, beside CLKRAW's. Rows as above: name, w, l, ng, source, gate, drain.
+# about their own tracks, as in the logic band, the header and the supply-loss detector's PMOS (in a well of
+# their own on vh) ending the PMOS row and the charging stack above it. The pins face right, beside CLKRAW's.
+# Below the band the two 1 Mohm pull-downs of CLK and CLKOK. Rows as above: name, w, l, ng, source, gate, drain.
 PWR_NMOS = [
     ("Mdis", 2, 0.13, 1, "VSS", "enb", "slow"),
+    ("Mbo", 1, 0.13, 1, "VSS", "bo", "slow"),
     ("Mn1", 0.5, 0.13, 1, "VSS", "slow", "nxl"),
     ("Mn2", 0.5, 0.13, 1, "nxl", "slow", "clr"),
     ("Mn3", 0.5, 0.13, 1, "nxl", "clr", "VDD"),
-    ("Mnl", 1, 0.13, 1, "VSS", "clr", "ENL"),
+    ("Mqn", 0.15, 0.13, 1, "VSS", "bo", "bq"),
+    ("Mbk", 0.15, 0.13, 1, "VSS", "bq", "bx"),
+    ("Mr", 0.15, 0.13, 1, "VSS", "clr", "bx"),
+    ("Mbn", 0.6, 0.13, 4, "bx", "VDD", "bo"),  # Mbn4 to Mbn1, one active
+    ("Mnl1", 1, 0.13, 1, "VSS", "enb", "ENL"),
+    ("Mnl2", 1, 0.13, 1, "VSS", "clr", "ENL"),
     ("Mclk", 0.5, 0.13, 1, "VSS", "clr", "CLK"),
     ("Mok", 0.5, 0.13, 1, "VSS", "clr", "CLKOK"),
     ("Moff", 1, 0.13, 1, "VSS", "enb", "VDDL"),
 ]
 PWR_PMOS = [  # the first one's source is VDD: it also takes VDD down to Mn3's track
+    ("Mkeep", 0.15, 1, 1, "VDD", "clr", "slow"),
     ("Mp1", 1, 0.13, 1, "VDD", "slow", "pxl"),
     ("Mp2", 1, 0.13, 1, "pxl", "slow", "clr"),
     ("Mp3", 1, 0.13, 1, "pxl", "clr", "VSS"),
-    ("Mpl", 2, 0.13, 1, "VDD", "clr", "ENL"),
+    ("Mpl1", 2, 0.13, 1, "VDD", "enb", "enlp"),
+    ("Mpl2", 2, 0.13, 1, "enlp", "clr", "ENL"),
+]
+VH_PMOS = [  # right of the header, their rail on vh
+    ("Mph", 1, 0.13, 1, "VDD", "vh", "vh"),
+    ("Mbp", 1, 0.13, 1, "vh", "VDD", "bo"),
+    ("Mqp", 0.3, 0.13, 1, "vh", "bo", "bq"),
 ]
 HEADER = (40, 0.3, 8)  # Mh: w, l, ng
 DECAP = (14, 14, 1)  # Cd1 to Cd4
 CSLOW = (18, 18, 1)  # Cs
-STACK = (0.15, 10, 4)  # Ms1 to Ms4: w, l, devices in series
+STACK = (0.15, 7.5, 4)  # Ms1 to Ms4: w, l, devices in series
+CH = (10, 10)  # cmim on vh, over the NMOS row
+# Rclk and Rok, folded as Rg and Rf: 8 stripes and 7 bends give 340 um as LVS counts them
+RPULL = (0.5, 41.47, 7)
 
 # the clock pins' tracks lowest, the slow node's highest
-PWR_TRACK_ORDER = [["CLKOK"], ["CLK"], ["ENL"], ["VDDL"], ["clr"], ["nxl"], ["VSS"], ["enb"], ["VDD"], ["pxl"],
-                   ["slow"]]
-Y_PWR = -round(8.3 + 0.6 * (len(PWR_TRACK_ORDER) - 1) + 6.2 + 1.3 + 3.7, 3)  # the band's lower edge
-PWR_TRACK_Y = {net: round(Y_PWR + 8.3 + 0.6 * k, 3) for k, nets in enumerate(PWR_TRACK_ORDER) for net in nets}
+PWR_TRACK_ORDER = [["CLKOK"], ["CLK"], ["ENL"], ["VDDL"], ["clr"], ["nxl"], ["VSS"], ["enb"], ["VDD"], ["enlp"],
+                   ["pxl"], ["bx"], ["bq"], ["bo"], ["vh"], ["slow"]]
+Y_PWR = -round(5.3 + 0.6 * (len(PWR_TRACK_ORDER) - 1) + 6.2 + 1.3 + 3.7, 3)  # the band's lower edge
+PWR_TRACK_Y = {net: round(Y_PWR + 5.3 + 0.6 * k, 3) for k, nets in enumerate(PWR_TRACK_ORDER) for net in nets}
 PWR_ROWS = (round(Y_PWR + 2.0, 3), round(max(PWR_TRACK_Y.values()) + 6.2, 3))  # NMOS bottom, PMOS top
 PWR_RAIL_VSS, PWR_RAIL_VDD = round(Y_PWR + 0.55, 3), round(PWR_ROWS[1] + 1.3, 3)
 Y_CAP_TOP = round(PWR_RAIL_VDD - 1.8, 3)  # upper edge of the capacitors' actives, their gate bars above it
 Y_VDDL = (round(PWR_RAIL_VDD + 0.55, 3), round(PWR_RAIL_VDD + 2.75, 3))  # the VDDL strap on Metal3
+Y_RES = round(Y_PWR - 6.2, 3)  # the pull-downs' lowest stripe, 1 um below the band's tie with their implants
 pwr_tracks = {}
 PWR_BAND = (PWR_TRACK_Y, pwr_tracks)
 
 
-def mos_width(l, ng):
-    return round(ng * (l + 0.38) + 0.3, 3)
+def mos_width(l, ng, w=1):
+    return round(ng * (l + (0.44 if w / ng < 0.3 else 0.38)) + 0.3, 3)
 
 
 def row_end(specs, x):
     for _, w, l, ng, *_ in specs:
-        x = round(x + mos_width(l, ng) + 1.05, 3)
+        x = round(x + mos_width(l, ng, w) + 1.05, 3)
     return x
 
 
@@ -364,7 +397,10 @@ X_LINK = round(X_CS2 + 1.3, 3)  # Metal1 from Cs's gate bar up to the stack's en
 X_STACK = round(X_LINK + 0.61, 3)
 X_PN, X_PP = round(X_CS2 + 1.4, 3), round(X_LINK + 0.8, 3)  # first NMOS and PMOS of the band
 X_HEADER = row_end(PWR_PMOS, X_PP)
-X_VSS_PIN = round(max(row_end(PWR_NMOS, X_PN), X_HEADER + mos_width(HEADER[1], HEADER[2]) + 0.4) + 1.2, 3)
+X_WELL = round(max(X_HEADER + mos_width(HEADER[1], HEADER[2]) + 0.31, X_STACK + W_STACK + 0.31), 3)
+X_CH_VIA = round(X_HEADER + mos_width(HEADER[1], HEADER[2]) + 1.6, 3)  # Metal4 from Ch's top plate
+X_VH = round(X_WELL + 2.4, 3)  # NW.b1: 1.8 um between wells on different nets
+X_VSS_PIN = round(max(row_end(PWR_NMOS, X_PN), row_end(VH_PMOS, X_VH)) + 1.2, 3)
 X_RIGHT = round(X_VSS_PIN + 1.1, 1)
 
 
@@ -435,7 +471,30 @@ def pwr_band():
         row[spec[0]] = m = row_device(spec, x, "pmos", "VDD", PWR_RAIL_VDD, PWR_BAND, PWR_ROWS)
         x, y_low = round(m.tap_x + 0.65, 3), min(y_low, m.y)
     first = row[PWR_PMOS[0][0]]
-    drop("VDD", first.sx(0), round(first.y + first.wf / 2, 3), 1, "p", band=PWR_BAND)
+    drop("VDD", first.sx(0), round(first.y + first.h / 2, 3), 1, "p", band=PWR_BAND)
+
+    # SUPPLY-LOSS DETECTOR'S PMOS: their well and its tie on vh, which one of their strips takes to its track
+    x = X_VH
+    for spec in VH_PMOS:
+        row[spec[0]] = m = row_device(spec, x, "pmos", "vh", PWR_RAIL_VDD, PWR_BAND, PWR_ROWS)
+        x = round(m.tap_x + 0.65, 3)
+    pcell("ntap1", X_VH, PWR_RAIL_VDD - 0.5, w=um(round(x - X_VH, 3)), l="1u")
+    box("nwell", X_VH - 0.5, round(PWR_ROWS[1] - 1.0 - 0.8, 3), x + 0.24, PWR_RAIL_VDD + 0.74)
+    box("m1", X_VH + 0.1, PWR_RAIL_VDD - 0.4, x - 0.1, PWR_RAIL_VDD + 0.4)
+    mbp = row[VH_PMOS[1][0]]
+    drop("vh", mbp.sx(0), round(mbp.y + mbp.h / 2, 3), 1, "p", band=PWR_BAND)
+
+    # CH over the NMOS row, its top plate's tab right of it down to vh's track, its bottom plate on Metal5 to
+    # the VSS pin's Metal4
+    w, l = CH
+    x_ch, y_ch, tab_y = round(X_CH_VIA - 1.9 - w, 3), round(Y_PWR + 1.5, 3), round(Y_PWR + 3.0, 3)
+    pcell("cmim", x_ch, y_ch, w=um(w), l=um(l))
+    box("tm1", x_ch + w - 1.0, tab_y - 1.0, X_CH_VIA + 0.82, tab_y + 1.0)
+    via(X_CH_VIA, tab_y, 4, 6)
+    drop("vh", X_CH_VIA, tab_y, 4, "p", band=PWR_BAND)
+    box("m5", x_ch + w, y_ch + l - 3.0, X_VSS_PIN + 0.75, y_ch + l + 0.6)
+    for xv in (X_VSS_PIN - 0.35, X_VSS_PIN + 0.35):
+        via(xv, round(y_ch + l - 1.5, 3), 4, 5, "VSS")
 
     # HEADER, drains up on a Metal2 plate to the VDDL plate on Metal3, which runs to the pin
     w, l, ng = HEADER
@@ -451,17 +510,19 @@ def pwr_band():
         for yv in frange(h.y + 0.3, h.y2 - 0.3, 0.5):
             via(h.sx(i), yv, 1, 2, "VDDL", pad1=(0.21, 0.3))
     box("m2", x1, h.y, x2, Y_VDDL[1], "VDDL")
-    box("m3", x1, y_plate, X_RIGHT, Y_VDDL[1], "VDDL")
+    box("m3", x1, y_plate, round(x2 + 0.3, 3), Y_VDDL[1], "VDDL")
+    y_over = round(PWR_ROWS[1] + 0.45, 3)  # above the detector's PMOS and their Via3
+    box("m3", x1, y_over, X_RIGHT, Y_VDDL[1], "VDDL")
     for xv in frange(x1 + 0.3, x2 - 0.3, 0.6):
         for yv in frange(y_plate + 0.3, Y_VDDL[1] - 0.3, 0.6):
             via(xv, yv, 2, 3, "VDDL")
     drop("VDDL", round((x1 + x2) / 2, 3), round(y_plate + 0.3, 3), 3, "p", band=PWR_BAND)  # to Moff
-    label("m3", X_RIGHT - 0.15, round((y_plate + Y_VDDL[1]) / 2, 3), "VDDL")
+    label("m3", X_RIGHT - 0.15, round((y_over + Y_VDDL[1]) / 2, 3), "VDDL")
 
     # STACK above the PMOS row, in its well; its gate takes enb from the logic band's track on a Metal4
     # line that passes the PMOS row between Mp3 and Mpl
-    mp3, mpl = row[PWR_PMOS[2][0]], row[PWR_PMOS[3][0]]
-    x_enb = round((mp3.tap_x + mpl.sx(1)) / 2, 3)
+    # that passes the PMOS row right of the keeper's gate
+    x_enb = round(first.tap_x + 0.6, 3)
     (xv, yv), (xs, ys), (xg, yg), met = stack(X_STACK, round(PWR_RAIL_VDD + 1.1, 3), x_enb)
     box("m1", xv - 0.08, PWR_RAIL_VDD, xv + 0.08, yv)
     drop("enb", xg, yg, 1, "p", pad1=(0.4, 0.26), band=PWR_BAND)
@@ -474,7 +535,7 @@ def pwr_band():
     box("m1", xv - 0.08, PWR_RAIL_VDD - 0.47, x_well - 0.3, PWR_RAIL_VDD + 0.47)  # over the ntap's own Metal1
 
     # VDD from the macro's VDD trunk, on Metal5 along the rail
-    x_vdd = frange(round(X_PP + 1.2, 3), round(X_PP + 3.0, 3), 0.6)
+    x_vdd = frange(round(x_enb + 0.7, 3), round(x_enb + 2.5, 3), 0.6)  # right of the stack's enb line
     for xv in x_vdd:
         via(xv, PWR_RAIL_VDD, 1, 5, "VDD")
     for xv in (X_VDD - 0.5, X_VDD, X_VDD + 0.5):
@@ -529,6 +590,36 @@ def pwr_band():
     via(X_VSS_PIN, PWR_TRACK_Y["VSS"], 3, 4, "VSS")
     pwr_tracks["VSS"].append(X_VSS_PIN)
     label("m3", X_RIGHT - 0.15, round((y_vss[0] + y_vss[1]) / 2, 3), "VSS")
+
+    # PULL-DOWNS below the band, turned so that both ends face right: the upper stripe's end up to the band's
+    # VSS rail on Metal1, the lower one's up on Metal4 to its pin's track; CLKOK's runs right on Metal3 first
+    w, l, b = RPULL
+    cell = ly.create_cell("rhigh", "SG13_dev", {"w": um(w), "l": um(l), "b": str(b), "ps": "0.18u"})
+    x_clk = round(X_VSS_PIN - 1.8, 3)
+    x_ok = round(x_clk - cell.dbbox().height() - 1.0, 3)
+    x_ok_up = round(X_VSS_PIN - 2.8, 3)
+    for net, x_end in (("CLK", x_clk), ("CLKOK", x_ok)):
+        turn = pya.DTrans(pya.DTrans.R90, pya.DVector(x_end, Y_RES))
+        top.insert(pya.DCellInstArray(cell.cell_index(), turn))
+        it = cell.begin_shapes_rec(ly.find_layer(8, 2))
+        ends = []
+        while not it.at_end():
+            c = turn * it.shape().dbbox().transformed(it.dtrans()).center()
+            ends.append((round(c.x, 3), round(c.y, 3)))
+            it.next()
+        (xl, yl), (xu, yu) = sorted(ends, key=lambda p: p[1])
+        box("m1", xu - 0.13, yu, xu + 0.13, PWR_RAIL_VSS)
+        if net == "CLK":
+            via(xl, yl, 1, 4, net, pad1=(0.3, 0.26))
+            x_up = xl
+        else:
+            via(xl, yl, 1, 3, net, pad1=(0.3, 0.26))
+            wire("m3", xl, yl, x_ok_up, yl, net)
+            via(x_ok_up, yl, 3, 4, net)
+            x_up = x_ok_up
+        wire("m4", x_up, yl, x_up, PWR_TRACK_Y[net], net)
+        via(x_up, PWR_TRACK_Y[net], 3, 4, net)
+        pwr_tracks[net].append(x_up)
 
     # tracks, the pins at the right edge
     pins = ["ENL", "CLK", "CLKOK"]
@@ -703,7 +794,7 @@ def main():
     label("m3", X_RIGHT - 0.15, TRACK_Y["CLKRAW"], "CLKRAW")
 
     check_shorts()
-    top.transform(pya.DTrans(pya.DVector(0, -Y_PWR)))  # the band's lower edge to y = 0
+    top.transform(pya.DTrans(pya.DVector(0, -round(Y_RES - 0.3, 3))))  # the pull-downs' lower edge to y = 0.1
     os.makedirs(os.path.dirname(OUT) or ".", exist_ok=True)
     ly.write(OUT)
     bb = top.dbbox()
