@@ -20,8 +20,8 @@ model of the three-point circuit, with a safety factor of four on the crystal's 
 ```
 
 The analog macro `marxo_ana` holds the core, the gate bias, the tail mirror, the squaring buffer and the logic's
-switched supply and clear (`marxo_pwr`), and is drawn whole by `layout/marxo_ana.py` (103.0 x 109.9 um in
-`signoff run signoff/marxo_ana.toml` on the tree of commit 8101c6c). Power-down (EN low) opens IBIAS and the tail's path,
+switched supply and clear (`marxo_pwr`), and is drawn whole by `layout/marxo_ana.py` (116.1 x 116.4 um in
+`signoff run signoff/marxo_ana.toml` on the tree of commit 57d232d). Power-down (EN low) opens IBIAS and the tail's path,
 grounds the mirror gate and the divider's output, clamps XG to VSS and cuts the buffer's supply with CLKRAW held
 low. When EN rises again the clamp lets go over about 0.2 us, and for about a microsecond a pump from VDD holds
 XG's bias up while the crystal may still ring, so EN may rise at any moment of the ring-down. The edge counter,

@@ -7,8 +7,8 @@ sustains the oscillation with its drain at VDD and its source at XS, where an NM
 PMOS divider biases T1's gate near 0.6 VDD through an rhigh grid resistor, and an AC-coupled, self-biased
 squaring buffer turns XG into the rail-to-rail clock CLKRAW.
 
-The analog macro `marxo_ana` is drawn (103.0 by 109.9 um in `signoff run signoff/marxo_ana.toml` on the tree of
-commit 8101c6c), and its rows are signed off on its extracted netlist.
+The analog macro `marxo_ana` is drawn (116.1 by 116.4 um in `signoff run signoff/marxo_ana.toml` on the tree of
+commit 57d232d), and its rows are signed off on its extracted netlist.
 The edge counter, clock-ok and the glitch-free clock gate (`marxo_ctl`, pins CLK and CLKOK) are built and
 routed. A Verilog-A model of the sustaining amplifier, fitted at each corner from the extracted macro, runs the
 start-up, the logic counts its CLKRAW in Icarus, and the count N = 8192 is set on it. Each figure below names the run
@@ -372,28 +372,36 @@ extracted, model fitted in the same run.
 
 ## Layout
 
-`marxo_ana` is drawn whole by `layout/marxo_ana.py` with the kit's PCells, 103.0 by 109.9 um (within its
+`marxo_ana` is drawn whole by `layout/marxo_ana.py` with the kit's PCells, 116.1 by 116.4 um (within its
 120 by 120 um budget). T1's forty fingers sit in one row inside a substrate-tie ring of their own, the tail's
 reference and six output units in one row about the reference with a dummy at each end, and the small devices in
 an NMOS and a PMOS row around a band of Metal3 tracks. The capacitors are MIM and the resistors folded rhigh.
 
 The logic's supply and clear (`marxo_pwr`) take a band 25.5 um tall below the analog blocks: the four MOS
 decoupling capacitors and the clear's 4 pF capacitor Cs in one row with substrate ties between them, then an NMOS
-and a PMOS row about tracks of their own, the header ending the PMOS row and the charging stack above it. The
-logic sits at the right edge. Its pins leave there, from the bottom: CLKOK, CLK and ENL at 8.3 to 9.5 um, VDDL
-(15.8 to 24.6 um), a second pin of the macro's VSS beside it (25.2 to 31.1 um) and CLKRAW at 35.0 um. VDDL runs
-from the header's drains on a Metal2 and Metal3 plate 8.8 um tall to its pin, and on a Metal3 strap, 2.2 um wide
-past the rows and 3.65 um wide over the capacitors, to the four decoupling capacitors. Their return current
-reaches the second VSS pin from the band's VSS rail (Metal1 under a Metal2 strap 1.6 um wide) on a Metal4 strap
-1.5 um wide up the right edge, so the logic's VSS joins beside its VDDL. The slow node (Cs's gate, the stack's
-end, the discharge NMOS and the Schmitt trigger's inputs) sits at the left end of the rows on the highest track;
-the clock pins' tracks are the lowest and start right of its devices.
+and a PMOS row about tracks of their own, the header and the supply-loss detector's three PMOS ending the PMOS row
+and the charging stack above it. The detector's PMOS sit in an n-well of their own tied to vh, 2.4 um from the VDD
+well; its 0.15 pF MIM capacitor lies over the NMOS row, its four weak NMOS in series on one active. The 1 Mohm
+rhigh pull-downs of CLK and CLKOK lie below the band, each folded in eight stripes of 41.47 um (340 um as LVS
+counts the bends), both ends facing right; the model counts the bends shorter and simulates each about 1% below
+340 um. The logic sits at the right edge. Its pins leave there, from the bottom: CLKOK, CLK and ENL at 11.8 to
+13.0 um, VDDL (27.5 to 31.1 um), a second pin of the macro's VSS beside it (31.7 to 37.6 um) and CLKRAW at 41.5 um.
+VDDL runs from the header's drains on a Metal2 and Metal3 plate 8.8 um tall, 3.6 um tall above the detector's PMOS,
+to its pin, and on a Metal3 strap, 2.2 um wide past the rows and 3.65 um wide over the capacitors, to the four
+decoupling capacitors. Their return current reaches the second VSS pin from the band's VSS rail (Metal1 under a
+Metal2 strap 1.6 um wide) on a Metal4 strap 1.5 um wide up the right edge, so the logic's VSS joins beside its
+VDDL. The slow node (Cs's gate, the stack's end, the discharge NMOS, the detector's NMOS that empties it, the
+keeper and the Schmitt trigger's inputs) sits at the left end of the rows on the highest track; the clock pins'
+tracks are the lowest and start right of its devices, and the pull-downs reach them from below on Metal4 near the
+right edge.
 
 Every row that holds the macro is signed off on its extracted netlist (capacitance only). In
-`signoff run signoff/marxo_ana.toml` on the tree of commit 8101c6c the kit's DRC deck is clean, LVS matches
-(73 devices and 11 ports: VSS's two pins are one port), and the project's own script measures 9.79 um at most from
-any N+ area to a substrate tie (LU.b) and no error in the space beside wide metal. R_n of the extracted macro at
-tt is 193.0 ohm (`signoff sim signoff/marxo.toml rn --corner tt --samples 0`, the same tree).
+`signoff run signoff/marxo_ana.toml` on the tree of commit 57d232d (SIGNOFF PASS) the kit's DRC deck is clean, LVS
+matches (90 devices and 11 ports: VSS's two pins are one port), the project's own script measures 9.79 um at most
+from any N+ area to a substrate tie (LU.b) and no error in the space beside wide metal, and both planted missing
+ties are caught. R_n of the extracted macro is 193.0, 212.8, 169.1 and 180.8 ohm at tt, ss_cold, ss_hot and ff_hot
+in that run, and 193.0 ohm at tt in `signoff sim signoff/marxo.toml rn --corner tt --samples 0` on the same tree
+(merged extraction).
 
 ![marxo_ana as drawn](marxo_ana_layout.png)
 

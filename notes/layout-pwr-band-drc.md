@@ -23,3 +23,16 @@ band below them, the first GDS failed the kit's deck in two places; LVS matched 
 |---|---|---|---|
 | NBL.b, nBuLay notch under 1.5 um | the band's PMOS well, at the header and above the ntap | the deck generates a buried layer from NWell (sized in by 1.5 um, out by 0.5 um) and adds the ntap's own nBuLay: the stack's well, a second NWell box narrower than the row's, and the header's PCell well, 0.07 um beyond the drawn one, left steps 1.25 um apart | one NWell rectangle over the rows and the stack, reaching past the header's PCell well |
 | M1.b, Metal1 notch of 0.01 um | the stack's VDD end at the band's VDD rail | the rail's Metal1 started 0.01 um right of the stack's Metal1 line down to it | the rail's Metal1 starts under that line |
+
+## The repaired cell drawn: one more
+
+With ENL as a NOR, the supply-loss detector, the keeper on slow and the rhigh pull-downs of CLK and CLKOK added
+(`signoff run signoff/marxo_ana.toml --only drc,lvs`), LVS matched at once and the kit's deck failed once.
+
+| rule | where | cause | fix |
+|---|---|---|---|
+| M1.d, Metal1 area under 0.09 um2 | the three inner strips of the weak NMOS stack (Mbn4 to Mbn1, four 0.15 um fingers in series on one active) | a dogbone finger's contact carries 0.16 x 0.26 um of Metal1 (0.042 um2); the end strips get a via pad, the inner ones, which only join the fingers, got nothing | a Metal1 pad of 0.2 x 0.48 um on each inner strip |
+
+Also met, before any run, in the script's own spacing check: the charging stack's enb line on Metal4 ran through
+the Via4 stacks that bring VDD in along the rail (they now sit right of it), and the latch PMOS's Via3 pad lay
+0.2 um from the VDDL plate (the plate over the detector's PMOS starts 0.45 um above their actives).
