@@ -520,8 +520,7 @@ def pwr_band():
     label("m3", X_RIGHT - 0.15, round((y_over + Y_VDDL[1]) / 2, 3), "VDDL")
 
     # STACK above the PMOS row, in its well; its gate takes enb from the logic band's track on a Metal4
-    # line that passes the PMOS row between Mp3 and Mpl
-    # that passes the PMOS row right of the keeper's gate
+    # line that passes the PMOS row right of the keeper's gate
     x_enb = round(first.tap_x + 0.6, 3)
     (xv, yv), (xs, ys), (xg, yg), met = stack(X_STACK, round(PWR_RAIL_VDD + 1.1, 3), x_enb)
     box("m1", xv - 0.08, PWR_RAIL_VDD, xv + 0.08, yv)
@@ -546,8 +545,8 @@ def pwr_band():
     caps = [decap(xc, round(Y_CAP_TOP - DECAP[0], 3), PWR_RAIL_VSS, "VDDL") for xc in X_CAPS[:4]]
     cs, cs_bar = decap(X_CAPS[4], round(Y_CAP_TOP - CSLOW[0], 3), PWR_RAIL_VSS, "slow")
 
-    # SLOW NODE: Cs's gate, the stack's end, Mdis and the Schmitt trigger's inputs sit together at the rows'
-    # left end. Its track is the highest, and the clock pins' tracks, the lowest, start right of its devices.
+    # SLOW NODE: Cs's gate, the stack's end, Mdis, Mbo, the keeper and the Schmitt trigger's inputs sit together
+    # at the rows' left end. Its track is the highest, and the clock pins' tracks, the lowest, start right of its devices.
     box("m1", cs.gx(0) + cs.l / 2 - 0.5, cs_bar + 0.03, X_LINK + 0.08, cs_bar + 0.29)
     box("m1", X_LINK - 0.08, cs_bar + 0.03, X_LINK + 0.08, ys + 0.13)
     box("m1", X_LINK - 0.08, ys - 0.13, xs + 0.08, ys + 0.13)
