@@ -46,8 +46,8 @@ benches run the buffer's schematic with the wire loads of the drawn macro's extr
 on Magic's netlist as it is. "tt" is 1.2 V and 27 C; the worst is taken over tt, ss_cold (1.08 V, -40 C), ss_hot
 (1.08 V, 85 C) and ff_hot (1.32 V, 85 C). The rows of the `model` bench come from the model, fitted in the same
 run from the extracted macro. Run S is `signoff sim signoff/marxo.toml model --corner tt,ss_cold,ss_hot,ff_hot
---samples 0 --schematic -j 2` on commit 0648728, on the schematic because the drawn macro does not hold
-marxo_pwr yet.
+--samples 0 --schematic -j 2` on commit 0648728, on the schematic because the drawn macro did not hold
+marxo_pwr then.
 
 `signoff run signoff/marxo_ana.toml` ends SIGNOFF PASS: zero DRC errors in the kit's deck, an LVS match, and `rn`
 at the four corners (193.3, 212.8, 169.1 and 180.9 ohm at tt, ss_cold, ss_hot and ff_hot), with the project's own
@@ -115,7 +115,7 @@ CLKOK, with the replayed logic's CLKOK low as well, prints 3.05 ms as `t_clkok_m
 "model bench: CLKOK never rose within the start-up run's 3.05 ms: t_clkok_ms is that bound, and EN to CLKOK is
 longer; clkok_amplitude has no figure". Run F applied each patch to a copy of the tree of commit 57d2684 and ran
 `signoff sim signoff/marxo.toml model --corner tt,ss_cold,ss_hot,ff_hot --samples 0 --schematic -j 1` there (the
-drawn macro does not hold marxo_pwr yet, so `make build` stops at the extraction and the copies built only the
+drawn macro did not hold marxo_pwr then, so `make build` stopped at the extraction and the copies built only the
 model). With one tail unit R_n is 36.5, 42.8, 30.5 and 32.9 ohm at tt, ss_cold, ss_hot and ff_hot against R1 =
 35 ohm, the model's crystal grows at 138 and 585 per second at tt and ss_cold and decays at the hot corners, and
 the bench prints 3.05 ms at all four, so `clkok_time` fails and `signoff/pending` no longer lists the case. The
@@ -237,8 +237,8 @@ in 1 us with EN high, the crystal at rest, then takes EN low at 45 us and high a
 each ramp and as the worst, the highest CLK and CLKOK in % of VDD and the time from VDDL's reaching 90% of VDD
 to ENL's rise, after the ramp and after EN rises again (`measure/powerup_post.py`).
 
-The drawn macro does not hold `marxo_pwr` yet, so its extraction lacks the ports ENL, VDDL, CLK and CLKOK, and
-every figure in this section is from `signoff sim signoff/marxo.toml ... --schematic --samples 0`, the macro's
+When these ran the drawn macro did not hold `marxo_pwr`, so its extraction lacked the ports ENL, VDDL, CLK and
+CLKOK, and every figure in this section is from `signoff sim signoff/marxo.toml ... --schematic --samples 0`, the macro's
 schematic with junction areas and no wire loads. `pd` (on commit b0f1dc3, ff_hot and tt, about 3 minutes a
 corner on one core):
 

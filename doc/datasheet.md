@@ -263,7 +263,7 @@ Parameters fitted at each corner (run below):
 | EN threshold (V), clamp at full gate, power-down sweep (ohm) | 0.629, 32.4 | 0.567, 38.5 | 0.569, 45.5 | 0.700, 32.7 |
 
 The enable's parameters took their present form after run I, with the clamp and the pump as EKV devices and
-tau_bias fitted to the kick run (`notes/model-enable-kick.md`). The drawn macro does not hold marxo_pwr yet, so
+tau_bias fitted to the kick run (`notes/model-enable-kick.md`). The drawn macro did not hold marxo_pwr then, so
 these come from the model bench on the schematic of commit 0648728 (run S: `signoff sim signoff/marxo.toml model
 --corner tt,ss_cold,ss_hot,ff_hot --samples 0 --schematic -j 2`):
 
