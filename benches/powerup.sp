@@ -13,7 +13,7 @@ Xref ibias vbench bench_reference
 Cib ibias 0 100f
 
 * ENABLE ON VDD THROUGH 1 KOHM, LOW FROM 45 TO 50 US
-* ENL rises 17 to 27 us after VDD or EN, so both rises fall inside the run.
+* ENL rises 13 to 21 us after VDD or EN, so both rises fall inside the run.
 Ven en_src 0 pwl(0 0 {tramp} {vdd} 45u {vdd} 45.001u 0 50u 0 50.001u {vdd})
 Ren en_src en 1k
 

@@ -177,7 +177,7 @@ carries this file.
      - The logic's only clear was EN low: with EN high while VDD rises its flip-flops start in any state, and in
        Icarus with EDGES = 16 CLKOK and the count stayed unknown after 43 CLKRAW edges.
      - high
-     - ``marxo_pwr`` gives the logic a clear ENL that rises 17 to 27 us after EN or VDD rises, once VDDL is up,
+     - ``marxo_pwr`` gives the logic a clear ENL that rises 13 to 21 us after EN or VDD rises, once VDDL is up,
        and two NMOS hold CLK and CLKOK low while it is low. Repairs after the review below: ENL is
        NOR(ENB, clr), rhigh resistors hold CLK and CLKOK at zero supply, and a drop of VDD restarts the clear.
      - ``logic_bench``'s power-up case (EN high from time 0, every flip-flop unknown: any unknown output or CLK

@@ -12,7 +12,7 @@ TESTBENCH = ROOT / "tb" / "marxo_ctl_tb.sv"
 CELLS = ["ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog/sg13g2_udp.v",
          "ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog/sg13g2_stdcell.v"]
 SHORT_COUNT = 16
-# ENL's rise after VDD's ramp or after EN, 17 to 31 us in the powerup bench at tt and ff_hot, widened
+# ENL's rise after EN or after VDD returns, 12.6 to 20.6 us in hand runs of marxo_pwr at the four corners, widened
 CLEAR_US = (10, 60)
 FIGURES = ("failures", "unknown_outputs")
 SUMMARY = re.compile(r"^(edges|failures|unknown_outputs) = (\S+)\s*$")

@@ -178,25 +178,25 @@ take. The pump's window rearms at once when EN falls, so a short low pulse on EN
 
 ## Logic supply and clear
 
-`marxo_ctl` runs from VDDL, which `marxo_pwr` switches from VDD through a PMOS header while EN is high and holds
-at VSS in power-down, so the logic's 0.757 uA of leakage at ff_hot (16 flip-flops and the clock tree, on VDD)
-is not drawn. Its clear ENL falls within nanoseconds of EN and rises 17 to 27 us after EN, or after VDD with EN
-high, so the logic starts from a cleared state on a supply that has already risen. While ENL is low the macro
-holds CLK and CLKOK low.
+`marxo_ctl` runs from VDDL, which `marxo_pwr` switches from VDD through a PMOS header (40 um by 0.3 um) while EN
+is high and holds at VSS in power-down, so the logic's 0.757 uA of leakage at ff_hot (16 flip-flops and the clock
+tree, on VDD) is not drawn; the header itself leaks about 17 nA there. 10 pF of MOS capacitance on VDDL carries
+the logic's edges. The logic's clear ENL is the NOR of EN and a slow clear: it falls with EN, for a pulse of any
+length, and rises 13 to 21 us after EN rises, or after VDD rises with EN high, once a stack of long PMOS devices
+has charged 4 pF past a Schmitt trigger, so the logic starts from zero on a supply that has already risen. While
+the clear holds, two NMOS devices hold CLK and CLKOK low, and a 1 Mohm rhigh resistor on each holds them below
+the devices' threshold while VDD is still rising (it draws 1.2 uA from the logic while its pin is high). A loss
+of VDD with EN high empties the slow node, from charge held on a small MIM capacitor, so the clear runs again in
+full when VDD returns.
 
-| figure (pd, schematic, `signoff sim --schematic` on commit b0f1dc3) | tt | ff_hot | limit |
-|---|---|---|---|
-| power-down current, macro, logic and standard-cell load | 0.003 uA | 0.144 uA | <= 0.5 uA at ff_hot |
-| the macro alone | 0.002 uA | 0.104 uA | <= 0.25 uA at ff_hot (project) |
-| the logic on VDDL | 5e-9 uA | 2e-5 uA | <= 0.2 uA at ff_hot (project) |
+| | |
+|---|---|
+| EN at power-up | either level; with EN high the clear holds the logic 13 to 21 us after VDD rises past about 0.4 V |
+| VDD ramp | 10 us or faster with EN high; on a slower ramp hold EN low until VDD is within its range (the clear's delay is an RC from VDD: on a 1 ms ramp it ends at VDD = 0.54 to 0.63 V, an open item in `signoff/pending`) |
+| EN low | 6 ns or more: ENL falls at once and the full clear delay follows at every corner; a shorter pulse reaches the logic only as a pulse on ENL of its own length |
+| loss of VDD with EN high | a fall in about 1 us to 0.4 V or below (0.3 V at ff_hot), held 2 us or more: the clear runs again in full; a dip that stays above 0.5 V leaves the logic running, and one `dfrbpq_1` kept its state at 0.3 V at every corner; on slower falls the detector trips lower (0.21 to 0.39 V on a 1 ms fall), and at ff_hot on falls of 100 us or slower the slow node empties only through its own leakage (hand runs on the schematic, `notes/pwr-review-repairs.md`) |
 
-On VDD ramps with EN high, CLK and CLKOK stay low once VDD passes about 0.35 V, and the clear lets the logic go
-15.9 us (tt) and 22.0 us (ff_hot) after VDDL has reached 90% of VDD on a 10 us ramp, and 17.4 and 24.0 us after
-EN rises again (`powerup`, schematic, a run with gear at a truncation tolerance of 1 whose 1 us ramp did not run
-through). Below about 0.35 V nothing holds CLK: with the host's clock load on it, CLK followed VDD at 0.43 of its
-level and peaked at 8.9 % of VDD on the 10 us ramp and 12.1 % (0.145 V, with VDD at 0.34 V) on the 1 us ramp at
-tt. A host should not take CLK as a clock until its own supply is valid. The bench has not yet run through at
-every corner, so these rows stand open.
+FIGURES_LOGIC_SUPPLY
 
 ## Sustaining-amplifier model
 
