@@ -12,12 +12,12 @@ ROOT = Path(__file__).resolve().parents[1]
 FIGURE = re.compile(r"^(\w+) = (\S+)$")
 
 
-def run_post(script, folder, vdd="1.2"):
+def run_post(script, folder, vdd="1.2", args=()):
     env = dict(os.environ, SIGNOFF_DIR=str(folder), SIGNOFF_CORNER="tt")
     env.pop("SIGNOFF_VDD", None)
     if vdd is not None:
         env["SIGNOFF_VDD"] = vdd
-    done = subprocess.run([sys.executable, f"measure/{script}"], cwd=ROOT, env=env,
+    done = subprocess.run([sys.executable, f"measure/{script}", *args], cwd=ROOT, env=env,
                           capture_output=True, text=True, timeout=120)
     figures = {}
     for line in done.stdout.splitlines():

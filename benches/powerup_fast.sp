@@ -1,0 +1,32 @@
+MARXO power-up with EN tied high: CLK, CLKOK and the logic's clear on a VDD ramp of 1 us, then EN low and high
+.include fixture.inc
+.include ../cells/marxo.sp
+.include ../build/marxo_ctl.spice
+
+* SUPPLIES
+* VDD and the host's bench supply ramp from 0 together in 1 us.
+Vdd vdd 0 pwl(0 0 1u {vdd})
+Vbench vbench 0 pwl(0 0 1u {vdd})
+Xref ibias vbench bench_reference
+* The host's bias line, as in osc
+Cib ibias 0 100f
+
+* ENABLE ON VDD THROUGH 1 KOHM, LOW FROM 38 TO 43 US
+* ENL rises 17 to 27 us after VDD or EN: both releases fall at least 7 us before EN's fall and the run's end.
+Ven en_src 0 pwl(0 0 1u {vdd} 38u {vdd} 38.001u 0 43u 0 43.001u {vdd})
+Ren en_src en 1k
+
+* IP, CRYSTAL AT REST, HOST'S CLOCK LOAD
+Xip xg xs ibias en clk clkok vdd 0 marxo
+Xload xg xs bench_loads
+Xarm xg bench_motional im0=0
+Xclk clk vdd bench_load
+
+.save v(vdd) v(en) v(clk) v(clkok) v(xip.vddl) v(xip.enl)
+.control
+* Trap at the default tolerances: no method or tolerance tried runs the clear's switching through in every
+* case, and this one is the fastest (notes/powerup-options-after-reset.md).
+tran 1n 78u 0 50n
+wrdata powerup_1u.txt v(vdd) v(en) v(xip.vddl) v(xip.enl) v(clk) v(clkok)
+.endc
+.end

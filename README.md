@@ -78,8 +78,9 @@ no row or part that is not built; the one-unit tail has left it since (run F, be
 | ipd_analog (project), the macro alone | <= 0.25 uA, ff_hot | | 0.072 uA, ff_hot | `pd`, extracted |
 | pd_xg (project), lowest XG in power-down | >= -0.3 V | -0.030 V | -0.041 V, ss_hot | `pd`, extracted |
 | ipd_logic (project), marxo_ctl on VDDL in power-down | <= 0.2 uA, ff_hot | | 2.1e-5 uA, ff_hot, schematic run below | `pd`, schematic, logic as transistors |
-| powerup_clk, powerup_clkok (project), highest CLK and CLKOK over VDD ramps | <= 10 % of VDD | see below | see below | `powerup`, schematic, logic as transistors |
-| powerup_clear (project), VDDL at 90% to ENL's rise | >= 0 us | see below | see below | `powerup`, schematic, logic as transistors |
+| powerup_clk, powerup_clkok, powerup_fast_clk, powerup_fast_clkok (project), highest CLK and CLKOK over VDD ramps of 10 and 1 us | <= 10 % of VDD | see below | see below | `powerup`, `powerup_fast`, schematic, logic as transistors |
+| powerup_clear, powerup_fast_clear (project), VDDL at 90% to ENL's rise | >= 0 us | see below | see below | `powerup`, `powerup_fast`, schematic, logic as transistors |
+| powerup_brownout (project), ENL low after VDD returns from a 10 us loss | >= 10 us | see below | see below | `powerup`, schematic, logic as transistors |
 | reen_xg (project), lowest XG on re-enable | >= -0.3 V | -0.059 V | -0.080 V, ss_cold | `reen`, extracted |
 | reen_xg_top (project), highest XG above VDD after EN rises | <= 0.3 V | 0.143 V | 0.206 V, ss_hot | `reen`, extracted |
 | reen_bufin_bottom and reen_bufin_top (project) | -0.3 V to VDD + 0.3 V | -0.110, 0.084 V | -0.151 V ss_cold, 0.105 V ss_hot | `reen`, extracted |
@@ -232,10 +233,14 @@ the kit's standard cells (`flow/logic_spice.py`, `build/marxo_ctl.spice`, 80 cel
 runs the macro as before and then an operating point of the logic's transistors on VDDL with its pins at the
 levels that the settling run ends with. It prints the macro's share (`ipd_ana_ua`, VDD and IBIAS less the
 standard-cell load), the logic's (`ipd_logic_ua`) and their sum with the load (`ipd_ua`); the drift row still
-compares the two late windows of the settling run. `powerup` ramps VDD and the host's supply from 0 in 10 us and
-in 1 us with EN high, the crystal at rest, then takes EN low at 45 us and high again at 50 us. It prints, for
-each ramp and as the worst, the highest CLK and CLKOK in % of VDD and the time from VDDL's reaching 90% of VDD
-to ENL's rise, after the ramp and after EN rises again (`measure/powerup_post.py`).
+compares the two late windows of the settling run. `powerup` ramps VDD and the host's supply from 0 in 10 us with EN high and
+the crystal at rest, takes EN low at 45 us and high again at 50 us, then loses VDD (to 0 V in 1 us, off 10 us,
+back in 1 us) from 85 us and runs to 110 us; `powerup_fast` ramps in 1 us, takes EN low from 38 to 43 us and
+runs to 78 us. Each bench is one run, so CI runs the two side by side. Each prints the highest CLK and CLKOK in
+% of VDD, the time from VDDL's reaching 90% of VDD to ENL's rise after the ramp and after EN rises again, and
+the room from each release to the next event (EN's fall, VDD's loss or the run's end), which shows that both
+releases fell inside the run; `powerup` also prints the time ENL stays low after VDD returns
+(`brownout_low_us`, a bound when the run ends first) (`measure/powerup_post.py`).
 
 The drawn macro does not hold `marxo_pwr` yet, so its extraction lacks the ports ENL, VDDL, CLK and CLKOK, and
 every figure in this section is from `signoff sim signoff/marxo.toml ... --schematic --samples 0`, the macro's
@@ -255,12 +260,15 @@ In power-down the header leaves VDDL at microvolts, so the logic draws picoamper
 on VDD. The macro's share rose from the 0.072 uA of run I to 0.104 uA with `marxo_pwr` (schematic against
 extracted, so part of the step is the netlist).
 
-`powerup` is not yet ready for sign-off: no corner has run through both ramps. Its transient stops with
-'timestep too small' where the clear's Schmitt trigger switches under every integration method and tolerance
-tried ([notes/powerup-options-after-reset.md](notes/powerup-options-after-reset.md)). The deck keeps gear at a
-truncation tolerance of 1, whose 10 us ramp ran through to 85 us at tt and ff_hot in about 9 minutes each,
-while its 1 us ramp stopped at the clear's release (18.15 us at tt) and the 20 minute limit ended ff_hot's 1 us
-ramp and ss_cold's 10 us ramp. The figures so far, from those runs:
+`powerup` and `powerup_fast` are not yet ready for sign-off: neither has run through at any corner. Their
+transients stop with 'timestep too small' at the start of the clear's Schmitt trigger switching, on the
+extracted macro as on the schematic, with or without the crystal, under every integration method and tolerance
+tried; settings that ran one case through stopped in another
+([notes/powerup-options-after-reset.md](notes/powerup-options-after-reset.md)). The decks run trap at the
+default tolerances. The figures below are from the single-deck bench before the repair of `marxo_pwr` (commit
+240b39f: ENL = NOR(ENB, clr), 1 Mohm rhigh holds on CLK and CLKOK, the supply-loss detector), with gear at a
+truncation tolerance of 1, whose 10 us ramp ran through to 85 us at tt and ff_hot in about 9 minutes each.
+The figures so far, from those runs:
 
 | figure, 10 us ramp | tt | ff_hot | row |
 |---|---|---|---|

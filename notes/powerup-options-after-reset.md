@@ -34,12 +34,61 @@ smaller step from there converged. Under gear at the default tolerance the cryst
 about 1 mV at XG, held the step near 2.5 ns, and at a truncation tolerance of 1 near 1.2 ns, so the 10 us ramp
 alone took about 9 minutes.
 
-Cause: not found. It moves with the step sequence rather than with any one setting, and the runs that pass
-the release show the same switch, so it points at Newton's iteration through the switch rather than at the
-circuit. The runs without the logic, or with its outputs or supply moved, passed once each, which may be
-chance.
+The first round named no cause: it moved with the step sequence rather than with any one setting.
 
-Open: the deck keeps gear at a truncation tolerance of 1, the only setting that ran the 10 us ramp through
-(tt and ff_hot, 85 us each, about 9 minutes a ramp). Its 1 us ramp stops at the release at tt, ss_cold's 10 us
-ramp had not finished within 20 minutes, and a whole corner would take about 18 minutes where the bench may
-take 6, so the three `powerup` rows stand in `signoff/pending`.
+## Second round: the extracted macro and the repaired marxo_pwr
+
+The bench is now two benches, one ramp each, so that CI runs them side by side: `powerup` (10 us ramp, EN low
+from 45 to 50 us, then VDD lost from 85 to 97 us, 110 us) and `powerup_fast` (1 us ramp, EN low from 38 to
+43 us, 78 us). Each has one run, so no `reset` stands between the options and the transient any more. Hand
+decks below are copies of a `signoff sim` run's deck with the `.control` block changed, run from
+`build/exp/<name>` with that run's `spice` folder. At tt, on the 1 us ramp to 24 us unless stated; "stops"
+means 'timestep too small', named node `xref.dref` unless stated.
+
+On the drawn macro's extraction (marxo_pwr before the repair, run folder `build/pu_tt0`), which has the wire
+capacitance of the Schmitt trigger's nodes (2 to 3 fF each on `nx`, `px` and `clr`) and of the logic's pins:
+
+| deck | setting | result |
+|---|---|---|
+| e2, e3 | trap | stops at 18.352 us; the 10 us ramp at 25.149 us |
+| a | trap, 2 ns maximum step | stops at 18.351 us |
+| b, c | trap with KLU; gear | stop at 18.348 us |
+| t1 | trap, itl4 = 100 | stops at 18.352 us, the same step sequence |
+| t3 | trap, reltol 1e-3 | stops at 0.435 us, the buffer's Schmitt trigger, VDD at 0.52 V |
+| f1, f3 | trap, trtol 1; trtol 3 | stops at 18.341 us; runs through (168 s) |
+| e1, f2 | gear trtol 1; the same at reltol 1e-3 | runs through (324 s); stops at 18.319 us |
+| g2, g1, g3 | trap, chgtol 1e-16; the same at reltol 1e-3, both ramps | runs through (151 s); stops at 18.343 and 25.138 us |
+| h1 | trap, the crystal's motional arm left out | stops at 18.332 us (21 s) |
+| k1, k3 | h1 with the logic's CLK and CLKOK on nodes of their own; with 1 pF on ENL | stop at 18.322 and 18.314 us |
+| m2, m1, k4 | h1 without XMclk; without XMok; without both | stops at 18.335 us; stops at 0.444 us; runs through |
+| n1, m3 | h1 with chgtol 1e-16; with gear trtol 1 | stops at 18.294 us; runs through |
+
+On the schematic of the repaired marxo_pwr (commit 240b39f merged), the motional arm left out (`build/exp/r_*`):
+trap stops at 18.150 us, gear at a truncation tolerance of 1 at 18.151 us, of 2 at 18.124 us, trap at 0.5 at
+18.139 us, trap with chgtol 1e-20 and trtol 1 at 18.112 us; trap with chgtol 1e-18 runs through. Without the
+four NMOS that `clr` drives at VSS (XMnl2, XMr, XMclk, XMok) trap stops at 0.460 us in the buffer's Schmitt
+trigger, and gmin 1e-9, KLU, pivrel 0.1 or rshunt 1e9 stop at the same point to six digits. The benches under
+`signoff sim` (trap, chgtol 1e-16, `build/pf_tt_s`, `build/pu_tt_s`) stop at 18.154 us and 24.949 us. The
+Schmitt trigger alone, with its input on an ideal ramp and an inverter and a hold NMOS as load, switches at
+0.783 V and runs through.
+
+What this rules out:
+- Wire capacitance: the extraction stops where the schematic does, at the same `clr` level.
+- Options lost at `reset`: trtol, chgtol and the method each move the stop, so they reach the transient.
+- The crystal: without its motional arm the run stops at the same point, only faster (21 s).
+- The linear solver, pivoting, gmin, shunts and the iteration limit: the same stop to six digits.
+- The logic's outputs and ENL's load: moving them or loading ENL with 1 pF leaves the stop.
+
+What it shows: every stop falls at the start of a Schmitt trigger's regenerative switch (`clr` at 1.10 to
+1.15 V with `slow` at 0.783 V, or the buffer's trigger while VDD passes 0.46 to 0.52 V), at the first step
+that the step control doubles into the switch. From the last accepted point no step down to 1e-19 s converges,
+so the stop is not a step too large for the switch: a tighter truncation tolerance or a smaller maximum step
+(2 ns, trtol 0.5, chgtol 1e-20) only shifts where the switch is met, and each setting that ran through one
+case stopped in another.
+
+Cause: still not found. It is at the Schmitt triggers' switching onset in both `marxo_pwr` and `marxo_buf`,
+within the kit's PSP model as ngspice 45 runs it, and no bench setting tried clears it in every case.
+
+Open: the decks run trap at the default tolerances, the fastest setting (a stop comes after about 1.5 minutes
+on the schematic), and the rows `powerup_clk`, `powerup_clkok`, `powerup_clear`, `powerup_brownout` and the
+`powerup_fast` rows stand in `signoff/pending`.
