@@ -18,3 +18,7 @@ and from CLKOK to VSS needs only to carry the coupled current, about 0.43 x 10 f
 1 us ramp: 1 Mohm holds CLK near 5 mV and costs 1.2 uA while CLK is high, none in power-down. The hold is
 part of `marxo_pwr`, whose sizes are under review, so the resistor is left to that block and the rows
 `powerup_clk` and `powerup_clkok` stand in `signoff/pending` until it is in.
+
+Since commit 240b39f `marxo_pwr` holds CLK and CLKOK through 1 Mohm rhigh resistors (XRclk, XRok). The
+`powerup` and `powerup_fast` benches have no figure on them yet: both stop at the clear's first release
+(notes/powerup-options-after-reset.md), so the rows stay in `signoff/pending`.
