@@ -24,8 +24,10 @@ Xclk clk vdd bench_load
 
 .save v(vdd) v(en) v(clk) v(clkok) v(xip.vddl) v(xip.enl)
 .control
-* Trap at the default tolerances: no method or tolerance tried runs the clear's switching through in every
-* case, and this one is the fastest (notes/powerup-options-after-reset.md).
+* Trap with the charge tolerance down from 1e-14 C, so that the step control sees nodes of about 1 fC: at the
+* default the 1 us ramp stops at 0.44 us, where the logic's latches settle as VDDL passes 0.5 V. No setting
+* tried runs the clear's release through in every case (notes/powerup-options-after-reset.md).
+option chgtol=1e-16
 tran 1n 78u 0 50n
 wrdata powerup_1u.txt v(vdd) v(en) v(xip.vddl) v(xip.enl) v(clk) v(clkok)
 .endc

@@ -264,8 +264,8 @@ extracted, so part of the step is the netlist).
 transients stop with 'timestep too small' at the start of the clear's Schmitt trigger switching, on the
 extracted macro as on the schematic, with or without the crystal, under every integration method and tolerance
 tried; settings that ran one case through stopped in another
-([notes/powerup-options-after-reset.md](notes/powerup-options-after-reset.md)). The decks run trap at the
-default tolerances. The figures below are from the single-deck bench before the repair of `marxo_pwr` (commit
+([notes/powerup-options-after-reset.md](notes/powerup-options-after-reset.md)). The decks run trap at a charge
+tolerance of 1e-16 C, which carries both ramps to the first release on the repaired schematic. The figures below are from the single-deck bench before the repair of `marxo_pwr` (commit
 240b39f: ENL = NOR(ENB, clr), 1 Mohm rhigh holds on CLK and CLKOK, the supply-loss detector), with gear at a
 truncation tolerance of 1, whose 10 us ramp ran through to 85 us at tt and ff_hot in about 9 minutes each.
 The figures so far, from those runs:

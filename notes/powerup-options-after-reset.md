@@ -54,7 +54,7 @@ capacitance of the Schmitt trigger's nodes (2 to 3 fF each on `nx`, `px` and `cl
 | a | trap, 2 ns maximum step | stops at 18.351 us |
 | b, c | trap with KLU; gear | stop at 18.348 us |
 | t1 | trap, itl4 = 100 | stops at 18.352 us, the same step sequence |
-| t3 | trap, reltol 1e-3 | stops at 0.435 us, the buffer's Schmitt trigger, VDD at 0.52 V |
+| t3 | trap, reltol 1e-3 | stops at 0.435 us, VDD at 0.52 V, early in the ramp |
 | f1, f3 | trap, trtol 1; trtol 3 | stops at 18.341 us; runs through (168 s) |
 | e1, f2 | gear trtol 1; the same at reltol 1e-3 | runs through (324 s); stops at 18.319 us |
 | g2, g1, g3 | trap, chgtol 1e-16; the same at reltol 1e-3, both ramps | runs through (151 s); stops at 18.343 and 25.138 us |
@@ -66,9 +66,15 @@ capacitance of the Schmitt trigger's nodes (2 to 3 fF each on `nx`, `px` and `cl
 On the schematic of the repaired marxo_pwr (commit 240b39f merged), the motional arm left out (`build/exp/r_*`):
 trap stops at 18.150 us, gear at a truncation tolerance of 1 at 18.151 us, of 2 at 18.124 us, trap at 0.5 at
 18.139 us, trap with chgtol 1e-20 and trtol 1 at 18.112 us; trap with chgtol 1e-18 runs through. Without the
-four NMOS that `clr` drives at VSS (XMnl2, XMr, XMclk, XMok) trap stops at 0.460 us in the buffer's Schmitt
-trigger, and gmin 1e-9, KLU, pivrel 0.1 or rshunt 1e9 stop at the same point to six digits. The benches under
-`signoff sim` (trap, chgtol 1e-16, `build/pf_tt_s`, `build/pu_tt_s`) stop at 18.154 us and 24.949 us. The
+four NMOS that `clr` drives at VSS (XMnl2, XMr, XMclk, XMok) trap stops at 0.460 us, where the logic's
+latches settle as VDDL passes 0.55 V (`build/exp/ydump`, their nodes move 0.2 to 0.3 V in the last accepted
+step), and gmin 1e-9, KLU, pivrel 0.1 or rshunt 1e9 stop at the same point to six digits. With the motional arm,
+at tt: the benches under `signoff sim` stop at 18.154 us (`powerup_fast`, `build/pf_tt_s`) and 24.949 us
+(`powerup`, `build/pu_tt_s`) with chgtol 1e-16, and at 0.438 us and 24.956 us at the default (`build/pf_tt_s2`,
+`build/pu_tt_s2`); copies of `powerup_fast`'s deck stop at 18.157 us under trap at trtol 3, 18.158 us under
+backward Euler and 18.158 us under gear at trtol 1, and `powerup`'s under gear at trtol 1 at 24.951 us
+(`build/hand_pf_*`, `build/hand_pu_gear1`). Up to the stop, the 1 Mohm holds keep CLK at 1.53% of VDD
+(0.243 us, VDD at 0.29 V) on the 1 us ramp and 0.28% on the 10 us ramp, CLKOK at 0.45% and 0.33%. The
 Schmitt trigger alone, with its input on an ideal ramp and an inverter and a hold NMOS as load, switches at
 0.783 V and runs through.
 
@@ -79,16 +85,19 @@ What this rules out:
 - The linear solver, pivoting, gmin, shunts and the iteration limit: the same stop to six digits.
 - The logic's outputs and ENL's load: moving them or loading ENL with 1 pF leaves the stop.
 
-What it shows: every stop falls at the start of a Schmitt trigger's regenerative switch (`clr` at 1.10 to
-1.15 V with `slow` at 0.783 V, or the buffer's trigger while VDD passes 0.46 to 0.52 V), at the first step
-that the step control doubles into the switch. From the last accepted point no step down to 1e-19 s converges,
+What it shows: every stop falls at the start of a regenerative switch: the clear's Schmitt trigger (`clr` at
+1.10 to 1.15 V with `slow` at 0.783 V), or the logic's latches settling while VDDL passes about 0.5 V, in both
+cases at a step that the step control had just lengthened. From the last accepted point no step down to 1e-19 s converges,
 so the stop is not a step too large for the switch: a tighter truncation tolerance or a smaller maximum step
 (2 ns, trtol 0.5, chgtol 1e-20) only shifts where the switch is met, and each setting that ran through one
 case stopped in another.
 
-Cause: still not found. It is at the Schmitt triggers' switching onset in both `marxo_pwr` and `marxo_buf`,
-within the kit's PSP model as ngspice 45 runs it, and no bench setting tried clears it in every case.
+Cause: still not found. It lies at the onset of regenerative switching in the kit's PSP model as ngspice 45
+runs it through OSDI, which evaluates the devices at the last Newton iterate, also after a rejected step, and
+the model has no voltage limiting, so a Newton attempt that goes astray in the switch is where every shorter
+step starts again; that would explain why no shorter step recovers, but it was not shown. On the repaired
+schematic no setting tried passes the first release at tt.
 
-Open: the decks run trap at the default tolerances, the fastest setting (a stop comes after about 1.5 minutes
-on the schematic), and the rows `powerup_clk`, `powerup_clkok`, `powerup_clear`, `powerup_brownout` and the
+Open: the decks run trap at a charge tolerance of 1e-16 C, which carries both ramps to the first release on
+the repaired schematic (the default stops the 1 us ramp at 0.438 us), and the rows `powerup_clk`, `powerup_clkok`, `powerup_clear`, `powerup_brownout` and the
 `powerup_fast` rows stand in `signoff/pending`.
