@@ -78,6 +78,15 @@ backward Euler and 18.158 us under gear at trtol 1, and `powerup`'s under gear a
 Schmitt trigger alone, with its input on an ideal ramp and an inverter and a hold NMOS as load, switches at
 0.783 V and runs through.
 
+At the other corners, with the committed decks (trap, chgtol 1e-16, schematic, `build/pf_3c`, `build/pu_2c`):
+`powerup_fast` stops at 17.782 us at ss_cold and 28.252 us at ss_hot, each its first release, and runs through
+at ff_hot (403 s on one core): CLK 0.61% and CLKOK 0.64% of VDD at most, ENL 24.09 us after VDDL's 90% and
+24.31 us after EN's second rise, 13.0 and 10.7 us before EN's fall and the run's end. `powerup` at ss_hot
+passes its first release (ENL 35.27 us, 26.27 us after VDDL's 90%, 9.7 us before EN falls) and stops at
+50.278 us, just after EN's second rise, named node `en`. A copy of `powerup_fast` at tt with chgtol 1e-18
+(`build/hand_pf_chg18`) passes the first release (ENL 17.26 us after VDDL's 90%, CLK 1.53%) and stops at the
+second, 60.436 us.
+
 What this rules out:
 - Wire capacitance: the extraction stops where the schematic does, at the same `clr` level.
 - Options lost at `reset`: trtol, chgtol and the method each move the stop, so they reach the transient.
@@ -96,7 +105,7 @@ Cause: still not found. It lies at the onset of regenerative switching in the ki
 runs it through OSDI, which evaluates the devices at the last Newton iterate, also after a rejected step, and
 the model has no voltage limiting, so a Newton attempt that goes astray in the switch is where every shorter
 step starts again; that would explain why no shorter step recovers, but it was not shown. On the repaired
-schematic no setting tried passes the first release at tt.
+schematic no setting tried runs through at tt.
 
 Open: the decks run trap at a charge tolerance of 1e-16 C, which carries both ramps to the first release on
 the repaired schematic (the default stops the 1 us ramp at 0.438 us), and the rows `powerup_clk`, `powerup_clkok`, `powerup_clear`, `powerup_brownout` and the
