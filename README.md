@@ -260,8 +260,12 @@ In power-down the header leaves VDDL at microvolts, so the logic draws picoamper
 on VDD. The macro's share rose from the 0.072 uA of run I to 0.104 uA with `marxo_pwr` (schematic against
 extracted, so part of the step is the netlist).
 
-`powerup` and `powerup_fast` are not yet ready for sign-off: neither has run through at any corner. Their
-transients stop with 'timestep too small' at the start of the clear's Schmitt trigger switching, on the
+`powerup` and `powerup_fast` are not yet ready for sign-off: on the repaired schematic both have run through
+at ff_hot only (`signoff sim signoff/marxo.toml powerup_fast --corner ss_cold,ss_hot,ff_hot --samples 0
+--schematic -j 3` and `... powerup --corner ff_hot,ss_hot -j 2` on commit 8f53570): CLK 0.61% and CLKOK 0.64%
+of VDD at most, ENL 24.09 us (1 us ramp) and 22.42 us (10 us ramp) after VDDL's 90%, and after the 10 us loss
+of VDD ENL still low when the run ended 13.1 us after VDD's return (`powerup_brownout`, a bound).
+The other transients stop with 'timestep too small' at the start of the clear's Schmitt trigger switching, on the
 extracted macro as on the schematic, with or without the crystal, under every integration method and tolerance
 tried; settings that ran one case through stopped in another
 ([notes/powerup-options-after-reset.md](notes/powerup-options-after-reset.md)). The decks run trap at a charge

@@ -78,12 +78,16 @@ backward Euler and 18.158 us under gear at trtol 1, and `powerup`'s under gear a
 Schmitt trigger alone, with its input on an ideal ramp and an inverter and a hold NMOS as load, switches at
 0.783 V and runs through.
 
-At the other corners, with the committed decks (trap, chgtol 1e-16, schematic, `build/pf_3c`, `build/pu_2c`):
+At the other corners, with the decks of commit 8f53570 (trap, chgtol 1e-16) in `signoff sim ... --schematic
+--samples 0` (`build/pf_3c`, `build/pu_2c`, `build/pu_sscold`):
 `powerup_fast` stops at 17.782 us at ss_cold and 28.252 us at ss_hot, each its first release, and runs through
 at ff_hot (403 s on one core): CLK 0.61% and CLKOK 0.64% of VDD at most, ENL 24.09 us after VDDL's 90% and
 24.31 us after EN's second rise, 13.0 and 10.7 us before EN's fall and the run's end. `powerup` at ss_hot
 passes its first release (ENL 35.27 us, 26.27 us after VDDL's 90%, 9.7 us before EN falls) and stops at
-50.278 us, just after EN's second rise, named node `en`. A copy of `powerup_fast` at tt with chgtol 1e-18
+50.278 us, just after EN's second rise, named node `en`. `powerup` runs through at ff_hot (439 s): CLK 0.61% and CLKOK 0.64% of
+VDD at most, ENL 22.42 us after VDDL's 90% and 24.31 us after EN's second rise, 13.6 and 10.8 us before EN's
+fall and VDD's loss, and ENL still low when the run ends 13.1 us after VDD is back at 90%, a bound on
+`brownout_low_us` (VDDL and ENL at 0 V from 90 to 96 us, CLK at most 8 mV after the loss). A copy of `powerup_fast` at tt with chgtol 1e-18
 (`build/hand_pf_chg18`) passes the first release (ENL 17.26 us after VDDL's 90%, CLK 1.53%) and stops at the
 second, 60.436 us.
 
