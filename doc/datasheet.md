@@ -195,8 +195,11 @@ On VDD ramps with EN high, CLK and CLKOK stay low once VDD passes about 0.35 V, 
 EN rises again (`powerup`, schematic, a run with gear at a truncation tolerance of 1 whose 1 us ramp did not run
 through). Below about 0.35 V nothing holds CLK: with the host's clock load on it, CLK followed VDD at 0.43 of its
 level and peaked at 8.9 % of VDD on the 10 us ramp and 12.1 % (0.145 V, with VDD at 0.34 V) on the 1 us ramp at
-tt. A host should not take CLK as a clock until its own supply is valid. The bench has not yet run through at
-every corner, so these rows stand open.
+tt. A host should not take CLK as a clock until its own supply is valid. Those figures are from before the
+repair of `marxo_pwr`, which holds CLK and CLKOK through 1 Mohm: on its schematic CLK stayed at 1.53% (1 us
+ramp) and 0.28% (10 us ramp) of VDD at tt up to where the runs stopped, and at 0.61% at ff_hot, where both runs
+went through and ENL stayed low for at least 13.1 us after a 10 us loss of VDD (`powerup`, `powerup_fast`,
+commit 8f53570). The benches have not yet run through at every corner, so these rows stand open.
 
 ## Sustaining-amplifier model
 
