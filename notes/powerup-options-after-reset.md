@@ -82,7 +82,7 @@ At the other corners, with the decks of commit 8f53570 (trap, chgtol 1e-16) in `
 --samples 0` (`build/pf_3c`, `build/pu_2c`, `build/pu_sscold`):
 `powerup_fast` stops at 17.782 us at ss_cold and 28.252 us at ss_hot, each its first release, and runs through
 at ff_hot (403 s on one core): CLK 0.61% and CLKOK 0.64% of VDD at most, ENL 24.09 us after VDDL's 90% and
-24.31 us after EN's second rise, 13.0 and 10.7 us before EN's fall and the run's end. `powerup` at ss_hot
+24.31 us after EN's second rise, 13.0 and 10.7 us before EN's fall and the run's end. `powerup` stops at its first release at ss_cold (24.977 us); at ss_hot it
 passes its first release (ENL 35.27 us, 26.27 us after VDDL's 90%, 9.7 us before EN falls) and stops at
 50.278 us, just after EN's second rise, named node `en`. `powerup` runs through at ff_hot (439 s): CLK 0.61% and CLKOK 0.64% of
 VDD at most, ENL 22.42 us after VDDL's 90% and 24.31 us after EN's second rise, 13.6 and 10.8 us before EN's
