@@ -105,11 +105,11 @@ so the stop is not a step too large for the switch: a tighter truncation toleran
 (2 ns, trtol 0.5, chgtol 1e-20) only shifts where the switch is met, and each setting that ran through one
 case stopped in another.
 
-Cause: still not found. It lies at the onset of regenerative switching in the kit's PSP model as ngspice 45
-runs it through OSDI, which evaluates the devices at the last Newton iterate, also after a rejected step, and
-the model has no voltage limiting, so a Newton attempt that goes astray in the switch is where every shorter
-step starts again; that would explain why no shorter step recovers, but it was not shown. On the repaired
-schematic no setting tried runs through at tt.
+Cause: still not found. It lies at the onset of regenerative switching (and, once at ss_hot, at EN's edge)
+in the kit's PSP model as ngspice 45 runs it through OSDI. The model has no voltage limiting (no `$limit` in
+the kit's psp103.va), so a Newton attempt into the switch may go astray; but this ngspice is built with its
+predictor, which starts every attempt from the accepted points, so why no shorter step recovers is not
+explained. On the repaired schematic no setting tried runs through at tt.
 
 Open: the decks run trap at a charge tolerance of 1e-16 C, which carries both ramps to the first release on
 the repaired schematic (the default stops the 1 us ramp at 0.438 us), and the rows `powerup_clk`, `powerup_clkok`, `powerup_clear`, `powerup_brownout` and the
