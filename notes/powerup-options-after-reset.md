@@ -34,12 +34,83 @@ smaller step from there converged. Under gear at the default tolerance the cryst
 about 1 mV at XG, held the step near 2.5 ns, and at a truncation tolerance of 1 near 1.2 ns, so the 10 us ramp
 alone took about 9 minutes.
 
-Cause: not found. It moves with the step sequence rather than with any one setting, and the runs that pass
-the release show the same switch, so it points at Newton's iteration through the switch rather than at the
-circuit. The runs without the logic, or with its outputs or supply moved, passed once each, which may be
-chance.
+The first round named no cause: it moved with the step sequence rather than with any one setting.
 
-Open: the deck keeps gear at a truncation tolerance of 1, the only setting that ran the 10 us ramp through
-(tt and ff_hot, 85 us each, about 9 minutes a ramp). Its 1 us ramp stops at the release at tt, ss_cold's 10 us
-ramp had not finished within 20 minutes, and a whole corner would take about 18 minutes where the bench may
-take 6, so the three `powerup` rows stand in `signoff/pending`.
+## Second round: the extracted macro and the repaired marxo_pwr
+
+The bench is now two benches, one ramp each, so that CI runs them side by side: `powerup` (10 us ramp, EN low
+from 45 to 50 us, then VDD lost from 85 to 97 us, 110 us) and `powerup_fast` (1 us ramp, EN low from 38 to
+43 us, 78 us). Each has one run, so no `reset` stands between the options and the transient any more. Hand
+decks below are copies of a `signoff sim` run's deck with the `.control` block changed, run from
+`build/exp/<name>` with that run's `spice` folder. At tt, on the 1 us ramp to 24 us unless stated; "stops"
+means 'timestep too small', named node `xref.dref` unless stated.
+
+On the drawn macro's extraction (marxo_pwr before the repair, run folder `build/pu_tt0`), which has the wire
+capacitance of the Schmitt trigger's nodes (2 to 3 fF each on `nx`, `px` and `clr`) and of the logic's pins:
+
+| deck | setting | result |
+|---|---|---|
+| e2, e3 | trap | stops at 18.352 us; the 10 us ramp at 25.149 us |
+| a | trap, 2 ns maximum step | stops at 18.351 us |
+| b, c | trap with KLU; gear | stop at 18.348 us |
+| t1 | trap, itl4 = 100 | stops at 18.352 us, the same step sequence |
+| t3 | trap, reltol 1e-3 | stops at 0.435 us, VDD at 0.52 V, early in the ramp |
+| f1, f3 | trap, trtol 1; trtol 3 | stops at 18.341 us; runs through (168 s) |
+| e1, f2 | gear trtol 1; the same at reltol 1e-3 | runs through (324 s); stops at 18.319 us |
+| g2, g1, g3 | trap, chgtol 1e-16; the same at reltol 1e-3, both ramps | runs through (151 s); stops at 18.343 and 25.138 us |
+| h1 | trap, the crystal's motional arm left out | stops at 18.332 us (21 s) |
+| k1, k3 | h1 with the logic's CLK and CLKOK on nodes of their own; with 1 pF on ENL | stop at 18.322 and 18.314 us |
+| m2, m1, k4 | h1 without XMclk; without XMok; without both | stops at 18.335 us; stops at 0.444 us; runs through |
+| n1, m3 | h1 with chgtol 1e-16; with gear trtol 1 | stops at 18.294 us; runs through |
+
+On the schematic of the repaired marxo_pwr (commit 240b39f merged), the motional arm left out (`build/exp/r_*`):
+trap stops at 18.150 us, gear at a truncation tolerance of 1 at 18.151 us, of 2 at 18.124 us, trap at 0.5 at
+18.139 us, trap with chgtol 1e-20 and trtol 1 at 18.112 us; trap with chgtol 1e-18 runs through. Without the
+four NMOS that `clr` drives at VSS (XMnl2, XMr, XMclk, XMok) trap stops at 0.460 us, where the logic's
+latches settle as VDDL passes 0.55 V (`build/exp/ydump`, their nodes move 0.2 to 0.3 V in the last accepted
+step), and gmin 1e-9, KLU, pivrel 0.1 or rshunt 1e9 stop at the same point to six digits. With the motional arm,
+at tt: the benches under `signoff sim` stop at 18.154 us (`powerup_fast`, `build/pf_tt_s`) and 24.949 us
+(`powerup`, `build/pu_tt_s`) with chgtol 1e-16, and at 0.438 us and 24.956 us at the default (`build/pf_tt_s2`,
+`build/pu_tt_s2`); copies of `powerup_fast`'s deck stop at 18.157 us under trap at trtol 3, 18.158 us under
+backward Euler and 18.158 us under gear at trtol 1, and `powerup`'s under gear at trtol 1 at 24.951 us
+(`build/hand_pf_*`, `build/hand_pu_gear1`). Up to the stop, the 1 Mohm holds keep CLK at 1.53% of VDD
+(0.243 us, VDD at 0.29 V) on the 1 us ramp and 0.28% on the 10 us ramp, CLKOK at 0.45% and 0.33%. The
+Schmitt trigger alone, with its input on an ideal ramp and an inverter and a hold NMOS as load, switches at
+0.783 V and runs through.
+
+At the other corners, with the decks of commit 8f53570 (trap, chgtol 1e-16) in `signoff sim ... --schematic
+--samples 0` (`build/pf_3c`, `build/pu_2c`, `build/pu_sscold`):
+`powerup_fast` stops at 17.782 us at ss_cold and 28.252 us at ss_hot, each its first release, and runs through
+at ff_hot (403 s on one core): CLK 0.61% and CLKOK 0.64% of VDD at most, ENL 24.09 us after VDDL's 90% and
+24.31 us after EN's second rise, 13.0 and 10.7 us before EN's fall and the run's end. `powerup` stops at its first release at ss_cold (24.977 us); at ss_hot it
+passes its first release (ENL 35.27 us, 26.27 us after VDDL's 90%, 9.7 us before EN falls) and stops at
+50.278 us, just after EN's second rise, named node `en`. `powerup` runs through at ff_hot (439 s): CLK 0.61% and CLKOK 0.64% of
+VDD at most, ENL 22.42 us after VDDL's 90% and 24.31 us after EN's second rise, 13.6 and 10.8 us before EN's
+fall and VDD's loss, and ENL still low when the run ends 13.1 us after VDD is back at 90%, a bound on
+`brownout_low_us` (VDDL and ENL at 0 V from 90 to 96 us, CLK at most 8 mV after the loss). A copy of `powerup_fast` at tt with chgtol 1e-18
+(`build/hand_pf_chg18`) passes the first release (ENL 17.26 us after VDDL's 90%, CLK 1.53%) and stops at the
+second, 60.436 us.
+
+What this rules out:
+- Wire capacitance: the extraction stops where the schematic does, at the same `clr` level.
+- Options lost at `reset`: trtol, chgtol and the method each move the stop, so they reach the transient.
+- The crystal: without its motional arm the run stops at the same point, only faster (21 s).
+- The linear solver, pivoting, gmin, shunts and the iteration limit: the same stop to six digits.
+- The logic's outputs and ENL's load: moving them or loading ENL with 1 pF leaves the stop.
+
+What it shows: every stop falls at the start of a regenerative switch: the clear's Schmitt trigger (`clr` at
+1.10 to 1.15 V with `slow` at 0.783 V), or the logic's latches settling while VDDL passes about 0.5 V, in both
+cases at a step that the step control had just lengthened. From the last accepted point no step down to 1e-19 s converges,
+so the stop is not a step too large for the switch: a tighter truncation tolerance or a smaller maximum step
+(2 ns, trtol 0.5, chgtol 1e-20) only shifts where the switch is met, and each setting that ran through one
+case stopped in another.
+
+Cause: still not found. It lies at the onset of regenerative switching (and, once at ss_hot, at EN's edge)
+in the kit's PSP model as ngspice 45 runs it through OSDI. The model has no voltage limiting (no `$limit` in
+the kit's psp103.va), so a Newton attempt into the switch may go astray; but this ngspice is built with its
+predictor, which starts every attempt from the accepted points, so why no shorter step recovers is not
+explained. On the repaired schematic no setting tried runs through at tt.
+
+Open: the decks run trap at a charge tolerance of 1e-16 C, which carries both ramps to the first release on
+the repaired schematic (the default stops the 1 us ramp at 0.438 us), and the rows `powerup_clk`, `powerup_clkok`, `powerup_clear`, `powerup_brownout` and the
+`powerup_fast` rows stand in `signoff/pending`.
