@@ -7,14 +7,23 @@ MARXO power-up with EN tied high: CLK, CLKOK and the logic's clear on a VDD ramp
 * VDD and the host's bench supply ramp from 0 together in 1 us.
 Vdd vdd 0 pwl(0 0 1u {vdd})
 Vbench vbench 0 pwl(0 0 1u {vdd})
-Xref ibias vbench bench_reference
+Xref ibias vbench bench_reference_res
 * The host's bias line, as in osc
 Cib ibias 0 100f
 
-* ENABLE ON VDD THROUGH 1 KOHM, LOW FROM 38 TO 43 US
-* ENL rises 17 to 27 us after VDD or EN: both releases fall at least 7 us before EN's fall and the run's end.
-Ven en_src 0 pwl(0 0 1u {vdd} 38u {vdd} 38.001u 0 43u 0 43.001u {vdd})
+* ENABLE ON VDD THROUGH 1 KOHM, LOW FROM 30 TO 35 US
+* ENL rises 13 to 21 us after VDD or EN: both releases fall about 5 us or more before EN's fall and the run's end.
+Ven en_src 0 pwl(0 0 1u {vdd} 30u {vdd} 30.001u 0 35u 0 35.001u {vdd})
 Ren en_src en 1k
+
+* THE HOST'S REFERENCE
+* A resistor from the bench supply, about 25 uA into the IBIAS pin at VDD, in place of the fixture's mirror, whose
+* diode node ngspice named where the transient stopped with 'timestep too small' as a trigger switched; with the
+* resistor more corners run through, not all (notes/powerup-options-after-reset.md). Nothing this bench measures
+* depends on the bias current's exact value: the crystal rests and the rows are CLK, CLKOK and the clear.
+.subckt bench_reference_res ibias vbench
+Rref vbench ibias 30k
+.ends
 
 * IP, CRYSTAL AT REST, HOST'S CLOCK LOAD
 Xip xg xs ibias en clk clkok vdd 0 marxo
@@ -28,7 +37,7 @@ Xclk clk vdd bench_load
 * default the 1 us ramp stops at 0.44 us, where the logic's latches settle as VDDL passes 0.5 V. No setting
 * tried runs the clear's release through in every case (notes/powerup-options-after-reset.md).
 option chgtol=1e-16
-tran 1n 78u 0 50n
+tran 1n 62u 0 50n
 wrdata powerup_1u.txt v(vdd) v(en) v(xip.vddl) v(xip.enl) v(clk) v(clkok)
 .endc
 .end

@@ -16,8 +16,8 @@ from waveform import MeasureError, crossings, main, read_wrdata, report, run_dir
 VECTORS = 6
 # the run's end, and whether it holds the loss of VDD after the second release
 RUNS = {
-    "10u": {"stop": 110e-6, "brownout": True},
-    "1u": {"stop": 78e-6, "brownout": False},
+    "10u": {"stop": 93e-6, "brownout": True},
+    "1u": {"stop": 62e-6, "brownout": False},
 }
 
 

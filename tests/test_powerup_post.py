@@ -6,8 +6,8 @@ from post_helpers import run_post, write
 VDD = 1.2
 # EN low and high again, the loss of VDD (10 us run only) and the run's end, as in the decks
 RUNS = {
-    "10u": {"ramp": 10e-6, "en_low": 45e-6, "en_high": 50e-6, "loss": 85e-6, "stop": 110e-6},
-    "1u": {"ramp": 1e-6, "en_low": 38e-6, "en_high": 43e-6, "loss": None, "stop": 78e-6},
+    "10u": {"ramp": 10e-6, "en_low": 36e-6, "en_high": 41e-6, "loss": 68e-6, "stop": 93e-6},
+    "1u": {"ramp": 1e-6, "en_low": 30e-6, "en_high": 35e-6, "loss": None, "stop": 62e-6},
 }
 
 
@@ -60,15 +60,15 @@ def assert_fails(done, figures, word):
 def test_known_figures_slow_ramp(tmp_path):
     done, figures = post(tmp_path, "10u", enl_up=25e-6, clear_delay=20e-6, clk_peak=0.06, held=12e-6)
     assert done.returncode == 0, done.stderr
-    # VDDL reaches 90% at 9 us; VDDL is back within one sample of EN's rise at 50 us
+    # VDDL reaches 90% at 9 us; VDDL is back within one sample of EN's rise at 41 us
     assert figures["margin_up_us"] == pytest.approx(16.0, abs=0.02)
     assert figures["margin_again_us"] == pytest.approx(20.0, abs=0.02)
     assert figures["clear_margin_us"] == pytest.approx(16.0, abs=0.02)
     assert figures["clear_delay_us"] == pytest.approx(20.0, abs=0.02)
     assert figures["enl_up_us"] == pytest.approx(25.0, abs=0.02)
-    # room: EN falls at 45 us, VDD is lost at 85.1 us (90% on the way down)
-    assert figures["room_up_us"] == pytest.approx(20.0, abs=0.02)
-    assert figures["room_again_us"] == pytest.approx(85.1 - 70.0, abs=0.02)
+    # room: EN falls at 36 us, VDD is lost at 68.1 us (90% on the way down)
+    assert figures["room_up_us"] == pytest.approx(11.0, abs=0.02)
+    assert figures["room_again_us"] == pytest.approx(68.1 - 61.0, abs=0.02)
     assert figures["brownout_low_us"] == pytest.approx(12.0, abs=0.02)
     assert figures["clk_peak_pct"] == pytest.approx(5.0, rel=1e-3)
     assert figures["clkok_peak_pct"] == pytest.approx(0.0, abs=1e-6)
@@ -80,8 +80,8 @@ def test_known_figures_fast_ramp(tmp_path):
     assert figures["margin_up_us"] == pytest.approx(16.1, abs=0.02)
     assert figures["margin_again_us"] == pytest.approx(18.0, abs=0.02)
     assert figures["clear_delay_us"] == pytest.approx(18.0, abs=0.02)
-    assert figures["room_up_us"] == pytest.approx(21.0, abs=0.02)
-    assert figures["room_again_us"] == pytest.approx(78.0 - 61.0, abs=0.02)
+    assert figures["room_up_us"] == pytest.approx(13.0, abs=0.02)
+    assert figures["room_again_us"] == pytest.approx(62.0 - 53.0, abs=0.02)
     assert figures["clkok_peak_pct"] == pytest.approx(2.5, rel=1e-3)
     assert "brownout_low_us" not in figures
 
@@ -89,7 +89,7 @@ def test_known_figures_fast_ramp(tmp_path):
 # THE LESSER MARGIN, EITHER WAY ROUND
 @pytest.mark.parametrize("swap", [False, True])
 def test_least_margin_in_either_release(tmp_path, swap):
-    early, late = (12e-6, 30e-6)
+    early, late = (12e-6, 25e-6)
     up, delay = (early, late) if swap else (late, early)
     done, figures = post(tmp_path, "10u", enl_up=up, clear_delay=delay, held=15e-6)
     assert done.returncode == 0, done.stderr
@@ -109,7 +109,7 @@ def test_clear_released_early_reads_negative(tmp_path):
 def test_brownout_still_low_at_the_end_is_a_bound(tmp_path):
     done, figures = post(tmp_path, "10u", held=None)
     assert done.returncode == 0, done.stderr
-    # VDD is back at 90% at 96.9 us, the run ends at 110 us
+    # VDD is back at 90% at 79.9 us, the run ends at 93 us
     assert figures["brownout_low_us"] == pytest.approx(13.1, abs=0.02)
     assert "bound" in done.stdout
 
@@ -159,7 +159,7 @@ def test_enl_not_falling_with_en_fails(tmp_path):
 
 
 def test_short_run_fails(tmp_path):
-    done, figures = post(tmp_path, "1u", stop=70e-6)
+    done, figures = post(tmp_path, "1u", stop=55e-6)
     assert_fails(done, figures, "stops at")
 
 

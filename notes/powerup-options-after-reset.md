@@ -114,3 +114,20 @@ explained. On the repaired schematic no setting tried runs through at tt.
 Open: the decks run trap at a charge tolerance of 1e-16 C, which carries both ramps to the first release on
 the repaired schematic (the default stops the 1 us ramp at 0.438 us), and the rows `powerup_clk`, `powerup_clkok`, `powerup_clear`, `powerup_brownout` and the
 `powerup_fast` rows stand in `signoff/pending`.
+
+## Third round: the bench's reference, and shorter runs
+
+Every stop that ngspice reported named the bench reference's diode node `xref.dref` or the IBIAS pin. Hand decks
+of the 1 us ramp at tt without the crystal's arm, on the extraction before the repaired band was drawn, ran to
+24 us with an ideal 25 uA source or a 20 kohm resistor into IBIAS, with the mirror's source rising with its
+supply, with 20 pF on its diode, or with a resistor in place of that source; the mirror as it was stopped at
+18.29 us. On the benches at the four corners (`signoff sim ... powerup powerup_fast --corner
+tt,ss_cold,ss_hot,ff_hot -j 8`, extracted macro with the repaired band) the rising source still stopped
+`powerup` at tt (41.3 us, EN's second rise) and `powerup_fast` at ss_cold (14.2 us). With a 30 kohm resistor from
+the bench supply in place of the mirror, six of the eight runs went through and two stopped, now naming the
+IBIAS node: `powerup` at ss_hot at 28.7 us (the first release) and `powerup_fast` at ss_cold at 14.2 us. So the
+reference is part of what the failing Newton iteration meets, not the cause; the decks keep the resistor,
+which carries more corners, and the rows stay in `signoff/pending` until every corner runs through. The runs
+now end 21 us after the last event at the slowest release (13 to 21 us since the clear's stack was shortened,
+`notes/pwr-review-repairs.md`): `powerup` takes EN low from 36 to 41 us and loses VDD from 68 us, ending at
+93 us; `powerup_fast` takes EN low from 30 to 35 us and ends at 62 us.
