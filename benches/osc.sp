@@ -53,7 +53,9 @@ Aout [clk_d clkok_d] [clk clkok] to_analog
 .save v(clkraw) v(xg) v(xs) v(xanalog.xbuf.in) i(vsense_vdd) i(vsense_ib) i(v.xarm.vm) v(xarm.m1) v(xarm.m2)
 * Trap, and a maximum step of 0.2 ns (T/369); the trapezoidal rule keeps the crystal's energy, so the step
 * shifts only the frequency, by -(w h)^2/12 = -24 ppm (benches/xtal.sp integrates the crystal alone alike).
-.options method=trap
+* A 1 Tohm shunt on every node (about 1 nA in all): without it the first step from the operating point at
+* ss_hot stopped with 'timestep too small' once the macro held marxo_pwr (notes/osc-ss-hot-first-step.md).
+.options method=trap rshunt=1e12
 .include running_current.inc
 .control
 * MEASURED RUN

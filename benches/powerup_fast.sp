@@ -25,10 +25,12 @@ Ren en_src en 1k
 Rref vbench ibias 30k
 .ends
 
-* IP, CRYSTAL AT REST, HOST'S CLOCK LOAD
+* IP, THE CRYSTAL'S LOADS, HOST'S CLOCK LOAD
+* The crystal at rest, without its motional arm: at rest the arm carries only the nanoamperes that EN's edges
+* ring into it, which no row here sees (the figures moved by under 0.5% without it at tt and ff_hot), and its
+* 13.56 MHz ring held the step near 1 ns, so that a corner took 6 to over 20 minutes against 1 to 2 without it.
 Xip xg xs ibias en clk clkok vdd 0 marxo
 Xload xg xs bench_loads
-Xarm xg bench_motional im0=0
 Xclk clk vdd bench_load
 
 .save v(vdd) v(en) v(clk) v(clkok) v(xip.vddl) v(xip.enl)
@@ -36,7 +38,7 @@ Xclk clk vdd bench_load
 * Trap with the charge tolerance down from 1e-14 C, so that the step control sees nodes of about 1 fC: at the
 * default the 1 us ramp stops at 0.44 us, where the logic's latches settle as VDDL passes 0.5 V. No setting
 * tried runs the clear's release through in every case (notes/powerup-options-after-reset.md).
-option chgtol=1e-16
+option chgtol=1e-16 rshunt=1e12
 tran 1n 62u 0 50n
 wrdata powerup_1u.txt v(vdd) v(en) v(xip.vddl) v(xip.enl) v(clk) v(clkok)
 .endc

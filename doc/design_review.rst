@@ -271,29 +271,35 @@ decks said so), others with the routed logic as transistors.
        threshold (0.439 V at 1.2 V), so the clear never rose and ENL stayed high while VDDL had fallen to
        microvolts; at tt 20 us off failed too, 40 us cleared.
      - high
-     - FIX_P1
-     - STATUS_P1
+     - A detector in ``marxo_pwr`` holds VDD's peak on a 0.15 pF MIM capacitor through a PMOS diode whose well
+       is that node; once VDD falls about a PMOS threshold below it, a PMOS sets a latch powered from the held
+       charge, and an NMOS empties the slow node (``notes/pwr-review-repairs.md``).
+     - repaired; hand runs on the schematic: VDD to 0 V for 2 or 10 us, or to 0.3 V for 100 us, clears at
+       every corner, ENL released 12.6 to 20.3 us after VDD returns; no clear with VDD stepped down by 50 mV
+       to 1.03 V. ``powerup`` loses VDD for 10 us after its second release (row ``powerup_brownout``)
    * - P2
      - Slow supply ramps: the delay is an RC from VDD, so on a ramp slower than about 20 us the slow node follows
        VDD and the clear ends far below the supply: on a 1 ms ramp ENL rose at VDD = 0.575 V (tt), 0.650 V
        (ss_cold) and 0.594 V (ff_hot); on a 100 us ramp at 1.066 V (tt).
      - medium
-     - FIX_P2
-     - STATUS_P2
+     - Not repaired: a detector on the transistors' thresholds spreads too far over the corners. The datasheet
+       asks for a ramp of 10 us or faster with EN high, or EN held low until VDD is within its range.
+     - open, in ``signoff/pending`` (``pwr_slow_supply_ramp``) with the figures of the repaired cell
    * - P3
      - ``pd`` could not run: it still placed the macro with its old seven nodes, and the drawn macro did not hold
        ``marxo_pwr`` yet.
      - high
      - ``pd`` and every bench that holds the macro use its new ports; the drawn macro holds ``marxo_pwr``
        (``notes/layout-pwr-band-drc.md``).
-     - STATUS_P3
+     - repaired; ``pd`` in CI
    * - P4
      - EN low for 1 to 5 ns at ss_cold (1 kohm, 1 ns edges) left the slow node at 0.46 to 0.96 V, the clear quiet
        and ENL high: CLKOK stayed high and the count went on across a power-down of the analog blocks; from 7 ns
        on it cleared, and at ff_hot from 1 ns.
      - low
-     - FIX_P4
-     - STATUS_P4
+     - ENL is the static NOR of ENB and the slow clear, so it falls with EN for a pulse of any length; from
+       6 ns at every corner the pulse also empties the slow node and the full delay follows.
+     - repaired; hand runs on the schematic at the four corners (``notes/pwr-review-repairs.md``)
 
 Found sound in the same review, by runs on the schematic: the power-down current with the routed logic as
 transistors, EN and CLKRAW low, 41.2 nA at ff_hot for the enable inverters, ``marxo_pwr``, the logic and
@@ -308,3 +314,9 @@ synchroniser, so the count starts from zero. The review did not run ``osc``, ``r
 benches or the flow, mismatch, or ss_hot in its pulse and ramp cases; two long runs of the routed logic through a
 loss of VDD ended at their time limit without a figure. With the logic as transistors ngspice stopped at ENL's
 rise under gear and under trap at a 5 ns step, and ran through under trap at 2 ns or with 1 pF on ENL.
+
+While the faults were repaired, a case beyond the review showed up: with EN high at ff_hot the slow node settled
+27 mV above the trigger's rising threshold, where the trigger drew about 10 uA and more leakage would have held
+the clear for good (Cs's gate leakage against the stack's nanoamperes). The stack was shortened from 40 to 30 um
+and a weak PMOS holds the node at the rail once the clear is released, which moved the delay from 17 to 27 us to
+13 to 21 us (``notes/pwr-review-repairs.md``). The repaired cell was not reviewed again.

@@ -2,7 +2,7 @@
 `timescale 1ns / 1ps
 
 module marxo_ctl #(
-    // set on the amplifier model: XG at 0.64 of its running amplitude by CLKOK at ss_hot, the least (run S, schematic)
+    // set on the amplifier model: XG at 0.69 of its running amplitude by CLKOK at ss_hot, the least (run J)
     parameter int EDGES = 8192
 ) (
     input  logic EN,

@@ -216,82 +216,45 @@ only while the latch holds its output low and falls only with EN.
 
 ## Logic supply and power-up
 
-`marxo_pwr`, inside `marxo_ana`, feeds `marxo_ctl` from a switched supply VDDL through a PMOS header that is off
-in power-down, where an NMOS holds VDDL at VSS. It also gives the logic its clear ENL. ENL falls within
-nanoseconds of EN, and it rises 17 to 27 us after EN rises, or after VDD rises with EN high, once a stack of
-long PMOS devices has charged 4 pF past a Schmitt trigger. While ENL is low two NMOS devices hold CLK and CLKOK
-low. `cells/marxo.sp` is the IP: the macro with the routed logic on VDDL, its EN pin on ENL.
+`marxo_pwr`, inside `marxo_ana`, feeds `marxo_ctl` from a switched supply VDDL through a PMOS header (40 um by
+0.3 um) that is off in power-down, where an NMOS holds VDDL at VSS; 10 pF of MOS capacitance on VDDL carries the
+logic's edges. It also gives the logic its clear ENL, the NOR of EN and a slow clear: ENL falls with EN, and it
+rises 13 to 21 us after EN rises, or after VDD rises with EN high, once a stack of long PMOS devices has charged
+4 pF past a Schmitt trigger, after which a weak PMOS holds that node at the rail. While the clear holds, two NMOS
+devices hold CLK and CLKOK low, and a 1 Mohm rhigh resistor on each holds them below those devices' threshold
+while VDD is still rising. A detector powered from charge held on a 0.15 pF MIM capacitor empties the slow node
+when VDD falls with EN high, so the clear runs again in full when VDD returns. `cells/marxo.sp` is the IP: the
+macro with the routed logic on VDDL, its EN pin on ENL. The review of this plan, its faults and their repairs are
+in [doc/design_review.rst](doc/design_review.rst) (N6, N7, P1 to P4) and
+[notes/pwr-review-repairs.md](notes/pwr-review-repairs.md).
 
 | macro port | direction | function |
 |---|---|---|
-| ENL | output | the logic's clear, low in power-down and for 17 to 27 us after EN or VDD rises |
+| ENL | output | the logic's clear, low while EN is low and for 13 to 21 us after EN or VDD rises |
 | VDDL | output | the logic's supply, VDD through the header while EN is high, VSS in power-down |
-| CLK, CLKOK | input | the logic's outputs, held low by the macro while ENL is low |
+| CLK, CLKOK | input | the logic's outputs, held low by the macro while the clear holds |
 
 The benches simulate the logic as transistors: `make build` types the flow's routed netlist out as SPICE over
 the kit's standard cells (`flow/logic_spice.py`, `build/marxo_ctl.spice`, 80 cells and 924 transistors). `pd`
 runs the macro as before and then an operating point of the logic's transistors on VDDL with its pins at the
 levels that the settling run ends with. It prints the macro's share (`ipd_ana_ua`, VDD and IBIAS less the
 standard-cell load), the logic's (`ipd_logic_ua`) and their sum with the load (`ipd_ua`); the drift row still
-compares the two late windows of the settling run. `powerup` ramps VDD and the host's supply from 0 in 10 us with EN high and
-the crystal at rest, takes EN low at 45 us and high again at 50 us, then loses VDD (to 0 V in 1 us, off 10 us,
-back in 1 us) from 85 us and runs to 110 us; `powerup_fast` ramps in 1 us, takes EN low from 38 to 43 us and
-runs to 78 us. Each bench is one run, so CI runs the two side by side. Each prints the highest CLK and CLKOK in
-% of VDD, the time from VDDL's reaching 90% of VDD to ENL's rise after the ramp and after EN rises again, and
-the room from each release to the next event (EN's fall, VDD's loss or the run's end), which shows that both
-releases fell inside the run; `powerup` also prints the time ENL stays low after VDD returns
-(`brownout_low_us`, a bound when the run ends first) (`measure/powerup_post.py`).
+compares the two late windows of the settling run. `powerup` ramps VDD and the host's supply from 0 in 10 us with
+EN high and the crystal at rest, takes EN low from 36 to 41 us, then loses VDD (to 0 V in 1 us, off 10 us, back
+in 1 us) from 68 us and runs to 93 us; `powerup_fast` ramps in 1 us, takes EN low from 30 to 35 us and runs to
+62 us. Each prints the highest CLK and CLKOK in % of VDD, the time from VDDL's reaching 90% of VDD to ENL's rise
+after the ramp and after EN rises again, and the room from each release to the next event (EN's fall, VDD's loss
+or the run's end), which shows that both releases fell inside the run; `powerup` also prints the time ENL stays
+low after VDD returns (`brownout_low_us`, a bound when the run ends first) (`measure/powerup_post.py`). Both feed
+IBIAS from the bench supply through 30 kohm in place of the fixture's mirror.
 
-When these ran the drawn macro did not hold `marxo_pwr`, so its extraction lacked the ports ENL, VDDL, CLK and
-CLKOK, and every figure in this section is from `signoff sim signoff/marxo.toml ... --schematic --samples 0`, the macro's
-schematic with junction areas and no wire loads. `pd` (on commit b0f1dc3, ff_hot and tt, about 3 minutes a
-corner on one core):
-
-| figure | tt | ff_hot | row |
-|---|---|---|---|
-| ipd_ua, macro, logic and standard-cell load | 0.00312 uA | 0.144 uA | ipd, <= 0.5 uA at ff_hot |
-| ipd_ana_ua, the macro alone | 0.00243 uA | 0.104 uA | ipd_analog, <= 0.25 uA at ff_hot |
-| ipd_logic_ua, marxo_ctl on VDDL | 4.9e-9 uA | 2.1e-5 uA | ipd_logic, <= 0.2 uA at ff_hot |
-| ipd_drift_pct, later window against the earlier | 0.007 % | 0.000 % | ipd_settled, within 5 % at ff_hot |
-| VDDL at the end of the settling run | 0.2 uV | 11.7 uV | |
-| xg_min_v | -0.030 V | -0.031 V | pd_xg, >= -0.3 V |
-
-In power-down the header leaves VDDL at microvolts, so the logic draws picoamperes where it would draw 0.757 uA
-on VDD. The macro's share rose from the 0.072 uA of run I to 0.104 uA with `marxo_pwr` (schematic against
-extracted, so part of the step is the netlist).
-
-`powerup` and `powerup_fast` are not yet ready for sign-off: on the repaired schematic both have run through
-at ff_hot only (`signoff sim signoff/marxo.toml powerup_fast --corner ss_cold,ss_hot,ff_hot --samples 0
---schematic -j 3` and `... powerup --corner ff_hot,ss_hot -j 2` on commit 8f53570): CLK 0.61% and CLKOK 0.64%
-of VDD at most, ENL 24.09 us (1 us ramp) and 22.42 us (10 us ramp) after VDDL's 90%, and after the 10 us loss
-of VDD ENL still low when the run ended 13.1 us after VDD's return (`powerup_brownout`, a bound).
-The other transients stop with 'timestep too small' at the start of the clear's Schmitt trigger switching, on the
-extracted macro as on the schematic, with or without the crystal, under every integration method and tolerance
-tried; settings that ran one case through stopped in another
-([notes/powerup-options-after-reset.md](notes/powerup-options-after-reset.md)). The decks run trap at a charge
-tolerance of 1e-16 C, which carries both ramps to the first release on the repaired schematic. The figures below are from the single-deck bench before the repair of `marxo_pwr` (commit
-240b39f: ENL = NOR(ENB, clr), 1 Mohm rhigh holds on CLK and CLKOK, the supply-loss detector), with gear at a
-truncation tolerance of 1, whose 10 us ramp ran through to 85 us at tt and ff_hot in about 9 minutes each.
-The figures so far, from those runs:
-
-| figure, 10 us ramp | tt | ff_hot | row |
-|---|---|---|---|
-| highest CLK, % of VDD | 8.9 % | 1.2 % | powerup_clk, <= 10 % |
-| highest CLKOK, % of VDD | 1.5 % | 0.6 % | powerup_clkok, <= 10 % |
-| VDDL at 90% to ENL's rise, after the ramp | 15.9 us | 22.0 us | powerup_clear, >= 0 us |
-| the same after EN rises again | 17.4 us | 24.0 us | powerup_clear |
-| ENL's rise after EN | 17.4 us | 24.0 us | |
-
-On the 1 us ramp at tt CLK reached 12.1 % of VDD (0.145 V, with VDD at 0.34 V) before that run stopped, and
-CLKOK 2.7 %. Below the NMOS threshold nothing holds CLK, and the host's clock load couples it up with VDD
-([notes/powerup-clk-below-threshold.md](notes/powerup-clk-below-threshold.md)); the fix belongs to `marxo_pwr`
-and stands open, with the three rows, in `signoff/pending`.
+FIGURES_README_PWR
 
 The logic's testbench adds a power-up case (`POWERUP` in `tb/marxo_ctl_tb.sv`): EN is high from time 0 and every
 flip-flop starts unknown, the block's EN pin carries ENL, low from time 0 for the clear's delay and again at
 once when EN falls, and CLKRAW runs through runts and the running clock during the clear. Any unknown output,
 and any CLK edge before the (`EDGES` + 2)th CLKRAW edge since the IP's EN rose, is a failure. `tb/logic_bench.py`
-runs it at clear delays of 10 and 60 us, on either side of the 17 to 31 us that `powerup` shows, with counts of
+runs it at clear delays of 10 and 60 us, on either side of the 13 to 21 us of the clear, with counts of
 16 and 8192, and every run passes (`signoff sim signoff/marxo.toml logic`: failures 0, unknown outputs 0). The
 same case with the block's EN on the IP's EN and no clear fails with 203 failed checks and 401 unknown outputs
 at a count of 16, the case that `tests/test_logic_bench.py` runs. `flow/run.sh` runs the routed netlist through the testbench too.

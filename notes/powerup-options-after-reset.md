@@ -131,3 +131,15 @@ which carries more corners, and the rows stay in `signoff/pending` until every c
 now end 21 us after the last event at the slowest release (13 to 21 us since the clear's stack was shortened,
 `notes/pwr-review-repairs.md`): `powerup` takes EN low from 36 to 41 us and loses VDD from 68 us, ending at
 93 us; `powerup_fast` takes EN low from 30 to 35 us and ends at 62 us.
+
+## Fourth round: the crystal's arm out, for time
+
+In run J (the `.ci/run` of commit 86a510f) `powerup` at ss_cold had not finished after 20 minutes and `powerup`
+at ss_hot and `powerup_fast` at ss_cold stopped as before; the other five ran in 6 to 9 minutes each, the most of
+any bench, and CI took 2421 s. Without the crystal's motional arm and with `rshunt=1e12` (as `osc` now runs),
+each run took 1 to 2 minutes on the same extraction (`signoff sim ... powerup powerup_fast --corner
+tt,ss_cold,ss_hot,ff_hot -j 3`): `powerup` ran through at tt, ss_hot and ff_hot and stopped at ss_cold
+(21.38 us), `powerup_fast` ran through at tt and ff_hot and stopped at ss_cold (14.14 us) and ss_hot (21.63 us).
+Where both ran, the figures agree within 0.5%: at tt CLK 1.784% against 1.788% of VDD, the clear's margin 11.687
+against 11.693 us. The rows see nothing of a crystal at rest, so the decks keep its loads and leave the arm out.
+`rshunt` alone did not carry the stops through.
