@@ -172,7 +172,8 @@ carries this file.
      - ``pd`` holds the macro, the logic typed out as transistors from the routed netlist at build time
        (``flow/logic_spice.py``) on VDDL as wired, and the load; it prints the macro's and the logic's shares and
        their sum (``ipd``), the logic's share held by project row ``ipd_logic``.
-     - STATUS_N6
+     - in CI: ``ipd`` 0.137 uA at ff_hot, of it 0.100 uA the macro and 2.1e-5 uA the logic, whose supply
+       sits at 11.6 uV (run K, the ``.ci/run`` of ea18594, in the README)
    * - N7
      - The logic's only clear was EN low: with EN high while VDD rises its flip-flops start in any state, and in
        Icarus with EDGES = 16 CLKOK and the count stayed unknown after 43 CLKRAW edges.
@@ -184,7 +185,9 @@ carries this file.
        edge before the (EDGES + 2)th CLKRAW edge fails; with the clear left out it fails). ``powerup`` ramps VDD
        from 0 in 10 us and in 1 us with EN high, then steps EN low and high, on the macro and the logic as
        transistors: project rows ``powerup_clk``, ``powerup_clkok`` and ``powerup_clear``.
-     - STATUS_N7
+     - the logic's case in CI (no failure); the ``powerup`` rows are open in ``signoff/pending``: ngspice
+       stops their transient at some corners where a trigger switches, and every row holds where it runs
+       through (``notes/powerup-options-after-reset.md``)
    * - N8
      - The model's enable kicked the crystal about twice as hard as the transistors: 32.3 against 17.3 nA of
        motional current 5 us after EN at tt, at the same growth rate, so its start-up came about 60 us early.
@@ -194,7 +197,7 @@ carries this file.
        transistors' own kick run (``notes/model-enable-kick.md``).
      - Project row ``model_kick``: the model's motional current 20 us after EN from 1 nA within 25% of the
        extracted transistors' at every corner (``model``).
-     - STATUS_N8
+     - in CI: ``model_kick`` -5.8% at tt, -15.4% at ss_cold the worst (run K)
 
 Review of the re-enable circuit
 -------------------------------

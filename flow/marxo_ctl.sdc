@@ -7,8 +7,9 @@ set_clock_uncertainty -hold 0.05 [get_clocks clkraw]
 set_clock_transition 0.3 [get_clocks clkraw]
 
 # PORTS
-# The macro drives CLKRAW from the buffer's last inverter (2.5/1 um) and EN from the clear's inverter
-# (2/1 um), each over about 100 um of wire: inv_1 (1.12/0.74 um) is the weaker stand-in.
+# The macro drives CLKRAW from the buffer's last inverter (2.5/1 um) and EN from the clear's NOR (two 2 um
+# PMOS in series, 1 um NMOS), each over about 100 um of wire: inv_1 (1.12/0.74 um) stands in, weaker than the
+# first and about as strong as the second.
 set_driving_cell -lib_cell sg13g2_inv_1 -pin Y [get_ports {EN CLKRAW}]
 set_load 0.02 [get_ports {EN CLKRAW}]
 set_load 0.01 [get_ports {CLK CLKOK}]

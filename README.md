@@ -28,86 +28,91 @@ XG's bias up while the crystal may still ring, so EN may rise at any moment of t
 clock-ok and the glitch-free clock gate (`marxo_ctl`) are built and routed. A Verilog-A model of the sustaining
 amplifier (`model/marxo_amp.va`), fitted at each corner from the extracted macro, runs the start-up from 1 nA of
 motional current, and `marxo_ctl` then counts the run's CLKRAW in Icarus. Its count, `EDGES` = 8192, is set on
-the model so that CLKOK rises with XG at half its running amplitude or more (69 to 72% over the corners in run I,
-64 to 69% on the schematic in run S). `osc` carries the logic too, so the transistor run sees CLK and CLKOK. `signoff/pending` lists what is still open.
+the model so that CLKOK rises with XG at half its running amplitude or more (68.6 to 72.0% over the corners in
+run K). `osc` carries the logic too, so the transistor run sees CLK and CLKOK; `pd`, `powerup` and `powerup_fast`
+carry it as transistors on its switched supply. `signoff/pending` lists what is still open.
 
 ![marxo_ana as drawn](doc/marxo_ana_layout.png)
 
 ## Results
 
-Every figure below is from the `.ci/run` of the tree of commit 29042a6 on a clean clone with an empty HOME (run I,
-1358 s on 8 cores) unless the row names another run. Outside the `model` bench every figure equals that of run H
-(the `.ci/run` of commit bab553b), `bufsense`'s to seven digits. `signoff/marxo.toml` simulates the drawn macro's extracted netlist in every bench that
-holds it: Magic's extraction (capacitance only) with each transistor's parallel fingers merged into one finger
-times the kit's multiplier m by `layout/merge_fingers.py`, which simulates exactly as Magic's own netlist (`rn`
-the same to 1e-9) in half the time ([notes/extracted-osc-time.md](notes/extracted-osc-time.md)). The buffer's own
-benches run the buffer's schematic with the wire loads of the drawn macro's extraction beside it
-([notes/buffer-toggle-extracted.md](notes/buffer-toggle-extracted.md)). `signoff/marxo_ana.toml` judges the drawn macro
-on Magic's netlist as it is. "tt" is 1.2 V and 27 C; the worst is taken over tt, ss_cold (1.08 V, -40 C), ss_hot
-(1.08 V, 85 C) and ff_hot (1.32 V, 85 C). The rows of the `model` bench come from the model, fitted in the same
-run from the extracted macro. Run S is `signoff sim signoff/marxo.toml model --corner tt,ss_cold,ss_hot,ff_hot
---samples 0 --schematic -j 2` on commit 0648728, on the schematic because the drawn macro did not hold
-marxo_pwr then.
+Every figure below is from the `.ci/run` of commit ea18594 on a clean clone with an empty HOME (run K, 1267 s
+on 8 cores) unless the row names another run. `signoff/marxo.toml` simulates the drawn macro's extracted netlist
+in every bench that holds it: Magic's extraction (capacitance only) with each transistor's parallel fingers
+merged into one finger times the kit's multiplier m by `layout/merge_fingers.py`, which simulates exactly as
+Magic's own netlist (`rn` the same to 1e-9) in half the time
+([notes/extracted-osc-time.md](notes/extracted-osc-time.md)). The buffer's own benches run the buffer's schematic
+with the wire loads of the drawn macro's extraction beside it
+([notes/buffer-toggle-extracted.md](notes/buffer-toggle-extracted.md)). `signoff/marxo_ana.toml` judges the drawn
+macro on Magic's netlist as it is. "tt" is 1.2 V and 27 C; the worst is taken over tt, ss_cold (1.08 V, -40 C),
+ss_hot (1.08 V, 85 C) and ff_hot (1.32 V, 85 C). The rows of the `model` bench come from the model, fitted in the
+same run from the extracted macro. The macro now holds `marxo_pwr`, and `pd`, `powerup` and `powerup_fast` carry
+the routed logic as transistors. Run J is the `.ci/run` of commit 86a510f (2421 s), whose `osc` stopped at
+ss_hot and whose `powerup` ran the crystal's arm (notes/osc-ss-hot-first-step.md); outside `osc` and the
+`powerup` benches its figures equal run K's. Run S is `signoff sim signoff/marxo.toml model --corner
+tt,ss_cold,ss_hot,ff_hot --samples 0 --schematic -j 2` on commit 0648728, on the schematic because the drawn
+macro did not hold marxo_pwr then.
 
-`signoff run signoff/marxo_ana.toml` ends SIGNOFF PASS: zero DRC errors in the kit's deck, an LVS match, and `rn`
-at the four corners (193.3, 212.8, 169.1 and 180.9 ohm at tt, ss_cold, ss_hot and ff_hot), with the project's own
-LU.b (6.2 um at most) and wide-metal spacing (no error) rows and the planted missing substrate ties caught by both.
-`signoff run signoff/marxo.toml` ends SIGNOFF OPEN: all 45 rows are met, four of the six planted faults are
-caught, and the two open items are the listed misses of the one-finger T1 under `runs_tt` and of the one-unit
-tail under `clkok_time`. `signoff/pending` then held those two and a `tool:` row on signoff's netlist label, and
-no row or part that is not built; the one-unit tail has left it since (run F, below).
+`signoff run signoff/marxo_ana.toml` ends SIGNOFF PASS: zero DRC errors in the kit's deck, an LVS match (90
+devices, 11 ports), and `rn` at the four corners (193.0, 212.8, 169.4 and 180.8 ohm at tt, ss_cold, ss_hot and
+ff_hot), with the project's own LU.b (9.79 um at most) and wide-metal spacing (no error) rows and the planted
+missing substrate ties caught by both. `signoff run signoff/marxo.toml` ends SIGNOFF OPEN: 47 of 54 rows are met, the
+seven `powerup` and `powerup_fast` rows stand on `signoff/pending` with the runs that ngspice stopped, five of the
+six planted faults are caught, and the sixth is the listed miss of the one-finger T1 under `runs_tt`. `signoff/pending`
+also holds the review's slow-ramp fault (P2), the running current's missing logic share, and the `tool:` row on
+signoff's netlist label. `.ci/run` exits 0.
 
 | row | limit | tt | worst over the corners | bench, netlist |
 |---|---|---|---|---|
-| rn, negative resistance at 13.56 MHz | >= 140 ohm | 193.0 ohm | 169.1 ohm, ss_hot | `rn`, extracted |
-| rn_mismatch, 30 fixed-seed samples | >= 140 ohm | | 166.1 ohm, ss_hot sample 9 | `rn`, extracted |
-| freq | 13.553 to 13.567 MHz | 13.55629 MHz | 13.55626 MHz, ss_cold | `osc`, extracted |
+| rn, negative resistance at 13.56 MHz | >= 140 ohm | 193.0 ohm | 169.4 ohm, ss_hot | `rn`, extracted |
+| rn_mismatch, 30 fixed-seed samples | >= 140 ohm | | 166.7 ohm, ss_hot sample 16 | `rn`, extracted |
+| freq | 13.553 to 13.567 MHz | 13.55630 MHz | 13.55626 MHz, ss_cold | `osc`, extracted |
 | duty | 45 to 55 % | 49.66 % | 50.13 %, ss_cold | `osc`, extracted |
-| idd_run, VDD plus IBIAS | <= 600 uA, tt | 164.9 uA | | `osc`, extracted |
+| idd_run, VDD plus IBIAS | <= 600 uA, tt | 165.4 uA | | `osc`, extracted, the logic in Icarus (its own current is not counted: `signoff/pending`) |
 | runs_tt and runs, good cycles | >= 99 % | 100 % | 100 % at every corner | `osc`, extracted |
-| osc_drift (project) | within 2 %/100 us | 0.39 %/100 us | 0.44 %/100 us, ss_cold | `osc`, extracted |
-| osc_current (project), window against the running current | within 5 % | -1.7 % | -1.9 %, ss_cold | `osc`, extracted |
+| osc_drift (project) | within 2 %/100 us | 0.53 %/100 us | 0.55 %/100 us, ss_cold | `osc`, extracted |
+| osc_current (project), window against the running current | within 5 % | -2.3 % | -2.4 %, ss_cold | `osc`, extracted |
 | clk_early (project), CLK edges while CLKOK is low | <= 0 | 0 | 0 at every corner | `osc`, extracted, logic with a count of 256 |
 | clk_lost (project), CLKRAW edges not passed after CLKOK | 0 to 1 | 0 | 0 at every corner | `osc`, extracted, logic with a count of 256 |
-| clk_short (project), shortest CLK high phase over the period | >= 45 % | 49.62 % | 49.62 %, tt | `osc`, extracted, logic with a count of 256 |
+| clk_short (project), shortest CLK high phase over the period | >= 45 % | 49.61 % | 49.61 %, tt | `osc`, extracted, logic with a count of 256 |
 | highest XG above VDD (project) | <= 0.3 V | 0.05 V | 0.07 V, ss_hot | `osc`, extracted |
 | lowest XG (project) | >= -0.3 V | 0.23 V | 0.16 V, ss_cold | `osc`, extracted |
 | oxide (project), on XG, XS, buffer input | <= 1.5 V | 1.25 V | 1.36 V, ff_hot | `osc`, extracted |
 | phase_noise (stretch, a Leeson estimate) | <= -130 dBc/Hz | -143.1 dBc/Hz | -142.8 dBc/Hz, ss_hot | `pn`, extracted |
-| ipd, power-down, settled | <= 0.5 uA, ff_hot | | 0.111 uA, ff_hot | `pd`, extracted |
-| ipd_analog (project), the macro alone | <= 0.25 uA, ff_hot | | 0.072 uA, ff_hot | `pd`, extracted |
+| ipd, power-down, settled, the macro, the logic and the load | <= 0.5 uA, ff_hot | | 0.137 uA, ff_hot | `pd`, extracted, logic as transistors |
+| ipd_analog (project), the macro alone | <= 0.25 uA, ff_hot | | 0.100 uA, ff_hot | `pd`, extracted |
 | pd_xg (project), lowest XG in power-down | >= -0.3 V | -0.030 V | -0.041 V, ss_hot | `pd`, extracted |
-| ipd_logic (project), marxo_ctl on VDDL in power-down | <= 0.2 uA, ff_hot | | 2.1e-5 uA, ff_hot, schematic run below | `pd`, schematic, logic as transistors |
-| powerup_clk, powerup_clkok, powerup_fast_clk, powerup_fast_clkok (project), highest CLK and CLKOK over VDD ramps of 10 and 1 us | <= 10 % of VDD | see below | see below | `powerup`, `powerup_fast`, schematic, logic as transistors |
-| powerup_clear, powerup_fast_clear (project), VDDL at 90% to ENL's rise | >= 0 us | see below | see below | `powerup`, `powerup_fast`, schematic, logic as transistors |
-| powerup_brownout (project), ENL low after VDD returns from a 10 us loss | >= 10 us | see below | see below | `powerup`, schematic, logic as transistors |
+| ipd_logic (project), marxo_ctl on VDDL in power-down | <= 0.2 uA, ff_hot | | 2.1e-5 uA, ff_hot | `pd`, extracted, logic as transistors |
+| powerup_clk, powerup_clkok, powerup_fast_clk, powerup_fast_clkok (project), highest CLK and CLKOK over VDD ramps of 10 and 1 us | <= 10 % of VDD | 1.78 %, 0.71 % | open: see below | `powerup`, `powerup_fast`, extracted, logic as transistors |
+| powerup_clear, powerup_fast_clear (project), VDDL at 90% to ENL's rise | >= 0 us | 11.69 us | open: see below | `powerup`, `powerup_fast`, extracted, logic as transistors |
+| powerup_brownout (project), ENL low after VDD returns from a 10 us loss | >= 10 us | 13.01 us | open: see below | `powerup`, extracted, logic as transistors |
 | reen_xg (project), lowest XG on re-enable | >= -0.3 V | -0.059 V | -0.080 V, ss_cold | `reen`, extracted |
-| reen_xg_top (project), highest XG above VDD after EN rises | <= 0.3 V | 0.143 V | 0.206 V, ss_hot | `reen`, extracted |
-| reen_bufin_bottom and reen_bufin_top (project) | -0.3 V to VDD + 0.3 V | -0.110, 0.084 V | -0.151 V ss_cold, 0.105 V ss_hot | `reen`, extracted |
-| reen_t1_vdg and reen_t1_vgs (project), T1's oxide | <= 1.5 V | 1.26, 0.82 V | 1.35 V, 0.92 V, ff_hot | `reen`, extracted |
+| reen_xg_top (project), highest XG above VDD after EN rises | <= 0.3 V | 0.142 V | 0.205 V, ss_hot | `reen`, extracted |
+| reen_bufin_bottom and reen_bufin_top (project) | -0.3 V to VDD + 0.3 V | -0.113, 0.084 V | -0.154 V ss_cold, 0.104 V ss_hot | `reen`, extracted |
+| reen_t1_vdg and reen_t1_vgs (project), T1's oxide | <= 1.5 V | 1.26, 0.83 V | 1.35 V, 0.92 V, ff_hot | `reen`, extracted |
 | buf_start, buf_stable, buf_toggle, buf_noise_margin, buf_duty, buf_idd | as in the datasheet | | met at every corner | buffer benches, schematic with the extraction's wire loads |
 | model_rn, the model's R_n against the transistors' | <= 10 % | 0.17 % | 0.29 %, ss_hot | `model`, model and extracted |
 | model_growth (project), envelope growth against (R_n - R1)/(2 L1) | within 10 % | -0.37 % | -0.38 %, ss_cold | `model`, model |
-| clkok_time, EN to CLKOK from 1 nA | <= 3 ms | 1.224 ms | 1.353 ms, ss_hot | `model`, model with the RTL |
-| clkok_time_fast (stretch) | <= 1.5 ms | 1.224 ms | 1.353 ms, ss_hot | `model`, model with the RTL |
-| clkok_amplitude (project), XG at CLKOK over its running amplitude | >= 50 % | 70.1 % | 69.0 %, ss_hot | `model`, model with the RTL |
-| model_kick (project), the model's motional current 20 us after EN from 1 nA against the transistors' | within 25 % | -8.7 % | -16.2 %, ss_cold | `model`, model and schematic, run S |
+| clkok_time, EN to CLKOK from 1 nA | <= 3 ms | 1.293 ms | 1.423 ms, ss_hot | `model`, model with the RTL |
+| clkok_time_fast (stretch) | <= 1.5 ms | 1.293 ms | 1.423 ms, ss_hot | `model`, model with the RTL |
+| clkok_amplitude (project), XG at CLKOK over its running amplitude | >= 50 % | 70.1 % | 68.6 %, ss_hot | `model`, model with the RTL |
+| model_kick (project), the model's motional current 20 us after EN from 1 nA against the transistors' | within 25 % | -5.8 % | -15.4 %, ss_cold | `model`, model and extracted |
 | logic_bench, failed checks of the Icarus testbench | <= 0 | 0 | no corners | `logic`, RTL |
 | logic_reset, unknown CLK or CLKOK from the first EN low on | <= 0 | 0 | no corners | `logic`, RTL |
-| slack_slow, worst of setup and hold, 5% derate | >= 0 ns | | 0.389 ns, hold, slow Liberty | `flow`, routed |
-| slack_fast, worst of setup and hold, 5% derate | >= 0 ns | | 0.134 ns, hold, fast Liberty | `flow`, routed |
+| slack_slow, worst of setup and hold, 5% derate | >= 0 ns | | 0.388 ns, hold, slow Liberty | `flow`, routed |
+| slack_fast, worst of setup and hold, 5% derate | >= 0 ns | | 0.133 ns, hold, fast Liberty | `flow`, routed |
 | routed, routing DRC and antenna violations | <= 0 | 0 | no corners | `flow`, routed |
 
 The planted faults run in the same CI, each a patch applied to a copy (`tests/faults/`):
 
-| fault | caught by | figure in run I |
+| fault | caught by | figure in run K |
 |---|---|---|
 | T1 typed as one finger | `rn` | 68.1 ohm at ss_hot, 83.3 ohm at tt |
 | the same, against `runs_tt` | listed miss | still runs the crystal with 100% good cycles at tt |
-| the same, against `clkok_time` | `clkok_time` | 3.46 ms at ss_hot, 3.37 ms at ss_cold (2.49 to 2.51 ms at tt and ff_hot) |
+| the same, against `clkok_time` | `clkok_time` | 3.05 ms, the run's end as a bound, at two corners (2.73 ms at the least) |
 | T1's drain on XS, a dead amplifier | `runs_tt` | 0% good cycles at tt |
-| the tail with one output unit instead of six | listed miss; `clkok_time` since run F | R_n falls to about R1, the model bench stopped without a figure; in run F it prints 3.05 ms, a bound, at every corner |
-| the clock gate as a plain AND | `logic_bench` | 24 failed checks |
+| the tail with one output unit instead of six | `clkok_time` | R_n falls to about R1; 3.05 ms, the run's end as a bound, at every corner |
+| the clock gate as a plain AND | `logic_bench` | 40 failed checks (24 before the power-up cases) |
 
 The one-finger T1 still starts the crystal, but slowly, so the slip that `clkok_time` must catch is that one. In
 run I the model bench stopped before the start-up run of the one-unit tail, which signoff counts as no catch. The
@@ -121,6 +126,12 @@ model). With one tail unit R_n is 36.5, 42.8, 30.5 and 32.9 ohm at tt, ss_cold, 
 35 ohm, the model's crystal grows at 138 and 585 per second at tt and ss_cold and decays at the hot corners, and
 the bench prints 3.05 ms at all four, so `clkok_time` fails and `signoff/pending` no longer lists the case. The
 one-finger T1 prints 2.568 ms at tt, 3.05 ms at ss_cold and ss_hot, and 2.707 ms at ff_hot.
+
+Run K took 1267 s on 8 cores: 21 s of tests, 786 s of `signoff/marxo.toml`'s rows and 398 s of its faults, the
+build and `signoff/marxo_ana.toml` the rest. Run J took 2421 s (rows 1882 s, faults 443 s): its `powerup` decks
+still held the resting crystal's arm, which held their step near 1 ns, and `powerup` at ss_cold reached its
+20-minute limit while the other seven powerup runs took 6 to 9 minutes each; without the arm each takes 1 to 2
+minutes ([notes/powerup-options-after-reset.md](notes/powerup-options-after-reset.md)).
 
 Run I took 1358 s on 8 cores: 27 s of tests, 827 s of rows and 472 s of faults, the longest of which is the
 one-finger T1's `model` bench at the four corners in turn (471 s). Run H had spent 832 s on the rows and 826 s
@@ -139,8 +150,8 @@ start-up run with its replay 14 to 19 s), and 232 s with the build on the extrac
 ms at tt and 2.883 ms at ff_hot, 3.05 ms printed as the bound at ss_cold and ss_hot). Each ran beside other runs.
 
 `osc` finds the running motional current itself from two bounding runs before its measured run (`im_run_ma`):
-0.671 mA at tt, 0.616 mA at ss_cold, 0.636 mA at ss_hot and 0.699 mA at ff_hot. The measured window lies 2.2 to
-2.5% below the current that its own growth gives (`osc_current`). `pn` runs the same search for its signal power.
+0.664 mA at tt, 0.610 mA at ss_cold, 0.630 mA at ss_hot and 0.692 mA at ff_hot (run K). The measured window lies 2.1
+to 2.4% below the current that its own growth gives (`osc_current`). `pn` runs the same search for its signal power.
 The transistor start-up from 1 nA (`make startup`) stopped at the first CLKRAW edges at T/100
 ([runs/startup.txt](runs/startup.txt), [notes/startup-timestep.md](notes/startup-timestep.md)) and is not run
 again: the start-up moves to the model.
@@ -248,7 +259,45 @@ or the run's end), which shows that both releases fell inside the run; `powerup`
 low after VDD returns (`brownout_low_us`, a bound when the run ends first) (`measure/powerup_post.py`). Both feed
 IBIAS from the bench supply through 30 kohm in place of the fixture's mirror.
 
-FIGURES_README_PWR
+`pd` in run K (extracted macro, the logic as transistors; the power-down rows are judged at ff_hot):
+
+| figure | ff_hot | row |
+|---|---|---|
+| ipd_ua, macro, logic and standard-cell load | 0.137 uA | ipd, <= 0.5 uA |
+| ipd_ana_ua, the macro alone | 0.100 uA | ipd_analog, <= 0.25 uA |
+| ipd_logic_ua, marxo_ctl on VDDL | 2.1e-5 uA | ipd_logic, <= 0.2 uA |
+| ipd_drift_pct, later window against the earlier | 0.000 % | ipd_settled, within 5 % |
+| VDDL at the end of the settling run | 11.6 uV | |
+
+In power-down the header leaves VDDL at microvolts, so the logic draws picoamperes where it would draw 0.757 uA
+on VDD. The macro's share rose from the 0.072 uA of run I to 0.100 uA with `marxo_pwr` (`marxo_pwr` and the
+enable inverter leak about 34 nA at ff_hot in hand runs of the cell, 17 nA of it the header).
+
+`powerup` and `powerup_fast` are not signed off: at some corners ngspice stops the transient with 'timestep too
+small' where a trigger switches (the clear's Schmitt trigger, or the logic's latches as VDDL rises), naming the
+IBIAS node, under every integration method and tolerance tried, on the schematic as on the extraction, and with
+different bench references; settings that carried one case through stopped another
+([notes/powerup-options-after-reset.md](notes/powerup-options-after-reset.md)). In run K:
+
+| bench, corner | highest CLK | highest CLKOK | VDDL at 90% to ENL's rise, after the ramp / after EN | ENL low after VDD returns | room to the next event |
+|---|---|---|---|---|---|
+| `powerup` (10 us), tt | 1.78 % | 0.71 % | 11.69 / 13.22 us | 13.01 us | 15.3, 13.9 us |
+| `powerup`, ss_cold | stopped at 21.4 us, the first release | | | | |
+| `powerup`, ss_hot | 1.92 % | 0.89 % | 19.62 / 21.03 us | 13.1 us, the run's end | 7.4, 6.1 us |
+| `powerup`, ff_hot | 0.79 % | 0.61 % | 14.10 / 16.03 us | 13.1 us, the run's end | 12.9, 11.1 us |
+| `powerup_fast` (1 us), tt | 1.49 % | 0.42 % | 12.98 / 13.14 us | | 16.1, 13.9 us |
+| `powerup_fast`, ss_cold | stopped at 14.1 us, the first release | | | | |
+| `powerup_fast`, ss_hot | stopped at 21.6 us, the first release | | | | |
+| `powerup_fast`, ff_hot | 0.72 % | 0.61 % | 15.76 / 16.03 us | | 13.3, 11.0 us |
+
+The limits are 10% of VDD for CLK and CLKOK, 0 us for the clear's margin and 10 us for the brownout row.
+
+Where a run went through, every row holds: CLK and CLKOK stay below 2% of VDD from the first microvolt of the
+ramp (the 1 Mohm holds; 8.9 and 12.1% before them), the clear ends 11.7 us or more after VDDL reaches 90%, and
+after a 10 us loss of VDD ENL stays low 13 us or more. Hand runs of `marxo_pwr` with the logic as its load
+capacitance cover the stopped corners' release (12.8 us at ss_cold and 20.6 us at ss_hot after EN,
+[notes/pwr-review-repairs.md](notes/pwr-review-repairs.md)). The rows stand in `signoff/pending`.
+
 
 The logic's testbench adds a power-up case (`POWERUP` in `tb/marxo_ctl_tb.sv`): EN is high from time 0 and every
 flip-flop starts unknown, the block's EN pin carries ENL, low from time 0 for the clear's delay and again at
@@ -259,8 +308,8 @@ runs it at clear delays of 10 and 60 us, on either side of the 13 to 21 us of th
 same case with the block's EN on the IP's EN and no clear fails with 203 failed checks and 401 unknown outputs
 at a count of 16, the case that `tests/test_logic_bench.py` runs. `flow/run.sh` runs the routed netlist through the testbench too.
 
-`flow/marxo_ctl.sdc` drives EN and CLKRAW from `sg13g2_inv_1` with 20 fF of wire, weaker than the macro's
-drivers (the buffer's last inverter, 2.5/1 um, and the clear's, 2/1 um). The flow still closes: worst slack
+`flow/marxo_ctl.sdc` drives EN and CLKRAW from `sg13g2_inv_1` with 20 fF of wire, weaker than the buffer's
+last inverter (2.5/1 um) and about as strong as the clear's NOR (two 2 um PMOS in series, 1 um NMOS). The flow still closes: worst slack
 0.388 ns at the slow Liberty and 0.133 ns at the fast one, both hold, with setup slack 17.78 and 18.05 ns
 (`make build/marxo_ctl.spice`, which runs `flow/run.sh build/flow`).
 

@@ -44,8 +44,8 @@ logic's CLK and CLKOK, which it holds low while ENL is low (`cells/marxo.sp`).
 
 ## Electrical characteristics
 
-From the `.ci/run` of the tree of commit 29042a6 on a clean clone (run I; bench in brackets), whose figures
-outside the `model` bench equal those of run H (commit bab553b). The macro is simulated as
+From the `.ci/run` of commit ea18594 on a clean clone (run K; bench in brackets). The macro, which now holds the
+logic's switched supply and clear, is simulated as
 extracted from its layout (Magic, capacitance only, parallel fingers merged by the kit's multiplier), the
 buffer's own benches on its schematic with the wire loads of that extraction. "Range" spans tt, ss_cold
 (1.08 V, -40 C), ss_hot (1.08 V, 85 C) and ff_hot (1.32 V, 85 C). The start-up rows come from the model with
@@ -53,20 +53,20 @@ the RTL, fitted in the same run. Nothing here is measured on silicon.
 
 | parameter | tt | range over the corners | limit |
 |---|---|---|---|
-| frequency (osc) | 13.55629 MHz | 13.55626 to 13.55631 MHz | 13.553 to 13.567 MHz |
-| duty cycle of CLKRAW into the clock load (osc) | 49.66 % | 49.66 to 50.12 % | 45 to 55 % |
-| shortest CLK high phase after CLKOK, over the period (osc, logic with a count of 256) | 49.62 % | 49.62 to 50.05 % | >= 45 % (project) |
+| frequency (osc) | 13.55630 MHz | 13.55626 to 13.55632 MHz | 13.553 to 13.567 MHz |
+| duty cycle of CLKRAW into the clock load (osc) | 49.66 % | 49.66 to 50.13 % | 45 to 55 % |
+| shortest CLK high phase after CLKOK, over the period (osc, logic with a count of 256) | 49.61 % | 49.61 to 50.02 % | >= 45 % (project) |
 | CLK edges while CLKOK is low; CLKRAW edges lost after CLKOK (osc) | 0; 0 | 0; 0 | 0; at most 1 (project) |
 | negative resistance at the crystal, small signal (rn) | 193 ohm | 169 to 213 ohm | >= 140 ohm |
-| negative resistance, 30 mismatch samples at ss_cold and ss_hot (rn) | | 166 to 216 ohm | >= 140 ohm |
-| running current, VDD plus IBIAS (osc) | 165 uA | 147 to 188 uA | <= 600 uA at tt |
-| power-down current settled, VDD plus IBIAS (pd) | 0.002 uA | 0.111 uA at ff_hot, 0.072 uA the macro alone | <= 0.5 uA at ff_hot |
+| negative resistance, 30 mismatch samples at ss_cold and ss_hot (rn) | | 167 to 219 ohm | >= 140 ohm |
+| running current, VDD plus IBIAS, the analog macro (osc) | 165 uA | 147 to 192 uA | <= 600 uA at tt |
+| power-down current settled, VDD plus IBIAS, the macro, the logic and the clock load (pd) | 0.003 uA | 0.137 uA at ff_hot, 0.100 uA the macro alone | <= 0.5 uA at ff_hot |
 | phase noise at 10 kHz, Leeson estimate from .noise (pn) | -143.1 dBc/Hz | -143.4 to -142.8 dBc/Hz | <= -130 dBc/Hz (stretch) |
 | XG swing, lowest to highest (osc) | 0.23 to 1.25 V | 0.16 to 1.36 V | -0.3 V to VDD + 0.3 V |
 | highest XG above VDD (osc) | 0.05 V | 0.04 to 0.07 V | <= 0.3 V |
-| largest voltage across an oxide on XG, XS or the buffer input (osc) | 1.25 V | 1.13 to 1.36 V | <= 1.5 V |
-| motional current, running, found by the bench (osc) | 0.671 mA | 0.616 to 0.699 mA | |
-| drift of the motional current's envelope (osc) | 0.39 %/100 us | 0.34 to 0.44 %/100 us | within 2 %/100 us |
+| largest voltage across an oxide on XG, XS or the buffer input (osc) | 1.25 V | 1.12 to 1.36 V | <= 1.5 V |
+| motional current, running, found by the bench (osc) | 0.664 mA | 0.610 to 0.692 mA | |
+| drift of the motional current's envelope (osc) | 0.53 %/100 us | 0.50 to 0.55 %/100 us | within 2 %/100 us |
 | lowest XG while ringing down in power-down (pd) | -0.030 V | -0.041 to -0.030 V | >= -0.3 V |
 | lowest XG with EN high again 8 us after it fell (reen) | -0.059 V | -0.080 to -0.028 V | >= -0.3 V |
 | highest XG above VDD after EN rises again (reen) | 0.14 V | 0.07 to 0.21 V | <= 0.3 V |
@@ -75,8 +75,8 @@ the RTL, fitted in the same run. Nothing here is measured on silicon.
 | smallest XG swing that toggles CLKRAW (bufsense, schematic with wire loads) | 28.0 mV | 28.0 to 35.9 mV | >= 5 mV |
 | buffer noise margin, hysteresis over its rms input noise (bufsense, schematic with wire loads) | 135 | 110 to 151 | >= 7 |
 | buffer supply current with XG quiet (bufstart, schematic with wire loads) | 34.7 uA | 4.7 to 92.6 uA | <= 120 uA |
-| start-up time, EN to clock-ok from 1 nA, N = 8192 (model with the RTL) | 1.22 ms | 1.21 to 1.35 ms | <= 3 ms (stretch 1.5 ms) |
-| XG's amplitude at CLKOK over its running amplitude (model with the RTL) | 70.1 % | 69.0 to 72.0 % | >= 50 % (project) |
+| start-up time, EN to clock-ok from 1 nA, N = 8192 (model with the RTL) | 1.29 ms | 1.29 to 1.42 ms | <= 3 ms (stretch 1.5 ms) |
+| XG's amplitude at CLKOK over its running amplitude (model with the RTL) | 70.1 % | 68.6 to 72.0 % | >= 50 % (project) |
 
 ## Crystal requirements
 
@@ -130,24 +130,28 @@ would bring the threshold to about 17 mV; no row asks for it.
 EN is synchronised into the CLKRAW domain by two flip-flops, which then release a counter of CLKRAW's rising
 edges. CLKOK rises on the (N + 2)th rising edge after EN, two edges for the synchroniser and N counted, and CLK
 follows CLKRAW from the next whole pulse on. N = 8192 was set on the amplifier model so that XG has reached half
-its running amplitude by CLKOK at every corner: the model's start-up reaches CLKOK 1.21 to 1.35 ms after EN,
-with XG at 69 to 72% of its running amplitude (see the model's section). On the earlier start-up deck, which lost
+its running amplitude by CLKOK at every corner: the model's start-up reaches CLKOK 1.29 to 1.42 ms after EN,
+with XG at 69 to 72% of its running amplitude (run K) (see the model's section). On the earlier start-up deck, which lost
 some of the crystal's energy at every CLKRAW edge and so read 61 to 64% with 8192 edges, 4096 edges gave 37 to
 43%, and 6144 about 49 to 53% in a run carried on past CLKOK.
 
 | EN | state | CLKOK | CLK | supply current, VDD plus IBIAS |
 |---|---|---|---|---|
-| low | power-down, CLKRAW held low | low | low | 0.002 uA at tt, 0.111 uA at ff_hot (settled) |
+| low | power-down, CLKRAW held low, the logic's supply off | low | low | 0.003 uA at tt, 0.137 uA at ff_hot (settled, the logic included) |
+| high | the clear, 13 to 21 us after EN or VDD rises | low | low | about the running current |
 | high | start-up, fewer than N + 2 edges of CLKRAW since EN rose | low | low | about the running current |
-| high | running | high | CLKRAW, whole pulses only | 165 uA at tt, 147 to 188 uA over the corners |
+| high | running | high | CLKRAW, whole pulses only | 165 uA at tt, 147 to 192 uA over the corners, the analog macro |
 | falls | any | low at once | low at once, which may cut a high phase short | falls to the power-down current |
 
-The currents are those of the analog macro (`pd` and `osc`, extracted). The logic adds its own: OpenROAD's power
-report of the routed block gives 19.1 uW at the slow corner with the flow's default switching activity, about
-16 uA at 1.2 V, an estimate that no simulation here checks.
+The power-down current counts the macro, the logic as transistors on its switched supply and the clock load
+(`pd`, extracted, run K). The running current is the analog macro's (`osc`, extracted, the logic in Icarus); the
+logic adds its own, about 9.6 uA on average at tt in a hand run of its transistors on the schematic (OpenROAD's
+power report of the routed block: 19.1 uW at the slow corner with the flow's default activity), and the 1 Mohm
+holds draw 1.2 uA from the logic while CLKOK is high and 0.6 uA on average on CLK; no CI bench prints that sum
+(`signoff/pending`).
 
-Runt pulses of CLKRAW count as edges. A low pulse on EN of any width clears the count, and it starts again when
-EN rises. The Icarus testbench (RTL, counts of 16 and 8192) fails no check and sees no unknown output from the
+Runt pulses of CLKRAW count as edges. A low pulse on EN of 6 ns or more clears the count and holds the clear for its
+full delay, and the count starts again after it. The Icarus testbench (RTL, counts of 16 and 8192) fails no check and sees no unknown output from the
 first EN low on. The routed block (OpenROAD, 80 standard cells and 1510 um2 of them, 16 flip-flops, in a core
 of 5240 um2) has no routing or antenna violation, with a worst slack of 0.389 ns at the slow Liberty and
 0.134 ns at the fast one under a 5% derate, both hold slacks of a counter bit on its own feedback (run H,
@@ -196,7 +200,23 @@ full when VDD returns.
 | EN low | 6 ns or more: ENL falls at once and the full clear delay follows at every corner; a shorter pulse reaches the logic only as a pulse on ENL of its own length |
 | loss of VDD with EN high | a fall in about 1 us to 0.4 V or below (0.3 V at ff_hot), held 2 us or more: the clear runs again in full; a dip that stays above 0.5 V leaves the logic running, and one `dfrbpq_1` kept its state at 0.3 V at every corner; on slower falls the detector trips lower (0.21 to 0.39 V on a 1 ms fall), and at ff_hot on falls of 100 us or slower the slow node empties only through its own leakage (hand runs on the schematic, `notes/pwr-review-repairs.md`) |
 
-FIGURES_LOGIC_SUPPLY
+| figure (run K, extracted, the logic as transistors) | tt | ff_hot | limit |
+|---|---|---|---|
+| power-down current, the macro, the logic and the standard-cell load (pd) | 0.003 uA | 0.137 uA | <= 0.5 uA at ff_hot |
+| the macro alone (pd) | 0.002 uA | 0.100 uA | <= 0.25 uA at ff_hot (project) |
+| the logic on VDDL (pd) | 5e-9 uA | 2.1e-5 uA | <= 0.2 uA at ff_hot (project) |
+
+On VDD ramps of 10 us and 1 us with EN high (`powerup`, `powerup_fast`, run K, extracted, the logic as
+transistors), CLK and CLKOK stay below 2% of VDD from the start of the ramp (1.92% at most), the clear ends
+11.7 to 19.6 us after VDDL reaches 90% of VDD and 13.1 to 21.0 us after EN rises again, and after a 10 us loss of
+VDD ENL stays low 13.0 us or more. ngspice stopped three of the eight runs where a trigger switched (`powerup`
+at ss_cold, `powerup_fast` at ss_cold and ss_hot), so those rows stay open in `signoff/pending`; hand runs of
+`marxo_pwr` release the clear 12.8 us (ss_cold) and 20.6 us (ss_hot) after EN.
+
+The header's drop in running is about 1.5 mV on average with the logic's 10 uA (67 to 154 ohm over the corners),
+and one 0.7 pC edge of the logic takes VDDL to 1.243 V at ff_hot and 1.004 V at ss_cold with the decoupling's
+channel resistance, about 76 mV below the 1.08 V at which the slow Liberty times the logic (hand runs on the
+schematic, not in CI; the second from the review in `doc/design_review.rst`).
 
 ## Sustaining-amplifier model
 
@@ -438,7 +458,9 @@ counterpart in the published design.
 - The frequency is not trimmed. It follows the load by f_s C1/(2 (C_0 + C_L)^2), about -0.5 kHz per pF of C_L
   (a hand estimate from the plan's crystal, not a run).
 - Stop using CLK and CLKRAW before taking EN low, because power-down may shorten the last high phase.
+- EN may be high or low while VDD rises; with EN high the supply should rise within 10 us, or EN be held low until
+  VDD is within its range (the clear's delay is an RC from VDD). Hold EN low for 6 ns or more to power down.
 - The buffer's bias settles within 0.3 us of EN rising (row buf_start). From 1 nA of motional current CLKOK
-  rises 1.21 to 1.35 ms after EN on the model with the logic (N = 8192), with the tenth CLKRAW edge at 0.60 to
-  0.75 ms. On the transistors the 20th CLKRAW edge came 516 us after EN at tt (a 700 us run of the start-up
+  rises 1.29 to 1.42 ms after EN on the model with the logic (N = 8192, run K), with the tenth CLKRAW edge at
+  T10. On the transistors the 20th CLKRAW edge came 516 us after EN at tt (a 700 us run of the start-up
   deck, schematic, `notes/startup-timestep.md`).
