@@ -164,6 +164,16 @@ module marxo_ctl_tb;
     ok_rises_expected++;
   endtask
 
+  // the summary that logic_bench.py reads
+  task automatic finish_run();
+    if (ok_rises != ok_rises_expected)
+      fail("count", $sformatf("CLKOK rose %0d times, expected %0d", ok_rises, ok_rises_expected));
+    $display("edges = %0d", edges);
+    $display("failures = %0d", failures);
+    $display("unknown_outputs = %0d", unknown_outputs);
+    $finish;
+  endtask
+
   // SEQUENCES
 `ifdef POWERUP
   // POWER-UP WITH THE IP'S EN HIGH FROM TIME 0
@@ -223,12 +233,7 @@ module marxo_ctl_tb;
     EN = 1'b0;
     quiet(300);
 
-    if (ok_rises != ok_rises_expected)
-      fail("count", $sformatf("CLKOK rose %0d times, expected %0d", ok_rises, ok_rises_expected));
-    $display("edges = %0d", edges);
-    $display("failures = %0d", failures);
-    $display("unknown_outputs = %0d", unknown_outputs);
-    $finish;
+    finish_run();
   end
 `else
   initial begin
@@ -324,12 +329,7 @@ module marxo_ctl_tb;
     EN = 1'b0;
     quiet(300);
 
-    if (ok_rises != ok_rises_expected)
-      fail("count", $sformatf("CLKOK rose %0d times, expected %0d", ok_rises, ok_rises_expected));
-    $display("edges = %0d", edges);
-    $display("failures = %0d", failures);
-    $display("unknown_outputs = %0d", unknown_outputs);
-    $finish;
+    finish_run();
   end
 `endif
 
